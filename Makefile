@@ -1,0 +1,31 @@
+PYTHON ?= python3
+KLAYOUT ?= klayout
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export PDK := ihp-sg13g2
+
+CELLS := booster lta
+BLOCKS := lta
+SOURCES := $(wildcard rodmin/*.py rodmin/layout/*.py)
+
+all: build/sizes.json $(CELLS:%=build/spice/%.spice) $(CELLS:%=build/gds/%.gds)
+
+sizes: build/sizes.json
+
+build/sizes.json build/spice/study.spice: rodmin/sizing.py
+	$(PYTHON) -m rodmin.sizing build/sizes.json build/spice/study.spice
+
+build/spice/%.spice: build/sizes.json $(SOURCES)
+	$(PYTHON) -m rodmin.netlist build/spice $*
+
+build/gds/%.gds: build/sizes.json $(SOURCES)
+	@mkdir -p build/gds
+	$(KLAYOUT) -zz -r rodmin/layout/draw.py -rd cell=$* -rd output=$@
+
+test: all
+	$(PYTHON) -m pytest -q tests
+	for block in $(BLOCKS); do signoff run signoff/$$block.toml || exit 1; done
+
+clean:
+	rm -rf build
+
+.PHONY: all sizes test clean

@@ -1,0 +1,47 @@
+"""The LTA cell and its booster, described once for the netlister and the drawing code."""
+
+import json
+from pathlib import Path
+
+from rodmin.circuit import Cell, Device, Instance
+
+SIZES = Path(__file__).resolve().parent.parent / "build" / "sizes.json"
+
+
+def load_sizes(path=SIZES):
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} is missing: run 'make sizes' first")
+    return json.loads(path.read_text())
+
+
+def booster(sizes):
+    pair, tail = sizes["booster_pair"], sizes["booster_tail"]
+    return Cell("booster", ["IN", "RST", "VREF", "VDD", "VSS"], devices=[
+        Device("M5", "pmos", "VSS", "IN", "TAIL", "VDD", pair["w"], pair["l"]),
+        Device("M6", "pmos", "IN", "VREF", "TAIL", "VDD", pair["w"], pair["l"]),
+        Device("M7", "pmos", "TAIL", "RST", "VDD", "VDD", tail["w"], tail["l"]),
+    ])
+
+
+def lta(sizes):
+    pair, reset = sizes["pair"], sizes["reset"]
+    boost = booster(sizes)
+    return Cell("lta", ["INA", "INB", "OUT", "RST", "VREF", "VDD", "VSS"], devices=[
+        Device("M1", "nmos", "INA", "INB", "OUT", "VSS", pair["w"], pair["l"], pair["fingers"]),
+        Device("M2", "nmos", "INB", "INA", "OUT", "VSS", pair["w"], pair["l"], pair["fingers"]),
+        Device("M3", "nmos", "INA", "RST", "VSS", "VSS", reset["w"], reset["l"]),
+        Device("M4", "nmos", "INB", "RST", "VSS", "VSS", reset["w"], reset["l"]),
+    ], instances=[
+        Instance("BA", boost, {"IN": "INA", "RST": "RST", "VREF": "VREF", "VDD": "VDD", "VSS": "VSS"}),
+        Instance("BB", boost, {"IN": "INB", "RST": "RST", "VREF": "VREF", "VDD": "VDD", "VSS": "VSS"}),
+    ])
+
+
+CELLS = {"booster": booster, "lta": lta}
+
+
+def build(name, sizes=None):
+    if name not in CELLS:
+        raise KeyError(f"no cell {name!r}; cells are {', '.join(CELLS)}")
+    return CELLS[name](sizes if sizes is not None else load_sizes())
