@@ -57,6 +57,7 @@ def sizes(pdk_root):
         "booster_pair": {"w": 1.0, "l": 0.5},
         "booster_tail": {"w": 0.3, "l": 1.0},
         "vref_layer1": 1.7,
+        "reset_high_ns": 20,
         "study": {
             "regeneration_paper": regeneration_condition(),
             "sigma_vth_area_v_um": sigma_area,
@@ -69,7 +70,8 @@ def sizes(pdk_root):
 
 def spice_parameters(found):
     """The study's figures that the benches read, as .param lines."""
-    lines = ["* written by rodmin.sizing from the sizing study", f".param vref_layer1={found['vref_layer1']:.4g}"]
+    lines = ["* written by rodmin.sizing from the sizing study", f".param vref_layer1={found['vref_layer1']:.4g}",
+             f".param reset_high_ns={found['reset_high_ns']:.4g}"]
     return "\n".join(lines) + "\n"
 
 
