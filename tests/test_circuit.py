@@ -1,0 +1,84 @@
+import pytest
+
+from rodmin import cells
+from rodmin.circuit import Cell, Device, Instance, netlist, subcircuit
+
+SIZES = {
+    "pair": {"w": 2.0, "l": 1.0, "fingers": 4},
+    "reset": {"w": 0.6, "l": 0.45},
+    "booster_pair": {"w": 1.0, "l": 0.5},
+    "booster_tail": {"w": 0.3, "l": 1.0},
+}
+
+
+def lines(text):
+    return [line.split() for line in text.splitlines() if line and not line.startswith("*")]
+
+
+def test_lta_pair_is_cross_coupled():
+    found = {words[0]: words for words in lines(subcircuit(cells.build("lta", SIZES)))}
+    assert found["XM1"][1:5] == ["INA", "INB", "OUT", "VSS"]
+    assert found["XM2"][1:5] == ["INB", "INA", "OUT", "VSS"]
+    assert found["XM1"][5] == "sg13_hv_nmos"
+    assert "w=2u" in found["XM1"] and "l=1u" in found["XM1"] and "ng=4" in found["XM1"]
+
+
+def test_booster_devices():
+    found = {words[0]: words for words in lines(subcircuit(cells.build("booster", SIZES)))}
+    assert found["XM5"][1:6] == ["VSS", "IN", "TAIL", "VDD", "sg13_hv_pmos"]
+    assert found["XM6"][1:6] == ["IN", "VREF", "TAIL", "VDD", "sg13_hv_pmos"]
+    assert found["XM7"][1:6] == ["TAIL", "RST", "VDD", "VDD", "sg13_hv_pmos"]
+
+
+def test_boosters_sit_on_both_inputs():
+    found = {words[0]: words for words in lines(subcircuit(cells.build("lta", SIZES)))}
+    assert found["XBA"] == ["XBA", "INA", "RST", "VREF", "VDD", "VSS", "booster"]
+    assert found["XBB"] == ["XBB", "INB", "RST", "VREF", "VDD", "VSS", "booster"]
+
+
+def test_netlist_puts_subcells_first():
+    text = netlist(cells.build("lta", SIZES))
+    assert text.index(".subckt booster") < text.index(".subckt lta")
+    assert text.count(".subckt booster") == 1
+
+
+def test_sizes_follow_the_description():
+    wider = {**SIZES, "pair": {"w": 3.0, "l": 1.0, "fingers": 4}}
+    assert "w=3u" in subcircuit(cells.build("lta", wider))
+
+
+def test_unknown_cell_fails():
+    with pytest.raises(KeyError):
+        cells.build("nokit_cell", SIZES)
+
+
+def test_missing_size_fails():
+    with pytest.raises(KeyError):
+        cells.build("lta", {"pair": SIZES["pair"]})
+
+
+def test_missing_sizes_file_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        cells.load_sizes(tmp_path / "sizes.json")
+
+
+def test_bad_device_fails():
+    cell = Cell("bad", ["A"], devices=[Device("M1", "nmos", "A", "A", "A", "A", 0.0, 1.0)])
+    with pytest.raises(ValueError):
+        subcircuit(cell)
+    cell = Cell("bad", ["A"], devices=[Device("M1", "resistor", "A", "A", "A", "A", 1.0, 1.0)])
+    with pytest.raises(ValueError):
+        subcircuit(cell)
+
+
+def test_instance_ports_must_match():
+    boost = cells.build("booster", SIZES)
+    cell = Cell("bad", ["IN"], instances=[Instance("B", boost, {"IN": "IN"})])
+    with pytest.raises(ValueError):
+        subcircuit(cell)
+
+
+def test_repeated_names_fail():
+    device = Device("M1", "nmos", "A", "A", "A", "A", 1.0, 1.0)
+    with pytest.raises(ValueError):
+        subcircuit(Cell("bad", ["A"], devices=[device, device]))

@@ -1,0 +1,43 @@
+# rodmin
+
+Rodmin is a Python layout-primitive library and array compiler for a nearest-match ternary CAM on IHP SG13G2. Every row of the CAM sinks one unit current for each mismatching bit, and a synchronous loser-take-all (LTA) tree picks the row with the least current. All devices are sg13_hv_nmos and sg13_hv_pmos at a 3.3 V supply.
+
+The library sizes the circuit (rodmin/sizing.py), describes each cell once as devices, nets and sub-cell instances (rodmin/cells.py), writes the SPICE subcircuits (rodmin/netlist.py) and draws the layouts with klayout.db from the kit's SG13_dev PCells (rodmin/layout/). Benches are plain ngspice decks in benches/.
+
+## Blocks
+
+| block | cells | configuration | state |
+|---|---|---|---|
+| lta | `booster`, `lta` | signoff/lta.toml | drawn, see docs/lta.md |
+| tree16 | `tree16` | signoff/tree16.limits.toml | not built yet |
+| tcam16x8 | `tcam16x8` | signoff/tcam16x8.limits.toml | not built yet |
+
+## Tools
+
+| tool | use |
+|---|---|
+| Python 3.11 with numpy, sympy and pytest (requirements.txt) | sizing, netlists, tests |
+| KLayout 0.30 | drawing, run as `klayout -zz -r` |
+| ngspice 45 with the kit's OSDI models | benches and sizing comparisons |
+| IHP SG13G2 kit under $PDK_ROOT | devices, PCells, DRC deck |
+| Magic and Netgen | extraction and LVS, called by signoff |
+| `signoff` | the project's sign-off |
+
+Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason, and nothing is released while that list holds a row.
+
+## Set-up
+
+On a fresh machine with the tools above, from the repository's root:
+
+    python3 -m pip install -r requirements.txt && make
+    make test
+
+The first command builds every layout and netlist from source into build/. The second runs the unit tests and `signoff run` whole on every block, which takes about 10 minutes for lta. `bash .ci/run` does both after installing what it needs, and prints signoff/pending at the end.
+
+## Specification
+
+The specification of each block is locked. The project holds equal copies of the locked limits files, made with
+
+    rsync -rl --exclude pending ../shared/lock/ .
+
+and `signoff lock` compares them. signoff/pending started as a copy of the locked pending list and may only be narrowed, apart from rows whose reason starts with 'tool:'.
