@@ -1,6 +1,6 @@
 LTA supply current in reset
 
-.param ia=10u ib=11u
+.param iselected=10u irejected=11u
 
 * cell, VDD pin measured alone
 VDUT VSUPPLY 0 {vdd}
@@ -12,10 +12,10 @@ XDUT INA INB OUT RST VREF VDD 0 lta
 
 * input mirrors
 VBUS VBUS 0 {vdd}
-IRA RA 0 {ia}
+IRA RA 0 {iselected}
 XPRA RA RA VBUS VBUS sg13_hv_pmos w=2u l=2u mm_ok=0
 XPOA INA RA VBUS VBUS sg13_hv_pmos w=2u l=2u mm_ok=0
-IRB RB 0 {ib}
+IRB RB 0 {irejected}
 XPRB RB RB VBUS VBUS sg13_hv_pmos w=2u l=2u mm_ok=0
 XPOB INB RB VBUS VBUS sg13_hv_pmos w=2u l=2u mm_ok=0
 

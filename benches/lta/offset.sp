@@ -1,6 +1,7 @@
 LTA input-referred offset at 5 uA
 
 .param ia=5u ratio=1
+.csparam lowest=0.6 highest=1.4 steps=10
 
 * cell
 VDUT VDD 0 {vdd}
@@ -22,21 +23,21 @@ XPOB INB RB VBUS VBUS sg13_hv_pmos w=2u l=2u mm_ok=0
 save v(ina) v(inb)
 
 * bisection of INB over INA
-* Each tran plot is destroyed after its decision is read, so that lo and hi
-* stay in the const plot where the loop can see them.
-let lo = 0.6
-let hi = 1.4
+* Each tran plot is destroyed once its decision is read, so that the bracket
+* stays in the const plot where the loop finds it.
+let lo = lowest
+let hi = highest
 let step = 0
-while step lt 10
+while step lt steps
   let mid = (lo + hi) / 2
   alterparam ratio = $&mid
   reset
   tran 0.1n 50n
   let last = length(v(ina)) - 1
-  let agrees = v(ina)[last] lt v(inb)[last]
-  set agrees = $&agrees
+  let ina_selected = v(ina)[last] lt v(inb)[last]
+  set ina_selected = $&ina_selected
   destroy all
-  if $agrees
+  if $ina_selected
     let hi = mid
   else
     let lo = mid
@@ -45,12 +46,13 @@ while step lt 10
 end
 
 * trip or the range end
+let width = (highest - lowest) / 2^steps
 let trip = (lo + hi) / 2
-if hi lt 0.6 + 0.002
-  let trip = 0.6
+if hi lt lowest + 1.5 * width
+  let trip = lowest
 end
-if lo gt 1.4 - 0.002
-  let trip = 1.4
+if lo gt highest - 1.5 * width
+  let trip = highest
 end
 let offset_pct = (trip - 1) * 100
 print offset_pct

@@ -1,7 +1,6 @@
 LTA settling at 10 uA against 11 uA, second of two comparisons
 
-* RESET falls at 1 ns for the first comparison, rises at 101 ns and falls
-* again after reset_high_ns for the judged one.
+* comparison schedule
 .param edge=0.1n first=1n busy=100n window=150n
 .param rise={first + busy}
 .param second={rise + edge + reset_high_ns*1n}
