@@ -32,6 +32,8 @@ def lta(sizes):
         Device("M2", "nmos", "INB", "INA", "OUT", "VSS", pair["w"], pair["l"], pair["fingers"]),
         Device("M3", "nmos", "INA", "RST", "VSS", "VSS", reset["w"], reset["l"]),
         Device("M4", "nmos", "INB", "RST", "VSS", "VSS", reset["w"], reset["l"]),
+        Device("MD1", "nmos", "OUT", "VSS", "OUT", "VSS", pair["w"] / pair["fingers"], pair["l"]),
+        Device("MD2", "nmos", "OUT", "VSS", "OUT", "VSS", pair["w"] / pair["fingers"], pair["l"]),
     ], instances=[
         Instance("BA", boost, {"IN": "INA", "RST": "RST", "VREF": "VREF", "VDD": "VDD", "VSS": "VSS"}),
         Instance("BB", boost, {"IN": "INB", "RST": "RST", "VREF": "VREF", "VDD": "VDD", "VSS": "VSS"}),

@@ -1,0 +1,264 @@
+"""Draw one cell of rodmin.cells into a GDS: klayout -zz -r rodmin/layout/draw.py -rd cell=NAME -rd output=PATH."""
+
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+import klayout.db as db  # noqa: E402
+
+from rodmin import cells  # noqa: E402
+from rodmin.layout.primitives import (  # noqa: E402
+    CLEARANCE, CONTACT, GATE_CONTACT_DROP, NWELL_OVER_TAP, PAD, POLY_ENDCAP, POLY_OVER_CONTACT, POLY_SPACE,
+    TAP, TRACK, TRACK_PITCH, TRACK_RISE, WIRE, Sheet, Track, chain, guard_ring, pair_row, place_device, snap,
+)
+
+
+DUMMIES = ("MD1", "MD2")
+
+# Dummy's outer strip to the reset device's drain strip, one diffusion space and margin for the Metal2 ends
+RESET_OFFSET = TAP + 0.3
+
+
+@dataclass
+class Drawn:
+    """A drawn cell, its pins (net: (layer, x, y) on its boundary) and its outline."""
+    cell: db.Cell
+    pins: dict
+    outline: db.DBox
+    ring: object
+
+
+def exits_right(sheet, tracks, edge):
+    """Run each track out to the cell edge and label it there as a pin."""
+    pins = {}
+    for track in tracks:
+        track.right = edge
+        track.draw(sheet)
+        pins[track.net] = (track.layer, edge, track.y)
+    return pins
+
+
+def draw_booster(layout, description):
+    sheet = Sheet(layout.create_cell(description.name))
+    dump, feed, tail = (description.device(name) for name in ("M5", "M6", "M7"))
+    common = ({dump.drain, dump.source} & {feed.drain, feed.source} & {tail.drain, tail.source})
+    if len(common) != 1:
+        raise ValueError(f"{description.name}: M5, M6 and M7 must share one tail net")
+    common = common.pop()
+    outer = {device.name: ({device.drain, device.source} - {common}).pop() for device in (dump, feed, tail)}
+
+    # Input pair sharing its tail strip
+    pair = chain(sheet, [(device.name, device.kind, device.w / device.fingers, device.l, 1) for device in (dump, feed)], 0, 0)
+    top = max(part.y + part.height for part in pair)
+    tail_strips = sorted({pair[0].strips[-1], pair[1].strips[0]})
+
+    # Tail device below, its tail strip under the pair's
+    gate_reach = max(POLY_ENDCAP, GATE_CONTACT_DROP + CONTACT / 2 + POLY_OVER_CONTACT)
+    bottom = -(POLY_ENDCAP + POLY_SPACE + POLY_ENDCAP) - tail.w / tail.fingers
+    source = place_device(sheet, tail.name, tail.kind, tail.w / tail.fingers, tail.l, 1, tail_strips[0], bottom, anchor=-1)
+    for strip in tail_strips:
+        sheet.wire("Metal1", strip, bottom + source.height / 2, strip, top / 2, CONTACT)
+    if len(tail_strips) > 1:
+        sheet.wire("Metal1", tail_strips[0], bottom + source.height / 2, tail_strips[1], bottom + source.height / 2, CONTACT)
+
+    # Gate contacts and tracks above the pair
+    terminals = [(pair[0].gates[0], dump.gate), (pair[1].gates[0], feed.gate),
+                 (pair[0].strips[0], outer[dump.name]), (pair[1].strips[-1], outer[feed.name])]
+    contact_y = top + TRACK_RISE
+    rows = {net: snap(contact_y + index * TRACK_PITCH) for index, net in enumerate(dict.fromkeys(net for _, net in terminals))}
+    starts = {}
+    for where, net in terminals:
+        if isinstance(where, db.DBox):
+            x = snap(where.center().x)
+            sheet.box("GatPoly", where.left, where.top - 0.01, where.right, contact_y + CONTACT / 2 + POLY_OVER_CONTACT)
+            sheet.poly_contact(x, contact_y, (PAD, PAD) if rows[net] == contact_y else (WIRE, CONTACT + 0.1))
+            sheet.wire("Metal1", x, contact_y, x, rows[net], WIRE)
+        else:
+            x = where
+            sheet.wire("Metal1", x, top / 2, x, rows[net], WIRE)
+        sheet.via1(x, rows[net])
+        starts[net] = min(starts.get(net, x), x)
+    above = [Track(net, "Metal2", y, starts[net] - PAD / 2, starts[net]) for net, y in rows.items()]
+
+    # Tail gate contact below
+    gate = source.gates[0]
+    gate_x, gate_y = snap(gate.center().x), bottom - GATE_CONTACT_DROP
+    sheet.box("GatPoly", gate.left, gate_y - CONTACT / 2 - POLY_OVER_CONTACT, gate.right, gate.bottom + 0.01)
+    sheet.poly_contact(gate_x, gate_y, (PAD, PAD))
+    sheet.via1(gate_x, gate_y)
+    below = [Track(tail.gate, "Metal2", gate_y, gate_x - PAD / 2, gate_x)]
+
+    # Closed ntap ring and the tail device's supply strip
+    inside = sheet.extent("Activ", "GatPoly", "Metal1")
+    ring = guard_ring(sheet, inside.enlarged(CLEARANCE, CLEARANCE), "ntap")
+    supply = source.strips[0]
+    sheet.wire("Metal1", ring.inner.left, bottom + source.height / 2, supply, bottom + source.height / 2, CONTACT)
+
+    outline = ring.bound
+    pins = exits_right(sheet, above + below, outline.right)
+    pins[tail.source] = ("Metal1", ring.centre.left, ring.centre.center().y)
+    sheet.cover_thick_oxide()
+    for port in description.ports:
+        layer, x, y = pins[port]
+        sheet.label(layer, port, x - TRACK / 2 if layer == "Metal2" else x, y)
+    return Drawn(sheet.cell, pins, outline, ring)
+
+
+def draw_lta(layout, description):
+    sheet = Sheet(layout.create_cell(description.name))
+    first, second, left_reset, right_reset = (description.device(name) for name in ("M1", "M2", "M3", "M4"))
+    dummies = [device for device in description.devices if device.name in DUMMIES]
+    ground = first.bulk
+
+    # Matched pair row
+    row = pair_row(sheet, first, second, dummies)
+    rise = row.track(first.source, "above")
+
+    # Reset devices at the two ends, drains on the vertical joins of the inputs
+    gate_row = -GATE_CONTACT_DROP
+    reset_y = snap(gate_row - len(row.below) * TRACK_PITCH)
+    joins, resets = {}, []
+    for side, device, reset in (("left", first, left_reset), ("right", second, right_reset)):
+        sign = -1 if side == "left" else 1
+        edge = row.left if side == "left" else row.right
+        x = snap(edge + sign * RESET_OFFSET)
+        placed = place_device(sheet, reset.name, reset.kind, reset.w / reset.fingers, reset.l, 1, x, 0,
+                              anchor=-1 if side == "left" else 0)
+        # Gate contact under the source strip, away from the input join
+        gate = placed.gates[0]
+        gate_x = placed.strips[0] if side == "left" else placed.strips[-1]
+        reach = CONTACT / 2 + POLY_OVER_CONTACT
+        sheet.box("GatPoly", min(gate.left, gate_x - reach), gate_row - reach, max(gate.right, gate_x + reach), gate.bottom + 0.01)
+        sheet.poly_contact(gate_x, gate_row)
+        sheet.wire("Metal1", gate_x, gate_row, gate_x, reset_y, WIRE)
+        sheet.via1(gate_x, reset_y)
+        joins[device.drain] = x
+        resets.append((placed, gate_x, sign))
+
+    # Input joins: drain track above to gate track below
+    for net, x in joins.items():
+        high, low = row.track(net, "above"), row.track(net, "below")
+        for track in (high, low):
+            track.left, track.right = min(track.left, x - PAD / 2), max(track.right, x + PAD / 2)
+            sheet.via1(x, track.y)
+        sheet.wire("Metal1", x, low.y, x, high.y, WIRE)
+    for track in row.above + row.below:
+        track.draw(sheet)
+
+    # Closed ptap ring, dummy gates and reset sources tied to it
+    inside = sheet.extent("Activ", "GatPoly", "Metal1")
+    ring = guard_ring(sheet, inside.enlarged(CLEARANCE, CLEARANCE), "ptap")
+    for net, x, y in row.ties:
+        if net != ground:
+            raise ValueError(f"dummy gates tie to the {ground} ring, not to {net}")
+        sheet.wire("Metal1", x, y, x, ring.inner.bottom + 0.05, WIRE)
+    for placed, _, sign in resets:
+        strip = placed.strips[0] if sign < 0 else placed.strips[-1]
+        wall = ring.inner.left if sign < 0 else ring.inner.right
+        sheet.wire("Metal1", strip, placed.y + placed.height / 2, wall, placed.y + placed.height / 2, CONTACT)
+
+    # Boosters on both sides, the right one mirrored
+    booster = draw_booster(layout, description.instances[0].cell)
+    pins = booster.pins
+    reset_net = left_reset.gate
+    ports = {net: port for port, net in description.instances[0].nets.items()}
+    lift = snap(reset_y - pins[ports[reset_net]][2])
+    gap = NWELL_OVER_TAP
+    placements = {}
+    for instance, side in zip(description.instances, ("left", "right")):
+        if side == "left":
+            shift = snap(ring.outer.left - gap - booster.outline.right)
+            sheet.place(booster.cell, shift, lift)
+            where = {port: (shift + x, lift + y) for port, (_, x, y) in pins.items()}
+        else:
+            shift = snap(ring.outer.right + gap + booster.outline.right)
+            sheet.place(booster.cell, shift, lift, mirror=True)
+            where = {port: (shift - x, lift + y) for port, (_, x, y) in pins.items()}
+        placements[instance.name] = (instance, side, where, shift)
+
+    # Booster pins to the pair
+    reset = Track(reset_net, "Metal2", reset_y, 0, 0)
+    ends = []
+    for instance, side, where, shift in placements.values():
+        nets = instance.nets
+        sign = -1 if side == "left" else 1
+        input_x, input_y = where["IN"]
+        join = joins[nets["IN"]]
+        sheet.wire("Metal2", input_x, input_y, join, input_y, TRACK)
+        high, low = row.track(nets["IN"], "above"), row.track(nets["IN"], "below")
+        if low.y <= input_y <= high.y:
+            # Join the nearer input track in Metal2, since a via between them would crowd the tracks' vias.
+            nearer = min((high, low), key=lambda track: abs(track.y - input_y))
+            sheet.wire("Metal2", join, input_y, join, nearer.y, PAD)
+        else:
+            sheet.wire("Metal1", join, input_y, join, min(max(input_y, low.y), high.y), WIRE)
+            sheet.via1(join, input_y)
+        ground_x, ground_y = where["VSS"]
+        wall = ring.centre.left if sign < 0 else ring.centre.right
+        sheet.wire("Metal2", ground_x, ground_y, wall, ground_y, TRACK)
+        sheet.via1(wall, ground_y, lower=False)
+        ends.append(where["RST"][0])
+        reference_x, reference_y = where["VREF"]
+        sheet.via2(reference_x, reference_y)
+    reset.left, reset.right = min(ends) - PAD / 2, max(ends) + PAD / 2
+    reset.draw(sheet)
+
+    # Reference and supply across the top in Metal3
+    references = [placements[name][2]["VREF"] for name in placements]
+    reference_y = references[0][1]
+    sheet.wire("Metal3", references[0][0], reference_y, references[1][0], reference_y, TRACK)
+    supply_y = snap(lift + booster.ring.centre.top)
+    supply_x = []
+    for instance, side, where, shift in placements.values():
+        centre = booster.ring.centre.center().x
+        x = shift + centre if side == "left" else shift - centre
+        sheet.wire("Metal2", x - 0.3, supply_y, x + 0.3, supply_y, TRACK)
+        sheet.via1(x, supply_y)
+        sheet.via2(x, supply_y)
+        supply_x.append(x)
+    sheet.wire("Metal3", supply_x[0], supply_y, supply_x[1], supply_y, TRACK)
+
+    # Ports
+    ports_net = description.instances[0].nets
+    middle = snap((row.left + row.right) / 2)
+    labels = {
+        first.drain: ("Metal2", joins[first.drain], row.track(first.drain, "above").y),
+        second.drain: ("Metal2", joins[second.drain], row.track(second.drain, "above").y),
+        first.source: ("Metal2", middle, rise.y),
+        reset_net: ("Metal2", middle, reset_y),
+        ports_net["VREF"]: ("Metal3", middle, reference_y),
+        ports_net["VDD"]: ("Metal3", middle, supply_y),
+        ground: ("Metal1", middle, ring.centre.bottom),
+    }
+    sheet.cover_thick_oxide()
+    for port in description.ports:
+        layer, x, y = labels[port]
+        sheet.label(layer, port, x, y)
+    return sheet.cell
+
+
+def main(name, output):
+    layout = db.Layout()
+    layout.technology_name = "sg13g2"
+    layout.dbu = 0.001
+    description = cells.build(name)
+    if name == "booster":
+        top = draw_booster(layout, description).cell
+    elif name == "lta":
+        top = draw_lta(layout, description)
+    else:
+        raise SystemExit(f"draw.py draws booster and lta, not {name}")
+    for index in list(layout.each_top_cell()):
+        if index != top.cell_index():
+            layout.delete_cell(index)
+    Path(output).parent.mkdir(parents=True, exist_ok=True)
+    layout.write(output)
+    print(f"{name}: {top.dbbox().width():.2f} x {top.dbbox().height():.2f} um written to {output}")
+
+
+if __name__ == "__main__" and "cell" in globals():
+    main(globals()["cell"], globals().get("output", f"build/gds/{globals()['cell']}.gds"))
