@@ -115,12 +115,14 @@ def draw_lta(layout, description):
     ground = first.bulk
 
     # Matched pair row
-    row = pair_row(sheet, first, second, dummies)
+    # Each input has one track next to the row and one further out, and each passes OUT and RST once.
+    above, below = [first.drain, first.source, second.drain], [first.gate, None, second.gate]
+    row = pair_row(sheet, first, second, dummies, above=above, below=below)
     rise = row.track(first.source, "above")
 
     # Reset devices at the two ends, drains on the vertical joins of the inputs
     gate_row = -GATE_CONTACT_DROP
-    reset_y = snap(gate_row - len(row.below) * TRACK_PITCH)
+    reset_y = row.levels["below"][below.index(None)]
     joins, resets = {}, []
     for side, device, reset in (("left", first, left_reset), ("right", second, right_reset)):
         sign = -1 if side == "left" else 1
@@ -165,8 +167,10 @@ def draw_lta(layout, description):
     booster = draw_booster(layout, description.instances[0].cell)
     pins = booster.pins
     reset_net = left_reset.gate
-    ports = {net: port for port, net in description.instances[0].nets.items()}
-    lift = snap(reset_y - pins[ports[reset_net]][2])
+    entry = snap(row.top / 2)
+    if min(row.levels["above"][0] - entry, entry - row.levels["below"][0]) < TRACK_PITCH - 1e-6:
+        raise ValueError(f"the pair row is too low at {row.top} um for the booster inputs to enter between its tracks")
+    lift = snap(entry - pins["IN"][2])
     gap = NWELL_OVER_TAP
     placements = {}
     for instance, side in zip(description.instances, ("left", "right")):
@@ -189,19 +193,15 @@ def draw_lta(layout, description):
         input_x, input_y = where["IN"]
         join = joins[nets["IN"]]
         sheet.wire("Metal2", input_x, input_y, join, input_y, TRACK)
-        high, low = row.track(nets["IN"], "above"), row.track(nets["IN"], "below")
-        if low.y <= input_y <= high.y:
-            # Join the nearer input track in Metal2, since a via between them would crowd the tracks' vias.
-            nearer = min((high, low), key=lambda track: abs(track.y - input_y))
-            sheet.wire("Metal2", join, input_y, join, nearer.y, PAD)
-        else:
-            sheet.wire("Metal1", join, input_y, join, min(max(input_y, low.y), high.y), WIRE)
-            sheet.via1(join, input_y)
+        sheet.via1(join, input_y)
+        reset_x, reset_pin = where["RST"]
+        reset_x = snap(reset_x + sign * TRACK / 2)
+        sheet.wire("Metal2", reset_x, reset_pin, reset_x, reset_y, TRACK)
         ground_x, ground_y = where["VSS"]
         wall = ring.centre.left if sign < 0 else ring.centre.right
         sheet.wire("Metal2", ground_x, ground_y, wall, ground_y, TRACK)
         sheet.via1(wall, ground_y, lower=False)
-        ends.append(where["RST"][0])
+        ends.append(reset_x)
         reference_x, reference_y = where["VREF"]
         sheet.via2(reference_x, reference_y)
     reset.left, reset.right = min(ends) - PAD / 2, max(ends) + PAD / 2

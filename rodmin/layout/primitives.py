@@ -211,6 +211,7 @@ class PairRow:
     above: list
     below: list
     ties: list = field(default_factory=list)
+    levels: dict = field(default_factory=dict)
 
     def track(self, net, side):
         return next(track for track in (self.above if side == "above" else self.below) if track.net == net)
@@ -240,12 +241,13 @@ def centroid_order(first, second):
     return [first, second, second, first] * (first.fingers // 4)
 
 
-def pair_row(sheet, first, second, dummies=(), x=0.0, y=0.0):
+def pair_row(sheet, first, second, dummies=(), x=0.0, y=0.0, above=None, below=None):
     """Common-centroid row of two devices that share their source, with the dummies (left, right) at its ends.
 
     Each unit is two fingers with its drain in the middle and the common source at both edges, so each drain net
     gets the same number of interior strips. A dummy shares the end unit's source strip. Gate contacts and one
-    Metal2 track for each gate net lie below the row, and one Metal2 track for each strip net above it."""
+    Metal2 track for each gate net lie below the row, and one Metal2 track for each strip net above it. The lists
+    above and below order the tracks from the row outwards; None keeps a level free for the caller."""
     if first.kind != second.kind or first.source != second.source:
         raise ValueError(f"{first.name} and {second.name} must be of one kind with a common source")
     if len(dummies) not in (0, 2):
@@ -269,9 +271,13 @@ def pair_row(sheet, first, second, dummies=(), x=0.0, y=0.0):
 
     # Gate contacts below the row
     contact_y = y - GATE_CONTACT_DROP
-    gate_nets = list(dict.fromkeys(unit.gate for unit in units))
-    below = {net: snap(contact_y - index * TRACK_PITCH) for index, net in enumerate(gate_nets)}
-    vias_below = {net: [] for net in gate_nets}
+    gate_nets = list(dict.fromkeys(below or [unit.gate for unit in units]))
+    row.levels["below"] = [snap(contact_y - index * TRACK_PITCH) for index in range(len(gate_nets))]
+    below = {net: level for net, level in zip(gate_nets, row.levels["below"]) if net is not None}
+    missing = {unit.gate for unit in units} - set(below)
+    if missing:
+        raise ValueError(f"no track below the row for {sorted(missing)}")
+    vias_below = {net: [] for net in below}
     for unit, device in zip(row.units, units):
         centre = unit.strips[1]
         sheet.box("GatPoly", unit.gates[0].left, contact_y - CONTACT / 2 - POLY_OVER_CONTACT,
@@ -298,17 +304,18 @@ def pair_row(sheet, first, second, dummies=(), x=0.0, y=0.0):
     strips = {}
     for strip, net in strip_nets:
         strips.setdefault(round(strip, 3), net)
-    above_nets = list(dict.fromkeys([common, first.drain, second.drain] + [net for _, net in strip_nets]))
-    above = {net: snap(row.top + TRACK_RISE + index * TRACK_PITCH) for index, net in enumerate(above_nets)}
-    vias_above = {net: [] for net in above_nets}
+    above_nets = list(dict.fromkeys((above or [common, first.drain, second.drain]) + [net for _, net in strip_nets]))
+    row.levels["above"] = [snap(row.top + TRACK_RISE + index * TRACK_PITCH) for index in range(len(above_nets))]
+    above = {net: level for net, level in zip(above_nets, row.levels["above"]) if net is not None}
+    vias_above = {net: [] for net in above}
     for strip, net in sorted(strips.items()):
         middle = y + min(part.height for part in placed if part.left <= strip <= part.right) / 2
         sheet.wire("Metal1", strip, middle, strip, above[net], WIRE)
         sheet.via1(strip, above[net])
         vias_above[net].append(strip)
 
-    row.above = [Track(net, "Metal2", above[net], min(xs) - PAD / 2, max(xs) + PAD / 2) for net, xs in vias_above.items()]
-    row.below = [Track(net, "Metal2", below[net], min(xs) - PAD / 2, max(xs) + PAD / 2) for net, xs in vias_below.items()]
+    row.above = [Track(net, "Metal2", above[net], min(xs) - PAD / 2, max(xs) + PAD / 2) for net, xs in vias_above.items() if xs]
+    row.below = [Track(net, "Metal2", below[net], min(xs) - PAD / 2, max(xs) + PAD / 2) for net, xs in vias_below.items() if xs]
     return row
 
 
