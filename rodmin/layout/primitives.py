@@ -29,7 +29,7 @@ METAL1_SPACE = 0.18
 VIA = 0.19
 PAD = 0.31
 WIRE = 0.2
-TRACK = 0.3
+TRACK = PAD
 TRACK_PITCH = 0.52
 TAP = CONTACT + 2 * ACTIV_OVER_CONTACT
 PSD_OVER_TAP = 0.03
@@ -301,6 +301,7 @@ def pair_row(sheet, first, second, dummies=(), x=0.0, y=0.0, above=None, below=N
         strip_nets += [(unit.strips[0], common), (unit.strips[1], device.drain), (unit.strips[2], common)]
     for placed_dummy, dummy, outer in zip(row.dummies, dummies, (0, -1)):
         strip_nets.append((placed_dummy.strips[outer], ({dummy.drain, dummy.source} - {common} or {common}).pop()))
+        strip_nets.append((placed_dummy.strips[-1 - outer], common))
     strips = {}
     for strip, net in strip_nets:
         strips.setdefault(round(strip, 3), net)
