@@ -29,3 +29,6 @@ clean:
 	rm -rf build
 
 .PHONY: all sizes test clean
+
+docs/lta_layout.png: build/gds/lta.gds rodmin/layout/picture.py
+	$(KLAYOUT) -zz -r rodmin/layout/picture.py -rd gds=$< -rd output=$@
