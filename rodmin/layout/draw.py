@@ -12,15 +12,20 @@ import klayout.db as db  # noqa: E402
 
 from rodmin import cells  # noqa: E402
 from rodmin.layout.primitives import (  # noqa: E402
-    CLEARANCE, CONTACT, GATE_CONTACT_DROP, NWELL_OVER_TAP, PAD, POLY_ENDCAP, POLY_OVER_CONTACT, POLY_SPACE,
-    TAP, TRACK, TRACK_PITCH, TRACK_RISE, WIRE, Sheet, Track, chain, guard_ring, pair_row, place_device, snap,
+    CLEARANCE, CONTACT, GATE_CONTACT_DROP, GATE_OVERLAP, METAL1_ENDCAP, NWELL_OVER_TAP, PAD, POLY_ENDCAP,
+    POLY_OVER_CONTACT, POLY_SPACE, TAP, TRACK, TRACK_PITCH, TRACK_RISE, WIRE, Sheet, Track, chain, guard_ring,
+    pair_row, place_device, snap,
 )
 
 
 DUMMIES = ("MD1", "MD2")
 
-# Dummy's outer strip to the reset device's drain strip, one diffusion space and margin for the Metal2 ends
+# Dummy's outer strip to the reset device's drain strip: the diffusion space with room for the booster input's
+# Metal2 end beside the OUT track
 RESET_OFFSET = TAP + 0.3
+
+# Metal2 under a via stack on a ring runs this far along the ring, for the Metal2 minimum area
+SUPPLY_PAD = 0.6
 
 
 @dataclass
@@ -33,7 +38,7 @@ class Drawn:
 
 
 def exits_right(sheet, tracks, edge):
-    """Run each track out to the cell edge and label it there as a pin."""
+    """Run each track out to the cell edge: {net: (layer, x, y)} of the track ends."""
     pins = {}
     for track in tracks:
         track.right = edge
@@ -57,7 +62,6 @@ def draw_booster(layout, description):
     tail_strips = sorted({pair[0].strips[-1], pair[1].strips[0]})
 
     # Tail device below, its tail strip under the pair's
-    gate_reach = max(POLY_ENDCAP, GATE_CONTACT_DROP + CONTACT / 2 + POLY_OVER_CONTACT)
     bottom = -(POLY_ENDCAP + POLY_SPACE + POLY_ENDCAP) - tail.w / tail.fingers
     source = place_device(sheet, tail.name, tail.kind, tail.w / tail.fingers, tail.l, 1, tail_strips[0], bottom, anchor=-1)
     for strip in tail_strips:
@@ -74,8 +78,8 @@ def draw_booster(layout, description):
     for where, net in terminals:
         if isinstance(where, db.DBox):
             x = snap(where.center().x)
-            sheet.box("GatPoly", where.left, where.top - 0.01, where.right, contact_y + CONTACT / 2 + POLY_OVER_CONTACT)
-            sheet.poly_contact(x, contact_y, (PAD, PAD) if rows[net] == contact_y else (WIRE, CONTACT + 0.1))
+            sheet.box("GatPoly", where.left, where.top - GATE_OVERLAP, where.right, contact_y + CONTACT / 2 + POLY_OVER_CONTACT)
+            sheet.poly_contact(x, contact_y, (PAD, PAD) if rows[net] == contact_y else (WIRE, CONTACT + 2 * METAL1_ENDCAP))
             sheet.wire("Metal1", x, contact_y, x, rows[net], WIRE)
         else:
             x = where
@@ -87,7 +91,7 @@ def draw_booster(layout, description):
     # Tail gate contact below
     gate = source.gates[0]
     gate_x, gate_y = snap(gate.center().x), bottom - GATE_CONTACT_DROP
-    sheet.box("GatPoly", gate.left, gate_y - CONTACT / 2 - POLY_OVER_CONTACT, gate.right, gate.bottom + 0.01)
+    sheet.box("GatPoly", gate.left, gate_y - CONTACT / 2 - POLY_OVER_CONTACT, gate.right, gate.bottom + GATE_OVERLAP)
     sheet.poly_contact(gate_x, gate_y, (PAD, PAD))
     sheet.via1(gate_x, gate_y)
     below = [Track(tail.gate, "Metal2", gate_y, gate_x - PAD / 2, gate_x)]
@@ -100,7 +104,7 @@ def draw_booster(layout, description):
 
     outline = ring.bound
     pins = exits_right(sheet, above + below, outline.right)
-    pins[tail.source] = ("Metal1", ring.centre.left, ring.centre.center().y)
+    pins[outer[tail.name]] = ("Metal1", ring.centre.left, ring.centre.center().y)
     sheet.cover_thick_oxide()
     for port in description.ports:
         layer, x, y = pins[port]
@@ -134,12 +138,13 @@ def draw_lta(layout, description):
         gate = placed.gates[0]
         gate_x = placed.strips[0] if side == "left" else placed.strips[-1]
         reach = CONTACT / 2 + POLY_OVER_CONTACT
-        sheet.box("GatPoly", min(gate.left, gate_x - reach), gate_row - reach, max(gate.right, gate_x + reach), gate.bottom + 0.01)
+        sheet.box("GatPoly", min(gate.left, gate_x - reach), gate_row - reach, max(gate.right, gate_x + reach),
+                  gate.bottom + GATE_OVERLAP)
         sheet.poly_contact(gate_x, gate_row)
         sheet.wire("Metal1", gate_x, gate_row, gate_x, reset_y, WIRE)
         sheet.via1(gate_x, reset_y)
         joins[device.drain] = x
-        resets.append((placed, gate_x, sign))
+        resets.append((placed, sign))
 
     # Input joins: drain track above to gate track below
     for net, x in joins.items():
@@ -157,8 +162,8 @@ def draw_lta(layout, description):
     for net, x, y in row.ties:
         if net != ground:
             raise ValueError(f"dummy gates tie to the {ground} ring, not to {net}")
-        sheet.wire("Metal1", x, y, x, ring.inner.bottom + 0.05, WIRE)
-    for placed, _, sign in resets:
+        sheet.wire("Metal1", x, y, x, ring.inner.bottom, WIRE)
+    for placed, sign in resets:
         strip = placed.strips[0] if sign < 0 else placed.strips[-1]
         wall = ring.inner.left if sign < 0 else ring.inner.right
         sheet.wire("Metal1", strip, placed.y + placed.height / 2, wall, placed.y + placed.height / 2, CONTACT)
@@ -216,22 +221,22 @@ def draw_lta(layout, description):
     for instance, side, where, shift in placements.values():
         centre = booster.ring.centre.center().x
         x = shift + centre if side == "left" else shift - centre
-        sheet.wire("Metal2", x - 0.3, supply_y, x + 0.3, supply_y, TRACK)
+        sheet.wire("Metal2", x - SUPPLY_PAD / 2, supply_y, x + SUPPLY_PAD / 2, supply_y, TRACK)
         sheet.via1(x, supply_y)
         sheet.via2(x, supply_y)
         supply_x.append(x)
     sheet.wire("Metal3", supply_x[0], supply_y, supply_x[1], supply_y, TRACK)
 
     # Ports
-    ports_net = description.instances[0].nets
+    booster_nets = description.instances[0].nets
     middle = snap((row.left + row.right) / 2)
     labels = {
         first.drain: ("Metal2", joins[first.drain], row.track(first.drain, "above").y),
         second.drain: ("Metal2", joins[second.drain], row.track(second.drain, "above").y),
         first.source: ("Metal2", middle, rise.y),
         reset_net: ("Metal2", middle, reset_y),
-        ports_net["VREF"]: ("Metal3", middle, reference_y),
-        ports_net["VDD"]: ("Metal3", middle, supply_y),
+        booster_nets["VREF"]: ("Metal3", middle, reference_y),
+        booster_nets["VDD"]: ("Metal3", middle, supply_y),
         ground: ("Metal1", middle, ring.centre.bottom),
     }
     sheet.cover_thick_oxide()
@@ -260,5 +265,5 @@ def main(name, output):
     print(f"{name}: {top.dbbox().width():.2f} x {top.dbbox().height():.2f} um written to {output}")
 
 
-if __name__ == "__main__" and "cell" in globals():
-    main(globals()["cell"], globals().get("output", f"build/gds/{globals()['cell']}.gds"))
+if __name__ == "__main__":
+    main(globals()["cell"], globals()["output"])

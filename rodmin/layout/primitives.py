@@ -1,4 +1,4 @@
-"""Layout primitives on IHP SG13G2 with the kit's hv PCells: matched pair row, guard rings and the drawing sheet."""
+"""Reusable layout primitives for IHP SG13G2, drawn around the kit's hv PCells."""
 
 import math
 from dataclasses import dataclass, field
@@ -21,11 +21,10 @@ CONTACT = 0.16
 CONTACT_PITCH = 0.36
 ACTIV_OVER_CONTACT = 0.07
 POLY_OVER_CONTACT = 0.07
-POLY_CONTACT_TO_ACTIV = 0.14
 POLY_ENDCAP = 0.18
 POLY_SPACE = 0.25
+METAL1_ENDCAP = 0.05
 ACTIV_SPACE = 0.21
-METAL1_SPACE = 0.18
 VIA = 0.19
 PAD = 0.31
 WIRE = 0.2
@@ -41,13 +40,13 @@ CLEARANCE = 0.25
 GATE_CONTACT_DROP = 0.35
 TRACK_RISE = 0.35
 
+# Poly added to a PCell's gate overlaps it by this much, and a gate bar stops this far short of the diffusion
+GATE_OVERLAP = 0.01
+BAR_TO_ACTIV = 0.1
+
 
 def snap(value):
     return round(round(value / GRID) * GRID, 3)
-
-
-def snap_up(value):
-    return round(math.ceil(value / GRID - 1e-6) * GRID, 3)
 
 
 class Sheet:
@@ -57,9 +56,8 @@ class Sheet:
         self.cell = cell
         self.layout = cell.layout()
 
-    def layer(self, name, purpose=None):
-        number, datatype = LAYERS[name]
-        return self.layout.layer(number, datatype if purpose is None else purpose)
+    def layer(self, name):
+        return self.layout.layer(*LAYERS[name])
 
     def box(self, name, left, bottom, right, top):
         left, right = sorted((snap(left), snap(right)))
@@ -76,7 +74,7 @@ class Sheet:
         half = width / 2
         return self.box(name, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
 
-    def poly_contact(self, x, y, pad=(CONTACT, CONTACT + 0.1)):
+    def poly_contact(self, x, y, pad=(CONTACT, CONTACT + 2 * METAL1_ENDCAP)):
         self.square("Cont", x, y, CONTACT)
         self.square("GatPoly", x, y, CONTACT + 2 * POLY_OVER_CONTACT)
         return self.box("Metal1", x - pad[0] / 2, y - pad[1] / 2, x + pad[0] / 2, y + pad[1] / 2)
@@ -126,7 +124,6 @@ class Placed:
     name: str
     finger: float
     length: float
-    x: float
     y: float
     strips: list
     gates: list
@@ -171,7 +168,7 @@ def place_device(sheet, name, kind, finger, length, fingers, x, y, anchor=0):
     strips, gates = _pcell_geometry(cell)
     origin = snap(x - strips[anchor])
     sheet.place(cell, origin, y)
-    return Placed(name, finger, length, origin + strips[0], y, [round(origin + strip, 3) for strip in strips],
+    return Placed(name, finger, length, y, [round(origin + strip, 3) for strip in strips],
                   [box.moved(origin, y) for box in gates])
 
 
@@ -281,7 +278,7 @@ def pair_row(sheet, first, second, dummies=(), x=0.0, y=0.0, above=None, below=N
     for unit, device in zip(row.units, units):
         centre = unit.strips[1]
         sheet.box("GatPoly", unit.gates[0].left, contact_y - CONTACT / 2 - POLY_OVER_CONTACT,
-                  unit.gates[-1].right, y - POLY_ENDCAP + 0.08)
+                  unit.gates[-1].right, y - BAR_TO_ACTIV)
         sheet.poly_contact(centre, contact_y, (PAD, PAD))
         track_y = below[device.gate]
         if track_y != contact_y:
@@ -291,7 +288,7 @@ def pair_row(sheet, first, second, dummies=(), x=0.0, y=0.0, above=None, below=N
     for placed_dummy, dummy in zip(row.dummies, dummies):
         gate = placed_dummy.gates[0]
         centre = snap(gate.center().x)
-        sheet.box("GatPoly", gate.left, contact_y - CONTACT / 2 - POLY_OVER_CONTACT, gate.right, gate.bottom + 0.01)
+        sheet.box("GatPoly", gate.left, contact_y - CONTACT / 2 - POLY_OVER_CONTACT, gate.right, gate.bottom + GATE_OVERLAP)
         sheet.poly_contact(centre, contact_y, (PAD, PAD))
         row.ties.append((dummy.gate, centre, contact_y))
 
