@@ -24,8 +24,8 @@ DUMMIES = ("MD1", "MD2")
 # Metal2 end beside the OUT track
 RESET_OFFSET = TAP + 0.3
 
-# Metal2 under a via stack on a ring runs this far along the ring, for the Metal2 minimum area
-SUPPLY_PAD = 0.6
+# Metal2 under a via stack runs this far along its track, for the Metal2 minimum area
+STACK_PAD = 0.6
 
 
 @dataclass
@@ -143,16 +143,24 @@ def draw_lta(layout, description):
         sheet.poly_contact(gate_x, gate_row)
         sheet.wire("Metal1", gate_x, gate_row, gate_x, reset_y, WIRE)
         sheet.via1(gate_x, reset_y)
+        sheet.wire("Metal2", gate_x - STACK_PAD / 2, reset_y, gate_x + STACK_PAD / 2, reset_y, TRACK)
+        sheet.via2(gate_x, reset_y)
         joins[device.drain] = x
         resets.append((placed, sign))
 
     # Input joins: drain track above to gate track below
+    # Both joins span all track levels and all input tracks run from join to join. INA and INB then have the same
+    # length beside RST and OUT and the same crossings, which the reset edge needs to within a few hundredths of fF.
+    span = (min(joins.values()) - PAD / 2, max(joins.values()) + PAD / 2)
+    top, bottom = row.levels["above"][-1], row.levels["below"][-1]
     for net, x in joins.items():
         high, low = row.track(net, "above"), row.track(net, "below")
         for track in (high, low):
-            track.left, track.right = min(track.left, x - PAD / 2), max(track.right, x + PAD / 2)
+            track.left, track.right = span
             sheet.via1(x, track.y)
-        sheet.wire("Metal1", x, low.y, x, high.y, WIRE)
+        sheet.wire("Metal1", x, bottom, x, top, WIRE)
+        for end in (top, bottom):
+            sheet.square("Metal1", x, end, PAD)
     for track in row.above + row.below:
         track.draw(sheet)
 
@@ -190,7 +198,9 @@ def draw_lta(layout, description):
         placements[instance.name] = (instance, side, where, shift)
 
     # Booster pins to the pair
-    reset = Track(reset_net, "Metal2", reset_y, 0, 0)
+    # RST crosses in Metal3 over the free level between the gate tracks. In Metal2 beside both gate tracks it put
+    # about 5 fF on each input, and its falling edge pulled the inputs to -0.5 V.
+    reset = Track(reset_net, "Metal3", reset_y, 0, 0)
     ends = []
     for instance, side, where, shift in placements.values():
         nets = instance.nets
@@ -202,6 +212,7 @@ def draw_lta(layout, description):
         reset_x, reset_pin = where["RST"]
         reset_x = snap(reset_x + sign * TRACK / 2)
         sheet.wire("Metal2", reset_x, reset_pin, reset_x, reset_y, TRACK)
+        sheet.via2(reset_x, reset_y)
         ground_x, ground_y = where["VSS"]
         wall = ring.centre.left if sign < 0 else ring.centre.right
         sheet.wire("Metal2", ground_x, ground_y, wall, ground_y, TRACK)
@@ -221,7 +232,7 @@ def draw_lta(layout, description):
     for instance, side, where, shift in placements.values():
         centre = booster.ring.centre.center().x
         x = shift + centre if side == "left" else shift - centre
-        sheet.wire("Metal2", x - SUPPLY_PAD / 2, supply_y, x + SUPPLY_PAD / 2, supply_y, TRACK)
+        sheet.wire("Metal2", x - STACK_PAD / 2, supply_y, x + STACK_PAD / 2, supply_y, TRACK)
         sheet.via1(x, supply_y)
         sheet.via2(x, supply_y)
         supply_x.append(x)
@@ -234,7 +245,7 @@ def draw_lta(layout, description):
         first.drain: ("Metal2", joins[first.drain], row.track(first.drain, "above").y),
         second.drain: ("Metal2", joins[second.drain], row.track(second.drain, "above").y),
         first.source: ("Metal2", middle, rise.y),
-        reset_net: ("Metal2", middle, reset_y),
+        reset_net: ("Metal3", middle, reset_y),
         booster_nets["VREF"]: ("Metal3", middle, reference_y),
         booster_nets["VDD"]: ("Metal3", middle, supply_y),
         ground: ("Metal1", middle, ring.centre.bottom),

@@ -244,7 +244,11 @@ def pair_row(sheet, first, second, dummies=(), x=0.0, y=0.0, above=None, below=N
     Each unit is two fingers with its drain in the middle and the common source at both edges, so each drain net
     gets the same number of interior strips. A dummy shares the end unit's source strip. Gate contacts and one
     Metal2 track for each gate net lie below the row, and one Metal2 track for each strip net above it. The lists
-    above and below order the tracks from the row outwards; None keeps a level free for the caller."""
+    above and below order the tracks from the row outwards; None keeps a level free for the caller.
+
+    Every strip and every gate contact runs its Metal1 out to the farthest track level, beyond its own via, so
+    that each net crosses the tracks of the others the same number of times. The extracted lta cell needs its two
+    inputs matched to a few hundredths of fF against the reset edge."""
     if first.kind != second.kind or first.source != second.source:
         raise ValueError(f"{first.name} and {second.name} must be of one kind with a common source")
     if len(dummies) not in (0, 2):
@@ -274,6 +278,7 @@ def pair_row(sheet, first, second, dummies=(), x=0.0, y=0.0, above=None, below=N
     missing = {unit.gate for unit in units} - set(below)
     if missing:
         raise ValueError(f"no track below the row for {sorted(missing)}")
+    deepest = min(below.values())
     vias_below = {net: [] for net in below}
     for unit, device in zip(row.units, units):
         centre = unit.strips[1]
@@ -281,8 +286,8 @@ def pair_row(sheet, first, second, dummies=(), x=0.0, y=0.0, above=None, below=N
                   unit.gates[-1].right, y - BAR_TO_ACTIV)
         sheet.poly_contact(centre, contact_y, (PAD, PAD))
         track_y = below[device.gate]
-        if track_y != contact_y:
-            sheet.wire("Metal1", centre, contact_y, centre, track_y, PAD)
+        if deepest != contact_y:
+            sheet.wire("Metal1", centre, contact_y, centre, deepest, PAD)
         sheet.via1(centre, track_y)
         vias_below[device.gate].append(centre)
     for placed_dummy, dummy in zip(row.dummies, dummies):
@@ -305,10 +310,12 @@ def pair_row(sheet, first, second, dummies=(), x=0.0, y=0.0, above=None, below=N
     above_nets = list(dict.fromkeys((above or [common, first.drain, second.drain]) + [net for _, net in strip_nets]))
     row.levels["above"] = [snap(row.top + TRACK_RISE + index * TRACK_PITCH) for index in range(len(above_nets))]
     above = {net: level for net, level in zip(above_nets, row.levels["above"]) if net is not None}
+    highest = max(above.values())
     vias_above = {net: [] for net in above}
     for strip, net in sorted(strips.items()):
         middle = y + min(part.height for part in placed if part.left <= strip <= part.right) / 2
-        sheet.wire("Metal1", strip, middle, strip, above[net], WIRE)
+        sheet.wire("Metal1", strip, middle, strip, highest, WIRE)
+        sheet.square("Metal1", strip, highest, PAD)
         sheet.via1(strip, above[net])
         vias_above[net].append(strip)
 
