@@ -24,6 +24,7 @@ build/gds/%.gds: build/sizes.json $(SOURCES)
 test: all
 	$(PYTHON) -m pytest -q tests
 	for block in $(BLOCKS); do signoff run signoff/$$block.toml || exit 1; done
+	$(PYTHON) -m rodmin.extracted build/signoff/lta/netlists/lta.spice build/sizes.json
 
 clean:
 	rm -rf build

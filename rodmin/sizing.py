@@ -396,6 +396,7 @@ def study(pdk_mismatch=None):
     faulty = effective_capacitance(node_capacitances(sizes, tt, voltages, vref, "pair_double_width"))
     mirror = fixture_capacitance(tt, 0.5 * decisions["tt"])
     figures["node_capacitance_ff"] = {side: value * 1e15 for side, value in clean.items()}
+    figures["pair_double_width_change_ff"] = {side: (faulty[side] - clean[side]) * 1e15 for side in ("INA", "INB")}
     figures["fixture_capacitance_ff"] = mirror * 1e15
     figures["pair_double_width"] = {}
     for load_name, extra in (("cell", 0.0), ("bench", mirror)):
