@@ -10,9 +10,16 @@ from rodmin import sizing
 INPUTS = ("INA", "INB")
 CAPACITOR = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)\s*$")
 
+# Magic names the nodes of a net split by its resistance NET__label<n>x<node>.
+SUBNODE = "__label"
+
 
 class ExtractionError(ValueError):
     pass
+
+
+def net_of(node):
+    return node.split(SUBNODE, 1)[0]
 
 
 def couplings(text, cell):
@@ -31,7 +38,7 @@ def couplings(text, cell):
             match = CAPACITOR.match(line.strip())
             if not match:
                 raise ExtractionError(f"line {number}: capacitor not understood: {line.strip()}")
-            a, b, value = match.group(1), match.group(2), float(match.group(3))
+            a, b, value = (net_of(match.group(1)), net_of(match.group(2)), float(match.group(3)))
             if value < 0:
                 raise ExtractionError(f"line {number}: negative capacitance {value}")
             key = tuple(sorted((a, b)))

@@ -78,3 +78,9 @@ def test_subcircuit_without_capacitors_fails():
 def test_missing_file_fails(tmp_path):
     with pytest.raises(SystemExit, match="missing"):
         extracted.main([str(tmp_path / "lta.spice"), str(tmp_path / "sizes.json")])
+
+
+def test_subnodes_of_a_resistive_net_add_to_their_net():
+    wires = extracted.wiring(extracted.couplings(read("extracted_lta_rc.spice"), "lta"))
+    assert wires["INA"] == pytest.approx(5.5e-15)
+    assert wires["INB"] == pytest.approx(4e-15)
