@@ -45,13 +45,13 @@ Note that the reset edge makes the layout of the inputs critical. RST swings the
 
 | coupling (fF) | first layout, INA / INB | this layout, INA / INB |
 |---|---|---|
-| to RST | 3.31 / 3.96 | 0.68 / 0.67 |
+| to RST | 3.31 / 3.96 | 0.70 / 0.70 |
 | to OUT | 3.94 / 3.21 | 5.03 / 5.04 |
 | to VREF | 1.15 / 0.89 | 1.23 / 0.90 |
 | to VDD | 0.48 / 0.70 | 0.50 / 0.88 |
 | all wiring except INA to INB | 12.30 / 12.15 | 11.75 / 11.79 |
 
-The couplings are those of the Magic extraction in signoff's pex step. The first layout's figures are from the lta run at commit 684a3d7 and the present figures from the lta run at commit d467aa7. Note that an intermediate layout, which was not committed, with RST still in Metal2 between the gate tracks balanced the inputs (5.07 fF each) but pulled both inputs to −0.51 V when RST fell, against −0.125 V with RST in Metal3. That was seen in the resolve_low deck at ss_cold, and the larger input then took 333 ns instead of 218 ns to reach 0.8 V at 0.1 µA. The VREF and VDD couplings are still unequal by about 0.35 fF in opposite directions. Both nets are static, and offset_nominal is now 0.12 %.
+The couplings are those of the Magic extraction in signoff's pex step, summed over the nodes of each net. The first layout's figures are from the lta run at commit 684a3d7 and the present figures from the lta run at commit 43a2297. Note that an intermediate layout, which was not committed, with RST still in Metal2 between the gate tracks balanced the inputs (5.07 fF each) but pulled both inputs to −0.51 V when RST fell, against −0.125 V with RST in Metal3 at commit c33392c. That was seen in the resolve_low deck at ss_cold, and the larger input then took 333 ns instead of 218 ns to reach 0.8 V at 0.1 µA. The VREF and VDD couplings are still unequal by about 0.35 fF in opposite directions. Both nets are static, and offset_nominal is now 0.12 %.
 
 ## Benches
 
@@ -69,20 +69,20 @@ The settle bench runs a first comparison with INA at 20 µA and INB at 10 µA, t
 
 ## Specification
 
-The table below is signoff's spec/table.md from `bash .ci/run` on a clean clone of commit d467aa7. All rows are measured on the extracted netlist. The offset rows without a sample count are judged at all five corners, and the Monte Carlo rows on 40 fixed-seed samples at tt.
+The table below is signoff's spec/table.md from `bash .ci/run` on a clean clone of commit 43a2297. All rows are measured on the netlist that Magic extracted with wiring capacitance and resistance. The offset rows without a sample count are judged at all five corners, and the Monte Carlo rows on 40 fixed-seed samples at tt.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| input-referred offset of one cell at 5 uA, 40-run fixed-seed Monte Carlo | at most 5 | 0.61934 | % | tt, sigma of 40 samples | 0.61934 | 0.61934 | met |
-| systematic offset plus and minus three sigma, from the same Monte Carlo | at least -15, at most 15 | 2.2115 | % | tt, 3sigma of 40 samples | -1.5045 | 2.2115 | met |
+| input-referred offset of one cell at 5 uA, 40-run fixed-seed Monte Carlo | at most 5 | 0.61561 | % | tt, sigma of 40 samples | 0.61561 | 0.61561 | met |
+| systematic offset plus and minus three sigma, from the same Monte Carlo | at least -15, at most 15 | 2.2062 | % | tt, 3sigma of 40 samples | -1.4875 | 2.2062 | met |
 | systematic input-referred offset at 5 uA without mismatch, at every corner | at least -1, at most 1 | 0.11719 | % | tt | 0.11719 | 0.11719 | met |
-| ohmic drop from the selected input to the output at 10 uA | at most 0.1 | 0.028941 | V | ss_hot | 0.010935 | 0.028941 | met |
-| RESET low to both inputs settled at 10 uA, boosters active | at most 100 | 9.325 | ns | ss_hot | 7.1719 | 9.325 | met |
-| supply current while RESET is high | at most 1 | 8.9321e-05 | uA | ff_hot | 4.1307e-09 | 8.9321e-05 | met |
-| input-referred offset sigma of 1 % | at most 1 | 0.61934 | % | tt, sigma of 40 samples | 0.61934 | 0.61934 | met (stretch) |
+| ohmic drop from the selected input to the output at 10 uA | at most 0.1 | 0.029097 | V | ss_hot | 0.011092 | 0.029097 | met |
+| RESET low to both inputs settled at 10 uA, boosters active | at most 100 | 9.325 | ns | ss_hot | 7.1721 | 9.325 | met |
+| supply current while RESET is high | at most 1 | 8.9315e-05 | uA | ff_hot | 4.2986e-09 | 8.9315e-05 | met |
+| input-referred offset sigma of 1 % | at most 1 | 0.61561 | % | tt, sigma of 40 samples | 0.61561 | 0.61561 | met (stretch) |
 | wrong decisions at 0.1 uA with the larger input 10 % above the smaller, both orders | at most 0 | 0 |  | tt | 0 | 0 | met (stretch) |
 | LTA cell with both boosters, dummies and guard ring | at most 250 | 243.19 | um2 | the bounding box of lta | 243.19 | 243.19 | met (stretch) |
-| input-referred offset sigma of one cell at 5 uA, the cell's share of the mismatch budget | at most 1.5 | 0.61934 | % | tt, sigma of 40 samples | 0.61934 | 0.61934 | met |
+| input-referred offset sigma of one cell at 5 uA, the cell's share of the mismatch budget | at most 1.5 | 0.61561 | % | tt, sigma of 40 samples | 0.61561 | 0.61561 | met |
 
 The last row is the project's own (offset_sigma_budget in signoff/lta.toml), from the mismatch budget of the second review's case 1 in docs/review.md. offset_nominal came out at 0.117 % at every corner, which is within two bisection steps of zero. drc, lvs and pex passed for both cells in the same run.
 
@@ -98,7 +98,7 @@ The fault is caught at every corner of the same run. The sizing study predicts +
 
 ## Run times
 
-The lta run (`signoff run signoff/lta.toml`) took 47 s of wall time on this machine's 8 cores at commit c33392c. In the clean-clone run of commit d467aa7, drc took 11 s, lvs and pex 1 s each, spec 27 s and the fault 13 s, and the whole `bash .ci/run` took 1 min 50 s with the package installation, the sizing study, the drawing and the 48 unit tests (19 s) included. One ngspice run of each deck took the times below on one thread, measured with four decks running side by side on the extracted cell.
+The lta run (`signoff run signoff/lta.toml`) took 52 s of wall time on this machine's 8 cores at commit 43a2297. In the clean-clone run of the same commit, drc took 14 s, lvs 1 s, pex 2 s, spec 38 s and the fault 18 s, and the whole `bash .ci/run` took 2 min 0 s with the package installation, the sizing study, the drawing and the 49 unit tests (19 s) included. One ngspice run of each deck took the times below on one thread, measured at commit c33392c with four decks running side by side on the cell extracted without resistance.
 
 | bench | runs in the lta run | time per run (s) |
 |---|---|---|

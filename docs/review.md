@@ -1,6 +1,6 @@
 # Review table
 
-This table follows each hazard of the design review of the architecture (R1 to R9), the cases of the second review of the plan (C1 to C4) and the hazards that the project found itself (P1 onwards) to the test or run that covers it. A state of open means that the covering part is not built yet, and its row stands in signoff/pending. The lta figures are from `bash .ci/run` on a clean clone of commit d467aa7, as docs/lta.md gives them.
+This table follows each hazard of the design review of the architecture (R1 to R9), the cases of the second review of the plan (C1 to C4) and the hazards that the project found itself (P1 onwards) to the test or run that covers it. A state of open means that the covering part is not built yet, and its row stands in signoff/pending. The lta figures are from `bash .ci/run` on a clean clone of commit 43a2297, as docs/lta.md gives them.
 
 ## Design review
 
@@ -14,7 +14,7 @@ This table follows each hazard of the design review of the architecture (R1 to R
 | R6 | a frozen tree voids the run instead of failing | errors from WIN sampled at the read time in the tree. In the lta settle bench a wrong or missing decision reports the whole 150 ns window. | lta bench built, tree open |
 | R7 | omitted compare device gives at most a tie | fault compare_device_omitted in the ternary cell, pattern built to expose it | open, the CAM is not built |
 | R8 | booster reference and memory carried between comparisons | settle bench of lta with two comparisons back to back at reset_high_ns (25 ns), judging the second. VREF is a bench source here, so its decoupling belongs to the tree. | lta met, the reference generator open |
-| R9 | CI time not derived from runs and cases | bench times of lta in docs/lta.md, one thread for every ngspice run made by rodmin.spice | lta timed (47 s for the whole lta run), the tree and CAM budgets open |
+| R9 | CI time not derived from runs and cases | bench times of lta in docs/lta.md, one thread for every ngspice run made by rodmin.spice | lta timed (52 s for the whole lta run), the tree and CAM budgets open |
 
 ## Second review
 
