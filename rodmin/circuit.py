@@ -1,8 +1,15 @@
 """Cells described once as devices, nets and sub-cell instances, and written as SPICE subcircuits."""
 
+import re
 from dataclasses import dataclass, field
 
 MODELS = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
+NET = re.compile(r"[A-Za-z_][\w\[\]<>.]*")
+
+
+def plain_net(owner, port, net):
+    if not isinstance(net, str) or not NET.fullmatch(net):
+        raise ValueError(f"{owner}: {port} = {net!r} is not a net name")
 
 
 @dataclass
@@ -21,6 +28,10 @@ class Device:
     def model(self):
         return MODELS[self.kind]
 
+    def __post_init__(self):
+        for port, net in zip(("drain", "gate", "source", "bulk"), self.nets):
+            plain_net(self.name, port, net)
+
     @property
     def nets(self):
         return (self.drain, self.gate, self.source, self.bulk)
@@ -31,6 +42,12 @@ class Instance:
     name: str
     cell: "Cell"
     nets: dict
+
+    # ngspice can drop m= on a subcircuit without a word, so an instance takes no
+    # multiplier in any form. A cell that needs two copies repeats the instance.
+    def __post_init__(self):
+        for port, net in self.nets.items():
+            plain_net(self.name, port, net)
 
 
 @dataclass
@@ -75,7 +92,7 @@ def subcircuit(cell):
     lines = [f".subckt {cell.name} {' '.join(cell.ports)}"]
     for device in cell.devices:
         lines.append(f"X{device.name} {' '.join(device.nets)} {device.model} "
-                     f"w={micron(device.w)} l={micron(device.l)} ng={device.fingers} m=1")
+                     f"w={micron(device.w)} l={micron(device.l)} ng={device.fingers}")
     for instance in cell.instances:
         nets = " ".join(instance.nets[port] for port in instance.cell.ports)
         lines.append(f"X{instance.name} {nets} {instance.cell.name}")

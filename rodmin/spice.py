@@ -91,8 +91,10 @@ def parse(text, names):
     return found
 
 
-def run(text, names, timeout=120):
-    """Run one deck in batch mode in a fresh folder and return the printed results asked for."""
+def run(text, names):
+    """Run one deck in batch mode in a fresh folder and return the printed results asked for.
+    A run is bounded by its own stop time and step, and has no wall-clock limit, so that a slow
+    or busy machine gives the same result as a fast one."""
     program = shutil.which("ngspice")
     if program is None:
         raise SpiceError("ngspice is not on PATH")
@@ -102,11 +104,8 @@ def run(text, names, timeout=120):
         Path(folder, ".spiceinit").write_text(spiceinit())
         Path(folder, "deck.sp").write_text(text)
         environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
-        try:
-            done = subprocess.run([program, "-b", "deck.sp"], cwd=folder, env=environment,
-                                  capture_output=True, text=True, timeout=timeout)
-        except subprocess.TimeoutExpired:
-            raise SpiceError(f"ngspice ran longer than {timeout} s") from None
+        done = subprocess.run([program, "-b", "deck.sp"], cwd=folder, env=environment,
+                              capture_output=True, text=True)
 
     log = done.stdout + done.stderr
     if done.returncode != 0:

@@ -82,3 +82,23 @@ def test_repeated_names_fail():
     device = Device("M1", "nmos", "A", "A", "A", "A", 1.0, 1.0)
     with pytest.raises(ValueError):
         subcircuit(Cell("bad", ["A"], devices=[device, device]))
+
+
+def test_netlist_has_no_multiplier():
+    for name in cells.CELLS:
+        for words in lines(netlist(cells.build(name, SIZES))):
+            assert not any(word.lower().startswith("m=") for word in words), words
+
+
+def test_instance_refuses_a_multiplier():
+    boost = cells.build("booster", SIZES)
+    nets = {port: port for port in boost.ports}
+    with pytest.raises(ValueError, match="not a net name"):
+        Instance("B", boost, nets | {"VSS": "VSS m=2"})
+    with pytest.raises(TypeError):
+        Instance("B", boost, nets, m=2)
+
+
+def test_device_refuses_a_garbled_net():
+    with pytest.raises(ValueError, match="not a net name"):
+        Device("M1", "nmos", "A m=2", "A", "A", "A", 1.0, 1.0)

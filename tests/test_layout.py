@@ -83,7 +83,7 @@ print("FACTS " + json.dumps({"ptap": ring_facts("ptap"), "ntap": ring_facts("nta
 def facts(tmp_path_factory):
     script = tmp_path_factory.mktemp("layout") / "probe.py"
     script.write_text(f"ROOT = {str(ROOT)!r}\nSIZES = {SIZES!r}\n" + PROBE)
-    done = subprocess.run(["klayout", "-zz", "-r", str(script)], capture_output=True, text=True, timeout=300,
+    done = subprocess.run(["klayout", "-zz", "-r", str(script)], capture_output=True, text=True,
                           env=os.environ | {"KLAYOUT_PATH": str(KIT)})
     found = [line for line in done.stdout.splitlines() if line.startswith("FACTS ")]
     assert found, done.stdout + done.stderr
