@@ -5,6 +5,7 @@ export PDK := ihp-sg13g2
 
 CELLS := booster lta
 BLOCKS := lta
+CROSSINGS := lta
 SOURCES := $(wildcard rodmin/*.py rodmin/layout/*.py)
 
 all: build/sizes.json $(CELLS:%=build/spice/%.spice) $(CELLS:%=build/gds/%.gds)
@@ -26,10 +27,15 @@ test: all
 	for block in $(BLOCKS); do signoff run signoff/$$block.toml || exit 1; done
 	$(PYTHON) -m rodmin.extracted build/signoff/lta/netlists/lta.spice build/sizes.json
 
+# Corner crossings of each block, outside CI. Every block is run, and the
+# target fails afterwards if any of them failed.
+crossings: all
+	status=0; for block in $(CROSSINGS); do signoff run signoff/$$block-crossings.toml || status=1; done; exit $$status
+
 clean:
 	rm -rf build
 
-.PHONY: all sizes test clean
+.PHONY: all sizes test crossings clean
 
-docs/lta_layout.png: build/gds/lta.gds rodmin/layout/picture.py
+doc/lta_layout.png: build/gds/lta.gds rodmin/layout/picture.py
 	$(KLAYOUT) -zz -r rodmin/layout/picture.py -rd gds=$< -rd output=$@
