@@ -1,3 +1,6 @@
+import inspect
+from pathlib import Path
+
 import pytest
 
 from rodmin import spice
@@ -39,3 +42,9 @@ def test_wrong_kit_has_no_models(monkeypatch):
     monkeypatch.setattr(spice, "KIT", "nokit")
     with pytest.raises(spice.SpiceError, match="nokit"):
         spice.models(spice.corners()["tt"])
+
+
+def test_runs_have_no_wall_clock_limit():
+    assert "timeout" not in inspect.signature(spice.run).parameters
+    for source in Path(spice.__file__).parent.rglob("*.py"):
+        assert "timeout" not in source.read_text(), source

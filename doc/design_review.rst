@@ -1,0 +1,310 @@
+Design review table
+===================
+
+This is the project's review table. It has one row for each hazard of the design review of the architecture (R1 to R9), each later case (C1 to C4), each case of the review of the changed plan (D1 to D8), the survivors of the random fault draw (S1), and each hazard that the project found itself (P1 onwards). Every row gives the failing case, its severity, the fix or the reason for none, the test or run that covers it, and its state.
+
+A state of open means that the covering part is not built yet, and the part stands in signoff/pending under the name given. The lta figures come from two runs. The specification run is ``bash .ci/run`` on a clean clone of commit 43a2297, as doc/lta.md gives it, and the crossing run is ``make crossings`` at commit 548ac2d, as doc/lta.md gives it under Corner crossings.
+
+Severity
+--------
+
+=========  =====================================================================
+severity   meaning
+=========  =====================================================================
+high       a wrong pick, a wrong read, or a fault or defect that escapes its row
+medium     a figure, a budget or a measurement that can be wrong while the
+           block still works
+low        a gap in a document, a list or the project's process
+=========  =====================================================================
+
+Design review of the architecture
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 24 7 20 18 12
+
+   * - id
+     - hazard
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+     - state
+   * - R1
+     - wider-M1 fault hidden by its own gate capacitance
+     - At 5 µA and tt, M1 at twice its W moved the trip by +18 % with no node load, but only by +3 %, −1.4 % or −4.3 % with 20 fF to 150 fF on each input, inside the ±15 % of offset_3sigma.
+     - high
+     - The locked row offset_nominal holds the offset without mismatch within ±1 % at every corner, and the fault pair_double_width aims at it. The sizing study predicts the shift from the drive and the capacitance term at the drawn node capacitance.
+     - fault pair_double_width in signoff/lta.toml, the prediction in rodmin/sizing.py and rodmin/extracted.py, tests/test_sizing.py
+     - Caught at all five locked corners (+9.6 % to +21.6 %) and at all 19 corners of the crossing run (+9.3 % to +21.6 %). The prediction is off by a factor of 2.0 (P3).
+   * - R2
+     - fixed stagger against selection at 1 µA and settling in 100 ns
+     - A layer-1 decision at 1 µA took 19.5 ns at ss_cold, and a rejected node at 1 µA against 1.1 µA took 70 ns to 220 ns to reach 1.5 V, so three fixed delays exceed 100 ns before layer 4 starts.
+     - high
+     - A self-timed stagger releases RST[k+1] when every cell of layer k has one input above the detection threshold.
+     - select and settle benches of tree16
+     - open (tree16:\*)
+   * - R3
+     - VREF ladder in the wrong sense, booster leakage into selected nodes
+     - At ss_cold, a loser of 18 µA against 19.8 µA meeting at layer 4 left a layer-1 selected leaf near 1.2 V while layer 4 decided, and the plan's ladder made VREF[1] the lowest.
+     - high
+     - VREF falls from layer 1 to layer 4, or one reference meets the layer-1 bound. The bound is taken from the measured knee and the measured selected-node peak (D1).
+     - The layer-1 bound of the sizing study (1.463 V at ss_hot and 20 µA, vref_layer1 1.6 V). The knee row, the bound of each layer and the transient test of the peak node against VREF are still to be built.
+     - The layer-1 bound from the formula is met, but D1 shows that the booster it assumes is soft. Open.
+   * - R4
+     - exact ties in the tree and the CAM
+     - A cell decided 11 ns after reset at a 10 % split and 46 ns at an exact tie, so a late subtree looks smaller at the next layer and can be picked over the loser. A fully masked key ties every row.
+     - high
+     - Tied siblings with a 0.1 % split in both orders in the select bench, a set-valued nearest row in rodmin.nearest, and tied-minimum and fully masked searches in the pattern.
+     - select bench of tree16, pattern bench and rodmin.nearest of tcam16x8
+     - open (tree16:\*, tcam16x8:\*)
+   * - R5
+     - settle measured where a layout fault can't probe, or against creeping nodes
+     - Under a layout fault only labelled top-cell nets can be probed, and inner rejected nodes that stall below VDD count as settled when judged against the end of the run.
+     - high
+     - Settled is judged against the rails on the IN and WIN ports and on labelled inner nodes.
+     - settle bench of lta on the ports INA, INB and OUT, and the settle bench of tree16 with the booster_gate_tied_off fault
+     - Met for lta (9.3 ns worst at ss_hot, 9.5 ns worst over the crossings at fs_hot_3v0). Open for the tree.
+   * - R6
+     - a frozen tree voids the run instead of failing
+     - With the stagger reversed, layer 4 is released first, never reports, and every WIN stays high, so a crossing measure fails and voids the run.
+     - high
+     - Errors are counted from WIN sampled at a fixed read time, and settle_ns is the window length unless WIN ends one-hot on the expected row.
+     - settle bench of lta (a wrong or missing decision reports the whole 150 ns window), select bench and fault reset_stagger_reversed of tree16
+     - lta bench built. Open for the tree.
+   * - R7
+     - an omitted compare device gives at most a tie
+     - With one device missing in one cell instance, the affected row loses at most one unit and can only tie the true nearest row.
+     - high
+     - The fault removes the device from the ternary cell itself, and the pattern has a search in which the faulted rows come nearer than the true nearest row by two units or more.
+     - fault compare_device_omitted, pattern bench of tcam16x8
+     - open (tcam16x8:\*)
+   * - R8
+     - booster reference and memory carried between comparisons
+     - A reference of about 1 MΩ with 0.2 pF and 15 booster gates rose from 1.0 V to 2.09 V during a comparison and started the next at 0.85 V after a 50 ns reset.
+     - high
+     - The reference carries decoupling or a gated driver sized from the booster gate charge, and the select and settle benches judge the second of two comparisons at the shortest RESET-high time.
+     - settle bench of lta (two comparisons at reset_high_ns, 25 ns). VREF is a bench source in the lta benches, so the reference belongs to the tree.
+     - Met for lta. The reference generator is open (tree16:\*).
+   * - R9
+     - CI time not derived from runs and cases
+     - A select bench of 128 or more transients on an extracted tree16 takes 15 minutes or more a run, over many corners and faults.
+     - medium
+     - Budgets derived from runs × cases × measured time per case, one thread for every ngspice run, chained select cases.
+     - bench times in doc/lta.md, one thread in rodmin.spice and in signoff
+     - lta timed. The tree16 and tcam16x8 budgets are open.
+
+Later cases
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 24 7 20 18 12
+
+   * - id
+     - hazard
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+     - state
+   * - C1
+     - normal mismatch picks the wrong row
+     - The locked rows allow 5 % offset sigma, while the tree must separate a 10 % step, which is then only two sigma.
+     - high
+     - One mismatch budget against the 10 % step at four sigma. The LTA cell's share is 1.5 %, and the tree and the CAM count wrong picks under fixed-seed mismatch.
+     - own row offset_sigma_budget in signoff/lta.toml, and own rows of tree16 and tcam16x8 still to be written
+     - Met for lta (0.62 %). Open for the tree and the CAM.
+   * - C2
+     - memory of the previous decision hidden by equal currents
+     - With the same currents in both comparisons, a RESET-high time of 0.3 ns still passed the lta settle deck at ss_cold.
+     - high
+     - In the first comparison the judged loser carries 20 µA and the judged runner-up is the least input.
+     - settle bench of lta. On the extracted cell at ss_cold, 0.3 ns and 1 ns of RESET high gave a wrong second decision and 3 ns passed.
+     - Fixed for lta. Open for the tree.
+   * - C3
+     - an unused row ties or beats a used row under masked key bits
+     - A row stored as (1, 1) mismatches only on unmasked bits, so with bits masked it can tie a used row and win.
+     - high
+     - A valid bit per row sinks one more unit when clear, and an unused winner counts as a search error.
+     - pattern bench of tcam16x8
+     - open (tcam16x8:\*)
+   * - C4
+     - no read time for WIN
+     - Without one published read time, a bench can wait as long as it likes.
+     - medium
+     - One t_read for 1 µA to 20 µA with ties, a shortest RESET-high time and a shortest SEARCH-to-RESET time, used by every bench, model and view.
+     - The shortest RESET-high time of the lta cell is reset_high_ns of the study (25 ns). The read time belongs to the tree.
+     - open (tree16:\*)
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 24 7 20 18 12
+
+   * - id
+     - hazard
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+     - state
+   * - D1
+     - soft booster leaks into selected nodes
+     - The landed booster runs a tail of 15 µA to 47 µA with its pair in strong inversion. It passes 10 nA at 0.70 V with VREF at 1.6 V (tt), while a layer-1 selected node peaks at 0.76 V to 1.0 V. The leak on the loser's path reached 9 % at ff 125 °C and 14 % at sf.
+     - high
+     - A booster with a weak-inversion pair and a controlled tail, VREF bound from the measured knee and peak, and the leak's mismatch in the budget.
+     - booster bench and knee row of lta, to be built. No lta row sees the leak, because a lone cell's selected node sits one drop above VSS, and the crossing run at sf and fs passed every lta row.
+     - open (rodmin:survivor:booster_pair_width, tree16:\*)
+   * - D2
+     - a row on the booster's half-tail point passes a soft booster
+     - The half point stays within 16 mV of VREF at every corner, while the knee lies 0.5 V to 1.1 V below it.
+     - high
+     - The row holds the knee (0.01·Iin for 1 µA and 20 µA) above the highest selected-node voltage.
+     - knee row of lta, to be built
+     - open
+   * - D3
+     - the valid bit has no column, driver, sense or port
+     - The bit powers up undefined, so a matching row with a clear bit ties a valid one-miss row and the search check can't tell why.
+     - high
+     - A 17th bit column written and read as D[16] and Q[16], every row written before the first search, the bit modelled in rodmin.nearest.
+     - pattern bench of tcam16x8
+     - open (tcam16x8:\*)
+   * - D4
+     - the select row as first planned does not fit its budget
+     - 1,280 comparisons over five corners, 36 thread-minutes at the cheapest and about 140 in practice, against 20 minutes.
+     - medium
+     - Budgets in thread-minutes over the cores, chained cases, a time step tied to the slew, fewer chosen select_low positions.
+     - select bench of tree16 and its timing in doc/tree16.md
+     - open (tree16:\*)
+   * - D5
+     - own checks that fail when they find nothing
+     - A check that demands an N+ area outside NWell or a pair would fail the booster, and every cell would fail the TopMetal2 clause.
+     - medium
+     - Each cell declares what each check must find, and LU.b is judged on blocks and on cells with their own ties.
+     - rodmin/checks, to be built
+     - open (rodmin:unbuilt:check/matching, rule_lu_b, rule_wide_metal_space)
+   * - D6
+     - the kit's LU.b passes a long N+ strip tied at one end
+     - The kit's deck grows the ties in octagon steps and flags only an N+ shape that touches no grown tie.
+     - medium
+     - The own rule is stricter by design and says so, and its comparison case is worked by hand.
+     - rodmin/checks, to be built
+     - open (rodmin:unbuilt:check/rule_lu_b)
+   * - D7
+     - one t_read in Liberty tells STA that WIN holds after RESET rises
+     - Rejected WIN outputs rise within 0.1 ns of the rising RESET.
+     - medium
+     - Two arcs from RESET per corner.
+     - Liberty views, to be written
+     - open (rodmin:unbuilt:views/liberty)
+   * - D8
+     - one reference for all layers is kicked by 30 booster gates
+     - 67 fC to 86 fC left the reference on each RESET edge, which needs 8.6 pF for a 10 mV dip or 86 ns to recharge from the idle budget.
+     - high
+     - A driver on while RESET is low, or a capacitor sized from the measured charge, the shortest RESET-high time from it, and a bench on VREF at every falling RESET.
+     - the reference's load in the sizing study, the select and settle benches of tree16
+     - open (tree16:\*)
+
+Random fault draw
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 24 7 20 18 12
+
+   * - id
+     - hazard
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+     - state
+   * - S1
+     - an unequal booster pair passes every lta row
+     - In the draw with seed 91223, booster M5 at half and at twice its W and M6 at half its W passed every lta row, because both inputs carry the same booster and no row sees its switching point. M2 at 1.5 times its L failed the offset rows, and M2 with its gate on its own drain stopped the sizing study.
+     - high
+     - The knee row of D2, and the fault booster_pair_unequal aimed at it.
+     - knee row and fault booster_pair_unequal, to be built
+     - open (rodmin:survivor:booster_pair_width)
+
+Found in the project
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 24 7 20 18 12
+
+   * - id
+     - hazard
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+     - state
+   * - P1
+     - unequal coupling from RST to INA and INB
+     - The first drawn layout had 3.31 fF from INA to RST against 3.96 fF from INB, and offset_nominal was +5.0 % to +6.1 % over the corners.
+     - high
+     - Equal track spans and crossings for both inputs, and RST in Metal3 over the free level. The rules are in doc/lta.md under Layout.
+     - offset_nominal row of lta on the extracted netlist
+     - Fixed. offset_nominal is 0.12 % at every locked corner and crossing.
+   * - P2
+     - RST coupling pulls both inputs below VSS when RST falls
+     - With RST in Metal2 between the gate tracks both inputs fell to −0.51 V, and at 0.1 µA the larger input took 333 ns instead of 218 ns to reach 0.8 V at ss_cold.
+     - medium
+     - RST in Metal3 (−0.125 V at ss_cold).
+     - resolve_low stretch row of lta
+     - Fixed. resolve_low is met at every locked corner and crossing.
+   * - P3
+     - the study's pair_double_width prediction is about twice the measured shift
+     - +29.8 % predicted at the drawn node capacitance against +15.2 % measured at tt. On the schematic the factor is 1.9.
+     - medium
+     - None yet. The sign and the order of magnitude are right, and the cause of the factor is for the sizing issue to find.
+     - tests/test_sizing.py holds the schematic ratio between 0.5 and 2 (0.54 now)
+     - open (rodmin:unbuilt:sizing)
+   * - P4
+     - the lta benches were never run at the corner crossings
+     - The locked corners hold process, supply and temperature together, so a failure at ss with 3.6 V, ff with 3.0 V, sf or fs, or the res and cap corners against the opposite devices would not show.
+     - medium
+     - signoff/lta-crossings.toml adds 14 crossing corners to the lta configuration, and ``make crossings`` runs it outside CI.
+     - the crossing run of doc/lta.md
+     - Fixed for lta. Every row is met at every crossing. Open for tree16 and tcam16x8 (rodmin:unbuilt:crossings/tree16, crossings/tcam16x8).
+   * - P5
+     - the res and cap corners do not reach the lta cell
+     - In the crossing run, ss_cold_rc_bcs, ss_hot_rc_bcs, ff_cold_rc_wcs and ff_hot_rc_wcs gave every figure of ss_cold, ss_hot, ff_cold and ff_hot to the last printed digit. The res and cap corners select only the kit's resistor and MIM models, and the kit ships one typical interconnect description, so the extracted wiring is the same at every corner.
+     - low
+     - None for lta, which has no kit resistor or capacitor. A tree or CAM that adds a MIM decoupling capacitor or a resistor must run these crossings again, and a wiring spread is not modelled by any run.
+     - the crossing run of doc/lta.md
+     - listed
+   * - P6
+     - a wall-clock limit in rodmin.spice
+     - Every ngspice run of the study and the tests was stopped after 120 s of wall time, so a correct run on a slow or busy machine (CI may have two cores) could fail where a fast one passes.
+     - medium
+     - The limit is removed. A run is bounded by its stop time and step, and one that does not end fails through the CI time limit.
+     - test_runs_have_no_wall_clock_limit in tests/test_spice.py
+     - fixed
+   * - P7
+     - a multiplier on a subcircuit instance
+     - The netlister wrote m=1 on every device. The kit's MOS devices are subcircuits, and ngspice can drop m= on a subcircuit without a word, so a multiplier would count in LVS and vanish from the simulation.
+     - medium
+     - No m= is written. An Instance or a Device refuses a net name that carries one, and a cell repeats the instance instead.
+     - test_netlist_has_no_multiplier, test_instance_refuses_a_multiplier and test_device_refuses_a_garbled_net in tests/test_circuit.py
+     - fixed
+   * - P8
+     - the pending list was copied from an older lock
+     - signoff/pending lacked the new locked rows (the kit-rule checks, the crossings of tree16 and tcam16x8, the booster survivors), so open items were missing from the list that CI prints.
+     - low
+     - The list is copied again from the lock and narrowed. The locked rows lta:lef:\* and lta:faults:\* are dropped, because signoff fails a run in which nothing fails under a pending row, and their items stay open as rodmin:unbuilt:views/lef and rodmin:unbuilt:fault/pair_dummies_removed and guard_ring_removed.
+     - the lock and pending items of every signoff run
+     - fixed
+   * - P9
+     - the review table was not where the specification names it
+     - The table stood in docs/review.md, in Markdown, without the failing case or the severity of each row.
+     - low
+     - The documents moved to doc/, and this table replaces the old one.
+     - none, it is a document
+     - fixed

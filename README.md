@@ -8,7 +8,7 @@ The library sizes the circuit (rodmin/sizing.py), describes each cell once as de
 
 | block | cells | configuration | state |
 |---|---|---|---|
-| lta | `booster`, `lta` | signoff/lta.toml | signed off, see docs/lta.md |
+| lta | `booster`, `lta` | signoff/lta.toml | signed off, see doc/lta.md |
 | tree16 | `tree16` | signoff/tree16.limits.toml | not built yet |
 | tcam16x8 | `tcam16x8` | signoff/tcam16x8.limits.toml | not built yet |
 
@@ -32,7 +32,11 @@ On a fresh machine with the tools above, from the repository's root:
     python3 -m pip install -r requirements.txt && make
     make test
 
-The first command builds every layout and netlist from source into build/. The second runs the unit tests and `signoff run` whole on every block, which takes about 2 minutes for lta on 8 cores (docs/lta.md). `bash .ci/run` does both after installing what it needs, and prints signoff/pending at the end.
+The first command builds every layout and netlist from source into build/. The second runs the unit tests and `signoff run` whole on every block, which takes about 2 minutes for lta on 8 cores (doc/lta.md). `bash .ci/run` does both after installing what it needs, and prints signoff/pending at the end.
+
+`make crossings` runs each block once more at the corner crossings that the locked corners leave out (signoff/lta-crossings.toml). CI does not run it, and doc/lta.md gives its last run.
+
+The design documents are in doc/. doc/design_review.rst is the project's review table, with one row for each hazard and its covering test or run.
 
 ## Specification
 

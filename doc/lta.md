@@ -28,7 +28,7 @@ The cell is described once in rodmin/cells.py. rodmin/netlist.py writes build/sp
 | M6 (booster) | sg13_hv_pmos | IN | VREF | TAIL | 1 / 0.5 | 1 |
 | M7 (booster) | sg13_hv_pmos | TAIL | RST | VDD | 0.3 / 1 | 1 |
 
-The sizes come from the sizing study, which docs/sizing.md describes. MD1 and MD2 are the end dummies of the pair row. Each has one finger of the pair's size with its gate on VSS and both diffusions on OUT, so that it adds no path from an input.
+The sizes come from the sizing study, which doc/sizing.md describes. MD1 and MD2 are the end dummies of the pair row. Each has one finger of the pair's size with its gate on VSS and both diffusions on OUT, so that it adds no path from an input.
 
 ## Layout
 
@@ -84,7 +84,7 @@ The table below is signoff's spec/table.md from `bash .ci/run` on a clean clone 
 | LTA cell with both boosters, dummies and guard ring | at most 250 | 243.19 | um2 | the bounding box of lta | 243.19 | 243.19 | met (stretch) |
 | input-referred offset sigma of one cell at 5 uA, the cell's share of the mismatch budget | at most 1.5 | 0.61561 | % | tt, sigma of 40 samples | 0.61561 | 0.61561 | met |
 
-The last row is the project's own (offset_sigma_budget in signoff/lta.toml), from the mismatch budget of the second review's case 1 in docs/review.md. offset_nominal came out at 0.117 % at every corner, which is within two bisection steps of zero. drc, lvs and pex passed for both cells in the same run.
+The last row is the project's own (offset_sigma_budget in signoff/lta.toml), from the mismatch budget of the second review's case 1 in doc/design_review.rst. offset_nominal came out at 0.117 % at every corner, which is within two bisection steps of zero. drc, lvs and pex passed for both cells in the same run.
 
 ## Planted fault
 
@@ -94,7 +94,34 @@ The fault pair_double_width (tests/faults/pair_double_width.patch) doubles W of 
 |---|---|---|---|---|---|
 | offset_nominal with the fault (%) | +15.27 | +19.80 | +9.57 | +21.60 | +10.04 |
 
-The fault is caught at every corner of the same run. The sizing study predicts +29.8 % at tt with the extracted wiring of 11.75 fF on INA and 11.79 fF on INB added to the node capacitance (`python3 -m rodmin.extracted`, run by `make test`), which is a drive term of −3.2 % and a capacitance term of +33.0 %. The measured shift at tt is +15.2 %, so the model overpredicts by a factor of 2.0. On the schematic the factor was 1.9. The sign and the order of magnitude are right, but the cause of the factor has not been found, and this stands as an open weakness of the study in docs/review.md.
+The fault is caught at every corner of the same run. The sizing study predicts +29.8 % at tt with the extracted wiring of 11.75 fF on INA and 11.79 fF on INB added to the node capacitance (`python3 -m rodmin.extracted`, run by `make test`), which is a drive term of −3.2 % and a capacitance term of +33.0 %. The measured shift at tt is +15.2 %, so the model overpredicts by a factor of 2.0. On the schematic the factor was 1.9. The sign and the order of magnitude are right, but the cause of the factor has not been found, and this stands as an open weakness of the study in doc/design_review.rst (P3).
+
+## Corner crossings
+
+The locked corners hold process, supply and temperature together. We ran every lta bench once more at the crossings that the ranges allow, outside CI, with `make crossings`. signoff/lta-crossings.toml includes signoff/lta.toml and adds 14 corners, so the run repeats the locked corners, the 40-sample Monte Carlo at tt and the fault pair_double_width beside them. The table below is from that run at commit 548ac2d, on the same extracted netlist as the specification run.
+
+| corner | process | VDD (V) | temp (°C) | res, cap | offset_nominal (%) | drop (mV) | settle (ns) | idle (pA) | resolve_low errors | offset_nominal with the fault (%) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_3v6 | ss | 3.6 | −40 | wcs | 0.117 | 13.7 | 7.68 | 0.005 | 0 | +20.35 |
+| ff_hot_3v0 | ff | 3.0 | 125 | bcs | 0.117 | 24.7 | 9.23 | 80.6 | 0 | +9.34 |
+| sf_cold_3v0 | sf | 3.0 | −40 | typical | 0.117 | 13.7 | 7.78 | 0.005 | 0 | +20.12 |
+| sf_cold_3v6 | sf | 3.6 | −40 | typical | 0.117 | 13.1 | 7.07 | 0.008 | 0 | +21.21 |
+| sf_hot_3v0 | sf | 3.0 | 125 | typical | 0.117 | 28.0 | 9.03 | 67.3 | 0 | +9.57 |
+| sf_hot_3v6 | sf | 3.6 | 125 | typical | 0.117 | 25.0 | 8.68 | 75.2 | 0 | +10.59 |
+| fs_cold_3v0 | fs | 3.0 | −40 | typical | 0.117 | 12.5 | 8.33 | 0.004 | 0 | +20.43 |
+| fs_cold_3v6 | fs | 3.6 | −40 | typical | 0.117 | 11.8 | 7.73 | 0.005 | 0 | +20.90 |
+| fs_hot_3v0 | fs | 3.0 | 125 | typical | 0.117 | 25.8 | 9.53 | 52.6 | 0 | +9.34 |
+| fs_hot_3v6 | fs | 3.6 | 125 | typical | 0.117 | 22.9 | 9.33 | 59.6 | 0 | +9.88 |
+| ss_cold_rc_bcs | ss | 3.0 | −40 | bcs | 0.117 | 14.3 | 8.23 | 0.004 | 0 | +19.80 |
+| ss_hot_rc_bcs | ss | 3.0 | 125 | bcs | 0.117 | 29.1 | 9.33 | 48.2 | 0 | +9.57 |
+| ff_cold_rc_wcs | ff | 3.6 | −40 | wcs | 0.117 | 11.1 | 7.17 | 0.035 | 0 | +21.60 |
+| ff_hot_rc_wcs | ff | 3.6 | 125 | wcs | 0.117 | 21.9 | 8.88 | 89.3 | 0 | +10.04 |
+
+Every row is met at every crossing, and the fault is caught at all 19 corners of the run (+9.34 % to +21.60 %). The worst settle time of the run is 9.53 ns at fs_hot_3v0, against 9.33 ns at ss_hot among the locked corners, and the worst drop and idle current stay at the locked corners ss_hot and ff_hot. offset_nominal is 0.117 % at all 19 corners, which is 1.5 bisection steps of 0.078 %, so the bench does not resolve its change over the corners.
+
+Note that the four res and cap crossings gave every figure of ss_cold, ss_hot, ff_cold and ff_hot to the last printed digit. The res and cap corners select only the kit's resistor and MIM models, and the kit ships one typical interconnect description, so the extracted wiring is the same at every corner. The lta cell has no kit resistor or capacitor, so these crossings cannot move it. A block that adds one must run them again (P5 in doc/design_review.rst). The lta rows also cannot see the booster's leak into a selected node, which needs a tree (D1).
+
+The crossing run took 51 s of wall time on 8 cores.
 
 ## Run times
 

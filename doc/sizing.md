@@ -84,7 +84,7 @@ The fault pair_double_width doubles the W of M1 (drain INA, gate INB). Its two t
 | extra capacitance, ΔC(INB)/C − ΔC(INA)/C | +77.3 % | +71.3 % |
 | predicted shift | +74.1 % | +68.1 % |
 
-At our node capacitance the capacitance term dominates, so the fault moves the trip point of INB upwards, far outside the ±1 % window of offset_nominal. In this model the two terms would cancel only at a node capacitance of about 230 fF. The bisection in tests/test_sizing.py gives +36.5 % at tt with the bench's mirrors, so the model overpredicts the shift by a factor of 1.9. The wiring capacitance of the drawn cell is added by rodmin/extracted.py, which reads the netlist of signoff's extraction and runs after the lta run in `make test`. docs/lta.md gives that prediction and the shift measured on the extracted cell.
+At our node capacitance the capacitance term dominates, so the fault moves the trip point of INB upwards, far outside the ±1 % window of offset_nominal. In this model the two terms would cancel only at a node capacitance of about 230 fF. The bisection in tests/test_sizing.py gives +36.5 % at tt with the bench's mirrors, so the model overpredicts the shift by a factor of 1.9. The wiring capacitance of the drawn cell is added by rodmin/extracted.py, which reads the netlist of signoff's extraction and runs after the lta run in `make test`. doc/lta.md gives that prediction and the shift measured on the extracted cell.
 
 ## RESET-high time
 
