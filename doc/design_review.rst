@@ -3,7 +3,7 @@ Design review table
 
 This is the project's review table. It has one row for each hazard of the design review of the architecture (R1 to R9), each later case (C1 to C4), each case of the review of the changed plan (D1 to D8), the survivors of the random fault draw (S1), and each hazard that the project found itself (P1 onwards). Every row gives the failing case, its severity, the fix or the reason for none, the test or run that covers it, and its state.
 
-A state of open means that the covering part is not built yet, and the part stands in signoff/pending under the name given. The lta figures come from two runs. The specification run is ``bash .ci/run`` on a clean clone of commit 43a2297, as doc/lta.md gives it, and the crossing run is ``make crossings`` at commit 548ac2d, as doc/lta.md gives it under Corner crossings.
+A state of open means that the covering part is not built yet, and the part stands in signoff/pending under the name given. The lta figures come from two runs. The specification run is ``bash .ci/run`` on a clean clone of commit d19e186, as doc/lta.md gives it, and the crossing run is ``make crossings`` at commit 548ac2d, as doc/lta.md gives it under Corner crossings.
 
 Severity
 --------

@@ -32,7 +32,7 @@ On a fresh machine with the tools above, from the repository's root:
     python3 -m pip install -r requirements.txt && make
     make test
 
-The first command builds every layout and netlist from source into build/. The second runs the unit tests and `signoff run` whole on every block, which takes about 2 minutes for lta on 8 cores (doc/lta.md). `bash .ci/run` does both after installing what it needs, and prints signoff/pending at the end.
+The first command builds every layout and netlist from source into build/. The second runs the unit tests and `signoff run` whole on every block, which takes about a minute for lta on 8 cores (doc/lta.md). `bash .ci/run` does both after installing what it needs, and prints signoff/pending at the end.
 
 `make crossings` runs each block once more at the corner crossings that the locked corners leave out (signoff/lta-crossings.toml). CI does not run it, and doc/lta.md gives its last run.
 

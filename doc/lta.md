@@ -69,7 +69,7 @@ The settle bench runs a first comparison with INA at 20 µA and INB at 10 µA, t
 
 ## Specification
 
-The table below is signoff's spec/table.md from `bash .ci/run` on a clean clone of commit 43a2297. All rows are measured on the netlist that Magic extracted with wiring capacitance and resistance. The offset rows without a sample count are judged at all five corners, and the Monte Carlo rows on 40 fixed-seed samples at tt.
+The table below is signoff's spec/table.md from `bash .ci/run` on a clean clone of commit d19e186, with a copy of the lock beside it. The table of commit 43a2297, before the netlister stopped writing m=1, was the same to every digit. All rows are measured on the netlist that Magic extracted with wiring capacitance and resistance. The offset rows without a sample count are judged at all five corners, and the Monte Carlo rows on 40 fixed-seed samples at tt.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -125,7 +125,7 @@ The crossing run took 51 s of wall time on 8 cores.
 
 ## Run times
 
-The lta run (`signoff run signoff/lta.toml`) took 52 s of wall time on this machine's 8 cores at commit 43a2297. In the clean-clone run of the same commit, drc took 14 s, lvs 1 s, pex 2 s, spec 38 s and the fault 18 s, and the whole `bash .ci/run` took 2 min 0 s with the package installation, the sizing study, the drawing and the 49 unit tests (19 s) included. One ngspice run of each deck took the times below on one thread, measured at commit c33392c with four decks running side by side on the cell extracted without resistance.
+The lta run (`signoff run signoff/lta.toml`) took 37 s in its checks on this machine's 8 cores in the clean-clone run of commit d19e186. lock took 0.1 s, drc 7.4 s, lvs 0.5 s, pex 1.0 s, spec 19.6 s and the fault 8.8 s, and the whole `bash .ci/run` took 1 min 12 s with the package installation, the sizing study, the drawing and the 53 unit tests (11 s) included. One ngspice run of each deck took the times below on one thread, measured at commit c33392c with four decks running side by side on the cell extracted without resistance.
 
 | bench | runs in the lta run | time per run (s) |
 |---|---|---|
