@@ -43,8 +43,8 @@ class Instance:
     cell: "Cell"
     nets: dict
 
-    # ngspice can drop m= on a subcircuit without a word, so an instance takes no
-    # multiplier in any form. A cell that needs two copies repeats the instance.
+    # An instance has no multiplier, and a net that carries one is refused, because
+    # ngspice can drop m= on a subcircuit without a word. Repeat the instance instead.
     def __post_init__(self):
         for port, net in self.nets.items():
             plain_net(self.name, port, net)
