@@ -303,7 +303,7 @@ Found in the project
      - fixed
    * - P9
      - the review table was not where the specification names it
-     - The table stood in docs/review.md, in Markdown, without the failing case or the severity of each row.
+     - The old table was a Markdown file in a folder of another name, without the failing case or the severity of each row.
      - low
      - The documents moved to doc/, and this table replaces the old one.
      - none, it is a document
