@@ -121,7 +121,7 @@ Later cases
      - With the same currents in both comparisons, a RESET-high time of 0.3 ns still passed the lta settle deck at ss_cold.
      - high
      - In the first comparison the judged loser carries 20 µA and the judged runner-up is the least input.
-     - settle bench of lta. On the extracted cell at ss_cold, 0.3 ns and 1 ns of RESET high gave a wrong second decision and 3 ns passed.
+     - settle bench of lta. With copies of the deck at a fixed RESET-high time, run by ``signoff sim`` on the extracted cell at ss_cold at commit a773580, 0.3 ns and 1 ns gave a wrong second decision (the whole 150 ns window) and 3 ns settled in 8.3 ns.
      - Fixed for lta. Open for the tree.
    * - C3
      - an unused row ties or beats a used row under masked key bits
