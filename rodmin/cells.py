@@ -3,7 +3,7 @@
 import json
 from pathlib import Path
 
-from rodmin.circuit import Cell, Device, Instance
+from rodmin.circuit import Cell, Device, Instance, Matched
 
 SIZES = Path(__file__).resolve().parent.parent / "build" / "sizes.json"
 
@@ -37,7 +37,7 @@ def lta(sizes):
     ], instances=[
         Instance("BA", boost, {"IN": "INA", "RST": "RST", "VREF": "VREF", "VDD": "VDD", "VSS": "VSS"}),
         Instance("BB", boost, {"IN": "INB", "RST": "RST", "VREF": "VREF", "VDD": "VDD", "VSS": "VSS"}),
-    ])
+    ], matched=[Matched(("M1", "M2"), ("MD1", "MD2"), "ptap")])
 
 
 CELLS = {"booster": booster, "lta": lta}

@@ -51,11 +51,20 @@ class Instance:
 
 
 @dataclass
+class Matched:
+    """Devices drawn as one matched row, its end dummies (left, right) and the tap of its closed guard ring."""
+    devices: tuple
+    dummies: tuple
+    ring: str
+
+
+@dataclass
 class Cell:
     name: str
     ports: list
     devices: list = field(default_factory=list)
     instances: list = field(default_factory=list)
+    matched: list = field(default_factory=list)
 
     def device(self, name):
         return next(device for device in self.devices if device.name == name)
@@ -77,6 +86,10 @@ class Cell:
                 raise ValueError(f"{self.name}.{device.name}: unknown device kind {device.kind!r}")
             if device.w <= 0 or device.l <= 0 or device.fingers < 1:
                 raise ValueError(f"{self.name}.{device.name}: size w={device.w} l={device.l} fingers={device.fingers}")
+        for group in self.matched:
+            missing = [name for name in (*group.devices, *group.dummies) if name not in names]
+            if missing or len(group.devices) != 2 or len(group.dummies) != 2 or group.ring not in ("ptap", "ntap"):
+                raise ValueError(f"{self.name}: matched row {group} names {missing or 'a wrong count or ring'}")
         for instance in self.instances:
             if set(instance.nets) != set(instance.cell.ports):
                 raise ValueError(f"{self.name}.{instance.name}: connects {sorted(instance.nets)}, "

@@ -102,3 +102,21 @@ def test_instance_refuses_a_multiplier():
 def test_device_refuses_a_garbled_net():
     with pytest.raises(ValueError, match="not a net name"):
         Device("M1", "nmos", "A m=2", "A", "A", "A", 1.0, 1.0)
+
+
+def test_lta_declares_its_matched_pair():
+    cell = cells.build("lta", SIZES)
+    assert [(group.devices, group.dummies, group.ring) for group in cell.matched] == [
+        (("M1", "M2"), ("MD1", "MD2"), "ptap")]
+    assert cells.build("booster", SIZES).matched == []
+
+
+def test_matched_row_naming_an_absent_device_fails():
+    from rodmin.circuit import Matched
+    cell = cells.build("lta", SIZES)
+    cell.matched = [Matched(("M1", "M9"), ("MD1", "MD2"), "ptap")]
+    with pytest.raises(ValueError, match="M9"):
+        subcircuit(cell)
+    cell.matched = [Matched(("M1", "M2"), ("MD1", "MD2"), "nokit")]
+    with pytest.raises(ValueError):
+        subcircuit(cell)
