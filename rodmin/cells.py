@@ -40,7 +40,29 @@ def lta(sizes):
     ], matched=[Matched(("M1", "M2"), ("MD1", "MD2"), "ptap")])
 
 
-CELLS = {"booster": booster, "lta": lta}
+def sense(sizes):
+    """Inverter on a tree node, whose threshold is the stagger's detection threshold."""
+    low, high = sizes["sense"]["nmos"], sizes["sense"]["pmos"]
+    return Cell("sense", ["IN", "OUT", "VDD", "VSS"], devices=[
+        Device("MN", "nmos", "OUT", "IN", "VSS", "VSS", low["w"], low["l"]),
+        Device("MP", "pmos", "OUT", "IN", "VDD", "VDD", high["w"], high["l"]),
+    ])
+
+
+def reference(sizes):
+    """Booster reference: a long PMOS stack from VDD into two diode-connected hv NMOS."""
+    found = sizes["reference"]
+    leaker, upper, lower = found["leaker"], found["upper"], found["lower"]
+    stack = [f"S{index}" for index in range(1, leaker["count"])]
+    nodes = ["VDD", *stack, "VREF"]
+    devices = [Device(f"ML{index + 1}", "pmos", nodes[index + 1], "VSS", nodes[index], "VDD", leaker["w"], leaker["l"])
+               for index in range(leaker["count"])]
+    devices += [Device("MU", "nmos", "VREF", "VREF", "MID", "VSS", upper["w"], upper["l"]),
+                Device("MB", "nmos", "MID", "MID", "VSS", "VSS", lower["w"], lower["l"])]
+    return Cell("reference", ["VREF", "VDD", "VSS"], devices=devices)
+
+
+CELLS = {"booster": booster, "lta": lta, "sense": sense, "reference": reference}
 
 
 def build(name, sizes=None):

@@ -10,7 +10,7 @@ import numpy as np
 import sympy as sp
 
 from rodmin import cells, spice
-from rodmin.circuit import netlist
+from rodmin.circuit import Device, netlist
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -40,7 +40,24 @@ RESET_MARGIN = 2.0
 # The benches feed the inputs through PMOS mirrors of this size, and the study uses the same fixture.
 MIRROR = {"w": 2.0, "l": 2.0}
 
+# tree layers and stagger
+TREE_CURRENTS = (1e-6, 2e-6, 5e-6, 10e-6, 20e-6)
+SPLITS = {"step": 0.1, "tie": 0.001}
+SENSE_MARGIN = 0.1
+SENSE_NMOS = {"w": 0.6, "l": 0.45}
+SENSE_PMOS_LENGTH = 0.45
+SENSE_WIDTH_STEP = 0.1
+IDLE_LIMIT = 1e-6
+
+# Booster reference. The leaker is a stack of long PMOS devices with their gates on VSS, which holds
+# the standing current near 0.1 uA without a bias circuit. Only the lower diode's length is chosen.
+REFERENCE_LEAKER = {"w": 0.3, "l": 50.0, "count": 4}
+REFERENCE_UPPER = {"w": 4.0, "l": 1.0}
+REFERENCE_LOWER_WIDTH = 0.3
+REFERENCE_LENGTHS = tuple(range(4, 41))
+
 TERMINALS = "dgsb"
+MODELS_BY_KIND = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
 
 # regeneration, equations 1 to 5 of the LTA paper
 eta, lam, vt = sp.symbols("eta lambda V_T", positive=True)
@@ -55,6 +72,15 @@ offset_vth = sp.sqrt(2) * vth_area / sp.sqrt(area) / vdec
 # booster reference of layer k
 layer, drop, tail, current = sp.symbols("k V_drop I_tail I_in", positive=True)
 vref_bound = vdec + (LAYERS - layer) * drop + eta * vt * sp.log(tail / (LEAK_FRACTION * current))
+
+# decision of a tree layer, from RST[k] falling to the rejected input at the sense threshold
+node_c, threshold, split_symbol, settle_v = sp.symbols("C_k V_sense delta V_star", positive=True)
+regeneration_time = node_c * eta * vt / current * sp.log(sp.Max(1, eta * vt / (split_symbol * settle_v)))
+decision_time = node_c * threshold / current + regeneration_time
+
+# threshold of the sense inverter, square law on both devices
+gain_n, gain_p, vtn, vtp, supply, switch = sp.symbols("K_n K_p V_tn V_tp V_DD V_sw", positive=True)
+inverter_threshold = sp.solve(sp.Eq(gain_n * (switch - vtn)**2, gain_p * (supply - switch - vtp)**2), switch)
 
 # planted fault pair_double_width
 node_change_a, node_change_b = sp.symbols("dC_A dC_B", real=True)
@@ -137,6 +163,8 @@ def lta_netlist(sizes, fault=None):
     cell = cells.build("lta", sizes)
     if fault == "pair_double_width":
         cell.device("M1").w *= 2
+    elif fault == "booster_gate_tied_off":
+        cell.instances[0].cell.device("M7").gate = "VDD"
     elif fault is not None:
         raise KeyError(f"no fault {fault!r}")
     return cell, netlist(cell)
@@ -248,17 +276,6 @@ def fixture_capacitance(corner, voltage):
     return sum(found.values())
 
 
-def pair_slope(sizes, corner, voltage):
-    """Weak-inversion slope factor of a pair device, Id / (gm VT), gate and drain at voltage."""
-    pair = sizes["pair"]
-    body = "\n".join([f"XM1 D G 0 0 sg13_hv_nmos w={pair['w']}u l={pair['l']}u ng={pair['fingers']}",
-                      f"VD D 0 {voltage:.6g}", f"VG G 0 {voltage:.6g}"])
-    control = "\n".join(["op", "let ids = @n.xm1.nsg13_hv_nmos[ids]", "let gm = @n.xm1.nsg13_hv_nmos[gm]",
-                         "print ids", "print gm"])
-    found = spice.run(spice.deck("* pair slope factor", corner, body, control), ["ids", "gm"])
-    return found["ids"] / (found["gm"] * thermal_voltage(corner.temp))
-
-
 def booster_slope(sizes, corner, current=1e-9):
     """Weak-inversion slope factor of a booster pair device, Id / (gm VT), at a small drain current."""
     pair = sizes["booster_pair"]
@@ -321,6 +338,248 @@ print settled
     return found
 
 
+# tree layers
+
+def pair_operating_point(sizes, corner, voltage):
+    """Slope factor Id/(gm VT) and lambda = gds/Id of a pair device with gate and drain at voltage."""
+    pair = sizes["pair"]
+    body = "\n".join([f"XM1 D G 0 0 sg13_hv_nmos w={pair['w']}u l={pair['l']}u ng={pair['fingers']}",
+                      f"VD D 0 {voltage:.6g}", f"VG G 0 {voltage:.6g}"])
+    names = ["ids", "gm", "gds"]
+    control = "\n".join(["op"] + [f"let {name} = @n.xm1.nsg13_hv_nmos[{name}]\nprint {name}" for name in names])
+    found = spice.run(spice.deck("* pair operating point", corner, body, control), names)
+    return {"eta": found["ids"] / (found["gm"] * thermal_voltage(corner.temp)), "lambda": found["gds"] / found["ids"],
+            "ids": found["ids"]}
+
+
+def mirror_lambda(corner, current, node):
+    """lambda = gds/Id of the bench's mirror output at current, its drain at node."""
+    w, l = MIRROR["w"], MIRROR["l"]
+    body = "\n".join(["VBUS VBUS 0 {vdd}", f"IR R 0 {current:.6g}", f"XPR R R VBUS VBUS sg13_hv_pmos w={w}u l={l}u",
+                      f"XPO OUT R VBUS VBUS sg13_hv_pmos w={w}u l={l}u", f"VOUT OUT 0 {node:.6g}"])
+    names = ["ids", "gds"]
+    control = "\n".join(["op"] + [f"let {name} = abs(@n.xpo.nsg13_hv_pmos[{name}])\nprint {name}" for name in names])
+    found = spice.run(spice.deck("* mirror output", corner, body, control), names)
+    return found["gds"] / found["ids"]
+
+
+def path_netlist(sizes, layer, fault=None):
+    """The cell of a layer with the selected path below its INA: layer - 1 cells, each with its rejected input
+    on RJn and its selected input on An+1, and a sense inverter on every input node. Returns the text and the
+    devices as (ngspice path, device, nets)."""
+    lta, _ = lta_netlist(sizes, fault)
+    sensor = cells.build("sense", sizes)
+    text = [netlist(lta), netlist(sensor)]
+    devices = []
+    instances = [("xdut", "A1", "B1", "0")]
+    for level in range(1, layer):
+        instances.append((f"xpath{level}", f"A{level + 1}", f"RJ{level}", f"A{level}"))
+    body = []
+    for name, first, second, out in instances:
+        body.append(f"{name.upper()} {first} {second} {out} RST VREF VDD 0 lta")
+        for path, device, nets in flat_devices(lta, name):
+            mapping = {"INA": first, "INB": second, "OUT": out, "RST": "RST", "VREF": "VREF", "VDD": "VDD", "VSS": "0"}
+            devices.append((path, device, tuple(mapping.get(net, f"{name}.{net}") for net in nets)))
+        for node in (first, second):
+            sense_name = f"xs{node.lower()}"
+            body.append(f"{sense_name.upper()} {node} S{node} VDD 0 sense")
+            for device in sensor.devices:
+                mapping = {"IN": node, "OUT": f"S{node}", "VDD": "VDD", "VSS": "0"}
+                devices.append((f"{sense_name}.x{device.name}".lower(), device, tuple(mapping[net] for net in device.nets)))
+    leaf = f"A{layer}"
+    body.append(f"XPO {leaf} MG VDD VDD sg13_hv_pmos w={MIRROR['w']}u l={MIRROR['l']}u")
+    mirror = Device("PO", "pmos", leaf, "MG", "VDD", "VDD", MIRROR["w"], MIRROR["l"])
+    devices.append(("xpo", mirror, mirror.nets))
+    return "\n".join(text + body), devices
+
+
+def capacitance_matrix(found, devices, index, nets):
+    quantities = [f"c{x}{y}" for x in TERMINALS for y in TERMINALS] + ["cgdol", "cgsol", "cjd", "cjs"]
+    place = {net: number for number, net in enumerate(nets)}
+    matrix = np.zeros((len(nets), len(nets)))
+    for number, (_, _, terminals) in enumerate(devices):
+        value = {q: found[f"c{index}_{number}_{q}"] for q in quantities}
+        local = np.array([[value[f"c{x}{y}"] if x == y else -value[f"c{x}{y}"] for y in TERMINALS]
+                          for x in TERMINALS])
+        for a, b, c in (("g", "d", value["cgdol"]), ("g", "s", value["cgsol"]),
+                        ("d", "b", value["cjd"]), ("s", "b", value["cjs"])):
+            i, j = TERMINALS.index(a), TERMINALS.index(b)
+            local[i, i] += c
+            local[j, j] += c
+            local[i, j] -= c
+            local[j, i] -= c
+        incidence = np.zeros((4, len(nets)))
+        for i, net in enumerate(terminals):
+            incidence[i, place[net]] = 1
+        matrix += incidence.T @ local @ incidence
+    return matrix, place
+
+
+def path_capacitance(sizes, corner, layer, voltages, vref=1.7):
+    """Capacitance that the selected input of a layer-k cell charges, with the whole selected path below it
+    moving together, at each common voltage. Rejected inputs sit at VDD and the layer above holds OUT at VSS."""
+    text, devices = path_netlist(sizes, layer)
+    moving = ["A1", "B1"] + [f"A{level + 1}" for level in range(1, layer)]
+    sources = [f"V{net} {net} 0 0" for net in moving]
+    sources += [f"VR{level} RJ{level} 0 {{vdd}}" for level in range(1, layer)]
+    body = "\n".join([text, "VDUT VDD 0 {vdd}", f"VREF VREF 0 {vref:.6g}", "VRST RST 0 0", "VMG MG 0 {vdd}",
+                      *sources])
+    quantities = [f"c{x}{y}" for x in TERMINALS for y in TERMINALS] + ["cgdol", "cgsol", "cjd", "cjs"]
+    control, names = [], []
+    for index, voltage in enumerate(voltages):
+        control += [f"alter V{net} dc={voltage:.6g}" for net in moving] + ["op"]
+        for number, (path, device, _) in enumerate(devices):
+            for quantity in quantities:
+                name = f"c{index}_{number}_{quantity}"
+                control += [f"let {name} = {probe(path, device.model, quantity)}", f"print {name}"]
+                names.append(name)
+    found = spice.run(spice.deck("* path capacitance", corner, body, "\n".join(control)), names)
+    nets = sorted({net for _, _, terminals in devices for net in terminals})
+    side = [net for net in moving if net != "B1"]
+    results = []
+    for index in range(len(voltages)):
+        matrix, place = capacitance_matrix(found, devices, index, nets)
+        rows = [place[net] for net in side]
+        columns = [place[net] for net in moving]
+        results.append(float(matrix[np.ix_(rows, columns)].sum()))
+    return results
+
+
+def sense_threshold(sizes, corner):
+    """Input voltage at which the sense inverter's output crosses its input."""
+    low, high = sizes["sense"]["nmos"], sizes["sense"]["pmos"]
+    body = "\n".join(["VDD VDD 0 {vdd}", "VIN IN 0 0", f"XMN OUT IN 0 0 sg13_hv_nmos w={low['w']}u l={low['l']}u",
+                      f"XMP OUT IN VDD VDD sg13_hv_pmos w={high['w']}u l={high['l']}u"])
+    control = f"dc VIN 0 {corner.vdd:g} 0.002\nmeas dc vsw when v(out)=v(in) cross=1\nprint vsw"
+    return spice.run(spice.deck("* sense threshold", corner, body, control), ["vsw"])["vsw"]
+
+
+def square_law(corner, kind, size, gates=(1.2, 1.6)):
+    """K and Vt of Id = K (Vgs - Vt)^2 through two saturated operating points."""
+    model = MODELS_BY_KIND[kind]
+    lines = [f"XM D G S B {model} w={size['w']}u l={size['l']}u"]
+    if kind == "nmos":
+        lines += ["VD D 0 {vdd}", "VS S 0 0", "VB B 0 0", "VG G 0 0"]
+    else:
+        lines += ["VD D 0 0", "VS S 0 {vdd}", "VB B 0 {vdd}", "VG G 0 {vdd}"]
+    control = []
+    for index, gate in enumerate(gates):
+        level = f"{gate:g}" if kind == "nmos" else f"{corner.vdd - gate:g}"
+        control += [f"alter VG dc={level}", "op", f"let i{index} = abs(i(VD))", f"print i{index}"]
+    found = spice.run(spice.deck("* square law", corner, "\n".join(lines), "\n".join(control)), ["i0", "i1"])
+    root = math.sqrt(found["i1"] / found["i0"])
+    vt_value = (root * gates[0] - gates[1]) / (root - 1)
+    return found["i0"] / (gates[0] - vt_value) ** 2, vt_value
+
+
+def predicted_threshold(corner, sizes):
+    kn, vn = square_law(corner, "nmos", sizes["sense"]["nmos"])
+    kp, vp = square_law(corner, "pmos", sizes["sense"]["pmos"])
+    values = {gain_n: kn, gain_p: kp, vtn: vn, vtp: vp, supply: corner.vdd}
+    roots = [float(root.subs(values)) for root in inverter_threshold]
+    inside = [root for root in roots if vn < root < corner.vdd - vp]
+    if len(inside) != 1:
+        raise ValueError(f"{corner.name}: no single inverter threshold among {roots}")
+    return inside[0]
+
+
+def reference_output(sizes, corner):
+    """VREF and the standing current of the reference, alone."""
+    body = "\n".join([netlist(cells.build("reference", sizes)), "XREF VREF VDD 0 reference", "VDUT VDD 0 {vdd}"])
+    control = "op\nlet vref = v(vref)\nlet standing = -i(vdut)\nprint vref\nprint standing"
+    return spice.run(spice.deck("* booster reference", corner, body, control), ["vref", "standing"])
+
+
+def source_follower_stall(sizes, corner, leak=1e-12):
+    """Where an inner rejected node stops without a booster: OUT of a cell whose inputs are both at VDD,
+    loaded only by a leak."""
+    body = "\n".join([cell_under_test(sizes, 1.7, out="OUT"), "VRST RST 0 0", "VA INA 0 {vdd}", "VB INB 0 {vdd}",
+                      f"IL OUT 0 {leak:g}"])
+    control = "op\nlet stall = v(out)\nprint stall"
+    return spice.run(spice.deck("* source follower stall", corner, body, control), ["stall"])["stall"]
+
+
+def layer_two(sizes, corner, current, split, vref, fault=None, release=40e-9, stop=None):
+    """Three cells as layers 1 and 2 of a tree, fed by mirrors: the layer-2 inputs carry current and
+    current * (1 + split), each beside a sibling at twice the current. RST1 falls at 1 ns and RST2 at release.
+    Returns the decision time of layer 2 to the sense threshold, its selected peak, its charging slope
+    capacitance and the rejected node at the end."""
+    stop = stop or release + max(60e-9, 4 * 200e-15 * 1.5 / current)
+    lta, _ = lta_netlist(sizes, fault)
+    sensor = cells.build("sense", sizes)
+    vsw = sense_threshold(sizes, corner)
+    leaves = {"L1": current, "S1": 2 * current, "L2": current * (1 + split), "S2": 2 * current}
+    lines = [netlist(lta), netlist(sensor), "VDUT VDD 0 {vdd}", f"VREF VREF 0 {vref:.6g}", "VBUS VBUS 0 {vdd}",
+             "VRST1 RST1 0 PULSE({vdd} 0 1n 0.1n 0.1n 1 2)",
+             f"VRST2 RST2 0 PULSE({{vdd}} 0 {release:.6g} 0.1n 0.1n 1 2)",
+             "XC1 L1 S1 N1 RST1 VREF VDD 0 lta", "XC2 L2 S2 N2 RST1 VREF VDD 0 lta", "XT N1 N2 0 RST2 VREF VDD 0 lta"]
+    for node in ("L1", "S1", "L2", "S2", "N1", "N2"):
+        lines.append(f"XS{node} {node} Q{node} VDD 0 sense")
+    w, l = MIRROR["w"], MIRROR["l"]
+    for node, value in leaves.items():
+        lines += [f"IR{node} R{node} 0 {value:.6g}", f"XPR{node} R{node} R{node} VBUS VBUS sg13_hv_pmos w={w}u l={l}u",
+                  f"XPO{node} {node} R{node} VBUS VBUS sg13_hv_pmos w={w}u l={l}u"]
+    start = release + 0.05e-9
+    control = f"""
+tran {stop / 20000:.4g} {stop:.4g}
+meas tran crossed when v(n2)={vsw:.6g} rise=1 from={start:.6g}
+meas tran peak max v(n1) from={start:.6g} to={stop:.6g}
+meas tran low when v(n1)=0.3 rise=1 from={start:.6g}
+meas tran high when v(n1)=0.5 rise=1 from={start:.6g}
+meas tran rejected find v(n2) at={stop:.6g}
+meas tran selected find v(n1) at={stop:.6g}
+let decided = crossed - {start:.6g}
+let charged = {current:.6g} * (high - low) / 0.2
+print decided
+print peak
+print charged
+print rejected
+print selected
+"""
+    names = ["decided", "peak", "charged", "rejected", "selected"]
+    return spice.run(spice.deck("* layers 1 and 2", corner, "\n".join(lines), control), names)
+
+
+def least_reference(sizes, corners, needed):
+    """The shortest lower diode of the reference whose VREF reaches needed[corner] at every corner,
+    by bisection over REFERENCE_LENGTHS, since VREF rises with that length."""
+    reference = {"leaker": dict(REFERENCE_LEAKER), "upper": dict(REFERENCE_UPPER),
+                 "lower": {"w": REFERENCE_LOWER_WIDTH, "l": None}}
+    trial = dict(sizes, reference=reference)
+
+    def outputs(length):
+        reference["lower"]["l"] = float(length)
+        return {name: reference_output(trial, corners[name]) for name in needed}
+
+    def meets(rows):
+        return all(rows[name]["vref"] >= level for name, level in needed.items())
+
+    lengths = list(REFERENCE_LENGTHS)
+    if not meets(outputs(lengths[-1])):
+        raise ValueError(f"no lower diode of the reference up to {lengths[-1]} um reaches the VREF bound")
+    low, high = 0, len(lengths) - 1
+    while low < high:
+        middle = (low + high) // 2
+        if meets(outputs(lengths[middle])):
+            high = middle
+        else:
+            low = middle + 1
+    return reference, outputs(lengths[low])
+
+
+def least_sense(sizes, corners, lowest):
+    """The narrowest sense PMOS, on SENSE_WIDTH_STEP, whose inverter threshold reaches lowest[corner]
+    at every corner. The threshold rises with the PMOS width."""
+    width = SENSE_NMOS["w"] / 2
+    while width <= 10 * SENSE_NMOS["w"]:
+        width = round(width + SENSE_WIDTH_STEP, 3)
+        sense = {"nmos": dict(SENSE_NMOS), "pmos": {"w": width, "l": SENSE_PMOS_LENGTH}}
+        thresholds = {name: sense_threshold(dict(sizes, sense=sense), corners[name]) for name in lowest}
+        if all(thresholds[name] >= level for name, level in lowest.items()):
+            return sense, thresholds
+    raise ValueError("no sense inverter up to ten times the NMOS width reaches the selected-node bound")
+
+
 # study
 
 def study(pdk_mismatch=None):
@@ -354,10 +613,21 @@ def study(pdk_mismatch=None):
     }
     figures["offset_sigma_predicted"] = math.hypot(vth_sigma, capacitance_sigma)
 
-    # regeneration with the kit's slope factor
+    # regeneration with the kit's eta and lambda
     tt = corners["tt"]
-    figures["pair_slope_tt"] = pair_slope(sizes, tt, 0.5 * decisions["tt"])
-    figures["regeneration_kit"] = regeneration_condition(figures["pair_slope_tt"], 1 / 30, thermal_voltage(tt.temp))
+    regeneration_rows = {}
+    for name, corner in corners.items():
+        point = pair_operating_point(sizes, corner, 0.5 * decisions[name])
+        source = mirror_lambda(corner, DECISION_CURRENT, 0.5 * decisions[name])
+        temperature = thermal_voltage(corner.temp)
+        regeneration_rows[name] = {
+            "eta": point["eta"], "lambda_pair": point["lambda"], "lambda_mirror": source,
+            "condition_pair": regeneration_condition(point["eta"], point["lambda"], temperature),
+            "condition_mirror": regeneration_condition(point["eta"], source, temperature),
+        }
+    figures["regeneration"] = regeneration_rows
+    figures["pair_slope_tt"] = regeneration_rows["tt"]["eta"]
+    figures["regeneration_kit"] = regeneration_rows["tt"]["condition_pair"]
 
     # drop of a conducting pair device
     drops = {}
@@ -367,20 +637,24 @@ def study(pdk_mismatch=None):
     figures["drop_v"] = drops
     drop_max = max(row[f"{round(DROP_CURRENTS[-1] * 1e6)}ua"] for row in drops.values())
 
-    # VREF of layer 1
-    tails, bounds, headroom = {}, {}, {}
+    # VREF bound of each layer
+    tails, bounds, headroom, peaks = {}, {}, {}, {}
     provisional = 1.7
     for name, corner in corners.items():
         itail = booster_tail(sizes, corner, provisional)["itail"]
         slope = booster_slope(sizes, corner)
         tails[name] = {"itail_ua": itail * 1e6, "slope": slope}
+        peaks[name] = {current_value: decision(sizes, corner, current_value, vref=provisional)
+                       for current_value in TREE_CURRENTS}
         bounds[name] = {}
-        for current_value in BOUND_CURRENTS:
-            peak = decision(sizes, corner, current_value, vref=provisional)
-            bound = vref_bound.subs({vdec: peak, layer: LAYER, drop: drop_max, eta: slope,
-                                     vt: thermal_voltage(corner.temp), tail: itail, current: current_value})
-            bounds[name][f"{current_value * 1e6:g}ua"] = {"vdec_v": peak, "bound_v": float(bound)}
-    highest = max(row["bound_v"] for rows in bounds.values() for row in rows.values())
+        for layer_number in range(1, LAYERS + 1):
+            rows = bounds[name][f"layer{layer_number}"] = {}
+            for current_value in BOUND_CURRENTS:
+                peak = peaks[name][current_value]
+                bound = vref_bound.subs({vdec: peak, layer: layer_number, drop: drop_max, eta: slope,
+                                         vt: thermal_voltage(corner.temp), tail: itail, current: current_value})
+                rows[f"{current_value * 1e6:g}ua"] = {"vdec_v": peak, "bound_v": float(bound)}
+    highest = max(row["bound_v"] for rows in bounds.values() for row in rows[f"layer{LAYER}"].values())
     vref = math.ceil((highest + VREF_MARGIN) / VREF_STEP - 1e-9) * VREF_STEP
     for name, corner in corners.items():
         pulled = booster_tail(sizes, corner, vref, RAIL_FRACTION * corner.vdd)["inode"]
@@ -389,6 +663,56 @@ def study(pdk_mismatch=None):
     figures["vref_bound"] = bounds
     figures["booster_share_near_vdd"] = headroom
     figures["drop_max_v"] = drop_max
+    figures["decision_peak_v"] = {name: {f"{key * 1e6:g}ua": value for key, value in rows.items()}
+                                  for name, rows in peaks.items()}
+
+    # booster reference
+    needed = {name: max(row["bound_v"] for row in rows[f"layer{LAYER}"].values()) + VREF_MARGIN
+              for name, rows in bounds.items()}
+    sizes["reference"], generated = least_reference(sizes, corners, needed)
+    figures["reference"] = {}
+    for name, corner in corners.items():
+        level = generated[name]["vref"]
+        itail = tails[name]["itail_ua"] * 1e-6
+        figures["reference"][name] = {
+            "vref_v": level, "needed_v": needed[name], "margin_v": level - needed[name] + VREF_MARGIN,
+            "standing_na": 1e9 * generated[name]["standing"], "idle_share": generated[name]["standing"] / IDLE_LIMIT,
+            "booster_share_near_vdd": booster_tail(sizes, corner, level, RAIL_FRACTION * corner.vdd)["inode"] / itail,
+        }
+
+    # stagger sense threshold
+    lowest = {name: peaks[name][BOUND_CURRENTS[-1]] + (LAYERS - LAYER) * drop_max + SENSE_MARGIN
+              for name in corners}
+    sizes["sense"], thresholds = least_sense(sizes, corners, lowest)
+    figures["sense"] = {name: {"threshold_v": thresholds[name], "lowest_v": lowest[name],
+                               "below_vref_v": generated[name]["vref"] - thresholds[name]} for name in corners}
+    figures["sense_predicted_tt_v"] = predicted_threshold(tt, sizes)
+
+    # tree layers
+    layers, times = {}, {}
+    for name, corner in corners.items():
+        level = thresholds[name]
+        samples = [0.0, level / 2, level]
+        layers[name], times[name] = {}, {}
+        for layer_number in range(1, LAYERS + 1):
+            charged = path_capacitance(sizes, corner, layer_number, samples, generated[name]["vref"])
+            capacitance = (charged[0] + 4 * charged[1] + charged[2]) / 6
+            layers[name][f"layer{layer_number}"] = capacitance * 1e15
+            rows = times[name][f"layer{layer_number}"] = {}
+            for current_value in TREE_CURRENTS:
+                for split_name, split_value in SPLITS.items():
+                    value = decision_time.subs({node_c: capacitance, threshold: level, current: current_value,
+                                                eta: figures["regeneration"][name]["eta"],
+                                                vt: thermal_voltage(corner.temp), split_symbol: split_value,
+                                                settle_v: peaks[name][current_value]})
+                    rows[f"{current_value * 1e6:g}ua_{split_name}"] = 1e9 * float(value)
+    figures["path_capacitance_ff"] = layers
+    figures["decision_ns"] = times
+
+    # planted fault booster_gate_tied_off
+    figures["booster_gate_tied_off"] = {
+        name: {"stall_v": source_follower_stall(sizes, corner), "rail_v": RAIL_FRACTION * corner.vdd}
+        for name, corner in corners.items()}
 
     # node capacitance and the planted fault
     voltages = [0.0, 0.5 * decisions["tt"], decisions["tt"]]
