@@ -37,35 +37,35 @@ Design review of the architecture
      - high
      - The locked row offset_nominal holds the offset without mismatch within ±1 % at every corner, and the fault pair_double_width aims at it. The sizing study predicts the shift from the drive and the capacitance term at the drawn node capacitance.
      - fault pair_double_width in signoff/lta.toml, the prediction in rodmin/sizing.py and rodmin/extracted.py, tests/test_sizing.py
-     - Caught at all five locked corners (+9.6 % to +21.6 %) and at all 19 corners of the crossing run (+9.3 % to +21.6 %). The prediction is off by a factor of 2.0 (P3).
+     - Caught at all five locked corners (+9.6 % to +21.6 %) and at all 19 corners of the crossing run (+9.3 % to +21.6 %). The prediction is off by a factor of about two (P3).
    * - R2
      - fixed stagger against selection at 1 µA and settling in 100 ns
      - A layer-1 decision at 1 µA took 19.5 ns at ss_cold, and a rejected node at 1 µA against 1.1 µA took 70 ns to 220 ns to reach 1.5 V, so three fixed delays exceed 100 ns before layer 4 starts.
      - high
      - A self-timed stagger releases RST[k+1] when every cell of layer k has one input above the detection threshold.
-     - select and settle benches of tree16
-     - open (tree16:\*)
+     - The sizing study at f05fdb9 (doc/sizing.md) gives the sense inverter (threshold 1.29 V to 1.56 V, at least 16 mV above the highest selected input at every corner) and the decision time of each layer. At 10 µA the four layers decide within 47 ns at every corner, and at 1 µA with a tied sibling within 533 ns. The select and settle benches of tree16 are still to be built.
+     - Study done. Benches open (tree16:\*).
    * - R3
      - VREF ladder in the wrong sense, booster leakage into selected nodes
      - At ss_cold, a loser of 18 µA against 19.8 µA meeting at layer 4 left a layer-1 selected leaf near 1.2 V while layer 4 decided, and the plan's ladder made VREF[1] the lowest.
      - high
      - VREF falls from layer 1 to layer 4, or one reference meets the layer-1 bound. The bound is taken from the measured knee and the measured selected-node peak (D1).
-     - The layer-1 bound of the sizing study (1.463 V at ss_hot and 20 µA, vref_layer1 1.6 V). The knee row, the bound of each layer and the transient test of the peak node against VREF are still to be built.
-     - The layer-1 bound from the formula is met, but D1 shows that the booster it assumes is soft. Open.
+     - The sizing study at f05fdb9 gives the bound of every layer at every corner for 1 µA and 20 µA (1.307 V for layer 1 at ss_cold and 20 µA, 1.463 V at ss_hot) and a reference of two hv NMOS diodes that meets the layer-1 bound by 0.11 V or more at every corner with 83 nA to 235 nA of standing current. The knee row and the transient test of the peak node against VREF are still to be built.
+     - The bound from the formula is met, but D1 shows that the booster it assumes is soft, and the reference falls with temperature while the bound rises. Open for the booster issue and the tree.
    * - R4
      - exact ties in the tree and the CAM
      - A cell decided 11 ns after reset at a 10 % split and 46 ns at an exact tie, so a late subtree looks smaller at the next layer and can be picked over the loser. A fully masked key ties every row.
      - high
      - Tied siblings with a 0.1 % split in both orders in the select bench, a set-valued nearest row in rodmin.nearest, and tied-minimum and fully masked searches in the pattern.
-     - select bench of tree16, pattern bench and rodmin.nearest of tcam16x8
+     - The sizing study at f05fdb9 gives each layer's decision time at a 0.1 % split beside the 10 % step (at ss_cold, 173 ns against 161 ns for layer 4 at 1 µA). The select bench of tree16 and the pattern bench and rodmin.nearest of tcam16x8 are still to be built.
      - open (tree16:\*, tcam16x8:\*)
    * - R5
      - settle measured where a layout fault can't probe, or against creeping nodes
      - Under a layout fault only labelled top-cell nets can be probed, and inner rejected nodes that stall below VDD count as settled when judged against the end of the run.
      - high
      - Settled is judged against the rails on the IN and WIN ports and on labelled inner nodes.
-     - settle bench of lta on the ports INA, INB and OUT, and the settle bench of tree16 with the booster_gate_tied_off fault
-     - Met for lta (9.3 ns worst at ss_hot, 9.5 ns worst over the crossings at fs_hot_3v0). Open for the tree.
+     - settle bench of lta on the ports INA, INB and OUT, and the settle bench of tree16 with the booster_gate_tied_off fault. The sizing study at f05fdb9 predicts that with the tails off an inner rejected node stops at 2.17 V to 3.04 V, below 0.95·VDD at every corner, so the tree's settle row reports the whole window. A three-cell tree at tt stopped at 2.35 V against 2.58 V predicted.
+     - Met for lta (9.3 ns worst at ss_hot, 9.5 ns worst over the crossings at fs_hot_3v0). Predicted caught for the tree, whose bench is open.
    * - R6
      - a frozen tree voids the run instead of failing
      - With the stagger reversed, layer 4 is released first, never reports, and every WIN stays high, so a crossing measure fails and voids the run.
@@ -261,11 +261,11 @@ Found in the project
      - Fixed. resolve_low is met at every locked corner and crossing.
    * - P3
      - the study's pair_double_width prediction is about twice the measured shift
-     - +29.8 % predicted at the drawn node capacitance against +15.2 % measured at tt. On the schematic the factor is 1.9.
+     - +29.8 % predicted at the drawn node capacitance against +15.2 % measured at tt. On the schematic it is +68.1 % against +36.5 %.
      - medium
-     - None yet. The sign and the order of magnitude are right, and the cause of the factor is for the sizing issue to find.
+     - None yet. The sign and the order of magnitude are right. The sizing study at f05fdb9 ruled out the devices' non-linearity (a two-node model with weak-inversion devices gives +63 %) and found that the charging slopes of the faulted cell share the doubled gate capacitance between INA and INB (+1.2 fF and +4.9 fF against −0.17 fF and +7.05 fF from the operating point). The cause is not settled.
      - tests/test_sizing.py holds the schematic ratio between 0.5 and 2 (0.54 now)
-     - open (rodmin:unbuilt:sizing)
+     - open, listed
    * - P4
      - the lta benches were never run at the corner crossings
      - The locked corners hold process, supply and temperature together, so a failure at ss with 3.6 V, ff with 3.0 V, sf or fs, or the res and cap corners against the opposite devices would not show.
