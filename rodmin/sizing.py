@@ -338,6 +338,55 @@ print settled
     return found
 
 
+def charging_slopes(sizes, corner, fault=None, current=DECISION_CURRENT, low=0.1, high=0.3):
+    """Capacitance of INA and INB from their charging slopes with equal currents, between low and high."""
+    body = "\n".join([cell_under_test(sizes, 1.7, fault), "VRST RST 0 PULSE({vdd} 0 1n 0.1n 0.1n 1 2)",
+                      f"IA 0 INA {current:g}", f"IB 0 INB {current:g}"])
+    control = f"""tran 0.002n {1e-9 + 3 * 20e-15 * high / current:.4g}
+meas tran a_low when v(ina)={low} rise=1
+meas tran a_high when v(ina)={high} rise=1
+meas tran b_low when v(inb)={low} rise=1
+meas tran b_high when v(inb)={high} rise=1
+let ca = {current:g} * (a_high - a_low) / {high - low:g}
+let cb = {current:g} * (b_high - b_low) / {high - low:g}
+print ca
+print cb
+"""
+    found = spice.run(spice.deck("* charging slopes", corner, body, control), ["ca", "cb"])
+    return {"INA": found["ca"], "INB": found["cb"]}
+
+
+def two_node_trip(capacitance_a, capacitance_b, drive, slope, temperature_voltage, decision_voltage,
+                  current=DECISION_CURRENT, step=2e-12, steps=500000):
+    """Trip of INB over INA in %, for two input nodes of fixed capacitance and weak-inversion pair devices,
+    M1 with drive times the current of M2, by bisection on the current ratio."""
+
+    def device(gate, drain):
+        exponent = min((gate - decision_voltage) / (slope * temperature_voltage), 50.0)
+        return current * math.exp(exponent) * (1 - math.exp(-max(drain, 0.0) / temperature_voltage))
+
+    def selects_a(ratio):
+        va = vb = 0.0
+        for _ in range(steps):
+            ia = current - drive * device(vb, va)
+            ib = ratio * current - device(va, vb)
+            va += step * ia / capacitance_a
+            vb += step * ib / capacitance_b
+            if abs(va - vb) > 0.3:
+                return va < vb
+        raise ValueError(f"the two-node model did not decide at a ratio of {ratio}")
+
+    # The range is off centre so that no step lands on an exact tie, which never decides.
+    low, high = 0.513, 2.47
+    for _ in range(25):
+        middle = (low + high) / 2
+        if selects_a(middle):
+            high = middle
+        else:
+            low = middle
+    return 100 * ((low + high) / 2 - 1)
+
+
 # tree layers
 
 def pair_operating_point(sizes, corner, voltage):
@@ -723,6 +772,13 @@ def study(pdk_mismatch=None):
     figures["pair_double_width_change_ff"] = {side: (faulty[side] - clean[side]) * 1e15 for side in ("INA", "INB")}
     figures["fixture_capacitance_ff"] = mirror * 1e15
     figures["pair_double_width"] = {}
+    slopes = {"clean": charging_slopes(sizes, tt), "fault": charging_slopes(sizes, tt, "pair_double_width")}
+    figures["pair_double_width_slopes_ff"] = {name: {side: value * 1e15 for side, value in rows.items()}
+                                             for name, rows in slopes.items()}
+    loaded = {side: clean[side] + mirror for side in ("INA", "INB")}
+    figures["pair_double_width_two_node_pct"] = two_node_trip(
+        loaded["INA"] + faulty["INA"] - clean["INA"], loaded["INB"] + faulty["INB"] - clean["INB"], 2.0,
+        figures["pair_slope_tt"], thermal_voltage(tt.temp), decisions["tt"])
     for load_name, extra in (("cell", 0.0), ("bench", mirror)):
         changes = {side: (faulty[side] - clean[side]) / (clean[side] + extra) for side in ("INA", "INB")}
         values = {eta: figures["pair_slope_tt"], vt: thermal_voltage(tt.temp), vdec: decisions["tt"],

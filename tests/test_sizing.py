@@ -282,3 +282,23 @@ def test_booster_gate_tied_off_stalls_below_the_rail(sizes, corners):
     assert faulty["rejected"] < predicted["rail_v"]
     for row in sizes["study"]["booster_gate_tied_off"].values():
         assert row["stall_v"] < row["rail_v"]
+
+
+def test_two_node_trip_follows_the_capacitance_in_both_orders():
+    node = 10e-15
+    values = (1.35, 0.0258, 0.765)
+    assert abs(sizing.two_node_trip(node, node, 1.0, *values)) < 0.01
+    assert sizing.two_node_trip(node, 1.1 * node, 1.0, *values) == pytest.approx(10.0, abs=1.0)
+    assert sizing.two_node_trip(1.1 * node, node, 1.0, *values) == pytest.approx(100 / 1.1 - 100, abs=1.0)
+    assert sizing.two_node_trip(node, node, 2.0, *values) < 0
+
+
+def test_two_node_trip_that_never_decides_fails():
+    with pytest.raises(ValueError, match="did not decide"):
+        sizing.two_node_trip(10e-15, 10e-15, 1.0, 1.35, 0.0258, 0.765, steps=10)
+
+
+def test_fault_slopes_share_the_gate_capacitance(sizes):
+    slopes = sizes["study"]["pair_double_width_slopes_ff"]
+    change = {side: slopes["fault"][side] - slopes["clean"][side] for side in ("INA", "INB")}
+    assert change["INB"] > change["INA"] > 0

@@ -182,7 +182,7 @@ The fault pair_double_width doubles the W of M1 (drain INA, gate INB).
 | extra capacitance, ΔC(INB)/C − ΔC(INA)/C | +77.3 % | +71.3 % |
 | predicted shift | +74.1 % | +68.1 % |
 
-The capacitance term dominates, so the fault moves the trip point of INB upwards, far outside the ±1 % window of offset_nominal. The two terms would cancel only near 230 fF. The bisection in tests/test_sizing.py gives +36.5 % at tt with the bench's mirrors, so the model overpredicts by a factor of about two (P3 of the review table). Two checks narrow the cause. A two-node model with the same capacitances and weak-inversion devices, integrated with numpy, gives +63 %, so the devices' non-linearity does not explain it. The charging slopes of the faulted cell with 5 µA on both inputs give +4.9 fF on INB and +1.2 fF on INA between 0.1 V and 0.3 V, against +7.05 fF and −0.17 fF from the operating point, so part of the doubled gate capacitance is shared between the two inputs. The cause is not settled, and the test holds the prediction to a factor of two. rodmin/extracted.py adds the extracted wiring to the prediction after each lta run (doc/lta.md).
+The capacitance term dominates, so the fault moves the trip point of INB upwards, far outside the ±1 % window of offset_nominal. The two terms would cancel only near 230 fF. The bisection in tests/test_sizing.py gives +36.5 % at tt with the bench's mirrors, so the model overpredicts by a factor of about two (P3 of the review table). The study makes two checks that narrow the cause. A two-node model with the same capacitances and weak-inversion pair devices, integrated with numpy (`two_node_trip`), gives +63.0 %, so the devices' non-linearity does not explain it. The charging slopes of the faulted cell with 5 µA on both inputs, between 0.1 V and 0.3 V, give +4.90 fF on INB and +1.18 fF on INA over the clean cell's 9.85 fF, against +7.05 fF and −0.17 fF from the operating point, so part of the doubled gate capacitance is shared between the two inputs. The cause is not settled, and the test holds the prediction to a factor of two. rodmin/extracted.py adds the extracted wiring to the prediction after each lta run (doc/lta.md).
 
 ## Booster fault of the tree
 
