@@ -3,8 +3,8 @@ KLAYOUT ?= klayout
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export PDK := ihp-sg13g2
 
-CELLS := booster lta
-BLOCKS := lta
+CELLS := booster lta mirror_pmos mirror_nmos unit_array guard_rings
+BLOCKS := lta primitives
 CROSSINGS := lta
 SOURCES := $(wildcard rodmin/*.py rodmin/layout/*.py)
 

@@ -1,4 +1,4 @@
-"""The LTA cell and its booster, described once for the netlister and the drawing code."""
+"""The LTA cell, its booster and the primitive test cells, described once for the netlister and the drawing code."""
 
 import json
 from pathlib import Path
@@ -40,7 +40,56 @@ def lta(sizes):
     ], matched=[Matched(("M1", "M2"), ("MD1", "MD2"), "ptap")])
 
 
-CELLS = {"booster": booster, "lta": lta}
+# Unit array test cell: live rows and columns inside its ring of dummies
+ARRAY = {"rows": 2, "columns": 4}
+
+# One small device in each ring of the guard_rings test cell
+RING_DEVICE = {"w": 1.0, "l": 0.5}
+
+
+def mirror_pmos(sizes):
+    size = sizes["row_mirror"]
+    w, l, fingers = size["w"], size["l"], size["fingers"]
+    return Cell("mirror_pmos", ["IN", "OUT", "VDD"], devices=[
+        Device("MP1", "pmos", "IN", "IN", "VDD", "VDD", w, l, fingers),
+        Device("MP2", "pmos", "OUT", "IN", "VDD", "VDD", w, l, fingers),
+        Device("MD1", "pmos", "VDD", "VDD", "VDD", "VDD", w / fingers, l),
+        Device("MD2", "pmos", "VDD", "VDD", "VDD", "VDD", w / fingers, l),
+    ], matched=[Matched(("MP1", "MP2"), ("MD1", "MD2"), "ntap")])
+
+
+def mirror_nmos(sizes):
+    size = sizes["bias_mirror"]
+    w, l, fingers = size["w"], size["l"], size["fingers"]
+    return Cell("mirror_nmos", ["IN", "OUT", "VSS"], devices=[
+        Device("MN1", "nmos", "IN", "IN", "VSS", "VSS", w, l, fingers),
+        Device("MN2", "nmos", "OUT", "IN", "VSS", "VSS", w, l, fingers),
+        Device("MD1", "nmos", "VSS", "VSS", "VSS", "VSS", w / fingers, l),
+        Device("MD2", "nmos", "VSS", "VSS", "VSS", "VSS", w / fingers, l),
+    ], matched=[Matched(("MN1", "MN2"), ("MD1", "MD2"), "ptap")])
+
+
+def unit_array(sizes):
+    size = sizes["unit_device"]
+    w, l, fingers = size["w"], size["l"], size["fingers"]
+    rows, columns = ARRAY["rows"], ARRAY["columns"]
+    live = [Device(f"MU{row}_{column}", "nmos", f"ML{row}", "VBN", "VSS", "VSS", w, l, fingers)
+            for row in range(rows) for column in range(columns)]
+    edges = (rows + 2) * (columns + 2) - rows * columns
+    dummies = [Device(f"MD{index}", "nmos", "VSS", "VSS", "VSS", "VSS", w, l, fingers) for index in range(edges)]
+    return Cell("unit_array", [f"ML{row}" for row in range(rows)] + ["VBN", "VSS"], devices=live + dummies)
+
+
+def guard_rings(sizes):
+    w, l = RING_DEVICE["w"], RING_DEVICE["l"]
+    return Cell("guard_rings", ["NDRAIN", "NGATE", "PDRAIN", "PGATE", "VDD", "VSS"], devices=[
+        Device("MN", "nmos", "NDRAIN", "NGATE", "VSS", "VSS", w, l),
+        Device("MP", "pmos", "PDRAIN", "PGATE", "VDD", "VDD", w, l),
+    ])
+
+
+CELLS = {"booster": booster, "lta": lta, "mirror_pmos": mirror_pmos, "mirror_nmos": mirror_nmos,
+         "unit_array": unit_array, "guard_rings": guard_rings}
 
 
 def build(name, sizes=None):

@@ -331,7 +331,8 @@ def study(pdk_mismatch=None):
 
     # pair from the offset budget
     sizes = {"pair": {"w": 2.0, "l": 1.0, "fingers": PAIR_FINGERS}, "reset": {"w": 0.6, "l": 0.45},
-             "booster_pair": {"w": 1.0, "l": 0.5}, "booster_tail": {"w": 0.3, "l": 1.0}}
+             "booster_pair": {"w": 1.0, "l": 0.5}, "booster_tail": {"w": 0.3, "l": 1.0},
+             "row_mirror": {"w": 8.0, "l": 4.0, "fingers": 4}, "bias_mirror": {"w": 2.0, "l": 4.0, "fingers": 4}, "unit_device": {"w": 2.0, "l": 4.0, "fingers": 4}}
     drawn = dict(sizes["pair"])
     least_decision = min(decision(sizes, corner) for corner in corners.values())
     least_area = pair_area_for_offset(sigma_area, PAIR_SHARE * OFFSET_TARGET, least_decision)

@@ -1,5 +1,6 @@
 """Draw one cell of rodmin.cells into a GDS: klayout -zz -r rodmin/layout/draw.py -rd cell=NAME -rd output=PATH."""
 
+import math
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -12,9 +13,9 @@ import klayout.db as db  # noqa: E402
 
 from rodmin import cells  # noqa: E402
 from rodmin.layout.primitives import (  # noqa: E402
-    CLEARANCE, CONTACT, GATE_CONTACT_DROP, GATE_OVERLAP, METAL1_ENDCAP, NWELL_OVER_TAP, PAD, POLY_ENDCAP,
-    POLY_OVER_CONTACT, POLY_SPACE, TAP, TRACK, TRACK_PITCH, TRACK_RISE, WIRE, Sheet, Track, chain, guard_ring,
-    pair_row, place_device, snap,
+    BAR_TO_ACTIV, CLEARANCE, CONTACT, CONTACT_PITCH, GATE_CONTACT_DROP, GATE_OVERLAP, METAL1_ENDCAP, NWELL_OVER_TAP, PAD,
+    POLY_ENDCAP, POLY_OVER_CONTACT, POLY_SPACE, TAP, TAPS, TRACK, TRACK_PITCH, TRACK_RISE, WIRE, Sheet, Track, chain,
+    guard_ring, mirror, pair_row, place_device, snap, unit_array,
 )
 
 
@@ -257,6 +258,195 @@ def draw_lta(layout, description):
     return sheet.cell
 
 
+def label_pins(sheet, description, pins, outline):
+    """Label each port on its pin, moved half a track inside where the pin sits on the outline."""
+    for port in description.ports:
+        layer, x, y = pins[port]
+        if math.isclose(x, outline.left):
+            x += TRACK / 2
+        elif math.isclose(x, outline.right):
+            x -= TRACK / 2
+        sheet.label(layer, port, x, y)
+
+
+def draw_mirror(layout, description):
+    sheet = Sheet(layout.create_cell(description.name))
+    group = description.matched[0]
+    diode, output = (description.device(name) for name in group.devices)
+    drawn = mirror(sheet, diode, output, [description.device(name) for name in group.dummies])
+    if drawn.ring.tap != group.ring:
+        raise ValueError(f"{description.name}: drawn in a {drawn.ring.tap} ring, declared {group.ring}")
+    sheet.cover_thick_oxide()
+    label_pins(sheet, description, drawn.pins, drawn.outline)
+    return sheet.cell
+
+
+# Metal1 space between the drain line of one array row and the source line of the next
+ROW_GAP = 0.25
+
+
+def draw_unit(layout, name, device, tied):
+    """One unit device: its gates joined below with a contact under the first drain strip, its source strips down to
+    a source line as wide as the cell, and its drain strips up to a drain line. A tied cell also joins its drain line
+    and its gate to the source. Returns the cell and its gate and drain pins."""
+    if device.fingers % 2:
+        raise ValueError(f"{device.name}: a unit needs an even finger count so that both outer strips are sources")
+    sheet = Sheet(layout.create_cell(name))
+    placed = place_device(sheet, device.name, device.kind, device.w / device.fingers, device.l, device.fingers,
+                          TAP / 2, 0)
+    frame = sheet.cell.dbbox()
+    sources, drains = placed.strips[0::2], placed.strips[1::2]
+    contact_y = -GATE_CONTACT_DROP
+    source_y = snap(contact_y - TRACK_PITCH)
+    drain_y = snap(placed.height + TRACK_RISE)
+    middle = placed.height / 2
+
+    # Gates
+    sheet.box("GatPoly", placed.gates[0].left, contact_y - CONTACT / 2 - POLY_OVER_CONTACT, placed.gates[-1].right,
+              -BAR_TO_ACTIV)
+    gate_x = drains[0]
+    sheet.poly_contact(gate_x, contact_y, (PAD, PAD))
+
+    # Source line
+    sheet.wire("Metal1", frame.left + WIRE / 2, source_y, frame.right - WIRE / 2, source_y, WIRE)
+    for strip in sources:
+        sheet.wire("Metal1", strip, middle, strip, source_y, WIRE)
+
+    # Drain line
+    last = sources[-1] if tied else drains[-1]
+    sheet.wire("Metal1", drains[0], drain_y, last, drain_y, WIRE)
+    for strip in drains + ([sources[-1]] if tied else []):
+        sheet.wire("Metal1", strip, middle, strip, drain_y, WIRE)
+    if tied:
+        sheet.wire("Metal1", gate_x, contact_y, gate_x, source_y, WIRE)
+    return sheet.cell, {"gate": (gate_x, contact_y), "drain": (drains[0], drain_y), "source": source_y}
+
+
+def draw_unit_array(layout, description):
+    sheet = Sheet(layout.create_cell(description.name))
+    rows, columns = cells.ARRAY["rows"], cells.ARRAY["columns"]
+    live = [description.device(f"MU{row}_{column}") for row in range(rows) for column in range(columns)]
+    dummies = [device for device in description.devices if device not in live]
+    if len(dummies) != (rows + 2) * (columns + 2) - rows * columns:
+        raise ValueError(f"{description.name}: {len(dummies)} dummies do not ring {rows} by {columns} units")
+    unit = live[0]
+    for device in live + dummies:
+        if (device.kind, device.w, device.l, device.fingers) != (unit.kind, unit.w, unit.l, unit.fingers):
+            raise ValueError(f"{description.name}: {device.name} differs from the unit {unit.name}")
+    ground = unit.source
+    if any({device.source, device.bulk} != {ground} for device in live) or any(
+            set(device.nets) != {ground} for device in dummies):
+        raise ValueError(f"{description.name}: units must source into {ground} and dummies be tied to it")
+    bias = {device.gate for device in live}
+    if len(bias) != 1:
+        raise ValueError(f"{description.name}: the units' gates are on {sorted(bias)}, not on one bias net")
+    bias = bias.pop()
+
+    # Cells on the pitch
+    unit_cell, pins = draw_unit(layout, f"{description.name}_unit", unit, tied=False)
+    dummy_cell, _ = draw_unit(layout, f"{description.name}_dummy", unit, tied=True)
+    frame = unit_cell.dbbox()
+    array = unit_array(sheet, unit_cell, rows, columns, (frame.width(), frame.height() + ROW_GAP), dummy_cell)
+
+    # Row lines and bias tracks
+    # Each row's drain track runs right to the outline, and its gate track runs left over the dummy column, where
+    # one Metal2 riser joins the gate tracks of all rows.
+    gate_x, gate_y = pins["gate"]
+    drain_x, drain_y = pins["drain"]
+    riser = snap(array.dummies[(0, -1)].x + gate_x)
+    drain_tracks, gate_levels = {}, []
+    for row in range(rows):
+        nets = {description.device(f"MU{row}_{column}").drain for column in range(columns)}
+        if len(nets) != 1:
+            raise ValueError(f"{description.name}: row {row} drains into {sorted(nets)}, not one row line")
+        shifts = [array.live[(row, column)] for column in range(columns)]
+        for shift in shifts:
+            sheet.via1(shift.x + drain_x, shift.y + drain_y)
+            sheet.via1(shift.x + gate_x, shift.y + gate_y)
+        level = snap(shifts[0].y + gate_y)
+        sheet.wire("Metal2", riser, level, shifts[-1].x + gate_x, level, TRACK)
+        gate_levels.append(level)
+        drain_tracks[nets.pop()] = Track("", "Metal2", snap(shifts[0].y + drain_y), shifts[0].x + drain_x - PAD / 2, 0)
+    sheet.wire("Metal2", riser, min(gate_levels), riser, max(gate_levels), TRACK)
+
+    # Closed ptap ring, source lines tied to it at both sides
+    inside = sheet.extent("Activ", "GatPoly", "Metal1")
+    ring = guard_ring(sheet, inside.enlarged(CLEARANCE, CLEARANCE), TAPS[unit.kind])
+    for row in range(-1, rows + 1):
+        level = array.dummies[(row, -1)].y + pins["source"]
+        sheet.wire("Metal1", ring.inner.left, level, array.box.left, level, WIRE)
+        sheet.wire("Metal1", array.box.right, level, ring.inner.right, level, WIRE)
+
+    # Pins
+    outline = ring.bound
+    found = {bias: ("Metal2", riser, snap(sum(gate_levels) / len(gate_levels))),
+             ground: ("Metal1", ring.centre.left, ring.centre.center().y)}
+    for net, track in drain_tracks.items():
+        track.right = outline.right
+        track.draw(sheet)
+        found[net] = ("Metal2", outline.right, track.y)
+    sheet.cover_thick_oxide()
+    label_pins(sheet, description, found, outline)
+    return sheet.cell
+
+
+def draw_tapped(sheet, device, x):
+    """One device from x in a closed ring of the tap its kind needs: source tied to the ring, drain and gate on
+    Metal2 tracks out to the ring's right edge. Returns the ring and the pins."""
+    placed = place_device(sheet, device.name, device.kind, device.w / device.fingers, device.l, device.fingers,
+                          x + TAP / 2, 0)
+    if device.fingers != 1:
+        raise ValueError(f"{device.name}: a ring test device has one finger")
+    source, drain = placed.strips
+    gate = placed.gates[0]
+    gate_x, gate_y = snap(gate.center().x), -GATE_CONTACT_DROP
+    drain_y = snap(placed.height + TRACK_RISE)
+
+    sheet.box("GatPoly", gate.left, gate_y - CONTACT / 2 - POLY_OVER_CONTACT, gate.right, gate.bottom + GATE_OVERLAP)
+    sheet.poly_contact(gate_x, gate_y, (PAD, PAD))
+    sheet.via1(gate_x, gate_y)
+    sheet.wire("Metal1", drain, placed.height / 2, drain, drain_y, WIRE)
+    sheet.via1(drain, drain_y)
+
+    inside = db.DBox(placed.left, gate_y - PAD / 2, max(placed.right, drain + PAD / 2), drain_y + PAD / 2)
+    ring = guard_ring(sheet, inside.enlarged(CLEARANCE, CLEARANCE), TAPS[device.kind])
+    sheet.wire("Metal1", ring.inner.left, placed.height / 2, source, placed.height / 2, CONTACT)
+    edge = ring.bound.right
+    sheet.wire("Metal2", gate_x - PAD / 2, gate_y, edge, gate_y, TRACK)
+    sheet.wire("Metal2", drain - PAD / 2, drain_y, edge, drain_y, TRACK)
+    pins = {device.gate: ("Metal2", edge, gate_y), device.drain: ("Metal2", edge, drain_y),
+            device.source: ("Metal1", ring.centre.left, ring.centre.center().y)}
+    return ring, pins
+
+
+def draw_guard_rings(layout, description):
+    sheet = Sheet(layout.create_cell(description.name))
+    kinds = sorted(device.kind for device in description.devices)
+    if kinds != ["nmos", "pmos"]:
+        raise ValueError(f"{description.name}: one nmos and one pmos, not {kinds}")
+    for device in description.devices:
+        if device.source != device.bulk:
+            raise ValueError(f"{description.name}.{device.name}: the source must be the ring's net {device.bulk}")
+    nmos, pmos = (next(device for device in description.devices if device.kind == kind) for kind in ("nmos", "pmos"))
+
+    # NMOS in its ptap ring, PMOS right of it with the well's margin to spare
+    # The PMOS ring may grow by half a contact pitch on its left, and its well must stay NWELL_OVER_TAP clear of the
+    # ptap ring.
+    ring, pins = draw_tapped(sheet, nmos, 0.0)
+    start = ring.outer.right + NWELL_OVER_TAP + NWELL_OVER_TAP + TAP + CLEARANCE + CONTACT_PITCH / 2
+    _, more = draw_tapped(sheet, pmos, start)
+    pins.update(more)
+    sheet.cover_thick_oxide()
+    for port in description.ports:
+        layer, x, y = pins[port]
+        sheet.label(layer, port, x - TRACK / 2 if layer == "Metal2" else x, y)
+    return sheet.cell
+
+
+DRAWERS = {"lta": draw_lta, "mirror_pmos": draw_mirror, "mirror_nmos": draw_mirror,
+           "unit_array": draw_unit_array, "guard_rings": draw_guard_rings}
+
+
 def main(name, output):
     layout = db.Layout()
     layout.technology_name = "sg13g2"
@@ -264,10 +454,10 @@ def main(name, output):
     description = cells.build(name)
     if name == "booster":
         top = draw_booster(layout, description).cell
-    elif name == "lta":
-        top = draw_lta(layout, description)
+    elif name in DRAWERS:
+        top = DRAWERS[name](layout, description)
     else:
-        raise SystemExit(f"draw.py draws booster and lta, not {name}")
+        raise SystemExit(f"draw.py draws booster and {', '.join(DRAWERS)}, not {name}")
     for index in list(layout.each_top_cell()):
         if index != top.cell_index():
             layout.delete_cell(index)

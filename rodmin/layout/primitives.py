@@ -394,3 +394,125 @@ def guard_ring(sheet, around, tap):
         well = outer.enlarged(NWELL_OVER_TAP, NWELL_OVER_TAP)
         sheet.box("NWell", well.left, well.bottom, well.right, well.top)
     return Ring(tap, inner, outer, contacts)
+
+
+# Mirror
+
+TAPS = {"pmos": "ntap", "nmos": "ptap"}
+
+# Diode join left of the row: the outer dummy strip's via pad, the Metal1 space and the join's own pad
+JOIN_OFFSET = TRACK_PITCH
+
+
+@dataclass
+class Mirror:
+    """A drawn mirror: its row, its ring and its pins (net: (layer, x, y) on the outline or the ring)."""
+    row: PairRow
+    ring: Ring
+    pins: dict
+
+    @property
+    def outline(self):
+        return self.ring.bound
+
+
+def mirror(sheet, diode, output, dummies, x=0.0, y=0.0):
+    """1:1 mirror of a diode device and an output device on a common source and a common gate.
+
+    The two devices are drawn as a common-centroid pair row with the dummies at its ends, and the row sits in a
+    closed ring of the tap that its kind needs (ntap for pmos, ptap for nmos), which is the common source net. The
+    gate track below the row is joined to the diode's drain track left of the row. The dummies must have every
+    terminal on the common source, and their gates are tied down to the ring."""
+    supply = diode.source
+    if diode.drain != diode.gate:
+        raise ValueError(f"{diode.name} is not diode-connected: drain {diode.drain}, gate {diode.gate}")
+    if output.gate != diode.gate or output.source != supply or output.kind != diode.kind:
+        raise ValueError(f"{output.name} must share the kind, gate and source of {diode.name}")
+    if output.drain in (diode.drain, supply):
+        raise ValueError(f"{output.name} drains into {output.drain}, which is no output")
+    if (output.w, output.l, output.fingers) != (diode.w, diode.l, diode.fingers):
+        raise ValueError(f"a 1:1 mirror needs equal devices, not {diode.name} w={diode.w} l={diode.l} "
+                         f"ng={diode.fingers} and {output.name} w={output.w} l={output.l} ng={output.fingers}")
+    if {diode.bulk, output.bulk} != {supply}:
+        raise ValueError(f"the bulk of {diode.name} and {output.name} must be the common source {supply}")
+    if len(dummies) != 2:
+        raise ValueError("a mirror takes a dummy at each end")
+    for dummy in dummies:
+        if set(dummy.nets) != {supply} or dummy.kind != diode.kind:
+            raise ValueError(f"dummy {dummy.name} must be a {diode.kind} with every terminal on {supply}")
+    tap = TAPS[diode.kind]
+
+    # Row and diode join
+    row = pair_row(sheet, diode, output, dummies, x, y, above=[supply, diode.drain, output.drain], below=[diode.gate])
+    join = snap(row.parts[0].strips[0] - JOIN_OFFSET)
+    drain, gate = row.track(diode.drain, "above"), row.track(diode.gate, "below")
+    for track in (drain, gate):
+        track.left = join - PAD / 2
+        sheet.via1(join, track.y)
+    sheet.wire("Metal1", join, gate.y, join, drain.y, WIRE)
+
+    # Closed ring on the common source
+    last = row.parts[-1].strips[-1]
+    inside = db.DBox(join - PAD / 2, min(row.levels["below"]) - PAD / 2,
+                     max(last + PAD / 2, row.right), max(row.levels["above"]) + PAD / 2)
+    ring = guard_ring(sheet, inside.enlarged(CLEARANCE, CLEARANCE), tap)
+    for net, tie_x, tie_y in row.ties:
+        sheet.wire("Metal1", tie_x, tie_y, tie_x, ring.inner.bottom, WIRE)
+    common = row.track(supply, "above")
+    common.right = ring.centre.right
+    sheet.via1(ring.centre.right, common.y, lower=False)
+
+    # Pins at the outline
+    outline = ring.bound
+    drain.left = outline.left
+    row.track(output.drain, "above").right = outline.right
+    for track in row.above + row.below:
+        track.draw(sheet)
+    pins = {diode.drain: ("Metal2", outline.left, drain.y),
+            output.drain: ("Metal2", outline.right, row.track(output.drain, "above").y),
+            supply: ("Metal1", ring.centre.left, ring.centre.center().y)}
+    return Mirror(row, ring, pins)
+
+
+# Unit-cell array
+
+@dataclass
+class UnitArray:
+    """Where each cell of an array sits: live[(row, column)] and dummies[(row, column)] are the displacements of
+    the placed cells, so a pin of the unit at (x, y) in its own cell lies at that displacement plus (x, y). Live
+    rows and columns count from 0; the dummy ring takes row and column -1 and rows and columns past the last."""
+    live: dict
+    dummies: dict
+    box: db.DBox
+    pitch: tuple
+
+
+def unit_array(sheet, unit, rows, columns, pitch, dummy=None, x=0.0, y=0.0):
+    """rows by columns of unit on a fixed pitch (width, height), inside a ring of dummy cells one cell deep.
+
+    dummy is the cell placed at the edges, the unit itself if None, and it must have the unit's outline. Each cell
+    is placed with the lower left corner of its bounding box on the pitch grid from (x, y)."""
+    for name, count in (("rows", rows), ("columns", columns)):
+        if not isinstance(count, int) or isinstance(count, bool) or count < 1:
+            raise ValueError(f"an array needs a whole number of {name}, at least 1, not {count!r}")
+    dummy = dummy if dummy is not None else unit
+    frame = unit.dbbox()
+    if frame.empty():
+        raise ValueError(f"unit cell {unit.name} is empty")
+    if dummy.dbbox() != frame:
+        raise ValueError(f"dummy cell {dummy.name} {dummy.dbbox()} differs from unit cell {unit.name} {frame}")
+    width, height = (snap(value) for value in pitch)
+    if width < frame.width() - 1e-6 or height < frame.height() - 1e-6:
+        raise ValueError(f"pitch {width} x {height} um is smaller than unit cell {unit.name} "
+                         f"({frame.width():.3f} x {frame.height():.3f} um)")
+
+    live, dummies = {}, {}
+    for row in range(-1, rows + 1):
+        for column in range(-1, columns + 1):
+            shift = db.DVector(snap(x + (column + 1) * width - frame.left), snap(y + (row + 1) * height - frame.bottom))
+            edge = row in (-1, rows) or column in (-1, columns)
+            sheet.place(dummy if edge else unit, shift.x, shift.y)
+            (dummies if edge else live)[(row, column)] = shift
+    box = db.DBox(snap(x), snap(y), snap(x + (columns + 2) * width - (width - frame.width())),
+                  snap(y + (rows + 2) * height - (height - frame.height())))
+    return UnitArray(live, dummies, box, (width, height))
