@@ -8,6 +8,9 @@ SIZES = {
     "reset": {"w": 0.6, "l": 0.45},
     "booster_pair": {"w": 1.0, "l": 0.5},
     "booster_tail": {"w": 0.3, "l": 1.0},
+    "row_mirror": {"w": 8.0, "l": 4.0, "fingers": 4},
+    "bias_mirror": {"w": 2.0, "l": 4.0, "fingers": 4},
+    "unit_device": {"w": 2.0, "l": 4.0, "fingers": 4},
 }
 
 
@@ -120,3 +123,46 @@ def test_matched_row_naming_an_absent_device_fails():
     cell.matched = [Matched(("M1", "M2"), ("MD1", "MD2"), "nokit")]
     with pytest.raises(ValueError):
         subcircuit(cell)
+
+
+@pytest.mark.parametrize("name, kind, supply, ring, key", [
+    ("mirror_pmos", "sg13_hv_pmos", "VDD", "ntap", "row_mirror"),
+    ("mirror_nmos", "sg13_hv_nmos", "VSS", "ptap", "bias_mirror"),
+])
+def test_mirror_cells(name, kind, supply, ring, key):
+    cell = cells.build(name, SIZES)
+    found = {words[0]: words for words in lines(subcircuit(cell))}
+    diode, output = cell.matched[0].devices
+    assert found["X" + diode][1:6] == ["IN", "IN", supply, supply, kind]
+    assert found["X" + output][1:6] == ["OUT", "IN", supply, supply, kind]
+    for dummy in cell.matched[0].dummies:
+        assert found["X" + dummy][1:6] == [supply] * 4 + [kind]
+    assert cell.matched[0].ring == ring
+    size = SIZES[key]
+    assert f"w={size['w']:g}u" in found["X" + diode] and f"ng={size['fingers']}" in found["X" + diode]
+
+
+def test_unit_array_cell():
+    cell = cells.build("unit_array", SIZES)
+    rows, columns = cells.ARRAY["rows"], cells.ARRAY["columns"]
+    found = {words[0]: words for words in lines(subcircuit(cell))}
+    live = [words for name, words in found.items() if name.startswith("XMU")]
+    dummies = [words for name, words in found.items() if name.startswith("XMD")]
+    assert len(live) == rows * columns
+    assert len(dummies) == (rows + 2) * (columns + 2) - rows * columns
+    assert sorted(words[1] for words in live) == sorted(f"ML{row}" for row in range(rows) for _ in range(columns))
+    assert {tuple(words[2:5]) for words in live} == {("VBN", "VSS", "VSS")}
+    assert {tuple(words[1:5]) for words in dummies} == {("VSS",) * 4}
+
+
+def test_guard_rings_cell():
+    found = {words[0]: words for words in lines(subcircuit(cells.build("guard_rings", SIZES)))}
+    assert found["XMN"][1:6] == ["NDRAIN", "NGATE", "VSS", "VSS", "sg13_hv_nmos"]
+    assert found["XMP"][1:6] == ["PDRAIN", "PGATE", "VDD", "VDD", "sg13_hv_pmos"]
+
+
+@pytest.mark.parametrize("name, key", [("mirror_pmos", "row_mirror"), ("mirror_nmos", "bias_mirror"),
+                                       ("unit_array", "unit_device")])
+def test_primitive_cell_without_its_size_fails(name, key):
+    with pytest.raises(KeyError):
+        cells.build(name, {other: size for other, size in SIZES.items() if other != key})

@@ -17,6 +17,9 @@ SIZES = {
     "reset": {"w": 0.6, "l": 0.45},
     "booster_pair": {"w": 1.0, "l": 0.5},
     "booster_tail": {"w": 0.3, "l": 1.0},
+    "row_mirror": {"w": 8.0, "l": 4.0, "fingers": 4},
+    "bias_mirror": {"w": 2.0, "l": 4.0, "fingers": 4},
+    "unit_device": {"w": 2.0, "l": 4.0, "fingers": 4},
 }
 
 # Runs inside klayout, where the kit's PCells are, and prints what the tests compare.
@@ -26,7 +29,8 @@ sys.path.insert(0, ROOT)
 import klayout.db as db
 from rodmin import cells
 from rodmin.layout import primitives as p
-from rodmin.layout.draw import DUMMIES, draw_lta
+from rodmin.circuit import Device
+from rodmin.layout.draw import DRAWERS, DUMMIES, draw_lta, draw_unit
 
 def fresh():
     layout = db.Layout()
@@ -74,8 +78,127 @@ def lta_facts(sizes):
                      if shape.is_text() and layout.get_info(index).datatype == p.LABEL})
     return {"labels": labels, "box": [top.dbbox().width(), top.dbbox().height()]}
 
+def labels_of(cell):
+    layout = cell.layout()
+    return sorted({shape.text.string for index in layout.layer_indexes() for shape in cell.shapes(index).each()
+                   if shape.is_text() and layout.get_info(index).datatype == p.LABEL})
+
+def region(cell, name):
+    return db.Region(cell.begin_shapes_rec(cell.layout().layer(*p.LAYERS[name]))).merged()
+
+def whole(box):
+    return db.Box(*(round(value / 0.001) for value in (box.left, box.bottom, box.right, box.top)))
+
+# closed pieces of the ring's diffusion and metal, and the contacts on it
+def ring_of(cell, ring):
+    found = {}
+    band = db.Region(whole(ring.outer)) - db.Region(whole(ring.inner))
+    for name in ("Activ", "Metal1"):
+        pieces = (region(cell, name) & band).merged()
+        found[name] = [polygon.holes() for polygon in pieces.each()]
+        found[name + "_full"] = (band - region(cell, name)).is_empty()
+    found["contacts"] = sorted([round(box.center().x * 0.001, 3), round(box.center().y * 0.001, 3)]
+                               for box in (polygon.bbox() for polygon in (region(cell, "Cont") & band).each()))
+    found["centre"] = [ring.centre.left, ring.centre.bottom, ring.centre.right, ring.centre.top]
+    return found
+
+# whether two points lie on one merged piece of a layer
+def touches(cell, name, first, second):
+    for polygon in region(cell, name).each():
+        inside = [polygon.inside(db.Point(round(x / 0.001), round(y / 0.001))) for x, y in (first, second)]
+        if all(inside):
+            return True
+    return False
+
+def mirror_facts(sizes, name):
+    description = cells.build(name, sizes)
+    group = description.matched[0]
+    layout = fresh()
+    sheet = p.Sheet(layout.create_cell(name))
+    drawn = p.mirror(sheet, *(description.device(device) for device in group.devices),
+                     [description.device(device) for device in group.dummies])
+    channels = sorted(round(polygon.bbox().center().x * 0.001, 3)
+                      for polygon in (region(sheet.cell, "GatPoly") & region(sheet.cell, "Activ")).each())
+    ring_point = (drawn.ring.centre.left, drawn.ring.centre.bottom)
+    top = fresh()
+    cell = DRAWERS[name](top, description)
+    return {"units": [[part.name, [round(box.center().x, 3) for box in part.gates]] for part in drawn.row.units],
+            "dummies": [[part.name, [round(box.center().x, 3) for box in part.gates]] for part in drawn.row.dummies],
+            "channels": channels, "tap": drawn.ring.tap, "ring": ring_of(sheet.cell, drawn.ring),
+            "well": [polygon.holes() for polygon in region(sheet.cell, "NWell").each()],
+            "ties": [touches(sheet.cell, "Metal1", (x, y), ring_point) for _, x, y in drawn.row.ties],
+            "labels": labels_of(cell)}
+
+def array_facts(sizes):
+    description = cells.build("unit_array", sizes)
+    unit = description.device("MU0_0")
+    layout = fresh()
+    sheet = p.Sheet(layout.create_cell("array"))
+    live, _ = draw_unit(layout, "live", unit, tied=False)
+    dummy, _ = draw_unit(layout, "dummy", unit, tied=True)
+    frame = live.dbbox()
+    array = p.unit_array(sheet, live, 3, 5, (frame.width(), frame.height() + 0.25), dummy)
+    placed = {"live": [], "dummy": []}
+    for instance in sheet.cell.each_inst():
+        box = instance.dbbox()
+        placed["live" if instance.cell.name == "live" else "dummy"].append([box.left, box.bottom, box.right, box.top])
+    top = fresh()
+    cell = DRAWERS["unit_array"](top, description)
+    return {"live": sorted(list(key) for key in array.live), "dummies": sorted(list(key) for key in array.dummies),
+            "placed": placed, "box": [array.box.left, array.box.bottom, array.box.right, array.box.top],
+            "channels": (region(cell, "GatPoly") & region(cell, "Activ")).count(),
+            "activ_holes": [polygon.holes() for polygon in region(cell, "Activ").each() if polygon.holes()],
+            "labels": labels_of(cell)}
+
+def refused(action):
+    try:
+        action()
+    except ValueError as error:
+        return str(error)
+    return None
+
+def refusals(sizes):
+    layout = fresh()
+    sheet = p.Sheet(layout.create_cell("refused"))
+    size = sizes["row_mirror"]
+    def pmos(name, drain, gate, w=size["w"], fingers=size["fingers"]):
+        return Device(name, "pmos", drain, gate, "VDD", "VDD", w, size["l"], fingers)
+    dummies = [Device(name, "pmos", "VDD", "VDD", "VDD", "VDD", size["w"] / size["fingers"], size["l"])
+               for name in ("MD1", "MD2")]
+    live, _ = draw_unit(layout, "live", cells.build("unit_array", sizes).device("MU0_0"), tied=False)
+    frame = live.dbbox()
+    pitch = (frame.width(), frame.height() + 0.25)
+    other = layout.create_cell("other")
+    p.Sheet(other).box("Metal1", 0, 0, 1, 1)
+    return {
+        "wider_output": refused(lambda: p.mirror(sheet, pmos("MP1", "IN", "IN"), pmos("MP2", "OUT", "IN", w=2 * size["w"]), dummies)),
+        "fingers": refused(lambda: p.mirror(sheet, pmos("MP1", "IN", "IN", fingers=2), pmos("MP2", "OUT", "IN", fingers=2), dummies)),
+        "no_diode": refused(lambda: p.mirror(sheet, pmos("MP1", "IN", "BIAS"), pmos("MP2", "OUT", "BIAS"), dummies)),
+        "one_dummy": refused(lambda: p.mirror(sheet, pmos("MP1", "IN", "IN"), pmos("MP2", "OUT", "IN"), dummies[:1])),
+        "dummy_on_signal": refused(lambda: p.mirror(sheet, pmos("MP1", "IN", "IN"), pmos("MP2", "OUT", "IN"),
+                                                    [dummies[0], pmos("MD2", "VDD", "IN", w=dummies[1].w, fingers=1)])),
+        "no_rows": refused(lambda: p.unit_array(sheet, live, 0, 4, pitch)),
+        "negative_columns": refused(lambda: p.unit_array(sheet, live, 2, -1, pitch)),
+        "half_row": refused(lambda: p.unit_array(sheet, live, 2.5, 4, pitch)),
+        "narrow_pitch": refused(lambda: p.unit_array(sheet, live, 2, 4, (frame.width() - 0.01, pitch[1]))),
+        "low_pitch": refused(lambda: p.unit_array(sheet, live, 2, 4, (pitch[0], frame.height() - 0.01))),
+        "other_dummy": refused(lambda: p.unit_array(sheet, live, 2, 4, pitch, other)),
+        "exact_pitch": refused(lambda: p.unit_array(p.Sheet(layout.create_cell("exact")), live, 1, 1, (frame.width(), frame.height()))),
+    }
+
+def guard_facts(sizes):
+    layout = fresh()
+    cell = DRAWERS["guard_rings"](layout, cells.build("guard_rings", sizes))
+    return {"activ_holes": sorted(polygon.holes() for polygon in region(cell, "Activ").each()),
+            "wells": [polygon.holes() for polygon in region(cell, "NWell").each()],
+            "implant_rings": [polygon.holes() for polygon in region(cell, "pSD").each() if polygon.holes()],
+            "labels": labels_of(cell)}
+
 print("FACTS " + json.dumps({"ptap": ring_facts("ptap"), "ntap": ring_facts("ntap"),
-                             "row": row_facts(SIZES, False), "wide": row_facts(SIZES, True), "lta": lta_facts(SIZES)}))
+                             "row": row_facts(SIZES, False), "wide": row_facts(SIZES, True), "lta": lta_facts(SIZES),
+                             "mirror_pmos": mirror_facts(SIZES, "mirror_pmos"),
+                             "mirror_nmos": mirror_facts(SIZES, "mirror_nmos"),
+                             "array": array_facts(SIZES), "refused": refusals(SIZES), "guard_rings": guard_facts(SIZES)}))
 """
 
 
@@ -148,3 +271,119 @@ def test_wider_first_device_still_draws(facts):
 
 def test_lta_labels_every_port(facts):
     assert facts["lta"]["labels"] == sorted(["INA", "INB", "OUT", "RST", "VREF", "VDD", "VSS"])
+
+
+# Mirrors
+
+MIRRORS = {"mirror_pmos": ("MP1", "MP2", "ntap", ["IN", "OUT", "VDD"]),
+           "mirror_nmos": ("MN1", "MN2", "ptap", ["IN", "OUT", "VSS"])}
+
+
+@pytest.mark.parametrize("name", MIRRORS)
+def test_mirror_row_is_common_centroid(facts, name):
+    diode, output, _, _ = MIRRORS[name]
+    units = facts[name]["units"]
+    assert [unit for unit, _ in units] == [diode, output, output, diode]
+    gates = {diode: [], output: []}
+    for unit, centres in units:
+        gates[unit] += centres
+    first, second = (sum(centres) / len(centres) for centres in gates.values())
+    assert first == pytest.approx(second, abs=0.001)
+
+
+@pytest.mark.parametrize("name", MIRRORS)
+def test_mirror_row_has_tied_dummies_at_both_ends(facts, name):
+    mirror = facts[name]
+    channels = mirror["channels"]
+    assert len(channels) == 2 * SIZES["row_mirror"]["fingers"] + 2
+    assert [dummy for dummy, _ in mirror["dummies"]] == ["MD1", "MD2"]
+    assert mirror["dummies"][0][1] == [channels[0]] and mirror["dummies"][1][1] == [channels[-1]]
+    assert mirror["ties"] == [True, True]
+
+
+@pytest.mark.parametrize("name", MIRRORS)
+def test_mirror_ring_is_closed_with_contacts_on_the_pitch(facts, name):
+    mirror = facts[name]
+    ring = mirror["ring"]
+    assert mirror["tap"] == MIRRORS[name][2]
+    assert ring["Activ"] == [1] and ring["Activ_full"]
+    assert ring["Metal1"] == [1] and ring["Metal1_full"]
+    left, bottom, right, top = (round(value, 3) for value in ring["centre"])
+    contacts = {tuple(point) for point in ring["contacts"]}
+    for corner in [(left, bottom), (left, top), (right, bottom), (right, top)]:
+        assert corner in contacts
+    for side, along in ((lambda x, y: y == bottom, 0), (lambda x, y: y == top, 0),
+                        (lambda x, y: x == left, 1), (lambda x, y: x == right, 1)):
+        line = sorted(point[along] for point in contacts if side(*point))
+        assert {round(b - a, 3) for a, b in zip(line, line[1:])} == {0.36}
+    assert all(x in (left, right) or y in (bottom, top) for x, y in contacts)
+
+
+def test_mirror_wells(facts):
+    assert facts["mirror_pmos"]["well"] == [0]
+    assert facts["mirror_nmos"]["well"] == []
+
+
+@pytest.mark.parametrize("name", MIRRORS)
+def test_mirror_labels_every_port(facts, name):
+    assert facts[name]["labels"] == sorted(MIRRORS[name][3])
+
+
+# Unit-cell array
+
+def test_array_has_dummies_on_all_four_edges(facts):
+    array = facts["array"]
+    rows, columns = 3, 5
+    edges = {(row, column) for row in range(-1, rows + 1) for column in range(-1, columns + 1)
+             if row in (-1, rows) or column in (-1, columns)}
+    assert {tuple(key) for key in array["dummies"]} == edges
+    left, bottom, right, top = array["box"]
+    dummies, live = array["placed"]["dummy"], array["placed"]["live"]
+    for index, bound in ((0, left), (1, bottom), (2, right), (3, top)):
+        assert any(box[index] == pytest.approx(bound) for box in dummies)
+        assert all(box[index] != pytest.approx(bound) for box in live)
+
+
+def test_array_has_the_expected_live_units(facts):
+    array = facts["array"]
+    assert array["live"] == [[row, column] for row in range(3) for column in range(5)]
+    assert len(array["placed"]["live"]) == 15 and len(array["placed"]["dummy"]) == 5 * 7 - 15
+
+
+def test_array_cells_sit_on_the_pitch(facts):
+    boxes = facts["array"]["placed"]["live"] + facts["array"]["placed"]["dummy"]
+    lefts = sorted({round(box[0], 3) for box in boxes})
+    bottoms = sorted({round(box[1], 3) for box in boxes})
+    assert len(lefts) == 7 and len(bottoms) == 5
+    assert len({round(b - a, 3) for a, b in zip(lefts, lefts[1:])}) == 1
+    assert len({round(b - a, 3) for a, b in zip(bottoms, bottoms[1:])}) == 1
+
+
+def test_unit_array_cell(facts):
+    array = facts["array"]
+    rows, columns, fingers = 2, 4, SIZES["unit_device"]["fingers"]
+    assert array["channels"] == (rows + 2) * (columns + 2) * fingers
+    assert array["activ_holes"] == [1]
+    assert array["labels"] == ["ML0", "ML1", "VBN", "VSS"]
+
+
+# Refusals
+
+@pytest.mark.parametrize("case", ["wider_output", "fingers", "no_diode", "one_dummy", "dummy_on_signal", "no_rows",
+                                  "negative_columns", "half_row", "narrow_pitch", "low_pitch", "other_dummy"])
+def test_wrong_size_or_count_is_refused(facts, case):
+    assert facts["refused"][case]
+
+
+def test_pitch_equal_to_the_cell_is_taken(facts):
+    assert facts["refused"]["exact_pitch"] is None
+
+
+# Guard ring test cell
+
+def test_guard_rings_cell(facts):
+    guard = facts["guard_rings"]
+    assert [holes for holes in guard["activ_holes"] if holes] == [1, 1]
+    assert guard["wells"] == [0]
+    assert guard["implant_rings"] == [1]
+    assert guard["labels"] == sorted(["NDRAIN", "NGATE", "PDRAIN", "PGATE", "VDD", "VSS"])

@@ -1,4 +1,4 @@
-Mirror ratio error of mirror_pmos and mirror_nmos at 2 uA and 20 uA
+Output over input of mirror_pmos and mirror_nmos at 2 uA and 20 uA
 
 * The PMOS row mirror's output sits near the tree's input levels, and the NMOS bias
 * mirror's output near the drains of the unit devices under a row line.
