@@ -288,7 +288,7 @@ ROW_GAP = 0.25
 def draw_unit(layout, name, device, tied):
     """One unit device: its gates joined below with a contact under the first drain strip, its source strips down to
     a source line as wide as the cell, and its drain strips up to a drain line. A tied cell also joins its drain line
-    and its gate to the source. Returns the cell and its gate and drain pins."""
+    and its gate to the source. Returns the cell, its gate and drain pins and the height of its source line."""
     if device.fingers % 2:
         raise ValueError(f"{device.name}: a unit needs an even finger count so that both outer strips are sources")
     sheet = Sheet(layout.create_cell(name))
@@ -366,7 +366,8 @@ def draw_unit_array(layout, description):
         level = snap(shifts[0].y + gate_y)
         sheet.wire("Metal2", riser, level, shifts[-1].x + gate_x, level, TRACK)
         gate_levels.append(level)
-        drain_tracks[nets.pop()] = Track("", "Metal2", snap(shifts[0].y + drain_y), shifts[0].x + drain_x - PAD / 2, 0)
+        net = nets.pop()
+        drain_tracks[net] = Track(net, "Metal2", snap(shifts[0].y + drain_y), shifts[0].x + drain_x - PAD / 2, 0)
     sheet.wire("Metal2", riser, min(gate_levels), riser, max(gate_levels), TRACK)
 
     # Closed ptap ring, source lines tied to it at both sides
@@ -393,10 +394,9 @@ def draw_unit_array(layout, description):
 def draw_tapped(sheet, device, x):
     """One device from x in a closed ring of the tap its kind needs: source tied to the ring, drain and gate on
     Metal2 tracks out to the ring's right edge. Returns the ring and the pins."""
-    placed = place_device(sheet, device.name, device.kind, device.w / device.fingers, device.l, device.fingers,
-                          x + TAP / 2, 0)
     if device.fingers != 1:
         raise ValueError(f"{device.name}: a ring test device has one finger")
+    placed = place_device(sheet, device.name, device.kind, device.w, device.l, 1, x + TAP / 2, 0)
     source, drain = placed.strips
     gate = placed.gates[0]
     gate_x, gate_y = snap(gate.center().x), -GATE_CONTACT_DROP
@@ -429,7 +429,7 @@ def draw_guard_rings(layout, description):
             raise ValueError(f"{description.name}.{device.name}: the source must be the ring's net {device.bulk}")
     nmos, pmos = (next(device for device in description.devices if device.kind == kind) for kind in ("nmos", "pmos"))
 
-    # NMOS in its ptap ring, PMOS right of it with the well's margin to spare
+    # NMOS ring, then PMOS ring to its right
     # The PMOS ring may grow by half a contact pitch on its left, and its well must stay NWELL_OVER_TAP clear of the
     # ptap ring.
     ring, pins = draw_tapped(sheet, nmos, 0.0)
