@@ -1,0 +1,1 @@
+"""The project's own layout checks, run on every drawn cell by make test."""

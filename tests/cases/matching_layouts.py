@@ -1,0 +1,203 @@
+"""Layouts for the matching check's tests, written at test time because GDS is never committed.
+
+Edited copies of the drawn lta cell, and small rows drawn here with the sizes of SMALL_SIZES.
+"""
+
+import json
+
+import klayout.db as db
+
+from rodmin.layout.primitives import CONTACT, CONTACT_PITCH, LAYERS, TAP
+
+DRAWN = ("Activ", "GatPoly", "Cont", "Metal1", "pSD", "NWell")
+RING_LAYERS = ("Activ", "Metal1", "Cont", "pSD")
+
+SMALL_SIZES = {
+    "pair": {"w": 1.2, "l": 0.5, "fingers": 4},
+    "reset": {"w": 0.6, "l": 0.45},
+    "booster_pair": {"w": 1.0, "l": 0.5},
+    "booster_tail": {"w": 0.3, "l": 1.0},
+}
+
+# Small row: 0.3 um fingers of 0.5 um length on a 0.8 um gate pitch
+FINGER, LENGTH, STRIP = 0.3, 0.5, 0.3
+PITCH = LENGTH + STRIP
+
+# Centre line of the small ring, in contact pitches, and its lower left corner
+COLUMNS, ROWS = 29, 9
+CORNER = (-1.2, -1.6)
+
+
+def write_sizes(path):
+    path.write_text(json.dumps(SMALL_SIZES))
+    return path
+
+
+def region(cell, name):
+    layout = cell.layout()
+    return db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[name])))
+
+
+def um(box, dbu=0.001):
+    return db.Box(db.DBox(*box).to_itype(dbu))
+
+
+# Edited copies of the drawn lta cell
+
+def lta_ring(cell):
+    """(outer, inner) of the closed ptap ring of the lta cell, in database units."""
+    taps = (region(cell, "Activ") & region(cell, "pSD")).merged()
+    ring = next(polygon for polygon in taps.each() if polygon.holes() == 1)
+    return ring.bbox(), db.Polygon(list(ring.each_point_hole(0))).bbox()
+
+
+def row_gates(cell, length, finger):
+    """Gate boxes of the pair size, left to right."""
+    gates = (region(cell, "GatPoly") & region(cell, "Activ")).merged()
+    sized = [polygon.bbox() for polygon in gates.each()
+             if (polygon.bbox().width(), polygon.bbox().height()) == (length, finger)]
+    return sorted(sized, key=lambda box: box.left)
+
+
+def remove_dummy(cell, side, length, finger):
+    """Delete the kit device whose only gate is the row's end gate on that side."""
+    gates = row_gates(cell, length, finger)
+    end = (gates[0] if side == "left" else gates[-1]).center()
+    for instance in list(cell.each_inst()):
+        inner = (region(instance.cell, "GatPoly") & region(instance.cell, "Activ")).merged()
+        if inner.count() == 1 and instance.bbox().contains(end):
+            instance.delete()
+            return
+    raise LookupError(f"no single-gate device at the {side} end of the row")
+
+
+def cut(cell, names, box):
+    """Remove the cell's own shapes on the named layers inside box."""
+    layout = cell.layout()
+    for name in names:
+        index = layout.layer(*LAYERS[name])
+        kept = db.Region(cell.shapes(index)) - db.Region(box)
+        cell.shapes(index).clear()
+        cell.shapes(index).insert(kept)
+
+
+def ring_contact(cell, where):
+    """Centre of the ring contact at the middle of the top side, or at the lower left corner."""
+    outer, inner = lta_ring(cell)
+    y = (outer.top + inner.top) // 2 if where == "top" else (outer.bottom + inner.bottom) // 2
+    band = db.Region(db.Box(outer.left, y - 1, outer.right, y + 1))
+    contacts = sorted((polygon.bbox().center() for polygon in region(cell, "Cont").interacting(band).each()),
+                      key=lambda point: point.x)
+    return contacts[len(contacts) // 2] if where == "top" else contacts[0]
+
+
+def edit_lta(source, target, change, length, finger):
+    """Copy of the lta layout with one change; length and finger are the pair's gate size in database units."""
+    layout = db.Layout()
+    layout.read(str(source))
+    cell = layout.cell("lta")
+    outer, inner = lta_ring(cell)
+    pitch = round(CONTACT_PITCH / layout.dbu)
+    if change in ("left_dummy", "right_dummy"):
+        remove_dummy(cell, change.split("_")[0], length, finger)
+    elif change == "ring_gap":
+        middle = ring_contact(cell, "top")
+        cut(cell, RING_LAYERS, db.Box(middle.x - pitch // 2, inner.top - 100, middle.x + pitch // 2, outer.top + 100))
+    elif change == "ring_metal_gap":
+        middle = ring_contact(cell, "top")
+        cut(cell, ["Metal1"], db.Box(middle.x - pitch // 2, inner.top, middle.x + pitch // 2, outer.top))
+    elif change in ("ring_contact", "ring_corner"):
+        centre = ring_contact(cell, "top" if change == "ring_contact" else "corner")
+        cut(cell, ["Cont"], db.Box(centre.x - 100, centre.y - 100, centre.x + 100, centre.y + 100))
+    elif change == "ring_implant":
+        cut(cell, ["pSD"], outer.enlarged(200, 200))
+    elif change != "clean":
+        raise ValueError(f"no change {change!r}")
+    layout.write(str(target))
+    return target
+
+
+# Small drawn rows
+
+def ring_shapes(grow=0, pitch=CONTACT_PITCH, shift=None, omit=(), tap="ptap", gaps=()):
+    """One ring as {layer: Region}, grow pitches wider on every side than the innermost.
+
+    shift moves bottom-side contacts along x by index, omit leaves contacts out by index (bottom side first,
+    from the lower left corner), and gaps are (layers, box in um) cut out afterwards."""
+    left, bottom = CORNER[0] - grow * pitch, CORNER[1] - grow * pitch
+    right, top = left + (COLUMNS + 2 * grow) * pitch, bottom + (ROWS + 2 * grow) * pitch
+    outer = (left - TAP / 2, bottom - TAP / 2, right + TAP / 2, top + TAP / 2)
+    inner = (left + TAP / 2, bottom + TAP / 2, right - TAP / 2, top - TAP / 2)
+    band = db.Region(um(outer)) - db.Region(um(inner))
+    shapes = {"Activ": band.dup(), "Metal1": band.dup(), "Cont": db.Region(), "pSD": db.Region(), "NWell": db.Region()}
+
+    columns, rows = COLUMNS + 2 * grow, ROWS + 2 * grow
+    points = [(left + index * pitch, bottom) for index in range(columns + 1)]
+    points += [(left + index * pitch, top) for index in range(columns + 1)]
+    points += [(x, bottom + index * pitch) for index in range(1, rows) for x in (left, right)]
+    for index, (x, y) in enumerate(points):
+        if index in omit:
+            continue
+        x += (shift or {}).get(index, 0.0)
+        shapes["Cont"].insert(um((x - CONTACT / 2, y - CONTACT / 2, x + CONTACT / 2, y + CONTACT / 2)))
+
+    if tap == "ptap":
+        shapes["pSD"] = db.Region(db.Box(um(outer)).enlarged(30, 30)) - db.Region(db.Box(um(inner)).enlarged(-30, -30))
+    else:
+        well = db.Region(db.Box(um(outer)).enlarged(620, 620))
+        shapes["NWell"] = well - db.Region(db.Box(um(inner)).enlarged(-150, -150))
+    for names, box in gaps:
+        for name in names:
+            shapes[name] -= db.Region(um(box))
+    return shapes, inner
+
+
+def row_shapes(order, tie_bottom, tied=True, apart=()):
+    """Gates in the order given (D dummy, A and B the two devices) on one diffusion. A and D gates are contacted
+    below the row and B gates above it, A and B gates are joined in Metal1, and each D gate is tied down to
+    tie_bottom when tied. An end dummy named in apart ("left", "right") stands on its own diffusion, one diffusion
+    space (0.21 um) beyond the row's."""
+    shapes = {name: db.Region() for name in DRAWN}
+    away = {0: -(0.21 + STRIP), len(order) - 1: 0.21 + STRIP}
+    sides = {0: "left", len(order) - 1: "right"}
+    contacted = []
+    for index, kind in enumerate(order):
+        x = index * PITCH + STRIP + (away[index] if sides.get(index) in apart else 0.0)
+        centre = x + LENGTH / 2
+        below = kind in "AD"
+        shapes["GatPoly"].insert(um((x, -0.75 if below else -0.18, x + LENGTH, 0.48 if below else 1.05)))
+        y = -0.6 if below else 0.9
+        shapes["Cont"].insert(um((centre - CONTACT / 2, y - CONTACT / 2, centre + CONTACT / 2, y + CONTACT / 2)))
+        shapes["Metal1"].insert(um((centre - 0.1, y - 0.1, centre + 0.1, y + 0.1)))
+        if kind == "D" and tied:
+            shapes["Metal1"].insert(um((centre - 0.1, tie_bottom, centre + 0.1, y)))
+        if sides.get(index) in apart:
+            shapes["Activ"].insert(um((x - STRIP, 0, x + LENGTH + STRIP, FINGER)))
+        contacted.append((kind, centre))
+    for kind, y in (("A", -0.6), ("B", 0.9)):
+        xs = [centre for each, centre in contacted if each == kind]
+        if xs:
+            shapes["Metal1"].insert(um((min(xs) - 0.1, y - 0.1, max(xs) + 0.1, y + 0.1)))
+
+    first = 1 if "left" in apart else 0
+    last = len(order) - 1 if "right" in apart else len(order)
+    shapes["Activ"].insert(um((first * PITCH, 0, last * PITCH + STRIP, FINGER)))
+    return shapes
+
+
+def draw_small(target, order="DAABBBBAAD", rings=({},), tied=True, rotate=False, cell="lta", apart=()):
+    """A small matched row in a cell of the name given, inside the rings given (each a dict of ring_shapes
+    options), written to target. Rings are drawn in the order of the list."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(cell)
+    innermost = min(rings, key=lambda ring: ring.get("grow", 0)) if rings else None
+    tie_bottom = ring_shapes(**innermost)[1][1] if innermost is not None else -0.7
+    parts = [row_shapes(order, tie_bottom, tied, apart)] if order else []
+    parts += [ring_shapes(**ring)[0] for ring in rings]
+    for shapes in parts:
+        for name, found in shapes.items():
+            index = layout.layer(*LAYERS[name])
+            top.shapes(index).insert(found.transformed(db.Trans(db.Trans.R90)) if rotate else found)
+    layout.write(str(target))
+    return target

@@ -16,7 +16,7 @@ The library sizes the circuit (rodmin/sizing.py), describes each cell once as de
 
 | tool | use |
 |---|---|
-| Python 3.11 with numpy, sympy and pytest (requirements.txt) | sizing, netlists, tests |
+| Python 3.11 with numpy, sympy, pytest and the klayout module (requirements.txt) | sizing, netlists, tests, own layout checks |
 | KLayout 0.30 | drawing, run as `klayout -zz -r` |
 | ngspice 45 with the kit's OSDI models | benches and sizing comparisons |
 | IHP SG13G2 kit under $PDK_ROOT | devices, PCells, DRC deck |
