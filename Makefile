@@ -24,6 +24,7 @@ build/gds/%.gds: build/sizes.json $(SOURCES)
 
 test: all
 	$(PYTHON) -m pytest -q tests
+	status=0; for cell in $(CELLS); do $(PYTHON) -m rodmin.checks.matching build/gds/$$cell.gds $$cell || status=1; done; exit $$status
 	for block in $(BLOCKS); do signoff run signoff/$$block.toml || exit 1; done
 	$(PYTHON) -m rodmin.extracted build/signoff/lta/netlists/lta.spice build/sizes.json
 
