@@ -18,9 +18,13 @@ build/sizes.json build/spice/study.spice: rodmin/sizing.py
 build/spice/%.spice: build/sizes.json $(SOURCES)
 	$(PYTHON) -m rodmin.netlist build/spice $*
 
+# The kit's PCell library writes each preprocessed module under a fixed name in the temporary
+# folder and deletes it once loaded, so two drawings that start together can break each other
+# (signoff builds its faults side by side). Each drawing gets a temporary folder of its own.
 build/gds/%.gds: build/sizes.json $(SOURCES)
 	@mkdir -p build/gds
-	$(KLAYOUT) -zz -r rodmin/layout/draw.py -rd cell=$* -rd output=$@
+	scratch=$$(mktemp -d) && TMPDIR=$$scratch $(KLAYOUT) -zz -r rodmin/layout/draw.py -rd cell=$* -rd output=$@; \
+	status=$$?; rm -rf $$scratch; exit $$status
 
 test: all
 	$(PYTHON) -m pytest -q tests
