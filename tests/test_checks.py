@@ -5,7 +5,9 @@ from pathlib import Path
 
 import pytest
 
+from rodmin import cells
 from rodmin.checks import matching
+from rodmin.circuit import Cell, Device, Matched
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tests" / "cases"))
@@ -200,6 +202,34 @@ def test_innermost_open_ring_is_judged(tmp_path, small, inner_side, outer_side):
     where = "(-1.200, 0.150)" if inner_side == "left" else "(9.240, 0.150)"
     assert f"the ptap ring diffusion has a gap of 0.300 x 0.300 um at {where}" in text
     assert text.count("diffusion has a gap") == 1
+
+
+def pmos_pair(sizes, tap):
+    pair = sizes["pair"]
+    finger = pair["w"] / pair["fingers"]
+    return Cell("pmos_pair", ["A", "B", "S", "VDD"], devices=[
+        Device("M1", "pmos", "A", "B", "S", "VDD", pair["w"], pair["l"], pair["fingers"]),
+        Device("M2", "pmos", "B", "A", "S", "VDD", pair["w"], pair["l"], pair["fingers"]),
+        Device("MD1", "pmos", "S", "VDD", "S", "VDD", finger, pair["l"]),
+        Device("MD2", "pmos", "S", "VDD", "S", "VDD", finger, pair["l"]),
+    ], matched=[Matched(("M1", "M2"), ("MD1", "MD2"), tap)])
+
+
+@pytest.mark.parametrize("declared, says", [
+    ("ntap", "10 gates, dummies MD1 and MD2, ntap ring closed, 76 ring contacts"),
+    ("ptap", "no ptap ring around the row (the closed diffusion ring around it is not ptap)"),
+])
+def test_pmos_row_in_an_ntap_ring(tmp_path, small, monkeypatch, declared, says):
+    monkeypatch.setitem(cells.CELLS, "pmos_pair", lambda sizes: pmos_pair(sizes, declared))
+    passed, text = run(drawn(tmp_path, cell="pmos_pair", rings=({"tap": "ntap"},), well=True), "pmos_pair", small)
+    assert passed == (declared == "ntap"), text
+    assert says in text
+
+
+def test_nmos_declaration_does_not_take_a_pmos_row(tmp_path, small):
+    passed, text = run(drawn(tmp_path, rings=({"tap": "ntap"},), well=True), sizes=small)
+    assert not passed
+    assert "no matched row M1/M2 found: no nmos diffusion" in text
 
 
 # Inputs that cannot be checked

@@ -185,9 +185,10 @@ def row_shapes(order, tie_bottom, tied=True, apart=()):
     return shapes
 
 
-def draw_small(target, order="DAABBBBAAD", rings=({},), tied=True, rotate=False, cell="lta", apart=()):
+def draw_small(target, order="DAABBBBAAD", rings=({},), tied=True, rotate=False, cell="lta", apart=(), well=False):
     """A small matched row in a cell of the name given, inside the rings given (each a dict of ring_shapes
-    options), written to target. Rings are drawn in the order of the list."""
+    options), written to target. Rings are drawn in the order of the list. With well, the row is PMOS, under
+    pSD inside one NWell that also holds the rings."""
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell(cell)
@@ -195,6 +196,10 @@ def draw_small(target, order="DAABBBBAAD", rings=({},), tied=True, rotate=False,
     tie_bottom = ring_shapes(**innermost)[1][1] if innermost is not None else -0.7
     parts = [row_shapes(order, tie_bottom, tied, apart)] if order else []
     parts += [ring_shapes(**ring)[0] for ring in rings]
+    if well and order:
+        row = parts[0]["Activ"].bbox()
+        reach = max([ring_shapes(**ring)[0]["Activ"].bbox() for ring in rings], key=db.Box.area, default=row)
+        parts.append({"pSD": db.Region(row.enlarged(100, 100)), "NWell": db.Region(reach.enlarged(620, 620))})
     for shapes in parts:
         for name, found in shapes.items():
             index = layout.layer(*LAYERS[name])

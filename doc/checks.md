@@ -56,7 +56,7 @@ Each line begins with the cell's name. The found line is printed for every row t
 
 ### Tests
 
-The tests build their layouts at test time with the code in tests/cases, either as edited copies of build/gds/lta.gds or as a small row of 0.5 µm by 0.3 µm gates drawn for the test. They cover the clean lta and booster cells, each dummy removed on its own and both removed, a row along y, untied dummies and an extra gate. On the ring they cover a gap of one contact pitch, a Metal1 gap, one contact left out on a side and in a corner, a ring without its implant, an ntap ring and no ring at all. The worst spacing is tried at 0.355, 0.359 and 0.360 µm, which pass, and at 0.361 and 0.365 µm, which fail. Two unequal wide steps are tried in both orders, as are nested rings with the fault on the inner or the outer one. Missing, empty, garbled and truncated files, an absent top cell, a layout without the pair, an unknown cell and a missing sizes file all fail.
+The tests build their layouts at test time with the code in tests/cases, either as edited copies of build/gds/lta.gds or as a small row of 0.5 µm by 0.3 µm gates drawn for the test. They cover the clean lta and booster cells, each dummy removed on its own and both removed, a row along y, untied dummies, an extra gate, and a PMOS row inside an ntap ring under a test cell that declares it. On the ring they cover a gap of one contact pitch, a Metal1 gap, one contact left out on a side and in a corner, a ring without its implant, an ntap ring and no ring at all. The worst spacing is tried at 0.355, 0.359 and 0.360 µm, which pass, and at 0.361 and 0.365 µm, which fail. Two unequal wide steps are tried in both orders, as are nested rings with the fault on the inner or the outer one. Missing, empty, garbled and truncated files, an absent top cell, a layout without the pair, an unknown cell and a missing sizes file all fail.
 
 One case stands as a listed miss. A dummy on its own diffusion one diffusion space beyond the row, as the pair row primitive draws it when the dummy's finger width differs from the units', is reported missing. lta's dummies share the end strip, so the lta cell is not affected.
 
