@@ -69,7 +69,15 @@ Two faults of the lta configuration are caught by this check. Each is a patch of
 | pair_dummies_removed | draws the pair row without MD1 and MD2 | `left dummy MD1 missing` and `right dummy MD2 missing`, 8 gates |
 | guard_ring_removed | draws the ptap ring into a cell that the drawing script drops | `no ptap ring around the row` |
 
-In `signoff run signoff/lta.toml` at commit a8313e3 the faults check passed 3 of 3 items, with both faults above and pair_double_width caught, and the run ended SIGNOFF PASS.
+In the `signoff run signoff/lta.toml` of `make test` at commit 19bd066 the faults check passed 3 of 3 items, with both faults above and pair_double_width caught, and the run ended SIGNOFF PASS.
+
+| fault | signoff's finding |
+|---|---|
+| pair_dummies_removed | the command exited with 1 and printed 'left dummy MD1 missing' |
+| guard_ring_removed | the command exited with 1 and printed 'no ptap ring around the row' |
+| pair_double_width | caught by spec:offset_nominal, 21.6 % at ff_cold |
+
+Note that the fault builds draw side by side. The kit's PCell library writes each preprocessed module under a fixed name in the temporary folder and deletes it once loaded, so two drawings that start together can break each other. One such run failed the pair_double_width build before each drawing was given a temporary folder of its own in the Makefile.
 
 ### Limits of the check
 
