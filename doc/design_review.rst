@@ -308,3 +308,31 @@ Found in the project
      - The documents moved to doc/, and this table replaces the old one.
      - none, it is a document
      - fixed
+   * - P10
+     - two layout drawings that start together break each other
+     - The kit's PCell library writes each preprocessed module under a fixed name in the temporary folder and deletes it once loaded. signoff builds the lta faults side by side, and one ``make test`` run at the matching check's landing failed the pair_double_width build with a missing /tmp/bondpad_code_pre.py. Eight parallel lta drawings failed 2 times in 52.
+     - medium
+     - Each drawing in the Makefile gets a temporary folder of its own, after which the same eight parallel drawings passed 52 times in 52. signoff's own KLayout runs were not checked for the same race.
+     - the drawing rule of the Makefile, every ``make test``
+     - fixed for the project's drawings
+   * - P11
+     - the matching check misses a dummy on its own diffusion
+     - A dummy one diffusion space beyond the row, as the pair row primitive draws it when the dummy's finger width differs from the units', is reported missing.
+     - low
+     - None. Every matched row drawn so far (lta, mirror_pmos, mirror_nmos) has dummies that share the end strip.
+     - tests/test_checks.py, test_dummies_on_their_own_diffusion_pass, a strict expected failure
+     - listed miss
+   * - P12
+     - the unit-cell array's dummy ring has no own check
+     - A matched row names two devices and two dummies, so the matching check cannot be told about the array's ring of dummy cells, and the array has no bench.
+     - low
+     - The layout tests check that every edge position of the unit_array test cell holds a dummy and that the live units sit inside. The CAM's inl rows will measure the units in place.
+     - tests/test_layout.py, drc and lvs of unit_array in signoff/primitives.toml
+     - open until the CAM
+   * - P13
+     - the reference falls with temperature while the VREF bound rises
+     - The sizing study's reference of two hv NMOS diodes at about 0.1 µA gives 1.96 V at ss_cold and 1.58 V at ss_hot, while the layer-1 bound is 1.31 V and 1.46 V there. The margin is 0.11 V at ss_hot, and at ss_cold the booster keeps only 6.6 % of its tail at 0.95·VDD.
+     - medium
+     - None in the sizing issue. The booster issue sets VREF again from the measured knee and chooses what the reference must track, and the tree issue builds the reference.
+     - the sizing study (doc/sizing.md, section Booster reference), tests/test_sizing.py
+     - open for the booster issue

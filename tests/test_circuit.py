@@ -11,6 +11,9 @@ SIZES = {
     "row_mirror": {"w": 8.0, "l": 4.0, "fingers": 4},
     "bias_mirror": {"w": 2.0, "l": 4.0, "fingers": 4},
     "unit_device": {"w": 2.0, "l": 4.0, "fingers": 4},
+    "sense": {"nmos": {"w": 0.6, "l": 0.45}, "pmos": {"w": 0.9, "l": 0.45}},
+    "reference": {"leaker": {"w": 0.3, "l": 50.0, "count": 4}, "upper": {"w": 4.0, "l": 1.0},
+                  "lower": {"w": 0.3, "l": 13.0}},
 }
 
 
@@ -166,3 +169,17 @@ def test_guard_rings_cell():
 def test_primitive_cell_without_its_size_fails(name, key):
     with pytest.raises(KeyError):
         cells.build(name, {other: size for other, size in SIZES.items() if other != key})
+
+
+def test_reference_leaker_is_one_series_stack():
+    found = {words[0]: words for words in lines(subcircuit(cells.build("reference", SIZES)))}
+    assert [found[f"XML{index}"][1:5] for index in range(1, 5)] == [
+        ["S1", "VSS", "VDD", "VDD"], ["S2", "VSS", "S1", "VDD"], ["S3", "VSS", "S2", "VDD"], ["VREF", "VSS", "S3", "VDD"]]
+    assert found["XMU"][1:5] == ["VREF", "VREF", "MID", "VSS"]
+    assert found["XMB"][1:5] == ["MID", "MID", "VSS", "VSS"]
+
+
+def test_sense_is_one_inverter():
+    found = {words[0]: words for words in lines(subcircuit(cells.build("sense", SIZES)))}
+    assert found["XMN"][1:6] == ["OUT", "IN", "VSS", "VSS", "sg13_hv_nmos"]
+    assert found["XMP"][1:6] == ["OUT", "IN", "VDD", "VDD", "sg13_hv_pmos"]

@@ -37,7 +37,7 @@ The mismatch budget sets the areas. The 10 % step between the loser and the runn
 
 The unit device carries a row current in steps of one unit, so the closest comparison that the CAM makes is 18 µA against 20 µA. There each row averages nine or ten units, and the units add only σu/3 to the row. With σu = 1.58 % for one 2/4 µm unit and the row mirror's 0.30 % at 20 µA, the comparison sigma is 0.84 %, well inside the 2.0 %. At 2 µA against 4 µA the step is 100 %. A larger unit would buy nothing that the CAM needs and would widen every ternary cell. L = 4 µm keeps the unit's output resistance high, so the row current stays linear in the number of misses while ML moves with the row current.
 
-The bias mirror's mismatch is common to all rows and only scales every row current, so its area is not set by the budget. Its devices are the unit device itself, four fingers of 0.5 µm by 4 µm, so VBN gives the units the same current as IREF without a narrow-width offset. A one-finger 2/4 µm unit against the four-finger diode differed by 8 mV in gate voltage at 2 µA and tt, about 5 % of the current, in a DC operating point that we ran by hand with the kit's models while sizing and did not keep as a bench.
+The bias mirror's mismatch is common to all rows and only scales every row current, so its area is not set by the budget. Its devices are the unit device itself, four fingers of 0.5 µm by 4 µm, so VBN gives the units the same current as IREF without a narrow-width offset. A unit drawn as one wide finger would not share the diode's narrow-finger geometry, so the diode repeats the unit exactly.
 
 Headroom decides the W/L of the row mirror. At 20 µA and ss_cold its gate voltage is 1.53 V below VDD, so ML stays at 1.47 V with VDD at 3.0 V, which leaves the compare stack and the unit device below it well in saturation.
 
@@ -71,7 +71,7 @@ mirror_pmos and mirror_nmos declare their rows as matched, (MP1, MP2) with dummi
 
 The mirror bench holds each mirror's output at a fixed voltage and prints the output current over the input current, minus one, in percent, at 2 µA and 20 µA. The PMOS output sits at 1.0 V, near the highest voltage of a selected tree input while the tree decides (0.89 V to 1.05 V at 20 µA over the five corners of the sizing study). The NMOS output sits at 1.2 V, near the drain of a unit device under ML. The bench also prints the diode's gate voltage at 20 µA, from VDD for the PMOS mirror.
 
-The devices of a 1:1 mirror are equal, so its error comes from the drain-voltage difference between diode and output through the output conductance. The PMOS output sees 0.47 V (ss_cold, 20 µA) to 1.82 V (ff_hot, 2 µA) more than its diode. The 8/4 µm PMOS has an Early voltage above 500 V at the output's operating point and a lower one nearer the diode's voltage, so the devices hold the error to a few tenths of a percent. The rows allow ±1 %, which leaves room for the wiring. The NMOS output sees −0.33 V to +0.42 V against its diode, and the 2/4 µm NMOS has an Early voltage of only 27 V to 48 V, which gives up to 1.6 % at the worst pairing. The rows allow ±2 %. The Early voltages are from the same hand-run operating points as above. Each bound has a minimum and a maximum, because a layout error can move the ratio either way.
+The devices of a 1:1 mirror are equal, so its error comes from the drain-voltage difference between diode and output through the output conductance. At 20 µA the PMOS output at 1.0 V sees 0.47 V more source-drain voltage than its diode at ss_cold, from the diode voltages that the bench prints, and more at the other corners and at 2 µA. The 8/4 µm PMOS devices keep the error to a few tenths of a percent (the table below), and the rows allow ±1 %, which leaves room for the wiring. The NMOS output at 1.2 V sits on either side of its diode's voltage, and the 2/4 µm NMOS has the lower output resistance of the two, so its rows allow ±2 %. Each bound has a minimum and a maximum, because a layout error can move the ratio either way. The output conductances behind these bounds were not kept as a bench, so the bounds rest on the measured rows only.
 
 ## The primitives run
 
