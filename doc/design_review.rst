@@ -157,7 +157,7 @@ Review of the changed plan
      - The landed booster runs a tail of 15 µA to 47 µA with its pair in strong inversion. It passes 10 nA at 0.70 V with VREF at 1.6 V (tt), while a layer-1 selected node peaks at 0.76 V to 1.0 V. The leak on the loser's path reached 9 % at ff 125 °C and 14 % at sf.
      - high
      - A booster with a weak-inversion pair and a controlled tail, VREF bound from the measured knee and peak, and the leak's mismatch in the budget.
-     - booster bench and knee row of lta, to be built. No lta row sees the leak, because a lone cell's selected node sits one drop above VSS, and the crossing run at sf and fs passed every lta row.
+     - booster bench and knee row of lta, to be built. No lta row sees the leak, because a lone cell's selected node sits one drop above VSS, and the crossing run at sf and fs passed every lta row. The sizing study's test of the leak at the VREF bound (tests/test_sizing.py) measures 4.04 µA against the 10 nA that the bound allows at 1 µA and ss_cold, and stands as a strict expected failure. In the study's three-cell tree at tt, a layer-2 decision at 1 µA took 56.2 ns with VREF at 1.6 V against 82.0 ns with the tails off.
      - open (rodmin:survivor:booster_pair_width, tree16:\*)
    * - D2
      - a row on the booster's half-tail point passes a soft booster

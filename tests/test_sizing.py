@@ -302,3 +302,15 @@ def test_fault_slopes_share_the_gate_capacitance(sizes):
     slopes = sizes["study"]["pair_double_width_slopes_ff"]
     change = {side: slopes["fault"][side] - slopes["clean"][side] for side in ("INA", "INB")}
     assert change["INB"] > change["INA"] > 0
+
+
+@pytest.mark.xfail(strict=True, reason="the landed booster is soft (review case D1): its pair runs in strong "
+                                       "inversion, so the leak at the bound is far above the weak-inversion term")
+@pytest.mark.parametrize("current", ["1ua", "20ua"])
+def test_leak_at_the_bound_against_the_booster(sizes, corners, current):
+    study = sizes["study"]
+    row = study["vref_bound"]["ss_cold"]["layer1"][current]
+    selected = row["vdec_v"] + 3 * study["drop_max_v"]
+    leak = sizing.booster_tail(sizes, corners["ss_cold"], row["bound_v"], selected)["inode"]
+    expected = sizing.LEAK_FRACTION * float(current[:-2]) * 1e-6
+    assert 0.5 < leak / expected < 2

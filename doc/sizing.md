@@ -151,7 +151,7 @@ The layer-1 bound at every corner is the following, and it is highest at ss_hot.
 | at 1 µA (V) | 1.118 | 1.124 | 1.177 | 1.047 | 1.115 |
 | at 20 µA (V) | 1.339 | 1.307 | 1.463 | 1.224 | 1.390 |
 
-The lta benches use one fixed VREF, vref_layer1, which is the highest layer-1 bound plus 0.1 V rounded up to 50 mV, or 1.6 V. With it the booster delivers 12 % to 14 % of its tail into an input held at 0.95·VDD at every corner. Note that the leak term assumes a booster pair in weak inversion. Case D1 of the review table shows that the landed booster is soft and leaks far more than the term says, so these bounds are the weak-inversion estimate only. The measured knee replaces the term in the booster issue.
+The lta benches use one fixed VREF, vref_layer1, which is the highest layer-1 bound plus 0.1 V rounded up to 50 mV, or 1.6 V. With it the booster delivers 12 % to 14 % of its tail into an input held at 0.95·VDD at every corner. Note that the leak term assumes a booster pair in weak inversion. Case D1 of the review table shows that the landed booster is soft and leaks far more than the term says, so these bounds are the weak-inversion estimate only. The test that holds the bound against the booster shows it. At ss_cold, with VREF at the layer-1 bound and the input held at Vdec + 3·drop,max, one booster passes 4.04 µA where the term allows 10 nA at 1 µA, and 4.14 µA where it allows 0.2 µA at 20 µA. The test stands as a listed miss, and the measured knee replaces the term in the booster issue.
 
 ## Booster reference
 
@@ -217,6 +217,7 @@ Each kind of prediction is compared once with a second simulation or a hand calc
 | VREF | the two diodes alone at the standing current | tt | 50 mV | 1.786 V against 1.786 V |
 | stop of an inner rejected node | the three-cell tree with the tails tied off, 150 ns | tt, 10 µA | 0.3 V | 2.58 V against 2.35 V |
 | pair_double_width shift | a bisection of INB | tt | factor 2 | +68.1 % against +36.5 % |
+| booster leak at the VREF bound | the booster with its input at Vdec + 3·drop,max | ss_cold | factor 2 | 10 nA against 4.04 µA at 1 µA, 0.2 µA against 4.14 µA at 20 µA, a listed miss (D1) |
 | decision time formula | a hand calculation | | exact | pass |
 
 The searches are tested past their ends. A sense PMOS one step narrower and a lower diode 1 µm shorter each miss their bound at one corner or more, and bounds of 3 V, which no size reaches, raise an error. A missing ngspice, a missing kit file, a garbled mismatch file and an unparsed result line raise an error.
