@@ -2,7 +2,7 @@
 
 The LTA cell is a cross-coupled pair of sg13_hv_nmos devices (M1, M2) with two reset devices (M3, M4) and a PMOS booster (M5, M6, M7) on each input. The tree stacks 15 such cells in four layers, senses each layer's decision with an inverter on every input node, and feeds the boosters from one reference. rodmin/sizing.py holds the design equations in sympy, evaluates them with numpy on figures from short ngspice runs of the kit's hv models, and writes build/sizes.json and build/spice/study.spice. `make sizes` runs it, and the netlister and the drawing code read the sizes from build/sizes.json. The ngspice runs go through rodmin/spice.py, which writes each deck into a fresh folder, holds ngspice to one thread and fails on a missing result.
 
-Every figure below was made by the run `python3 -m rodmin.sizing build/sizes.json build/spice/study.spice` at commit f05fdb9 on schematic netlists, without extracted wiring, in 58 s on one thread. The inputs are fed through the same 2/2 µm PMOS mirrors as the benches. The comparisons with ngspice are the tests of tests/test_sizing.py, run with `python3 -m pytest tests/test_sizing.py` at the same commit (27 passed).
+Every figure below was made by the run `python3 -m rodmin.sizing build/sizes.json build/spice/study.spice` at commit 6c0f28d on schematic netlists, without extracted wiring, in 55 s on one thread. The inputs are fed through the same 2/2 µm PMOS mirrors as the benches. The comparisons with ngspice are the tests of tests/test_sizing.py, run with `python3 -m pytest tests/test_sizing.py` at the same commit (30 passed, 2 expected failures).
 
 ## Sizes
 
@@ -201,7 +201,7 @@ The reset time is taken from an ngspice transient at ss_cold. A decision at 20 �
 
 ## Comparisons with ngspice
 
-Each kind of prediction is compared once with a second simulation or a hand calculation in tests/test_sizing.py. The figures are those of the test run at f05fdb9.
+Each kind of prediction is compared once with a second simulation or a hand calculation in tests/test_sizing.py. The figures are those of the test run at 6c0f28d.
 
 | prediction | compared with | at | tolerance | result |
 |---|---|---|---|---|
