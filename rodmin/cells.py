@@ -70,26 +70,24 @@ ARRAY = {"rows": 2, "columns": 4}
 RING_DEVICE = {"w": 1.0, "l": 0.5}
 
 
-def mirror_pmos(sizes):
-    size = sizes["row_mirror"]
+def mirror(name, kind, size, supply, tap):
+    """1:1 mirror: diode and output on a common source and gate, with two tied-off end dummies."""
     w, l, fingers = size["w"], size["l"], size["fingers"]
-    return Cell("mirror_pmos", ["IN", "OUT", "VDD"], devices=[
-        Device("MP1", "pmos", "IN", "IN", "VDD", "VDD", w, l, fingers),
-        Device("MP2", "pmos", "OUT", "IN", "VDD", "VDD", w, l, fingers),
-        Device("MD1", "pmos", "VDD", "VDD", "VDD", "VDD", w / fingers, l),
-        Device("MD2", "pmos", "VDD", "VDD", "VDD", "VDD", w / fingers, l),
-    ], matched=[Matched(("MP1", "MP2"), ("MD1", "MD2"), "ntap")])
+    letter = kind[0].upper()
+    return Cell(name, ["IN", "OUT", supply], devices=[
+        Device(f"M{letter}1", kind, "IN", "IN", supply, supply, w, l, fingers),
+        Device(f"M{letter}2", kind, "OUT", "IN", supply, supply, w, l, fingers),
+        Device("MD1", kind, supply, supply, supply, supply, w / fingers, l),
+        Device("MD2", kind, supply, supply, supply, supply, w / fingers, l),
+    ], matched=[Matched((f"M{letter}1", f"M{letter}2"), ("MD1", "MD2"), tap)])
+
+
+def mirror_pmos(sizes):
+    return mirror("mirror_pmos", "pmos", sizes["row_mirror"], "VDD", "ntap")
 
 
 def mirror_nmos(sizes):
-    size = sizes["bias_mirror"]
-    w, l, fingers = size["w"], size["l"], size["fingers"]
-    return Cell("mirror_nmos", ["IN", "OUT", "VSS"], devices=[
-        Device("MN1", "nmos", "IN", "IN", "VSS", "VSS", w, l, fingers),
-        Device("MN2", "nmos", "OUT", "IN", "VSS", "VSS", w, l, fingers),
-        Device("MD1", "nmos", "VSS", "VSS", "VSS", "VSS", w / fingers, l),
-        Device("MD2", "nmos", "VSS", "VSS", "VSS", "VSS", w / fingers, l),
-    ], matched=[Matched(("MN1", "MN2"), ("MD1", "MD2"), "ptap")])
+    return mirror("mirror_nmos", "nmos", sizes["bias_mirror"], "VSS", "ptap")
 
 
 def unit_array(sizes):

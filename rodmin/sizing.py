@@ -57,6 +57,7 @@ REFERENCE_LOWER_WIDTH = 0.3
 REFERENCE_LENGTHS = tuple(range(4, 41))
 
 TERMINALS = "dgsb"
+CAPACITANCES = [f"c{x}{y}" for x in TERMINALS for y in TERMINALS] + ["cgdol", "cgsol", "cjd", "cjs"]
 MODELS_BY_KIND = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
 
 # regeneration, equations 1 to 5 of the LTA paper
@@ -219,41 +220,52 @@ def node_capacitances(sizes, corner, voltages, vref=1.7, fault=None):
     cell, _ = lta_netlist(sizes, fault)
     devices = flat_devices(cell)
     body = "\n".join([cell_under_test(sizes, vref, fault), "VRST RST 0 0", "VA INA 0 0", "VB INB 0 0"])
-    quantities = [f"c{x}{y}" for x in TERMINALS for y in TERMINALS] + ["cgdol", "cgsol", "cjd", "cjs"]
-
-    control, names = [], []
-    for index, voltage in enumerate(voltages):
-        control += [f"alter VA dc={voltage:.6g}", f"alter VB dc={voltage:.6g}", "op"]
-        for number, (path, device, _) in enumerate(devices):
-            for quantity in quantities:
-                name = f"c{index}_{number}_{quantity}"
-                control += [f"let {name} = {probe(path, device.model, quantity)}", f"print {name}"]
-                names.append(name)
-    found = spice.run(spice.deck("* node capacitances of the LTA cell", corner, body, "\n".join(control)), names)
+    steps = [[f"alter VA dc={voltage:.6g}", f"alter VB dc={voltage:.6g}"] for voltage in voltages]
+    control, names = capacitance_control(devices, steps)
+    found = spice.run(spice.deck("* node capacitances of the LTA cell", corner, body, control), names)
 
     nets = sorted({net for _, _, nets in devices for net in nets})
-    place = {net: index for index, net in enumerate(nets)}
     results = []
     for index in range(len(voltages)):
-        matrix = np.zeros((len(nets), len(nets)))
-        for number, (_, _, terminals) in enumerate(devices):
-            value = {q: found[f"c{index}_{number}_{q}"] for q in quantities}
-            local = np.array([[value[f"c{x}{y}"] if x == y else -value[f"c{x}{y}"] for y in TERMINALS]
-                              for x in TERMINALS])
-            for a, b, c in (("g", "d", value["cgdol"]), ("g", "s", value["cgsol"]),
-                            ("d", "b", value["cjd"]), ("s", "b", value["cjs"])):
-                i, j = TERMINALS.index(a), TERMINALS.index(b)
-                local[i, i] += c
-                local[j, j] += c
-                local[i, j] -= c
-                local[j, i] -= c
-            incidence = np.zeros((4, len(nets)))
-            for i, net in enumerate(terminals):
-                incidence[i, place[net]] = 1
-            matrix += incidence.T @ local @ incidence
+        matrix, place = capacitance_matrix(found, devices, index, nets)
         moving = [place["INA"], place["INB"]]
         results.append({side: float(matrix[place[side], moving].sum()) for side in ("INA", "INB")})
     return results
+
+
+def capacitance_control(devices, steps):
+    """ngspice lines that print every capacitance of every device after each step's alter lines."""
+    control, names = [], []
+    for index, alters in enumerate(steps):
+        control += list(alters) + ["op"]
+        for number, (path, device, _) in enumerate(devices):
+            for quantity in CAPACITANCES:
+                name = f"c{index}_{number}_{quantity}"
+                control += [f"let {name} = {probe(path, device.model, quantity)}", f"print {name}"]
+                names.append(name)
+    return "\n".join(control), names
+
+
+def capacitance_matrix(found, devices, index, nets):
+    """Nodal capacitance matrix over nets from the printed device capacitances of step index."""
+    place = {net: number for number, net in enumerate(nets)}
+    matrix = np.zeros((len(nets), len(nets)))
+    for number, (_, _, terminals) in enumerate(devices):
+        value = {q: found[f"c{index}_{number}_{q}"] for q in CAPACITANCES}
+        local = np.array([[value[f"c{x}{y}"] if x == y else -value[f"c{x}{y}"] for y in TERMINALS]
+                          for x in TERMINALS])
+        for a, b, c in (("g", "d", value["cgdol"]), ("g", "s", value["cgsol"]),
+                        ("d", "b", value["cjd"]), ("s", "b", value["cjs"])):
+            i, j = TERMINALS.index(a), TERMINALS.index(b)
+            local[i, i] += c
+            local[j, j] += c
+            local[i, j] -= c
+            local[j, i] -= c
+        incidence = np.zeros((4, len(nets)))
+        for i, net in enumerate(terminals):
+            incidence[i, place[net]] = 1
+        matrix += incidence.T @ local @ incidence
+    return matrix, place
 
 
 def effective_capacitance(samples):
@@ -442,28 +454,6 @@ def path_netlist(sizes, layer, fault=None):
     return "\n".join(text + body), devices
 
 
-def capacitance_matrix(found, devices, index, nets):
-    quantities = [f"c{x}{y}" for x in TERMINALS for y in TERMINALS] + ["cgdol", "cgsol", "cjd", "cjs"]
-    place = {net: number for number, net in enumerate(nets)}
-    matrix = np.zeros((len(nets), len(nets)))
-    for number, (_, _, terminals) in enumerate(devices):
-        value = {q: found[f"c{index}_{number}_{q}"] for q in quantities}
-        local = np.array([[value[f"c{x}{y}"] if x == y else -value[f"c{x}{y}"] for y in TERMINALS]
-                          for x in TERMINALS])
-        for a, b, c in (("g", "d", value["cgdol"]), ("g", "s", value["cgsol"]),
-                        ("d", "b", value["cjd"]), ("s", "b", value["cjs"])):
-            i, j = TERMINALS.index(a), TERMINALS.index(b)
-            local[i, i] += c
-            local[j, j] += c
-            local[i, j] -= c
-            local[j, i] -= c
-        incidence = np.zeros((4, len(nets)))
-        for i, net in enumerate(terminals):
-            incidence[i, place[net]] = 1
-        matrix += incidence.T @ local @ incidence
-    return matrix, place
-
-
 def path_capacitance(sizes, corner, layer, voltages, vref=1.7):
     """Capacitance that the selected input of a layer-k cell charges, with the whole selected path below it
     moving together, at each common voltage. Rejected inputs sit at VDD and the layer above holds OUT at VSS."""
@@ -473,16 +463,9 @@ def path_capacitance(sizes, corner, layer, voltages, vref=1.7):
     sources += [f"VR{level} RJ{level} 0 {{vdd}}" for level in range(1, layer)]
     body = "\n".join([text, "VDUT VDD 0 {vdd}", f"VREF VREF 0 {vref:.6g}", "VRST RST 0 0", "VMG MG 0 {vdd}",
                       *sources])
-    quantities = [f"c{x}{y}" for x in TERMINALS for y in TERMINALS] + ["cgdol", "cgsol", "cjd", "cjs"]
-    control, names = [], []
-    for index, voltage in enumerate(voltages):
-        control += [f"alter V{net} dc={voltage:.6g}" for net in moving] + ["op"]
-        for number, (path, device, _) in enumerate(devices):
-            for quantity in quantities:
-                name = f"c{index}_{number}_{quantity}"
-                control += [f"let {name} = {probe(path, device.model, quantity)}", f"print {name}"]
-                names.append(name)
-    found = spice.run(spice.deck("* path capacitance", corner, body, "\n".join(control)), names)
+    steps = [[f"alter V{net} dc={voltage:.6g}" for net in moving] for voltage in voltages]
+    control, names = capacitance_control(devices, steps)
+    found = spice.run(spice.deck("* path capacitance", corner, body, control), names)
     nets = sorted({net for _, _, terminals in devices for net in terminals})
     side = [net for net in moving if net != "B1"]
     results = []
