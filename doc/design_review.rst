@@ -157,7 +157,7 @@ Review of the changed plan
      - The landed booster runs a tail of 15 µA to 47 µA with its pair in strong inversion. It passes 10 nA at 0.70 V with VREF at 1.6 V (tt), while a layer-1 selected node peaks at 0.76 V to 1.0 V. The leak on the loser's path reached 9 % at ff 125 °C and 14 % at sf.
      - high
      - A booster with a weak-inversion pair and a controlled tail, VREF bound from the measured knee and peak, and the leak's mismatch in the budget.
-     - booster bench and knee row of lta, to be built. No lta row sees the leak, because a lone cell's selected node sits one drop above VSS, and the crossing run at sf and fs passed every lta row. The sizing study's test of the leak at the VREF bound (tests/test_sizing.py) measures 4.04 µA against the 10 nA that the bound allows at 1 µA and ss_cold, and stands as a strict expected failure. In the study's three-cell tree at tt, a layer-2 decision at 1 µA took 56.2 ns with VREF at 1.6 V against 82.0 ns with the tails off.
+     - booster bench and knee row of lta, to be built. No lta row sees the leak, because a lone cell's selected node sits one drop above VSS, and the crossing run at sf and fs passed every lta row. The sizing study's test of the leak at the VREF bound (tests/test_sizing.py) measures 4.04 µA against the 10 nA that the bound allows at 1 µA and ss_cold, and stands as a strict expected failure. In the study's three-cell tree at tt, a layer-2 decision at 1 µA took 55.6 ns with VREF at 1.6 V against 82.0 ns with the tails off (tests/test_sizing.py at 29c868d).
      - open (rodmin:survivor:booster_pair_width, tree16:\*)
    * - D2
      - a row on the booster's half-tail point passes a soft booster
@@ -261,7 +261,7 @@ Found in the project
      - Fixed. resolve_low is met at every locked corner and crossing.
    * - P3
      - the study's pair_double_width prediction is about twice the measured shift
-     - +29.8 % predicted at the drawn node capacitance against +15.2 % measured at tt. On the schematic it is +68.1 % against +36.5 %.
+     - +29.8 % predicted at the drawn node capacitance against +15.2 % measured at tt. On the schematic it is +68.1 % against +36.7 %.
      - medium
      - None yet. The sign and the order of magnitude are right. The sizing study at 6c0f28d ruled out the devices' non-linearity (a two-node model with weak-inversion devices gives +63 %) and found that the charging slopes of the faulted cell share the doubled gate capacitance between INA and INB (+1.2 fF and +4.9 fF against −0.17 fF and +7.05 fF from the operating point). The cause is not settled.
      - tests/test_sizing.py holds the schematic ratio between 0.5 and 2 (0.54 now)

@@ -314,3 +314,15 @@ def test_leak_at_the_bound_against_the_booster(sizes, corners, current):
     leak = sizing.booster_tail(sizes, corners["ss_cold"], row["bound_v"], selected)["inode"]
     expected = sizing.LEAK_FRACTION * float(current[:-2]) * 1e-6
     assert 0.5 < leak / expected < 2
+
+
+def test_booster_leak_shortens_the_one_microamp_decision(sizes, corners):
+    corner = corners["tt"]
+    vref = sizes["study"]["reference"]["tt"]["vref_v"]
+    times = {}
+    for name, level, fault in (("reference", vref, None), ("lower", 1.6, None), ("off", vref, "booster_gate_tied_off")):
+        times[name] = sizing.layer_two(sizes, corner, 1e-6, sizing.SPLITS["step"], level, fault=fault,
+                                       release=60e-9)["decided"]
+    predicted = sizes["study"]["decision_ns"]["tt"]["layer2"]["1ua_step"] * 1e-9
+    assert times["lower"] < times["reference"] < times["off"]
+    assert times["off"] == pytest.approx(predicted, rel=0.2)
