@@ -43,28 +43,28 @@ Design review of the architecture
      - A layer-1 decision at 1 µA took 19.5 ns at ss_cold, and a rejected node at 1 µA against 1.1 µA took 70 ns to 220 ns to reach 1.5 V, so three fixed delays exceed 100 ns before layer 4 starts.
      - high
      - A self-timed stagger releases RST[k+1] when every cell of layer k has one input above the detection threshold.
-     - The sizing study at 6c0f28d (doc/sizing.md) gives the sense inverter (threshold 1.29 V to 1.56 V, at least 16 mV above the highest selected input at every corner) and the decision time of each layer. At 10 µA the four layers decide within 47 ns at every corner, and at 1 µA with a tied sibling within 533 ns. The select and settle benches of tree16 are still to be built.
+     - The sizing study at a7eb181 (doc/sizing.md) gives the sense inverter (threshold 1.29 V to 1.56 V, at least 16 mV above the highest selected input at every corner) and the decision time of each layer. At 10 µA the four layers decide within 47 ns at every corner, and at 1 µA with a tied sibling within 533 ns. The select and settle benches of tree16 are still to be built.
      - Study done. Benches open (tree16:\*).
    * - R3
      - VREF ladder in the wrong sense, booster leakage into selected nodes
      - At ss_cold, a loser of 18 µA against 19.8 µA meeting at layer 4 left a layer-1 selected leaf near 1.2 V while layer 4 decided, and the plan's ladder made VREF[1] the lowest.
      - high
      - VREF falls from layer 1 to layer 4, or one reference meets the layer-1 bound. The bound is taken from the measured knee and the measured selected-node peak (D1).
-     - The sizing study at 6c0f28d gives the bound of every layer at every corner for 1 µA and 20 µA (1.307 V for layer 1 at ss_cold and 20 µA, 1.463 V at ss_hot) and a reference of two hv NMOS diodes that meets the layer-1 bound by 0.11 V or more at every corner with 83 nA to 235 nA of standing current. The knee row and the transient test of the peak node against VREF are still to be built.
+     - The sizing study at a7eb181 gives the bound of every layer at every corner for 1 µA and 20 µA (1.307 V for layer 1 at ss_cold and 20 µA, 1.463 V at ss_hot) and a reference of two hv NMOS diodes that meets the layer-1 bound by 0.11 V or more at every corner with 83 nA to 235 nA of standing current. The knee row and the transient test of the peak node against VREF are still to be built.
      - The bound from the formula is met, but D1 shows that the booster it assumes is soft, and the reference falls with temperature while the bound rises. Open for the booster issue and the tree.
    * - R4
      - exact ties in the tree and the CAM
      - A cell decided 11 ns after reset at a 10 % split and 46 ns at an exact tie, so a late subtree looks smaller at the next layer and can be picked over the loser. A fully masked key ties every row.
      - high
      - Tied siblings with a 0.1 % split in both orders in the select bench, a set-valued nearest row in rodmin.nearest, and tied-minimum and fully masked searches in the pattern.
-     - The sizing study at 6c0f28d gives each layer's decision time at a 0.1 % split beside the 10 % step (at ss_cold, 173 ns against 161 ns for layer 4 at 1 µA). The select bench of tree16 and the pattern bench and rodmin.nearest of tcam16x8 are still to be built.
+     - The sizing study at a7eb181 gives each layer's decision time at a 0.1 % split beside the 10 % step (at ss_cold, 173 ns against 161 ns for layer 4 at 1 µA). The select bench of tree16 and the pattern bench and rodmin.nearest of tcam16x8 are still to be built.
      - open (tree16:\*, tcam16x8:\*)
    * - R5
      - settle measured where a layout fault can't probe, or against creeping nodes
      - Under a layout fault only labelled top-cell nets can be probed, and inner rejected nodes that stall below VDD count as settled when judged against the end of the run.
      - high
      - Settled is judged against the rails on the IN and WIN ports and on labelled inner nodes.
-     - settle bench of lta on the ports INA, INB and OUT, and the settle bench of tree16 with the booster_gate_tied_off fault. The sizing study at 6c0f28d predicts that with the tails off an inner rejected node stops at 2.17 V to 3.04 V, below 0.95·VDD at every corner, so the tree's settle row reports the whole window. A three-cell tree at tt stopped at 2.35 V against 2.58 V predicted.
+     - settle bench of lta on the ports INA, INB and OUT, and the settle bench of tree16 with the booster_gate_tied_off fault. The sizing study at a7eb181 predicts that with the tails off an inner rejected node stops at 2.17 V to 3.04 V, below 0.95·VDD at every corner, so the tree's settle row reports the whole window. A three-cell tree at tt stopped at 2.35 V against 2.58 V predicted.
      - Met for lta (9.3 ns worst at ss_hot, 9.5 ns worst over the crossings at fs_hot_3v0). Predicted caught for the tree, whose bench is open.
    * - R6
      - a frozen tree voids the run instead of failing
@@ -157,7 +157,7 @@ Review of the changed plan
      - The landed booster runs a tail of 15 µA to 47 µA with its pair in strong inversion. It passes 10 nA at 0.70 V with VREF at 1.6 V (tt), while a layer-1 selected node peaks at 0.76 V to 1.0 V. The leak on the loser's path reached 9 % at ff 125 °C and 14 % at sf.
      - high
      - A booster with a weak-inversion pair and a controlled tail, VREF bound from the measured knee and peak, and the leak's mismatch in the budget.
-     - booster bench and knee row of lta, to be built. No lta row sees the leak, because a lone cell's selected node sits one drop above VSS, and the crossing run at sf and fs passed every lta row. The sizing study's test of the leak at the VREF bound (tests/test_sizing.py) measures 4.04 µA against the 10 nA that the bound allows at 1 µA and ss_cold, and stands as a strict expected failure. In the study's three-cell tree at tt, a layer-2 decision at 1 µA took 55.6 ns with VREF at 1.6 V against 82.0 ns with the tails off (tests/test_sizing.py at 29c868d).
+     - booster bench and knee row of lta, to be built. No lta row sees the leak, because a lone cell's selected node sits one drop above VSS, and the crossing run at sf and fs passed every lta row. The sizing study's test of the leak at the VREF bound (tests/test_sizing.py) measures 4.04 µA against the 10 nA that the bound allows at 1 µA and ss_cold, and stands as a strict expected failure. In the study's three-cell tree at tt, a layer-2 decision at 1 µA took 55.6 ns with VREF at 1.6 V against 82.0 ns with the tails off (tests/test_sizing.py at a7eb181).
      - open (rodmin:survivor:booster_pair_width, tree16:\*)
    * - D2
      - a row on the booster's half-tail point passes a soft booster
@@ -263,7 +263,7 @@ Found in the project
      - the study's pair_double_width prediction is about twice the measured shift
      - +29.8 % predicted at the drawn node capacitance against +15.2 % measured at tt. On the schematic it is +68.1 % against +36.7 %.
      - medium
-     - None yet. The sign and the order of magnitude are right. The sizing study at 6c0f28d ruled out the devices' non-linearity (a two-node model with weak-inversion devices gives +63 %) and found that the charging slopes of the faulted cell share the doubled gate capacitance between INA and INB (+1.2 fF and +4.9 fF against −0.17 fF and +7.05 fF from the operating point). The cause is not settled.
+     - None yet. The sign and the order of magnitude are right. The sizing study at a7eb181 ruled out the devices' non-linearity (a two-node model with weak-inversion devices gives +63 %) and found that the charging slopes of the faulted cell share the doubled gate capacitance between INA and INB (+1.2 fF and +4.9 fF against −0.17 fF and +7.05 fF from the operating point). The cause is not settled.
      - tests/test_sizing.py holds the schematic ratio between 0.5 and 2 (0.54 now)
      - open, listed
    * - P4

@@ -2,7 +2,7 @@
 
 The LTA cell is a cross-coupled pair of sg13_hv_nmos devices (M1, M2) with two reset devices (M3, M4) and a PMOS booster (M5, M6, M7) on each input. The tree stacks 15 such cells in four layers, senses each layer's decision with an inverter on every input node, and feeds the boosters from one reference. rodmin/sizing.py holds the design equations in sympy, evaluates them with numpy on figures from short ngspice runs of the kit's hv models, and writes build/sizes.json and build/spice/study.spice. `make sizes` runs it, and the netlister and the drawing code read the sizes from build/sizes.json. The ngspice runs go through rodmin/spice.py, which writes each deck into a fresh folder, holds ngspice to one thread and fails on a missing result.
 
-Every figure below was made by the run `python3 -m rodmin.sizing build/sizes.json build/spice/study.spice` at commit 6c0f28d on schematic netlists, without extracted wiring, in 55 s on one thread. The inputs are fed through the same 2/2 µm PMOS mirrors as the benches. The comparisons with ngspice are the tests of tests/test_sizing.py, run with `python3 -m pytest tests/test_sizing.py` at the same commit (30 passed, 2 expected failures).
+Every figure below was made by the run `python3 -m rodmin.sizing build/sizes.json build/spice/study.spice` at commit a7eb181 on schematic netlists, without extracted wiring, in 55 s on one thread. The inputs are fed through the same 2/2 µm PMOS mirrors as the benches. The comparisons with ngspice are the tests of tests/test_sizing.py, run with `python3 -m pytest tests/test_sizing.py` at the same commit (31 passed, 2 expected failures).
 
 ## Sizes
 
@@ -114,7 +114,7 @@ The tables give the 10 % step of the select bench and the 0.1 % split of a tied 
 | 10 µA, step (ns) | 41.1 | 35.5 | 38.1 | 45.0 | 46.6 |
 | 20 µA, tie (ns) | 22.3 | 19.0 | 21.7 | 23.8 | 26.2 |
 
-At 10 µA the four layers decide within 47 ns at every corner, which leaves time inside the 100 ns settling row for the boost to the rail and the stagger logic. At 1 µA the tree needs about half a microsecond, so the read time of the tree is set by the 1 µA case. The slowest corner is ff_hot, not ss_cold, because the sense threshold rises with the supply. Note that the formula leaves out the soft booster's leak below VREF (D1). In the three-cell tree of `layer_two` at tt with 1 µA against 1.1 µA, as test_booster_leak_shortens_the_one_microamp_decision runs it at commit 29c868d, layer 2 decided in 69.1 ns with the reference's 1.79 V, in 55.6 ns with VREF at 1.6 V, and in 82.0 ns with the booster tails off, against 75.6 ns predicted.
+At 10 µA the four layers decide within 47 ns at every corner, which leaves time inside the 100 ns settling row for the boost to the rail and the stagger logic. At 1 µA the tree needs about half a microsecond, so the read time of the tree is set by the 1 µA case. The slowest corner is ff_hot, not ss_cold, because the sense threshold rises with the supply. Note that the formula leaves out the soft booster's leak below VREF (D1). In the three-cell tree of `layer_two` at tt with 1 µA against 1.1 µA, as test_booster_leak_shortens_the_one_microamp_decision runs it at commit a7eb181, layer 2 decided in 69.1 ns with the reference's 1.79 V, in 55.6 ns with VREF at 1.6 V, and in 82.0 ns with the booster tails off, against 75.6 ns predicted.
 
 ## Stagger sense threshold
 
@@ -182,7 +182,7 @@ The fault pair_double_width doubles the W of M1 (drain INA, gate INB).
 | extra capacitance, ΔC(INB)/C − ΔC(INA)/C | +77.3 % | +71.3 % |
 | predicted shift | +74.1 % | +68.1 % |
 
-The capacitance term dominates, so the fault moves the trip point of INB upwards, far outside the ±1 % window of offset_nominal. The two terms would cancel only near 230 fF. The bisection in tests/test_sizing.py gives +36.7 % at tt (at 29c868d) with the bench's mirrors, so the model overpredicts by a factor of about two (P3 of the review table). The study makes two checks that narrow the cause. A two-node model with the same capacitances and weak-inversion pair devices, integrated with numpy (`two_node_trip`), gives +63.0 %, so the devices' non-linearity does not explain it. The charging slopes of the faulted cell with 5 µA on both inputs, between 0.1 V and 0.3 V, give +4.90 fF on INB and +1.18 fF on INA over the clean cell's 9.85 fF, against +7.05 fF and −0.17 fF from the operating point, so part of the doubled gate capacitance is shared between the two inputs. The cause is not settled, and the test holds the prediction to a factor of two. rodmin/extracted.py adds the extracted wiring to the prediction after each lta run (doc/lta.md).
+The capacitance term dominates, so the fault moves the trip point of INB upwards, far outside the ±1 % window of offset_nominal. The two terms would cancel only near 230 fF. The bisection in tests/test_sizing.py gives +36.7 % at tt with the bench's mirrors, so the model overpredicts by a factor of about two (P3 of the review table). The study makes two checks that narrow the cause. A two-node model with the same capacitances and weak-inversion pair devices, integrated with numpy (`two_node_trip`), gives +63.0 %, so the devices' non-linearity does not explain it. The charging slopes of the faulted cell with 5 µA on both inputs, between 0.1 V and 0.3 V, give +4.90 fF on INB and +1.18 fF on INA over the clean cell's 9.85 fF, against +7.05 fF and −0.17 fF from the operating point, so part of the doubled gate capacitance is shared between the two inputs. The cause is not settled, and the test holds the prediction to a factor of two. rodmin/extracted.py adds the extracted wiring to the prediction after each lta run (doc/lta.md).
 
 ## Booster fault of the tree
 
@@ -201,7 +201,7 @@ The reset time is taken from an ngspice transient at ss_cold. A decision at 20 �
 
 ## Comparisons with ngspice
 
-Each kind of prediction is compared once with a second simulation or a hand calculation in tests/test_sizing.py. The figures are those of the test run at 6c0f28d.
+Each kind of prediction is compared once with a second simulation or a hand calculation in tests/test_sizing.py. The figures are those of the test run at a7eb181.
 
 | prediction | compared with | at | tolerance | result |
 |---|---|---|---|---|
