@@ -4,11 +4,12 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export PDK := ihp-sg13g2
 
 CELLS := booster lta mirror_pmos mirror_nmos unit_array guard_rings
+NETLISTS := $(CELLS) reference sense
 BLOCKS := lta primitives
 CROSSINGS := lta
 SOURCES := $(wildcard rodmin/*.py rodmin/layout/*.py)
 
-all: build/sizes.json $(CELLS:%=build/spice/%.spice) $(CELLS:%=build/gds/%.gds)
+all: build/sizes.json $(NETLISTS:%=build/spice/%.spice) $(CELLS:%=build/gds/%.gds)
 
 sizes: build/sizes.json
 

@@ -16,18 +16,20 @@ def load_sizes(path=SIZES):
 
 
 def booster(sizes):
-    pair, tail = sizes["booster_pair"], sizes["booster_tail"]
-    return Cell("booster", ["IN", "RST", "VREF", "VDD", "VSS"], devices=[
-        Device("M5", "pmos", "VSS", "IN", "TAIL", "VDD", pair["w"], pair["l"]),
-        Device("M6", "pmos", "IN", "VREF", "TAIL", "VDD", pair["w"], pair["l"]),
-        Device("M7", "pmos", "TAIL", "RST", "VDD", "VDD", tail["w"], tail["l"]),
+    dump, feed = sizes["booster_input"], sizes["booster_feed"]
+    switch, tail = sizes["booster_switch"], sizes["booster_tail"]
+    return Cell("booster", ["IN", "RST", "VREF", "BIAS", "VDD", "VSS"], devices=[
+        Device("M5", "pmos", "VSS", "IN", "TAIL", "VDD", dump["w"], dump["l"]),
+        Device("M6", "pmos", "IN", "VREF", "TAIL", "VDD", feed["w"], feed["l"]),
+        Device("M7", "pmos", "TAIL", "RST", "SOURCE", "VDD", switch["w"], switch["l"]),
+        Device("M8", "pmos", "SOURCE", "BIAS", "VDD", "VDD", tail["w"], tail["l"]),
     ])
 
 
 def lta(sizes):
     pair, reset = sizes["pair"], sizes["reset"]
     boost = booster(sizes)
-    return Cell("lta", ["INA", "INB", "OUT", "RST", "VREF", "VDD", "VSS"], devices=[
+    return Cell("lta", ["INA", "INB", "OUT", "RST", "VREF", "BIAS", "VDD", "VSS"], devices=[
         Device("M1", "nmos", "INA", "INB", "OUT", "VSS", pair["w"], pair["l"], pair["fingers"]),
         Device("M2", "nmos", "INB", "INA", "OUT", "VSS", pair["w"], pair["l"], pair["fingers"]),
         Device("M3", "nmos", "INA", "RST", "VSS", "VSS", reset["w"], reset["l"]),
@@ -35,8 +37,8 @@ def lta(sizes):
         Device("MD1", "nmos", "OUT", "VSS", "OUT", "VSS", pair["w"] / pair["fingers"], pair["l"]),
         Device("MD2", "nmos", "OUT", "VSS", "OUT", "VSS", pair["w"] / pair["fingers"], pair["l"]),
     ], instances=[
-        Instance("BA", boost, {"IN": "INA", "RST": "RST", "VREF": "VREF", "VDD": "VDD", "VSS": "VSS"}),
-        Instance("BB", boost, {"IN": "INB", "RST": "RST", "VREF": "VREF", "VDD": "VDD", "VSS": "VSS"}),
+        Instance("BA", boost, {"IN": "INA", "RST": "RST", "VREF": "VREF", "BIAS": "BIAS", "VDD": "VDD", "VSS": "VSS"}),
+        Instance("BB", boost, {"IN": "INB", "RST": "RST", "VREF": "VREF", "BIAS": "BIAS", "VDD": "VDD", "VSS": "VSS"}),
     ], matched=[Matched(("M1", "M2"), ("MD1", "MD2"), "ptap")])
 
 
@@ -50,17 +52,18 @@ def sense(sizes):
 
 
 def reference(sizes):
-    """Booster reference: a long PMOS stack from VDD into two diode-connected hv NMOS."""
+    """Booster reference: a long PMOS stack from VDD into a long diode-connected hv NMOS, and the booster
+    tail bias, a PMOS diode carrying a copy of the stack's current."""
     found = sizes["reference"]
-    leaker, upper, lower = found["leaker"], found["upper"], found["lower"]
+    leaker, lower, diode = found["leaker"], found["lower"], found["tail_diode"]
     stack = [f"S{index}" for index in range(1, leaker["count"])]
     nodes = ["VDD", *stack, "VREF"]
     devices = [Device(f"ML{index + 1}", "pmos", nodes[index + 1], "VSS", nodes[index], "VDD", leaker["w"], leaker["l"])
                for index in range(leaker["count"])]
-    devices += [Device("MU", "nmos", "VREF", "VREF", "MID", "VSS", upper["w"], upper["l"]),
-                Device("MB", "nmos", "MID", "MID", "VSS", "VSS", lower["w"], lower["l"])]
-    return Cell("reference", ["VREF", "VDD", "VSS"], devices=devices)
-
+    devices += [Device("MB", "nmos", "VREF", "VREF", "VSS", "VSS", lower["w"], lower["l"]),
+                Device("MC", "nmos", "BIAS", "VREF", "VSS", "VSS", lower["w"], lower["l"]),
+                Device("MT", "pmos", "BIAS", "BIAS", "VDD", "VDD", diode["w"], diode["l"])]
+    return Cell("reference", ["VREF", "BIAS", "VDD", "VSS"], devices=devices)
 
 
 # Unit array test cell: live rows and columns inside its ring of dummies

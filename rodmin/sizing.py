@@ -4,6 +4,7 @@ import json
 import math
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -49,12 +50,38 @@ SENSE_PMOS_LENGTH = 0.45
 SENSE_WIDTH_STEP = 0.1
 IDLE_LIMIT = 1e-6
 
+# Booster. The tail is M8, a mirror of the reference's PMOS diode, switched by M7. M5 is the narrowest of
+# BOOSTER_INPUT_WIDTHS whose knee at the largest tail of any corner lies within KNEE_EXCESS slope voltages of the
+# weak-inversion law. M6 is kept small because its channel charge kicks VREF each time a rejected input turns it on.
+BOOSTER_PAIR_LENGTH = 0.5
+BOOSTER_INPUT_WIDTHS = (1.0, 2.0, 3.0, 4.0, 6.0, 8.0)
+BOOSTER_FEED = {"w": 1.0, "l": 0.5}
+BOOSTER_SWITCH = {"w": 1.0, "l": 0.45}
+BOOSTER_TAIL = {"w": 4.0, "l": 1.0}
+TAIL_DIODE = {"w": 0.5, "l": 1.5}
+KNEE_EXCESS = 1.5
+KNEE_STEP = 0.001
+SIGMA_COUNT = 3
+
 # Booster reference. The leaker is a stack of long PMOS devices with their gates on VSS, which holds
-# the standing current near 0.1 uA without a bias circuit. Only the lower diode's length is chosen.
+# the standing current near 0.1 uA without a bias circuit. Only the diode's length is chosen.
 REFERENCE_LEAKER = {"w": 0.3, "l": 50.0, "count": 4}
-REFERENCE_UPPER = {"w": 4.0, "l": 1.0}
 REFERENCE_LOWER_WIDTH = 0.3
-REFERENCE_LENGTHS = tuple(range(4, 41))
+REFERENCE_LENGTHS = tuple(range(10, 201, 2))
+PROVISIONAL_LENGTH = 60.0
+PROVISIONAL_VREF = 1.4
+
+# Charge that the booster gates draw from VREF and BIAS, for one reference serving every layer
+TREE_BOOSTERS = 30
+REFERENCE_DIP = 0.01
+CHARGE_WINDOW = 30e-9
+
+# The random fault draw of the review: booster pair devices at another width
+BOOSTER_VARIANTS = {"m5_half": ("M5", 0.5), "m5_double": ("M5", 2.0), "m6_half": ("M6", 0.5)}
+
+CONFIG = Path(__file__).resolve().parent.parent / "signoff" / "lta.toml"
+CROSSINGS = CONFIG.with_name("lta-crossings.toml")
+KNEE_ROW = "knee_margin"
 
 TERMINALS = "dgsb"
 CAPACITANCES = [f"c{x}{y}" for x in TERMINALS for y in TERMINALS] + ["cgdol", "cgsol", "cjd", "cjs"]
@@ -70,9 +97,13 @@ regeneration = sp.solve(sp.Eq(loop_gain.subs(drain1, ratio**2 * input1 * input2 
 area, vth_area, vdec = sp.symbols("A A_VT V_dec", positive=True)
 offset_vth = sp.sqrt(2) * vth_area / sp.sqrt(area) / vdec
 
-# booster reference of layer k
-layer, drop, tail, current = sp.symbols("k V_drop I_tail I_in", positive=True)
-vref_bound = vdec + (LAYERS - layer) * drop + eta * vt * sp.log(tail / (LEAK_FRACTION * current))
+# knee of a weak-inversion booster pair, M6 at width ratio times M5: the input voltage below VREF at which
+# M6 passes leak times the input current
+layer, drop, tail, current, leak, widths = sp.symbols("k V_drop I_tail I_in f W_6/W_5", positive=True)
+knee_distance = eta * vt * sp.log(widths * (tail / (leak * current) - 1))
+
+# highest selected-node voltage of layer k, while layer 4 decides
+selected_peak = vdec + (LAYERS - layer) * drop
 
 # decision of a tree layer, from RST[k] falling to the rejected input at the sense threshold
 node_c, threshold, split_symbol, settle_v = sp.symbols("C_k V_sense delta V_star", positive=True)
@@ -171,9 +202,17 @@ def lta_netlist(sizes, fault=None):
     return cell, netlist(cell)
 
 
-def cell_under_test(sizes, vref, fault=None, out="0"):
+def generator(sizes, output="GEN"):
+    """The booster reference on its own supply, giving BIAS, with its VREF on output."""
+    return "\n".join([netlist(cells.build("reference", sizes)), f"XGEN {output} BIAS VGEN 0 reference",
+                      "VGEN VGEN 0 {vdd}"])
+
+
+def cell_under_test(sizes, vref, fault=None, out="0", bias=None):
+    """One lta cell on an ideal VREF, with BIAS from the generator or, if given, from an ideal source."""
     _, text = lta_netlist(sizes, fault)
-    return "\n".join([text, f"XDUT INA INB {out} RST VREF VDD 0 lta",
+    supply = generator(sizes) if bias is None else f"VBIAS BIAS 0 {bias:.6g}"
+    return "\n".join([text, supply, f"XDUT INA INB {out} RST VREF BIAS VDD 0 lta",
                       "VDUT VDD 0 {vdd}", f"VREF VREF 0 {vref:.6g}"])
 
 
@@ -290,7 +329,7 @@ def fixture_capacitance(corner, voltage):
 
 def booster_slope(sizes, corner, current=1e-9):
     """Weak-inversion slope factor of a booster pair device, Id / (gm VT), at a small drain current."""
-    pair = sizes["booster_pair"]
+    pair = sizes["booster_input"]
     body = "\n".join([f"XM6 0 G S S sg13_hv_pmos w={pair['w']}u l={pair['l']}u",
                       "VS S 0 {vdd}", f"IS G 0 {current:.6g}", "XMD G G S S sg13_hv_pmos "
                       f"w={pair['w']}u l={pair['l']}u"])
@@ -309,15 +348,88 @@ def on_conductance(sizes, corner):
     return spice.run(spice.deck("* pair on-conductance", corner, body, control), ["gds"])["gds"]
 
 
-def booster_tail(sizes, corner, vref, node=0.0):
+def booster_cell(sizes, variant=None):
+    """The booster, or one of BOOSTER_VARIANTS with one pair device at another width."""
+    cell = cells.build("booster", sizes)
+    if variant is not None:
+        name, factor = BOOSTER_VARIANTS[variant]
+        cell.device(name).w *= factor
+    return cell
+
+
+def booster_tail(sizes, corner, vref, node=0.0, variant=None):
     """Current of one booster into its input held at node, and its tail voltage, while RST is low.
     With the input at VSS the whole tail is dumped through M5, so the first figure is then the tail current."""
-    body = "\n".join([netlist(cells.build("booster", sizes)), "XB IN RST VREF VDD 0 booster",
+    body = "\n".join([netlist(booster_cell(sizes, variant)), generator(sizes), "XB IN RST VREF BIAS VDD 0 booster",
                       "VDUT VDD 0 {vdd}", f"VREF VREF 0 {vref:.6g}", "VRST RST 0 0", f"VIN IN 0 {node:.6g}"])
     control = "\n".join(["op", "let itail = -i(vdut)", "let inode = i(vin)", "let vtail = v(xb.tail)",
                          "print itail", "print inode", "print vtail"])
     found = spice.run(spice.deck("* booster tail current", corner, body, control), ["itail", "inode", "vtail"])
     return found
+
+
+def knee(sizes, corner, vref=None, currents=BOUND_CURRENTS, bias=None, variant=None):
+    """IN voltage at which the booster's current into IN reaches LEAK_FRACTION of each input current, by a DC sweep,
+    with its tail current and VREF. VREF is the generator's unless given. bias, if given, is an ideal current into
+    the generator's tail diode in place of the generator."""
+    if bias is None:
+        supply = [generator(sizes, "GEN")]
+    else:
+        diode = sizes["reference"]["tail_diode"]
+        supply = [f"IBIAS BIAS 0 {bias:.6g}", "VGEN VGEN 0 {vdd}",
+                  f"XMT BIAS BIAS VGEN VGEN sg13_hv_pmos w={diode['w']}u l={diode['l']}u"]
+    source = f"VREF VREF 0 {vref:.6g}" if vref is not None else "VREF VREF GEN 0"
+    lines = [netlist(booster_cell(sizes, variant)), *supply, "XB INTO RST VREF BIAS VDD 0 booster", source,
+             "VDUT VDD 0 {vdd}", "VRST RST 0 0", "VIN IN 0 0", "VSENSE INTO IN 0"]
+    control = ["op", "let vref = v(vref)", "let itail = -i(vdut)", "print vref", "print itail",
+               f"dc VIN 0 {corner.vdd:g} {KNEE_STEP:g}", "let boost = i(vsense)"]
+    names = ["vref", "itail"]
+    for value in currents:
+        name = f"knee_{value * 1e6:g}ua".replace(".", "p")
+        control += [f"meas dc {name} when boost={LEAK_FRACTION * value:.6g} cross=1", f"print {name}"]
+        names.append(name)
+    found = spice.run(spice.deck("* booster knee", corner, "\n".join(lines), "\n".join(control)), names)
+    return {"vref": found["vref"], "itail": found["itail"],
+            "knee": {value: found[f"knee_{value * 1e6:g}ua".replace(".", "p")] for value in currents}}
+
+
+def weak_inversion_distance(slope, temperature_voltage, tail_current, input_current, width_ratio):
+    """VREF minus the knee of an ideal weak-inversion pair, from the knee equation."""
+    return float(knee_distance.subs({eta: slope, vt: temperature_voltage, tail: tail_current, widths: width_ratio,
+                                     leak: LEAK_FRACTION, current: input_current}))
+
+
+def least_booster_input(sizes, corners, vref=PROVISIONAL_VREF):
+    """The narrowest M5 whose knee for the least input current lies within KNEE_EXCESS slope voltages
+    of the weak-inversion law at every corner. Returns its size and its rows by corner."""
+    for width in BOOSTER_INPUT_WIDTHS:
+        dump = {"w": width, "l": BOOSTER_PAIR_LENGTH}
+        trial = dict(sizes, booster_input=dump)
+        rows = {}
+        for name, corner in corners.items():
+            found = knee(trial, corner, vref, currents=BOUND_CURRENTS[:1])
+            slope = booster_slope(trial, corner)
+            temperature = thermal_voltage(corner.temp)
+            measured = found["vref"] - found["knee"][BOUND_CURRENTS[0]]
+            law = weak_inversion_distance(slope, temperature, found["itail"], BOUND_CURRENTS[0],
+                                          trial["booster_feed"]["w"] / width)
+            rows[name] = {"distance_v": measured, "law_v": law, "excess": (measured - law) / (slope * temperature),
+                          "itail_ua": 1e6 * found["itail"]}
+        if all(row["excess"] <= KNEE_EXCESS for row in rows.values()):
+            return dump, rows
+    raise ValueError(f"no booster M5 up to {BOOSTER_INPUT_WIDTHS[-1]} um wide keeps its knee within "
+                     f"{KNEE_EXCESS} slope voltages of weak inversion")
+
+
+def knee_sigma(mismatch, sizes):
+    """Sigma of the knee in V: the booster pair's threshold difference, and the reference diode's threshold,
+    which moves VREF for every booster of a block at once."""
+    lower = sizes["reference"]["lower"]
+    area = mismatch["sg13g2_hv_pmos_delvto_mm"]
+    pair_sigma = math.hypot(*(area / math.sqrt(sizes[key]["w"] * sizes[key]["l"])
+                              for key in ("booster_input", "booster_feed")))
+    diode_sigma = mismatch["sg13g2_hv_nmos_delvto_mm"] / math.sqrt(lower["w"] * lower["l"])
+    return {"pair_v": pair_sigma, "reference_v": diode_sigma, "total_v": math.hypot(pair_sigma, diode_sigma)}
 
 
 def reset_time(sizes, corner, vref, current=20e-6):
@@ -437,9 +549,10 @@ def path_netlist(sizes, layer, fault=None):
         instances.append((f"xpath{level}", f"A{level + 1}", f"RJ{level}", f"A{level}"))
     body = []
     for name, first, second, out in instances:
-        body.append(f"{name.upper()} {first} {second} {out} RST VREF VDD 0 lta")
+        body.append(f"{name.upper()} {first} {second} {out} RST VREF BIAS VDD 0 lta")
         for path, device, nets in flat_devices(lta, name):
-            mapping = {"INA": first, "INB": second, "OUT": out, "RST": "RST", "VREF": "VREF", "VDD": "VDD", "VSS": "0"}
+            mapping = {"INA": first, "INB": second, "OUT": out, "RST": "RST", "VREF": "VREF", "BIAS": "BIAS",
+                       "VDD": "VDD", "VSS": "0"}
             devices.append((path, device, tuple(mapping.get(net, f"{name}.{net}") for net in nets)))
         for node in (first, second):
             sense_name = f"xs{node.lower()}"
@@ -461,8 +574,8 @@ def path_capacitance(sizes, corner, layer, voltages, vref=1.7):
     moving = ["A1", "B1"] + [f"A{level + 1}" for level in range(1, layer)]
     sources = [f"V{net} {net} 0 0" for net in moving]
     sources += [f"VR{level} RJ{level} 0 {{vdd}}" for level in range(1, layer)]
-    body = "\n".join([text, "VDUT VDD 0 {vdd}", f"VREF VREF 0 {vref:.6g}", "VRST RST 0 0", "VMG MG 0 {vdd}",
-                      *sources])
+    body = "\n".join([text, generator(sizes), "VDUT VDD 0 {vdd}", f"VREF VREF 0 {vref:.6g}", "VRST RST 0 0",
+                      "VMG MG 0 {vdd}", *sources])
     steps = [[f"alter V{net} dc={voltage:.6g}" for net in moving] for voltage in voltages]
     control, names = capacitance_control(devices, steps)
     found = spice.run(spice.deck("* path capacitance", corner, body, control), names)
@@ -516,8 +629,8 @@ def predicted_threshold(corner, sizes):
 
 
 def reference_output(sizes, corner):
-    """VREF and the standing current of the reference, alone."""
-    body = "\n".join([netlist(cells.build("reference", sizes)), "XREF VREF VDD 0 reference", "VDUT VDD 0 {vdd}"])
+    """VREF and the standing current of the reference, alone, with its tail bias branch."""
+    body = "\n".join([netlist(cells.build("reference", sizes)), "XREF VREF BIAS VDD 0 reference", "VDUT VDD 0 {vdd}"])
     control = "op\nlet vref = v(vref)\nlet standing = -i(vdut)\nprint vref\nprint standing"
     return spice.run(spice.deck("* booster reference", corner, body, control), ["vref", "standing"])
 
@@ -544,7 +657,8 @@ def layer_two(sizes, corner, current, split, vref, fault=None, release=40e-9, st
     lines = [netlist(lta), netlist(sensor), "VDUT VDD 0 {vdd}", f"VREF VREF 0 {vref:.6g}", "VBUS VBUS 0 {vdd}",
              "VRST1 RST1 0 PULSE({vdd} 0 1n 0.1n 0.1n 1 2)",
              f"VRST2 RST2 0 PULSE({{vdd}} 0 {release:.6g} 0.1n 0.1n 1 2)",
-             "XC1 L1 S1 N1 RST1 VREF VDD 0 lta", "XC2 L2 S2 N2 RST1 VREF VDD 0 lta", "XT N1 N2 0 RST2 VREF VDD 0 lta"]
+             "XC1 L1 S1 N1 RST1 VREF BIAS VDD 0 lta", "XC2 L2 S2 N2 RST1 VREF BIAS VDD 0 lta",
+             "XT N1 N2 0 RST2 VREF BIAS VDD 0 lta", generator(sizes)]
     for node in ("L1", "S1", "L2", "S2", "N1", "N2"):
         lines.append(f"XS{node} {node} Q{node} VDD 0 sense")
     w, l = MIRROR["w"], MIRROR["l"]
@@ -572,11 +686,15 @@ print selected
     return spice.run(spice.deck("* layers 1 and 2", corner, "\n".join(lines), control), names)
 
 
+def reference_sizes(length):
+    return {"leaker": dict(REFERENCE_LEAKER), "lower": {"w": REFERENCE_LOWER_WIDTH, "l": float(length)},
+            "tail_diode": dict(TAIL_DIODE)}
+
+
 def least_reference(sizes, corners, needed):
-    """The shortest lower diode of the reference whose VREF reaches needed[corner] at every corner,
+    """The shortest diode of the reference whose VREF reaches needed[corner] at every corner,
     by bisection over REFERENCE_LENGTHS, since VREF rises with that length."""
-    reference = {"leaker": dict(REFERENCE_LEAKER), "upper": dict(REFERENCE_UPPER),
-                 "lower": {"w": REFERENCE_LOWER_WIDTH, "l": None}}
+    reference = reference_sizes(REFERENCE_LENGTHS[-1])
     trial = dict(sizes, reference=reference)
 
     def outputs(length):
@@ -588,7 +706,7 @@ def least_reference(sizes, corners, needed):
 
     lengths = list(REFERENCE_LENGTHS)
     if not meets(outputs(lengths[-1])):
-        raise ValueError(f"no lower diode of the reference up to {lengths[-1]} um reaches the VREF bound")
+        raise ValueError(f"no diode of the reference up to {lengths[-1]} um reaches the VREF bound")
     low, high = 0, len(lengths) - 1
     while low < high:
         middle = (low + high) // 2
@@ -612,6 +730,116 @@ def least_sense(sizes, corners, lowest):
     raise ValueError("no sense inverter up to ten times the NMOS width reaches the selected-node bound")
 
 
+def study_corners(corners, crossings=CROSSINGS):
+    """The locked corners and the crossings of the lta block that differ from them in process, supply or
+    temperature. Resistor and capacitor corners do not reach the schematic."""
+    found = dict(corners)
+    seen = {(corner.process, corner.vdd, corner.temp) for corner in corners.values()}
+    for row in tomllib.loads(Path(crossings).read_text())["corner"]:
+        corner = spice.Corner(row["name"], row["process"], float(row["vdd"]), float(row["temp"]))
+        if (corner.process, corner.vdd, corner.temp) not in seen:
+            seen.add((corner.process, corner.vdd, corner.temp))
+            found[corner.name] = corner
+    return found
+
+
+def knee_row_margin(config=CONFIG):
+    """The least knee margin that the lta block's knee row allows, in V."""
+    table = tomllib.loads(Path(config).read_text())
+    rows = [row for row in table.get("spec", []) if row.get("name") == KNEE_ROW]
+    if len(rows) != 1 or "min" not in rows[0]:
+        raise ValueError(f"{config} has no single {KNEE_ROW} row with a min")
+    return float(rows[0]["min"])
+
+
+def booster_efficiency(sizes, corner, slope):
+    """gm/Id of M5 carrying the whole tail, as a fraction of its weak-inversion value 1/(slope VT)."""
+    body = "\n".join([netlist(cells.build("booster", sizes)), generator(sizes, "VREF"),
+                      "XB 0 RST VREF BIAS VDD 0 booster", "VDUT VDD 0 {vdd}", "VRST RST 0 0"])
+    control = "\n".join(["op", "let ids = abs(@n.xb.xm5.nsg13_hv_pmos[ids])", "let gm = @n.xb.xm5.nsg13_hv_pmos[gm]",
+                         "print ids", "print gm"])
+    found = spice.run(spice.deck("* booster pair efficiency", corner, body, control), ["ids", "gm"])
+    return found["gm"] * slope * thermal_voltage(corner.temp) / found["ids"]
+
+
+def inversion_coefficient(ratio):
+    """Inversion coefficient from gm/Id as a fraction of its weak-inversion value (EKV interpolation)."""
+    if not 0 < ratio <= 1:
+        raise ValueError(f"gm/Id ratio {ratio} is outside (0, 1]")
+    return max((1 / ratio - 0.5) ** 2 - 0.25, 0.0)
+
+
+def knee_rows(sizes, corner, bounds, variant=None):
+    """The booster's knee with the generated VREF against the selected-node voltages of every layer:
+    the least knee margin in V and the largest leak into a layer-1 selected node in % of its input."""
+    found = knee(sizes, corner, variant=variant)
+    margins, leaks = [], []
+    for layer_number in range(1, LAYERS + 1):
+        for value in BOUND_CURRENTS:
+            selected = bounds[f"layer{layer_number}"][f"{value * 1e6:g}ua"]["selected_v"]
+            margins.append(found["knee"][value] - selected)
+            if layer_number == LAYER:
+                into = booster_tail(sizes, corner, found["vref"], selected, variant)["inode"]
+                leaks.append(100 * into / value)
+    return {"vref_v": found["vref"], "itail_ua": 1e6 * found["itail"],
+            "knee_v": {f"{value * 1e6:g}ua": level for value, level in found["knee"].items()},
+            "margin_v": min(margins), "leak_pct": max(leaks)}
+
+
+def boost_time(sizes, corner, current, vref):
+    """Time for the rejected input of a lone cell to rise from VREF to RAIL_FRACTION of VDD, with the selected
+    input at current and the rejected one 10 % above it."""
+    stop = 30e-9 + 4 * 20e-15 * corner.vdd / current
+    body = "\n".join([cell_under_test(sizes, vref), "VRST RST 0 PULSE({vdd} 0 1n 0.1n 0.1n 1 2)",
+                      fixture(current, 1.1 * current)])
+    control = f"""
+tran {stop / 20000:.4g} {stop:.4g}
+meas tran reached when v(inb)={vref:.6g} rise=1
+meas tran railed when v(inb)={RAIL_FRACTION * corner.vdd:.6g} rise=1
+let boost = railed - reached
+print boost
+"""
+    return 1e9 * spice.run(spice.deck("* booster boost time", corner, body, control), ["boost"])["boost"]
+
+
+def reference_charge(sizes, corner, vref, current=10e-6):
+    """Charge in fC that one booster draws from VREF and from BIAS when RST falls and when it rises,
+    from a lone cell on ideal sources at the generator's levels."""
+    generated = spice.run(spice.deck("* reference levels", corner, generator(sizes), "op\nlet bias = v(bias)\nprint bias"),
+                          ["bias"])
+    fall, busy = 5e-9, 200e-9
+    rise = fall + busy
+    stop = rise + CHARGE_WINDOW + 5e-9
+    body = "\n".join([cell_under_test(sizes, vref, bias=generated["bias"]),
+                      f"VRST RST 0 PWL(0 {{vdd}} {fall:g} {{vdd}} {fall + 0.1e-9:g} 0 {rise:g} 0 {rise + 0.1e-9:g} {{vdd}})",
+                      fixture(current, 1.1 * current)])
+    lines = [f"tran 0.01n {stop:g}"]
+    names = []
+    for source in ("vref", "vbias"):
+        for edge, start in (("fall", fall), ("rise", rise)):
+            name = f"{source}_{edge}"
+            lines += [f"meas tran {name} integ i({source}) from={start - 1e-9:g} to={start + CHARGE_WINDOW:g}",
+                      f"print {name}"]
+            names.append(name)
+    found = spice.run(spice.deck("* reference charge", corner, body, "\n".join(lines)), names)
+    # The source's current is positive into its + node, so the charge drawn from it is the negative integral.
+    return {name: -1e15 * value / 2 for name, value in found.items()}
+
+
+def reference_load(charges, references, boosters=TREE_BOOSTERS, dip=REFERENCE_DIP):
+    """Decoupling for a dip of dip volts on VREF and on BIAS, and the time for the standing current to return
+    the charge of one edge, for one reference serving every booster of the tree."""
+    rows = {}
+    for name, charge in charges.items():
+        standing = 1e-9 * references[name]["standing_na"]
+        vref_charge = boosters * 1e-15 * max(abs(charge["vref_fall"]), abs(charge["vref_rise"]))
+        bias_charge = boosters * 1e-15 * max(abs(charge["vbias_fall"]), abs(charge["vbias_rise"]))
+        rows[name] = {"vref_charge_fc": 1e15 * vref_charge, "bias_charge_fc": 1e15 * bias_charge,
+                      "vref_capacitor_pf": 1e12 * vref_charge / dip, "bias_capacitor_pf": 1e12 * bias_charge / dip,
+                      "recharge_ns": 1e9 * max(vref_charge, bias_charge) / standing}
+    return rows
+
+
 # study
 
 def study(pdk_mismatch=None):
@@ -622,7 +850,10 @@ def study(pdk_mismatch=None):
 
     # pair from the offset budget
     sizes = {"pair": {"w": 2.0, "l": 1.0, "fingers": PAIR_FINGERS}, "reset": {"w": 0.6, "l": 0.45},
-             "booster_pair": {"w": 1.0, "l": 0.5}, "booster_tail": {"w": 0.3, "l": 1.0},
+             "booster_input": {"w": BOOSTER_INPUT_WIDTHS[-1], "l": BOOSTER_PAIR_LENGTH},
+             "booster_feed": dict(BOOSTER_FEED),
+             "booster_switch": dict(BOOSTER_SWITCH), "booster_tail": dict(BOOSTER_TAIL),
+             "reference": reference_sizes(PROVISIONAL_LENGTH),
              "row_mirror": {"w": 8.0, "l": 4.0, "fingers": 4}, "bias_mirror": {"w": 2.0, "l": 4.0, "fingers": 4},
              "unit_device": {"w": 2.0, "l": 4.0, "fingers": 4}}
     drawn = dict(sizes["pair"])
@@ -671,48 +902,69 @@ def study(pdk_mismatch=None):
     figures["drop_v"] = drops
     drop_max = max(row[f"{round(DROP_CURRENTS[-1] * 1e6)}ua"] for row in drops.values())
 
-    # VREF bound of each layer
-    tails, bounds, headroom, peaks = {}, {}, {}, {}
-    provisional = 1.7
+    # booster pair at the largest tail
+    everywhere = study_corners(corners)
+    sizes["booster_input"], figures["booster_input_choice"] = least_booster_input(sizes, everywhere)
+    pair_rows = {}
     for name, corner in corners.items():
-        itail = booster_tail(sizes, corner, provisional)["itail"]
         slope = booster_slope(sizes, corner)
-        tails[name] = {"itail_ua": itail * 1e6, "slope": slope}
-        peaks[name] = {current_value: decision(sizes, corner, current_value, vref=provisional)
-                       for current_value in TREE_CURRENTS}
+        gm_ratio = booster_efficiency(sizes, corner, slope)
+        pair_rows[name] = {"slope": slope, "gm_id_ratio": gm_ratio, "inversion": inversion_coefficient(gm_ratio)}
+    figures["booster_input_inversion"] = pair_rows
+
+    # selected-node peaks and the VREF bound of each layer
+    peaks, bounds, distances = {}, {}, {}
+    for name, corner in everywhere.items():
+        currents = TREE_CURRENTS if name in corners else BOUND_CURRENTS
+        peaks[name] = {value: decision(sizes, corner, value, vref=PROVISIONAL_VREF) for value in currents}
+        conductance = on_conductance(sizes, corner)
+        found = knee(sizes, corner, PROVISIONAL_VREF)
+        distances[name] = {value: found["vref"] - found["knee"][value] for value in BOUND_CURRENTS}
         bounds[name] = {}
         for layer_number in range(1, LAYERS + 1):
             rows = bounds[name][f"layer{layer_number}"] = {}
-            for current_value in BOUND_CURRENTS:
-                peak = peaks[name][current_value]
-                bound = vref_bound.subs({vdec: peak, layer: layer_number, drop: drop_max, eta: slope,
-                                         vt: thermal_voltage(corner.temp), tail: itail, current: current_value})
-                rows[f"{current_value * 1e6:g}ua"] = {"vdec_v": peak, "bound_v": float(bound)}
-    highest = max(row["bound_v"] for rows in bounds.values() for row in rows[f"layer{LAYER}"].values())
-    vref = math.ceil((highest + VREF_MARGIN) / VREF_STEP - 1e-9) * VREF_STEP
-    for name, corner in corners.items():
-        pulled = booster_tail(sizes, corner, vref, RAIL_FRACTION * corner.vdd)["inode"]
-        headroom[name] = pulled / (1e-6 * tails[name]["itail_ua"])
-    figures["booster_tail"] = tails
+            for value in BOUND_CURRENTS:
+                highest = float(selected_peak.subs({vdec: peaks[name][value], layer: layer_number,
+                                                    drop: value / conductance}))
+                rows[f"{value * 1e6:g}ua"] = {"vdec_v": peaks[name][value], "selected_v": highest,
+                                              "distance_v": distances[name][value],
+                                              "bound_v": highest + distances[name][value]}
     figures["vref_bound"] = bounds
-    figures["booster_share_near_vdd"] = headroom
-    figures["drop_max_v"] = drop_max
     figures["decision_peak_v"] = {name: {f"{key * 1e6:g}ua": value for key, value in rows.items()}
                                   for name, rows in peaks.items()}
+    drop_max = max(row[f"{round(DROP_CURRENTS[-1] * 1e6)}ua"] for row in drops.values())
+    figures["drop_max_v"] = drop_max
 
-    # booster reference
-    needed = {name: max(row["bound_v"] for row in rows[f"layer{LAYER}"].values()) + VREF_MARGIN
+    # booster reference from the layer-1 bound, with the knee row's margin
+    margin = knee_row_margin()
+    needed = {name: max(row["bound_v"] for row in rows[f"layer{LAYER}"].values()) + margin
               for name, rows in bounds.items()}
-    sizes["reference"], generated = least_reference(sizes, corners, needed)
+    sizes["reference"], generated = least_reference(sizes, everywhere, needed)
+    sigma = knee_sigma(mismatch, sizes)
+    if SIGMA_COUNT * sigma["total_v"] > margin:
+        raise ValueError(f"the knee row's margin of {margin} V is under {SIGMA_COUNT} sigma of the knee")
+    figures["knee_sigma"] = sigma
+    figures["knee_margin_required_v"] = margin
     figures["reference"] = {}
-    for name, corner in corners.items():
+    for name, corner in everywhere.items():
         level = generated[name]["vref"]
-        itail = tails[name]["itail_ua"] * 1e-6
+        tail_current = booster_tail(sizes, corner, level)["itail"]
         figures["reference"][name] = {
-            "vref_v": level, "needed_v": needed[name], "margin_v": level - needed[name] + VREF_MARGIN,
+            "vref_v": level, "needed_v": needed[name], "excess_v": level - needed[name],
             "standing_na": 1e9 * generated[name]["standing"], "idle_share": generated[name]["standing"] / IDLE_LIMIT,
-            "booster_share_near_vdd": booster_tail(sizes, corner, level, RAIL_FRACTION * corner.vdd)["inode"] / itail,
+            "itail_ua": 1e6 * tail_current,
+            "booster_share_near_vdd": booster_tail(sizes, corner, level, RAIL_FRACTION * corner.vdd)["inode"]
+            / tail_current,
         }
+
+    # knee against the selected nodes, with the generated VREF
+    figures["knee"] = {}
+    for name, corner in everywhere.items():
+        figures["knee"][name] = knee_rows(sizes, corner, bounds[name])
+    figures["booster_variants"] = {
+        variant: {name: knee_rows(sizes, corner, bounds[name], variant)["margin_v"]
+                  for name, corner in everywhere.items()}
+        for variant in BOOSTER_VARIANTS}
 
     # stagger sense threshold
     lowest = {name: peaks[name][BOUND_CURRENTS[-1]] + (LAYERS - LAYER) * drop_max + SENSE_MARGIN
@@ -743,6 +995,24 @@ def study(pdk_mismatch=None):
     figures["path_capacitance_ff"] = layers
     figures["decision_ns"] = times
 
+    # climb of a rejected layer-4 input at the least current, before its booster takes over
+    top = f"layer{LAYERS}"
+    least = BOUND_CURRENTS[0]
+    figures["vref_climb"] = {}
+    for name in corners:
+        rise = generated[name]["vref"] - peaks[name][least]
+        figures["vref_climb"][name] = {
+            "climb_ns": 1e9 * layers[name][top] * 1e-15 * rise / least,
+            "decision_ns": times[name][top][f"{least * 1e6:g}ua_tie"]}
+
+    # boost of a rejected input, and the charge that the boosters draw from the reference
+    figures["boost_ns"] = {name: {f"{value * 1e6:g}ua": boost_time(sizes, corner, value, generated[name]["vref"])
+                                  for value in BOUND_CURRENTS}
+                           for name, corner in corners.items()}
+    figures["reference_charge"] = {name: reference_charge(sizes, corner, generated[name]["vref"])
+                                   for name, corner in corners.items()}
+    figures["reference_load"] = reference_load(figures["reference_charge"], figures["reference"])
+
     # planted fault booster_gate_tied_off
     figures["booster_gate_tied_off"] = {
         name: {"stall_v": source_follower_stall(sizes, corner), "rail_v": RAIL_FRACTION * corner.vdd}
@@ -750,8 +1020,9 @@ def study(pdk_mismatch=None):
 
     # node capacitance and the planted fault
     voltages = [0.0, 0.5 * decisions["tt"], decisions["tt"]]
-    clean = effective_capacitance(node_capacitances(sizes, tt, voltages, vref))
-    faulty = effective_capacitance(node_capacitances(sizes, tt, voltages, vref, "pair_double_width"))
+    typical = generated["tt"]["vref"]
+    clean = effective_capacitance(node_capacitances(sizes, tt, voltages, typical))
+    faulty = effective_capacitance(node_capacitances(sizes, tt, voltages, typical, "pair_double_width"))
     mirror = fixture_capacitance(tt, 0.5 * decisions["tt"])
     figures["node_capacitance_ff"] = {side: value * 1e15 for side, value in clean.items()}
     figures["pair_double_width_change_ff"] = {side: (faulty[side] - clean[side]) * 1e15 for side in ("INA", "INB")}
@@ -776,11 +1047,10 @@ def study(pdk_mismatch=None):
 
     # RESET-high time at the slow corner
     slow = corners["ss_cold"]
-    reset = reset_time(sizes, slow, vref)
+    reset = reset_time(sizes, slow, generated["ss_cold"]["vref"])
     figures["reset_ns"] = 1e9 * reset["settled"]
     figures["reset_floor_mv"] = 1e3 * max(reset["floor_a"], reset["floor_b"])
 
-    sizes["vref_layer1"] = round(vref, 3)
     sizes["reset_high_ns"] = int(math.ceil(RESET_MARGIN * figures["reset_ns"] / 5) * 5)
     sizes["study"] = figures
     return sizes
@@ -789,7 +1059,6 @@ def study(pdk_mismatch=None):
 def spice_parameters(found):
     """The study's figures that the benches read, as .param lines."""
     lines = ["* written by rodmin.sizing from the sizing study",
-             f".param vref_layer1={found['vref_layer1']:.4g}",
              f".param reset_high_ns={found['reset_high_ns']:.4g}"]
     return "\n".join(lines) + "\n"
 

@@ -41,3 +41,71 @@ def test_mirror_bench_reads_the_ratio_error_with_its_sign(gain, error):
 def test_mirror_bench_without_the_cells_fails():
     with pytest.raises(spice.SpiceError):
         run_mirror_bench(1.0, cells=False)
+
+
+# knee post script of the booster bench
+
+def knee_script():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("knee", ROOT / "benches" / "lta" / "knee.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def write_sizes(path, rows):
+    import json
+    path.write_text(json.dumps({"study": {"vref_bound": rows}}))
+    return path
+
+
+PEAKS = {"tt": {"layer1": {"1ua": {"selected_v": 0.70}, "20ua": {"selected_v": 1.10}},
+                "layer2": {"1ua": {"selected_v": 0.69}, "20ua": {"selected_v": 1.07}}}}
+
+
+def test_knee_margin_is_the_least_over_layers_and_currents(tmp_path):
+    knee = knee_script()
+    peaks = knee.selected_peaks(write_sizes(tmp_path / "sizes.json", PEAKS), "tt")
+    assert knee.knee_margin({"knee_1ua_v": 1.00, "knee_20ua_v": 1.20}, peaks) == pytest.approx(0.10)
+    assert knee.knee_margin({"knee_1ua_v": 0.75, "knee_20ua_v": 1.20}, peaks) == pytest.approx(0.05)
+
+
+def test_knee_margin_goes_negative_below_a_selected_node(tmp_path):
+    knee = knee_script()
+    peaks = knee.selected_peaks(write_sizes(tmp_path / "sizes.json", PEAKS), "tt")
+    assert knee.knee_margin({"knee_1ua_v": 1.00, "knee_20ua_v": 1.09}, peaks) == pytest.approx(-0.01)
+
+
+def test_knee_log_with_both_figures_is_read(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("vref_v = 1.4\nknee_1ua_v = 1.2\nknee_20ua_v = 1.35\n")
+    assert knee_script().read_knees(log) == {"knee_1ua_v": 1.2, "knee_20ua_v": 1.35}
+
+
+@pytest.mark.parametrize("text", ["knee_1ua_v = 1.2\n", "knee_1ua_v = 1.2\nknee_20ua_v = failed\n", ""])
+def test_knee_log_missing_or_garbled_fails(tmp_path, text):
+    log = tmp_path / "run.log"
+    log.write_text(text)
+    with pytest.raises(ValueError):
+        knee_script().read_knees(log)
+
+
+def test_knee_script_fails_without_its_inputs(tmp_path):
+    knee = knee_script()
+    with pytest.raises(OSError):
+        knee.read_knees(tmp_path / "absent.log")
+    with pytest.raises(ValueError, match="unknown"):
+        knee.selected_peaks(write_sizes(tmp_path / "sizes.json", PEAKS), "unknown")
+    with pytest.raises(ValueError):
+        knee.knee_margin({"knee_1ua_v": 1.0, "knee_20ua_v": 1.2}, {})
+
+
+def test_knee_script_exits_non_zero_on_a_bad_log(tmp_path):
+    import subprocess
+    import sys
+    log = tmp_path / "run.log"
+    log.write_text("knee_1ua_v = 1.2\n")
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "lta" / "knee.py"), str(log)],
+                          env={"SIGNOFF_CORNER": "tt", "PATH": "/usr/bin:/bin"}, capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "knee_20ua_v" in done.stderr

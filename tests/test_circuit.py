@@ -6,14 +6,16 @@ from rodmin.circuit import Cell, Device, Instance, netlist, subcircuit
 SIZES = {
     "pair": {"w": 2.0, "l": 1.0, "fingers": 4},
     "reset": {"w": 0.6, "l": 0.45},
-    "booster_pair": {"w": 1.0, "l": 0.5},
-    "booster_tail": {"w": 0.3, "l": 1.0},
+    "booster_input": {"w": 4.0, "l": 0.5},
+    "booster_feed": {"w": 1.0, "l": 0.5},
+    "booster_switch": {"w": 1.0, "l": 0.45},
+    "booster_tail": {"w": 4.0, "l": 1.0},
     "row_mirror": {"w": 8.0, "l": 4.0, "fingers": 4},
     "bias_mirror": {"w": 2.0, "l": 4.0, "fingers": 4},
     "unit_device": {"w": 2.0, "l": 4.0, "fingers": 4},
     "sense": {"nmos": {"w": 0.6, "l": 0.45}, "pmos": {"w": 0.9, "l": 0.45}},
-    "reference": {"leaker": {"w": 0.3, "l": 50.0, "count": 4}, "upper": {"w": 4.0, "l": 1.0},
-                  "lower": {"w": 0.3, "l": 13.0}},
+    "reference": {"leaker": {"w": 0.3, "l": 50.0, "count": 4}, "lower": {"w": 0.3, "l": 66.0},
+                  "tail_diode": {"w": 0.5, "l": 1.5}},
 }
 
 
@@ -33,13 +35,15 @@ def test_booster_devices():
     found = {words[0]: words for words in lines(subcircuit(cells.build("booster", SIZES)))}
     assert found["XM5"][1:6] == ["VSS", "IN", "TAIL", "VDD", "sg13_hv_pmos"]
     assert found["XM6"][1:6] == ["IN", "VREF", "TAIL", "VDD", "sg13_hv_pmos"]
-    assert found["XM7"][1:6] == ["TAIL", "RST", "VDD", "VDD", "sg13_hv_pmos"]
+    assert found["XM7"][1:6] == ["TAIL", "RST", "SOURCE", "VDD", "sg13_hv_pmos"]
+    assert found["XM8"][1:6] == ["SOURCE", "BIAS", "VDD", "VDD", "sg13_hv_pmos"]
+    assert "w=4u" in found["XM5"] and "w=1u" in found["XM6"]
 
 
 def test_boosters_sit_on_both_inputs():
     found = {words[0]: words for words in lines(subcircuit(cells.build("lta", SIZES)))}
-    assert found["XBA"] == ["XBA", "INA", "RST", "VREF", "VDD", "VSS", "booster"]
-    assert found["XBB"] == ["XBB", "INB", "RST", "VREF", "VDD", "VSS", "booster"]
+    assert found["XBA"] == ["XBA", "INA", "RST", "VREF", "BIAS", "VDD", "VSS", "booster"]
+    assert found["XBB"] == ["XBB", "INB", "RST", "VREF", "BIAS", "VDD", "VSS", "booster"]
 
 
 def test_netlist_puts_subcells_first():
@@ -175,8 +179,15 @@ def test_reference_leaker_is_one_series_stack():
     found = {words[0]: words for words in lines(subcircuit(cells.build("reference", SIZES)))}
     assert [found[f"XML{index}"][1:5] for index in range(1, 5)] == [
         ["S1", "VSS", "VDD", "VDD"], ["S2", "VSS", "S1", "VDD"], ["S3", "VSS", "S2", "VDD"], ["VREF", "VSS", "S3", "VDD"]]
-    assert found["XMU"][1:5] == ["VREF", "VREF", "MID", "VSS"]
-    assert found["XMB"][1:5] == ["MID", "MID", "VSS", "VSS"]
+    assert found["XMB"][1:5] == ["VREF", "VREF", "VSS", "VSS"]
+
+
+def test_tail_bias_copies_the_reference_current():
+    found = {words[0]: words for words in lines(subcircuit(cells.build("reference", SIZES)))}
+    assert found["XMC"][1:5] == ["BIAS", "VREF", "VSS", "VSS"]
+    assert found["XMT"][1:5] == ["BIAS", "BIAS", "VDD", "VDD"]
+    assert [word for word in found["XMC"] if word[:2] in ("w=", "l=")] == \
+        [word for word in found["XMB"] if word[:2] in ("w=", "l=")]
 
 
 def test_sense_is_one_inverter():
