@@ -631,8 +631,10 @@ def predicted_threshold(corner, sizes):
 def reference_output(sizes, corner):
     """VREF and the standing current of the reference, alone, with its tail bias branch."""
     body = "\n".join([netlist(cells.build("reference", sizes)), "XREF VREF BIAS VDD 0 reference", "VDUT VDD 0 {vdd}"])
-    control = "op\nlet vref = v(vref)\nlet standing = -i(vdut)\nprint vref\nprint standing"
-    return spice.run(spice.deck("* booster reference", corner, body, control), ["vref", "standing"])
+    control = "\n".join(["op", "let vref = v(vref)", "let standing = -i(vdut)",
+                         "let leaker = abs(@n.xref.xml1.nsg13_hv_pmos[ids])", "print vref", "print standing",
+                         "print leaker"])
+    return spice.run(spice.deck("* booster reference", corner, body, control), ["vref", "standing", "leaker"])
 
 
 def source_follower_stall(sizes, corner, leak=1e-12):
@@ -734,13 +736,29 @@ def study_corners(corners, crossings=CROSSINGS):
     """The locked corners and the crossings of the lta block that differ from them in process, supply or
     temperature. Resistor and capacitor corners do not reach the schematic."""
     found = dict(corners)
-    seen = {(corner.process, corner.vdd, corner.temp) for corner in corners.values()}
     for row in tomllib.loads(Path(crossings).read_text())["corner"]:
         corner = spice.Corner(row["name"], row["process"], float(row["vdd"]), float(row["temp"]))
-        if (corner.process, corner.vdd, corner.temp) not in seen:
-            seen.add((corner.process, corner.vdd, corner.temp))
+        if same_corner(found, corner) is None:
             found[corner.name] = corner
     return found
+
+
+def corner_aliases(corners, crossings=CROSSINGS):
+    """Crossings that study_corners leaves out, each with the name of the corner that stands for it."""
+    kept = study_corners(corners, crossings)
+    aliases = {}
+    for row in tomllib.loads(Path(crossings).read_text())["corner"]:
+        if row["name"] not in kept:
+            corner = spice.Corner(row["name"], row["process"], float(row["vdd"]), float(row["temp"]))
+            aliases[row["name"]] = same_corner(kept, corner)
+    return aliases
+
+
+def same_corner(corners, corner):
+    for name, other in corners.items():
+        if (other.process, other.vdd, other.temp) == (corner.process, corner.vdd, corner.temp):
+            return name
+    return None
 
 
 def knee_row_margin(config=CONFIG):
@@ -786,11 +804,11 @@ def knee_rows(sizes, corner, bounds, variant=None):
             "margin_v": min(margins), "leak_pct": max(leaks)}
 
 
-def boost_time(sizes, corner, current, vref):
+def boost_time(sizes, corner, current, vref, fault=None):
     """Time for the rejected input of a lone cell to rise from VREF to RAIL_FRACTION of VDD, with the selected
     input at current and the rejected one 10 % above it."""
     stop = 30e-9 + 4 * 20e-15 * corner.vdd / current
-    body = "\n".join([cell_under_test(sizes, vref), "VRST RST 0 PULSE({vdd} 0 1n 0.1n 0.1n 1 2)",
+    body = "\n".join([cell_under_test(sizes, vref, fault), "VRST RST 0 PULSE({vdd} 0 1n 0.1n 0.1n 1 2)",
                       fixture(current, 1.1 * current)])
     control = f"""
 tran {stop / 20000:.4g} {stop:.4g}
@@ -904,6 +922,7 @@ def study(pdk_mismatch=None):
 
     # booster pair at the largest tail
     everywhere = study_corners(corners)
+    figures["corner_aliases"] = corner_aliases(corners)
     sizes["booster_input"], figures["booster_input_choice"] = least_booster_input(sizes, everywhere)
     pair_rows = {}
     for name, corner in corners.items():

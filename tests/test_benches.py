@@ -76,6 +76,14 @@ def test_knee_margin_goes_negative_below_a_selected_node(tmp_path):
     assert knee.knee_margin({"knee_1ua_v": 1.00, "knee_20ua_v": 1.09}, peaks) == pytest.approx(-0.01)
 
 
+def test_knee_margin_of_an_aliased_crossing(tmp_path):
+    import json
+    knee = knee_script()
+    path = tmp_path / "sizes.json"
+    path.write_text(json.dumps({"study": {"vref_bound": PEAKS, "corner_aliases": {"tt_rc_bcs": "tt"}}}))
+    assert knee.selected_peaks(path, "tt_rc_bcs") == knee.selected_peaks(path, "tt")
+
+
 def test_knee_log_with_both_figures_is_read(tmp_path):
     log = tmp_path / "run.log"
     log.write_text("vref_v = 1.4\nknee_1ua_v = 1.2\nknee_20ua_v = 1.35\n")

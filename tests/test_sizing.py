@@ -15,10 +15,14 @@ def corners():
     return spice.corners()
 
 
+def generated(sizes, name):
+    return sizes["study"]["reference"][name]["vref_v"]
+
+
 def offset(sizes, corner, fault=None, current=5e-6, low=0.5, high=2.5, steps=12):
     """Trip of INB over INA in percent, by bisection inside one ngspice run."""
     mirrors = sizing.fixture(current, current).replace(f"IRB RB 0 {current:.6g}", f"IRB RB 0 {{{current:.6g}*ratio}}")
-    body = "\n".join([sizing.cell_under_test(sizes, sizes["vref_layer1"], fault),
+    body = "\n".join([sizing.cell_under_test(sizes, generated(sizes, corner.name), fault),
                       "VRST RST 0 PULSE({vdd} 0 1n 0.1n 0.1n 1 2)", mirrors, ".param ratio=1"])
     control = f"""
 let low = {low}
@@ -83,21 +87,79 @@ def test_pair_meets_its_offset_share(sizes):
     assert study["offset_sigma_predicted"] <= study["offset_budget"]["target"]
 
 
-def test_vref_meets_every_bound(sizes):
-    for rows in sizes["study"]["vref_bound"].values():
-        for row in rows["layer1"].values():
-            assert row["bound_v"] < sizes["vref_layer1"]
-    for share in sizes["study"]["booster_share_near_vdd"].values():
-        assert share > 0.1
+def test_vref_meets_every_bound_with_the_knee_margin(sizes):
+    study = sizes["study"]
+    assert set(study["reference"]) == set(study["vref_bound"]) == set(study["knee"])
+    for name, rows in study["vref_bound"].items():
+        bound = max(row["bound_v"] for row in rows["layer1"].values())
+        assert study["reference"][name]["vref_v"] >= bound + study["knee_margin_required_v"]
+        assert study["knee"][name]["margin_v"] >= study["knee_margin_required_v"]
+        assert study["knee"][name]["leak_pct"] < 100 * sizing.LEAK_FRACTION
+        assert study["reference"][name]["booster_share_near_vdd"] > 0.5
 
 
 def test_vref_bound_falls_one_drop_a_layer(sizes):
     study = sizes["study"]
-    for rows in study["vref_bound"].values():
-        for current in ("1ua", "20ua"):
-            bounds = [rows[f"layer{number}"][current]["bound_v"] for number in range(1, 5)]
-            steps = [upper - lower for upper, lower in zip(bounds, bounds[1:])]
-            assert steps == pytest.approx([study["drop_max_v"]] * 3, rel=1e-9)
+    for name, drops in study["drop_v"].items():
+        rows = study["vref_bound"][name]
+        for current, drop in (("1ua", drops["10ua"] / 10), ("20ua", drops["20ua"])):
+            selected = [rows[f"layer{number}"][current]["selected_v"] for number in range(1, 5)]
+            steps = [upper - lower for upper, lower in zip(selected, selected[1:])]
+            assert steps == pytest.approx([drop] * 3, rel=1e-6)
+
+
+def test_knee_margin_of_the_row_covers_three_sigma(sizes):
+    study = sizes["study"]
+    assert sizing.knee_row_margin() == study["knee_margin_required_v"]
+    assert study["knee_margin_required_v"] >= sizing.SIGMA_COUNT * study["knee_sigma"]["total_v"]
+
+
+def test_knee_row_missing_or_garbled_fails(tmp_path):
+    config = tmp_path / "lta.toml"
+    config.write_text('[[spec]]\nname = "offset_nominal"\nmin = -1\n')
+    with pytest.raises(ValueError, match="knee_margin"):
+        sizing.knee_row_margin(config)
+    config.write_text('[[spec]]\nname = "knee_margin"\nmax = 1\n')
+    with pytest.raises(ValueError, match="knee_margin"):
+        sizing.knee_row_margin(config)
+    config.write_text('[[spec]\nname = "knee_margin"\n')
+    with pytest.raises(ValueError):
+        sizing.knee_row_margin(config)
+    with pytest.raises(FileNotFoundError):
+        sizing.knee_row_margin(tmp_path / "absent.toml")
+
+
+def test_study_corners_add_only_new_crossings(tmp_path, corners):
+    crossings = tmp_path / "crossings.toml"
+    crossings.write_text('[[corner]]\nname = "ss_cold_rc"\nprocess = "ss"\nvdd = 3.0\ntemp = -40\n'
+                         '[[corner]]\nname = "sf_hot"\nprocess = "sf"\nvdd = 3.0\ntemp = 125\n')
+    found = sizing.study_corners(corners, crossings)
+    assert list(found) == [*corners, "sf_hot"]
+    assert sizing.corner_aliases(corners, crossings) == {"ss_cold_rc": "ss_cold"}
+
+
+@pytest.mark.parametrize("ratio, expected", [(1.0, 0.0), (0.5, 2.0), (1 / 1.5, 0.75)])
+def test_inversion_coefficient_by_hand(ratio, expected):
+    assert sizing.inversion_coefficient(ratio) == pytest.approx(expected, abs=1e-9)
+
+
+@pytest.mark.parametrize("ratio", [0.0, -0.2, 1.01])
+def test_inversion_coefficient_outside_its_range_fails(ratio):
+    with pytest.raises(ValueError):
+        sizing.inversion_coefficient(ratio)
+
+
+def test_reference_load_by_hand():
+    charges = {"a": {"vref_fall": -2.0, "vref_rise": 1.5, "vbias_fall": 1.0, "vbias_rise": -0.5},
+               "b": {"vref_fall": -1.0, "vref_rise": 3.0, "vbias_fall": 0.5, "vbias_rise": -2.5}}
+    references = {"a": {"standing_na": 100.0}, "b": {"standing_na": 200.0}}
+    rows = sizing.reference_load(charges, references, boosters=10, dip=0.01)
+    assert rows["a"]["vref_capacitor_pf"] == pytest.approx(2.0)
+    assert rows["a"]["bias_capacitor_pf"] == pytest.approx(1.0)
+    assert rows["a"]["recharge_ns"] == pytest.approx(200.0)
+    assert rows["b"]["vref_capacitor_pf"] == pytest.approx(3.0)
+    assert rows["b"]["bias_capacitor_pf"] == pytest.approx(2.5)
+    assert rows["b"]["recharge_ns"] == pytest.approx(150.0)
 
 
 def test_regeneration_condition_with_the_kit(sizes):
@@ -152,10 +214,30 @@ def test_chosen_sizes_are_the_least_that_meet(sizes, corners):
                          "l": sizes["sense"]["pmos"]["l"]}}
     thresholds = {name: sizing.sense_threshold(dict(sizes, sense=narrower), corner) for name, corner in corners.items()}
     assert any(thresholds[name] < study["sense"][name]["lowest_v"] for name in corners)
-    shorter = {**sizes["reference"], "lower": {**sizes["reference"]["lower"], "l": sizes["reference"]["lower"]["l"] - 1}}
+    lengths = list(sizing.REFERENCE_LENGTHS)
+    shorter = sizing.reference_sizes(lengths[lengths.index(sizes["reference"]["lower"]["l"]) - 1])
+    everywhere = sizing.study_corners(corners)
     levels = {name: sizing.reference_output(dict(sizes, reference=shorter), corner)["vref"]
-              for name, corner in corners.items()}
-    assert any(levels[name] < study["reference"][name]["needed_v"] for name in corners)
+              for name, corner in everywhere.items()}
+    assert any(levels[name] < study["reference"][name]["needed_v"] for name in everywhere)
+
+
+def test_booster_input_is_the_narrowest_near_weak_inversion(sizes, corners, monkeypatch):
+    widths = list(sizing.BOOSTER_INPUT_WIDTHS)
+    chosen = sizes["booster_input"]["w"]
+    assert all(row["excess"] <= sizing.KNEE_EXCESS for row in sizes["study"]["booster_input_choice"].values())
+    monkeypatch.setattr(sizing, "BOOSTER_INPUT_WIDTHS", (widths[widths.index(chosen) - 1],))
+    with pytest.raises(ValueError, match="M5"):
+        sizing.least_booster_input(sizes, sizing.study_corners(corners))
+
+
+def test_booster_variants_against_the_knee_row(sizes):
+    study = sizes["study"]
+    least = study["knee_margin_required_v"]
+    assert min(study["booster_variants"]["m5_half"].values()) < least
+    for variant in ("m5_double", "m6_half"):
+        for name, margin in study["booster_variants"][variant].items():
+            assert margin > study["knee"][name]["margin_v"]
 
 
 # predictions against ngspice
@@ -171,7 +253,7 @@ def test_decision_voltage_against_a_diode_connected_pair_device(sizes, corners):
 
 def test_drop_against_the_cell(sizes, corners):
     corner = corners["ss_hot"]
-    body = "\n".join([sizing.cell_under_test(sizes, sizes["vref_layer1"]), "VRST RST 0 0",
+    body = "\n".join([sizing.cell_under_test(sizes, generated(sizes, "ss_hot")), "VRST RST 0 0",
                       "VB INB 0 {vdd}", "IA 0 INA 20u"])
     cell = spice.run(spice.deck("* drop", corner, body, "op\nlet drop = v(ina)\nprint drop"), ["drop"])["drop"]
     assert sizes["study"]["drop_v"]["ss_hot"]["20ua"] == pytest.approx(cell, rel=0.25)
@@ -180,14 +262,15 @@ def test_drop_against_the_cell(sizes, corners):
 def test_tail_current_splits_in_the_booster_pair(sizes, corners):
     corner = corners["tt"]
     both_on = sizing.booster_tail(sizes, corner, vref=0.0, node=0.0)
-    tail = sizes["study"]["booster_tail"]["tt"]["itail_ua"] * 1e-6
-    assert both_on["inode"] == pytest.approx(tail / 2, rel=0.15)
+    tail = sizes["study"]["reference"]["tt"]["itail_ua"] * 1e-6
+    share = sizes["booster_feed"]["w"] / (sizes["booster_feed"]["w"] + sizes["booster_input"]["w"])
+    assert both_on["inode"] == pytest.approx(tail * share, rel=0.15)
 
 
 def test_node_capacitance_against_the_charging_slope(sizes, corners):
     corner = corners["tt"]
     predicted = sizing.node_capacitances(sizes, corner, [0.4])[0]["INB"]
-    body = "\n".join([sizing.cell_under_test(sizes, sizes["vref_layer1"]),
+    body = "\n".join([sizing.cell_under_test(sizes, generated(sizes, "tt")),
                       "VRST RST 0 PULSE({vdd} 0 1n 0.1n 0.1n 1 2)", "IA 0 INA 5u", "IB 0 INB 5u"])
     control = """tran 0.005n 6n
 meas tran start when v(inb)=0.3 rise=1
@@ -211,7 +294,7 @@ def test_pair_double_width_shift(sizes, corners):
 
 
 def test_reset_settles_within_the_reset_high_time(sizes, corners):
-    settled = sizing.reset_time(sizes, corners["ss_cold"], sizes["vref_layer1"])["settled"]
+    settled = sizing.reset_time(sizes, corners["ss_cold"], generated(sizes, "ss_cold"))["settled"]
     assert 0 < settled * 1e9 < sizes["reset_high_ns"] / sizing.RESET_MARGIN * 1.2
 
 
@@ -238,17 +321,61 @@ def test_sense_threshold_against_the_square_law(sizes):
     assert study["sense_predicted_tt_v"] == pytest.approx(study["sense"]["tt"]["threshold_v"], abs=0.1)
 
 
-def test_reference_against_its_diodes_alone(sizes, corners):
+def test_reference_against_its_diode_alone(sizes, corners):
     corner = corners["tt"]
-    row = sizes["study"]["reference"]["tt"]
-    upper, lower = sizes["reference"]["upper"], sizes["reference"]["lower"]
-    standing = row["standing_na"] * 1e-9
-    body = "\n".join([f"XMB B B 0 0 sg13_hv_nmos w={lower['w']}u l={lower['l']}u", f"IB 0 B {standing:.6g}",
-                      f"XMU U U S 0 sg13_hv_nmos w={upper['w']}u l={upper['l']}u", f"IU 0 U {standing:.6g}",
-                      "VS S 0 0"])
-    control = "op\nlet lower = v(b)\nalter VS dc=$&lower\nop\nlet both = v(u)\nprint both"
-    both = spice.run(spice.deck("* reference diodes", corner, body, control), ["both"])["both"]
-    assert row["vref_v"] == pytest.approx(both, abs=0.05)
+    found = sizing.reference_output(sizes, corner)
+    lower = sizes["reference"]["lower"]
+    body = "\n".join([f"XMB B B 0 0 sg13_hv_nmos w={lower['w']}u l={lower['l']}u", f"IB 0 B {found['leaker']:.6g}"])
+    diode = spice.run(spice.deck("* reference diode", corner, body, "op\nlet diode = v(b)\nprint diode"), ["diode"])
+    assert sizes["study"]["reference"]["tt"]["vref_v"] == pytest.approx(diode["diode"], abs=0.005)
+    assert found["standing"] == pytest.approx(2 * found["leaker"], rel=0.3)
+
+
+def test_knee_against_the_weak_inversion_pair(sizes, corners):
+    corner = corners["tt"]
+    current, bias = 0.1e-6, 5e-9
+    found = sizing.knee(sizes, corner, 1.4, currents=(current,), bias=bias)
+
+    # slope factor of M5 in place, carrying the whole tail with its source at the tail node
+    diode = sizes["reference"]["tail_diode"]
+    body = "\n".join([sizing.netlist(sizing.cells.build("booster", sizes)), f"IBIAS BIAS 0 {bias:g}",
+                      f"XMT BIAS BIAS VDD VDD sg13_hv_pmos w={diode['w']}u l={diode['l']}u",
+                      "XB 0 RST VREF BIAS VDD 0 booster", "VDUT VDD 0 {vdd}", "VREF VREF 0 1.4", "VRST RST 0 0"])
+    control = "op\nlet ids = abs(@n.xb.xm5.nsg13_hv_pmos[ids])\nlet gm = @n.xb.xm5.nsg13_hv_pmos[gm]\nprint ids\nprint gm"
+    point = spice.run(spice.deck("* booster slope in place", corner, body, control), ["ids", "gm"])
+    temperature = sizing.thermal_voltage(corner.temp)
+    slope = point["ids"] / (point["gm"] * temperature)
+
+    ratio = sizes["booster_feed"]["w"] / sizes["booster_input"]["w"]
+    law = sizing.weak_inversion_distance(slope, temperature, found["itail"], current, ratio)
+    measured = found["vref"] - found["knee"][current]
+    assert measured > 0
+    assert measured == pytest.approx(law, abs=0.01)
+    assert slope * temperature * math.log(2) > 0.02
+
+
+def test_boost_time_against_the_booster_off(sizes, corners):
+    corner = corners["tt"]
+    vref = generated(sizes, "tt")
+    on = sizes["study"]["boost_ns"]["tt"]["1ua"]
+    off = sizing.boost_time(sizes, corner, 1e-6, vref, "booster_gate_tied_off")
+    tail = sizes["study"]["reference"]["tt"]["itail_ua"]
+    assert off / on == pytest.approx((1.1 + tail) / 1.1, rel=0.25)
+
+
+def test_reference_charge_against_a_capacitor(sizes, corners):
+    corner = corners["tt"]
+    vref = generated(sizes, "tt")
+    bias = spice.run(spice.deck("* bias", corner, sizing.generator(sizes), "op\nlet bias = v(bias)\nprint bias"),
+                     ["bias"])["bias"]
+    body = sizing.cell_under_test(sizes, vref, bias=bias).replace(f"VREF VREF 0 {vref:.6g}", "CREF VREF 0 1p")
+    body = "\n".join([body, f".ic v(vref)={vref:.6g}", "VRST RST 0 PWL(0 {vdd} 5n {vdd} 5.1n 0)",
+                      sizing.fixture(10e-6, 11e-6)])
+    control = "tran 0.01n 40n\nmeas tran before find v(vref) at=4n\nmeas tran after find v(vref) at=35n\n" \
+              "let step = after - before\nprint step"
+    step = spice.run(spice.deck("* reference charge on a capacitor", corner, body, control), ["step"])["step"]
+    drawn = sizes["study"]["reference_charge"]["tt"]["vref_fall"] * 2e-15
+    assert step * 1e-12 == pytest.approx(-drawn, rel=0.2)
 
 
 @pytest.fixture(scope="module")
@@ -304,25 +431,12 @@ def test_fault_slopes_share_the_gate_capacitance(sizes):
     assert change["INB"] > change["INA"] > 0
 
 
-@pytest.mark.xfail(strict=True, reason="the landed booster is soft (review case D1): its pair runs in strong "
-                                       "inversion, so the leak at the bound is far above the weak-inversion term")
-@pytest.mark.parametrize("current", ["1ua", "20ua"])
-def test_leak_at_the_bound_against_the_booster(sizes, corners, current):
-    study = sizes["study"]
-    row = study["vref_bound"]["ss_cold"]["layer1"][current]
-    selected = row["vdec_v"] + 3 * study["drop_max_v"]
-    leak = sizing.booster_tail(sizes, corners["ss_cold"], row["bound_v"], selected)["inode"]
-    expected = sizing.LEAK_FRACTION * float(current[:-2]) * 1e-6
-    assert 0.5 < leak / expected < 2
-
-
-def test_booster_leak_shortens_the_one_microamp_decision(sizes, corners):
+def test_sharp_booster_leaves_the_one_microamp_decision_alone(sizes, corners):
     corner = corners["tt"]
-    vref = sizes["study"]["reference"]["tt"]["vref_v"]
-    times = {}
-    for name, level, fault in (("reference", vref, None), ("lower", 1.6, None), ("off", vref, "booster_gate_tied_off")):
-        times[name] = sizing.layer_two(sizes, corner, 1e-6, sizing.SPLITS["step"], level, fault=fault,
-                                       release=60e-9)["decided"]
+    vref = generated(sizes, "tt")
+    times = {fault: sizing.layer_two(sizes, corner, 1e-6, sizing.SPLITS["step"], vref, fault=fault,
+                                     release=60e-9)["decided"]
+             for fault in (None, "booster_gate_tied_off")}
     predicted = sizes["study"]["decision_ns"]["tt"]["layer2"]["1ua_step"] * 1e-9
-    assert times["lower"] < times["reference"] < times["off"]
-    assert times["off"] == pytest.approx(predicted, rel=0.2)
+    assert times[None] == pytest.approx(times["booster_gate_tied_off"], rel=0.05)
+    assert times[None] == pytest.approx(predicted, rel=0.2)

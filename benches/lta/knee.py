@@ -30,6 +30,7 @@ def read_knees(log):
 
 def selected_peaks(sizes, corner):
     study = json.loads(Path(sizes).read_text())["study"]
+    corner = study.get("corner_aliases", {}).get(corner, corner)
     rows = study["vref_bound"].get(corner)
     if rows is None:
         raise ValueError(f"the sizing study has no selected-node voltages at corner {corner!r}")
