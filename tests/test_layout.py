@@ -6,6 +6,8 @@ from pathlib import Path
 
 import pytest
 
+from rodmin.layout.primitives import ACTIV_SPACE, TAP, fold
+
 ROOT = Path(__file__).resolve().parents[1]
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
 
@@ -15,8 +17,12 @@ pytestmark = pytest.mark.skipif(shutil.which("klayout") is None or not KIT.is_di
 SIZES = {
     "pair": {"w": 3.0, "l": 1.5, "fingers": 4},
     "reset": {"w": 0.6, "l": 0.45},
-    "booster_pair": {"w": 1.0, "l": 0.5},
-    "booster_tail": {"w": 0.3, "l": 1.0},
+    "booster_input": {"w": 6.0, "l": 0.5},
+    "booster_feed": {"w": 1.0, "l": 0.5},
+    "booster_switch": {"w": 1.0, "l": 0.45},
+    "booster_tail": {"w": 4.0, "l": 1.0},
+    "reference": {"leaker": {"w": 0.3, "l": 50.0, "count": 4}, "lower": {"w": 0.3, "l": 50.0},
+                  "tail_diode": {"w": 0.5, "l": 1.5}},
     "row_mirror": {"w": 8.0, "l": 4.0, "fingers": 4},
     "bias_mirror": {"w": 2.0, "l": 4.0, "fingers": 4},
     "unit_device": {"w": 2.0, "l": 4.0, "fingers": 4},
@@ -30,7 +36,7 @@ import klayout.db as db
 from rodmin import cells
 from rodmin.layout import primitives as p
 from rodmin.circuit import Device
-from rodmin.layout.draw import DRAWERS, DUMMIES, draw_lta, draw_unit
+from rodmin.layout.draw import DRAWERS, DUMMIES, draw_booster, draw_lta, draw_unit
 
 def fresh():
     layout = db.Layout()
@@ -73,10 +79,59 @@ def row_facts(sizes, double):
 
 def lta_facts(sizes):
     layout = fresh()
-    top = draw_lta(layout, cells.build("lta", sizes))
+    description = cells.build("lta", sizes)
+    top = draw_lta(layout, description)
     labels = sorted({shape.text.string for index in layout.layer_indexes() for shape in top.shapes(index).each()
                      if shape.is_text() and layout.get_info(index).datatype == p.LABEL})
-    return {"labels": labels, "box": [top.dbbox().width(), top.dbbox().height()]}
+    taps = (region(top, "Activ") & region(top, "pSD")).merged()
+    ring = next(polygon.bbox() for polygon in taps.each() if polygon.holes() == 1).to_dtype(0.001)
+    pair = description.device("M1")
+    rows = [box for box in channels_of(top) if round(box[2] - box[0], 3) == pair.l]
+    crossings = [round(shape.dbox.center().y, 3) for shape in top.shapes(layout.layer(*p.LAYERS["Metal3"])).each()
+                 if shape.dbox.width() > ring.width()]
+    boosters = [[[round(value, 3) for value in (box.left, box.bottom, box.right, box.top)],
+                 instance.dcplx_trans.is_mirror()]
+                for instance, box in ((instance, instance.dbbox()) for instance in top.each_inst())
+                if instance.cell.name == "booster"]
+    return {"labels": labels, "box": [top.dbbox().width(), top.dbbox().height()], "crossings": crossings,
+            "row_middle": round(sum(box[1] + box[3] for box in rows) / 2 / len(rows), 3),
+            "ring_middle": round(ring.center().x, 3), "boosters": boosters}
+
+# gates as (left, bottom, right, top), each the overlap of GatPoly and Activ
+def channels_of(cell):
+    gates = (region(cell, "GatPoly") & region(cell, "Activ")).merged()
+    return [[round(value * 0.001, 3) for value in (box.left, box.bottom, box.right, box.top)]
+            for box in (polygon.bbox() for polygon in gates.each())]
+
+def booster_facts(sizes, input_width=None):
+    description = cells.build("booster", sizes)
+    if input_width is not None:
+        description.device("M5").w = input_width
+    layout = fresh()
+    drawn = draw_booster(layout, description)
+    cell = drawn.cell
+    gates = region(cell, "GatPoly") & region(cell, "Activ")
+    return {"channels": channels_of(cell), "input_y": drawn.pins["IN"][2],
+            "wells": [polygon.holes() for polygon in region(cell, "NWell").each()],
+            "gates_outside_well": not (gates - region(cell, "NWell")).is_empty(),
+            "ring": ring_of(cell, drawn.ring), "labels": labels_of(cell)}
+
+def booster_refusal(sizes):
+    description = cells.build("booster", sizes)
+    description.device("M6").drain = "ELSEWHERE"
+    layout = fresh()
+    return refused(lambda: draw_booster(layout, description))
+
+# a shared strip, a part apart for its net and a part apart for its finger width
+def folding_facts():
+    layout = fresh()
+    sheet = p.Sheet(layout.create_cell("folded"))
+    parts = [(Device("MA", "pmos", "X", "G", "Y", "VDD", 1.0, 0.5), 1, "X"),
+             (Device("MB", "pmos", "Y", "G", "Z", "VDD", 2.0, 0.5), 2, "Y"),
+             (Device("MC", "pmos", "W", "G", "Y", "VDD", 1.0, 0.5), 1, "W"),
+             (Device("MD", "pmos", "Y", "G", "V", "VDD", 1.5, 0.5), 1, "Y")]
+    row = p.folded_row(sheet, parts, 0, 0)
+    return {"strips": [part.placed.strips for part in row], "nets": [part.nets for part in row]}
 
 def labels_of(cell):
     layout = cell.layout()
@@ -198,7 +253,10 @@ print("FACTS " + json.dumps({"ptap": ring_facts("ptap"), "ntap": ring_facts("nta
                              "row": row_facts(SIZES, False), "wide": row_facts(SIZES, True), "lta": lta_facts(SIZES),
                              "mirror_pmos": mirror_facts(SIZES, "mirror_pmos"),
                              "mirror_nmos": mirror_facts(SIZES, "mirror_nmos"),
-                             "array": array_facts(SIZES), "refused": refusals(SIZES), "guard_rings": guard_facts(SIZES)}))
+                             "array": array_facts(SIZES), "refused": refusals(SIZES), "guard_rings": guard_facts(SIZES),
+                             "booster": booster_facts(SIZES),
+                             "booster_half": booster_facts(SIZES, SIZES["booster_input"]["w"] / 2),
+                             "booster_refused": booster_refusal(SIZES), "folding": folding_facts()}))
 """
 
 
@@ -270,7 +328,88 @@ def test_wider_first_device_still_draws(facts):
 
 
 def test_lta_labels_every_port(facts):
-    assert facts["lta"]["labels"] == sorted(["INA", "INB", "OUT", "RST", "VREF", "VDD", "VSS"])
+    assert facts["lta"]["labels"] == sorted(["INA", "INB", "OUT", "RST", "VREF", "BIAS", "VDD", "VSS"])
+
+
+def test_lta_boosters_are_mirror_images(facts):
+    lta = facts["lta"]
+    (left, left_mirrored), (right, right_mirrored) = sorted(lta["boosters"])
+    assert left_mirrored != right_mirrored
+    middle = lta["ring_middle"]
+    assert left[0] + right[2] == pytest.approx(2 * middle) and left[2] + right[0] == pytest.approx(2 * middle)
+    assert (left[1], left[3]) == (right[1], right[3])
+
+
+def test_lta_crossings_lie_symmetric_about_the_row(facts):
+    lta = facts["lta"]
+    levels = sorted(lta["crossings"])
+    assert len(levels) == 5
+    assert sorted(round(2 * lta["row_middle"] - level, 3) for level in levels) == levels
+
+
+# Booster
+
+BOOSTER = {"M5": "booster_input", "M6": "booster_feed", "M7": "booster_switch", "M8": "booster_tail"}
+
+
+def gate_widths(booster, upper):
+    """Total gate width at each length, in the upper row or in the lower row."""
+    found = {}
+    for left, bottom, right, top in booster["channels"]:
+        if (bottom > booster["input_y"]) == upper:
+            length = round(right - left, 3)
+            found[length] = round(found.get(length, 0.0) + top - bottom, 3)
+    return found
+
+
+def test_booster_devices_take_their_sizes_from_the_description(facts):
+    assert gate_widths(facts["booster"], upper=True) == {SIZES["booster_input"]["l"]: SIZES["booster_input"]["w"]}
+    lower = {SIZES[BOOSTER[name]]["l"]: SIZES[BOOSTER[name]]["w"] for name in ("M6", "M7", "M8")}
+    assert gate_widths(facts["booster"], upper=False) == lower
+
+
+def test_booster_input_device_at_half_width_is_drawn_at_half_width(facts):
+    size = SIZES["booster_input"]
+    assert gate_widths(facts["booster_half"], upper=True) == {size["l"]: size["w"] / 2}
+    assert gate_widths(facts["booster_half"], upper=False) == gate_widths(facts["booster"], upper=False)
+
+
+def test_booster_sits_in_one_well_inside_a_closed_ntap_ring(facts):
+    booster = facts["booster"]
+    assert booster["wells"] == [0]
+    assert not booster["gates_outside_well"]
+    ring = booster["ring"]
+    assert ring["Activ"] == [1] and ring["Activ_full"]
+    assert ring["Metal1"] == [1] and ring["Metal1_full"]
+
+
+def test_booster_labels_every_port(facts):
+    assert facts["booster"]["labels"] == sorted(["IN", "RST", "VREF", "BIAS", "VDD", "VSS"])
+
+
+def test_booster_refuses_a_feed_that_misses_the_input(facts):
+    assert "M6 must feed IN" in facts["booster_refused"]
+
+
+def test_folded_row_shares_a_strip_only_for_one_net_and_one_finger_width(facts):
+    strips, nets = facts["folding"]["strips"], facts["folding"]["nets"]
+    assert nets == [["X", "Y"], ["Y", "Z", "Y"], ["W", "Y"], ["Y", "V"]]
+    assert strips[1][0] == strips[0][-1]
+    apart = TAP + ACTIV_SPACE
+    assert strips[2][0] - strips[1][-1] == pytest.approx(apart)
+    assert strips[3][0] - strips[2][-1] == pytest.approx(apart)
+
+
+@pytest.mark.parametrize("width, finger, fingers", [(6.0, 1.0, 6), (3.0, 1.0, 3), (1.0, 1.0, 1), (1.0, 0.99, 2),
+                                                    (5.5, 1.0, 10), (0.6, 0.3, 2), (0.3, 0.3, 1)])
+def test_fold_takes_the_fewest_fingers(width, finger, fingers):
+    assert fold(width, finger) == fingers
+
+
+@pytest.mark.parametrize("width, finger", [(6.005, 1.0), (0.29, 1.0), (0.58, 0.29), (1.01, 1.0), (0.0, 1.0)])
+def test_fold_refuses_widths_it_cannot_fold(width, finger):
+    with pytest.raises(ValueError):
+        fold(width, finger)
 
 
 # Mirrors

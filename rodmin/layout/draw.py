@@ -13,9 +13,9 @@ import klayout.db as db  # noqa: E402
 
 from rodmin import cells  # noqa: E402
 from rodmin.layout.primitives import (  # noqa: E402
-    BAR_TO_ACTIV, CLEARANCE, CONTACT, CONTACT_PITCH, GATE_CONTACT_DROP, GATE_OVERLAP, METAL1_ENDCAP, NWELL_OVER_TAP, PAD,
-    POLY_ENDCAP, POLY_OVER_CONTACT, POLY_SPACE, TAP, TAPS, TRACK, TRACK_PITCH, TRACK_RISE, WIRE, Sheet, Track, chain,
-    guard_ring, mirror, pair_row, place_device, snap, unit_array,
+    BAR_TO_ACTIV, CLEARANCE, CONTACT, CONTACT_PITCH, GATE_CONTACT_DROP, GATE_OVERLAP, GRID, LAYERS, METAL1_SPACE,
+    METAL2_SPACE, NWELL_OVER_TAP, PAD, POLY_OVER_CONTACT, TAP, TAPS, TRACK, TRACK_PITCH, TRACK_RISE, WIRE, Sheet, Track,
+    fold, folded_row, guard_ring, mirror, pair_row, place_device, snap, unit_array,
 )
 
 
@@ -28,89 +28,191 @@ RESET_OFFSET = TAP + 0.3
 # Metal2 under a via stack runs this far along its track, for the Metal2 minimum area
 STACK_PAD = 0.6
 
+# The Metal2 of a lone via stack runs this far past its pad, for the same minimum area of 0.144 um2
+STACK_STUB = 0.16
+
 
 @dataclass
 class Drawn:
-    """A drawn cell, its pins (net: (layer, x, y) on its boundary) and its outline."""
+    """A drawn cell, its pins (net: (layer, x, y)), its outline and its ring."""
     cell: db.Cell
     pins: dict
     outline: db.DBox
     ring: object
 
 
-def exits_right(sheet, tracks, edge):
-    """Run each track out to the cell edge: {net: (layer, x, y)} of the track ends."""
+def run_out(sheet, tracks, edge):
+    """Run each track out to the cell edge at x = edge, on whichever side it lies: {net: (layer, x, y)} of the track
+    ends."""
     pins = {}
     for track in tracks:
-        track.right = edge
+        if edge < track.left:
+            track.left = edge
+        else:
+            track.right = edge
         track.draw(sheet)
         pins[track.net] = (track.layer, edge, track.y)
     return pins
 
 
+def other_side(device, net):
+    return device.source if net == device.drain else device.drain
+
+
+def tie_close_pads(sheet, xs, y):
+    """Join the Metal1 pads of neighbouring vias on one track that stand closer than the Metal1 space allows."""
+    for left, right in zip(xs, xs[1:]):
+        if right - left < PAD + METAL1_SPACE:
+            sheet.wire("Metal1", left, y, right, y, PAD)
+
+
 def draw_booster(layout, description):
     sheet = Sheet(layout.create_cell(description.name))
-    dump, feed, tail = (description.device(name) for name in ("M5", "M6", "M7"))
-    common = ({dump.drain, dump.source} & {feed.drain, feed.source} & {tail.drain, tail.source})
+    dump, feed, switch, tail = devices = [description.device(name) for name in ("M5", "M6", "M7", "M8")]
+    supply = tail.bulk
+    if any(device.kind != "pmos" or device.bulk != supply for device in devices):
+        raise ValueError(f"{description.name}: M5 to M8 must be pmos devices on the bulk {supply}")
+    common = {dump.drain, dump.source} & {feed.drain, feed.source} & {switch.drain, switch.source}
     if len(common) != 1:
         raise ValueError(f"{description.name}: M5, M6 and M7 must share one tail net")
     common = common.pop()
-    outer = {device.name: ({device.drain, device.source} - {common}).pop() for device in (dump, feed, tail)}
+    between = other_side(switch, common)
+    if supply not in (tail.drain, tail.source) or other_side(tail, supply) != between:
+        raise ValueError(f"{description.name}: M8 must run from {supply} into {between}, the far side of M7")
+    ground, fed = other_side(dump, common), other_side(feed, common)
+    if fed != dump.gate:
+        raise ValueError(f"{description.name}: M6 must feed {dump.gate}, the gate of M5, not {fed}")
 
-    # Input pair sharing its tail strip
-    pair = chain(sheet, [(device.name, device.kind, device.w / device.fingers, device.l, 1) for device in (dump, feed)], 0, 0)
-    top = max(part.y + part.height for part in pair)
-    tail_strips = sorted({pair[0].strips[-1], pair[1].strips[0]})
+    # Every device is folded to fingers no wider than the narrowest device, so that neighbours share their strips.
+    finger = min(device.w / device.fingers for device in devices)
+    fingers = {device.name: fold(device.w, finger) for device in devices}
 
-    # Tail device below, its tail strip under the pair's
-    bottom = -(POLY_ENDCAP + POLY_SPACE + POLY_ENDCAP) - tail.w / tail.fingers
-    source = place_device(sheet, tail.name, tail.kind, tail.w / tail.fingers, tail.l, 1, tail_strips[0], bottom, anchor=-1)
-    for strip in tail_strips:
-        sheet.wire("Metal1", strip, bottom + source.height / 2, strip, top / 2, CONTACT)
-    if len(tail_strips) > 1:
-        sheet.wire("Metal1", tail_strips[0], bottom + source.height / 2, tail_strips[1], bottom + source.height / 2, CONTACT)
+    # Feed, switch and tail in the lower row
+    lower = folded_row(sheet, [(feed, fingers[feed.name], fed), (switch, fingers[switch.name], common),
+                               (tail, fingers[tail.name], between)], 0, 0)
+    strips = {}
+    for part in lower:
+        for x, net in part.strips:
+            strips.setdefault(x, (net, min(other.placed.finger for other in lower
+                                            if other.placed.left <= x <= other.placed.right) / 2))
+    source_y = snap(max(part.placed.finger for part in lower) + TRACK_RISE)
+    tail_y = snap(source_y + TRACK_PITCH)
+    input_y = snap(tail_y + TRACK_PITCH)
 
-    # Gate contacts and tracks above the pair
-    terminals = [(pair[0].gates[0], dump.gate), (pair[1].gates[0], feed.gate),
-                 (pair[0].strips[0], outer[dump.name]), (pair[1].strips[-1], outer[feed.name])]
-    contact_y = top + TRACK_RISE
-    rows = {net: snap(contact_y + index * TRACK_PITCH) for index, net in enumerate(dict.fromkeys(net for _, net in terminals))}
-    starts = {}
-    for where, net in terminals:
-        if isinstance(where, db.DBox):
-            x = snap(where.center().x)
-            sheet.box("GatPoly", where.left, where.top - GATE_OVERLAP, where.right, contact_y + CONTACT / 2 + POLY_OVER_CONTACT)
-            sheet.poly_contact(x, contact_y, (PAD, PAD) if rows[net] == contact_y else (WIRE, CONTACT + 2 * METAL1_ENDCAP))
-            sheet.wire("Metal1", x, contact_y, x, rows[net], WIRE)
+    # Input device in the upper row, its first tail strip over the lower row's
+    anchor = min(x for x, (net, _) in strips.items() if net == common)
+    upper = folded_row(sheet, [(dump, fingers[dump.name], common)], anchor, snap(input_y + GATE_CONTACT_DROP))[0]
+    upper_middle = upper.placed.y + upper.placed.finger / 2
+    ground_y = snap(upper.placed.y + upper.placed.finger + TRACK_RISE)
+
+    # Strips to their levels
+    # Tail and source cross between the rows on Metal2 tracks, and the feed's output rises to the input level.
+    levels = {fed: input_y, common: tail_y, between: source_y}
+    vias = {net: set() for net in (fed, common, between, ground)}
+    for x, (net, middle) in strips.items():
+        if net in levels:
+            sheet.wire("Metal1", x, middle, x, levels[net], WIRE)
+            vias[net].add(x)
+    for x, net in upper.strips:
+        sheet.wire("Metal1", x, upper_middle, x, ground_y if net == ground else tail_y, WIRE)
+        vias[net].add(x)
+
+    # Input gate contact under the first ground strip of the upper row
+    reach = CONTACT / 2 + POLY_OVER_CONTACT
+    gates, contact_x = upper.placed.gates, upper.placed.strips[1]
+    sheet.box("GatPoly", min(gates[0].left, contact_x - reach), input_y - reach,
+              max(gates[-1].right, contact_x + reach), upper.placed.y - BAR_TO_ACTIV)
+    sheet.poly_contact(contact_x, input_y, (PAD, PAD))
+    vias[fed].add(contact_x)
+
+    tracks = {}
+    for net, y in ((fed, input_y), (ground, ground_y), (common, tail_y), (between, source_y)):
+        xs = sorted(vias[net])
+        if len(xs) < 2 and net in (common, between):
+            continue
+        for x in xs:
+            sheet.via1(x, y)
+        tie_close_pads(sheet, xs, y)
+        tracks[net] = Track(net, "Metal2", y, xs[0] - PAD / 2, xs[-1] + PAD / 2)
+
+    # Gate contacts below the lower row
+    # A device with supply strips, which run down to the ring, takes its contact on one of its other strips.
+    contact_y = -GATE_CONTACT_DROP
+    contacts = {}
+    for part in lower:
+        gates = part.placed.gates
+        if supply in part.nets:
+            free = [x for x, net in part.strips[1:] if net != supply]
+            x = free[0] if free else snap(gates[0].center().x)
+            nearest = min(abs(x - strip) for strip, net in part.strips if net == supply)
+            if nearest < PAD / 2 + WIRE / 2 + METAL1_SPACE - 1e-6:
+                raise ValueError(f"{part.device.name}: its gate contact is {nearest:.3f} um from a supply strip")
         else:
-            x = where
-            sheet.wire("Metal1", x, top / 2, x, rows[net], WIRE)
-        sheet.via1(x, rows[net])
-        starts[net] = min(starts.get(net, x), x)
-    above = [Track(net, "Metal2", y, starts[net] - PAD / 2, starts[net]) for net, y in rows.items()]
+            x = snap(gates[0].center().x)
+        sheet.box("GatPoly", min(gates[0].left, x - reach), contact_y - reach, max(gates[-1].right, x + reach),
+                  part.placed.y - BAR_TO_ACTIV)
+        sheet.poly_contact(x, contact_y, (PAD, PAD))
+        contacts[part.device.name] = x
 
-    # Tail gate contact below
-    gate = source.gates[0]
-    gate_x, gate_y = snap(gate.center().x), bottom - GATE_CONTACT_DROP
-    sheet.box("GatPoly", gate.left, gate_y - CONTACT / 2 - POLY_OVER_CONTACT, gate.right, gate.bottom + GATE_OVERLAP)
-    sheet.poly_contact(gate_x, gate_y, (PAD, PAD))
-    sheet.via1(gate_x, gate_y)
-    below = [Track(tail.gate, "Metal2", gate_y, gate_x - PAD / 2, gate_x)]
+    # RST on a track out to the pin edge, BIAS and VREF in via stacks past the switch
+    # The lta cell takes BIAS and VREF up in Metal3 from their stacks, VREF two pitches further in, so that its Metal3
+    # can cross above BIAS. VREF comes from a reference of high impedance and reaches its stack one level below the RST
+    # track. Run beside the RST track across the booster it took 2 fF from it, and RST's falling edge pulled VREF
+    # down by 0.34 V.
+    reset_x = contacts[switch.name]
+    sheet.via1(reset_x, contact_y)
+    tracks[switch.gate] = Track(switch.gate, "Metal2", contact_y, reset_x - PAD / 2, reset_x + PAD / 2)
+    bias_x, feed_x = contacts[tail.name], contacts[feed.name]
+    if not feed_x < reset_x < bias_x:
+        raise ValueError(f"{description.name}: gate contacts of M6, M7 and M8 out of order")
+    sheet.via1(bias_x, contact_y)
+    sheet.wire("Metal2", bias_x, contact_y, bias_x, contact_y + STACK_STUB, TRACK)
+    reference_x, reference_y = snap(bias_x + 2 * TRACK_PITCH), snap(contact_y - TRACK_PITCH)
+    sheet.wire("Metal1", feed_x, contact_y, feed_x, reference_y, WIRE)
+    sheet.via1(feed_x, reference_y)
+    sheet.wire("Metal2", feed_x, reference_y, reference_x, reference_y, TRACK)
+    stacks = {tail.gate: ("Metal2", bias_x, contact_y), feed.gate: ("Metal2", reference_x, reference_y)}
 
-    # Closed ntap ring and the tail device's supply strip
-    inside = sheet.extent("Activ", "GatPoly", "Metal1")
+    # Closed ntap ring, supply strips down to it
+    inside = sheet.extent("Activ", "GatPoly", "Metal1", "Metal2")
     ring = guard_ring(sheet, inside.enlarged(CLEARANCE, CLEARANCE), "ntap")
-    supply = source.strips[0]
-    sheet.wire("Metal1", ring.inner.left, bottom + source.height / 2, supply, bottom + source.height / 2, CONTACT)
+    for x, (net, middle) in strips.items():
+        if net == supply:
+            sheet.wire("Metal1", x, middle, x, ring.inner.bottom, WIRE)
 
+    # Pins at the edge on the feed's side
     outline = ring.bound
-    pins = exits_right(sheet, above + below, outline.right)
-    pins[outer[tail.name]] = ("Metal1", ring.centre.left, ring.centre.center().y)
+    for net in (common, between):
+        if net in tracks:
+            tracks.pop(net).draw(sheet)
+    pins = run_out(sheet, tracks.values(), outline.left)
+    pins.update(stacks)
+    pins[supply] = ("Metal1", ring.centre.right, ring.centre.center().y)
     sheet.cover_thick_oxide()
     for port in description.ports:
         layer, x, y = pins[port]
-        sheet.label(layer, port, x - TRACK / 2 if layer == "Metal2" else x, y)
+        sheet.label(layer, port, x + TRACK / 2 if math.isclose(x, outline.left) else x, y)
     return Drawn(sheet.cell, pins, outline, ring)
+
+
+def booster_x(shift, side, x):
+    """Where x of a booster lands in the lta cell. Its pins face the pair, so the left booster is mirrored."""
+    return snap(shift - x if side == "left" else shift + x)
+
+
+def free_level(drawn, y, x):
+    """The level nearest to y where a via stack on the ring wall at x, with its Metal2 run STACK_PAD inwards to the
+    right, keeps the Metal2 space from the drawn cell's own Metal2."""
+    layout = drawn.cell.layout()
+    metal = db.Region(drawn.cell.begin_shapes_rec(layout.layer(*LAYERS["Metal2"])))
+    low, high = drawn.ring.centre.bottom + PAD, drawn.ring.centre.top - PAD
+    for step in range(round((high - low) / GRID) + 1):
+        for level in (snap(y + step * GRID), snap(y - step * GRID)):
+            stack = db.DBox(x - PAD / 2, level - TRACK / 2, x + STACK_PAD + TRACK / 2, level + TRACK / 2)
+            clearance = stack.enlarged(METAL2_SPACE - 0.001, METAL2_SPACE - 0.001)
+            if low <= level <= high and (metal & db.Region(clearance.to_itype(layout.dbu))).is_empty():
+                return level
+    raise ValueError(f"{drawn.cell.name}: no free level on the ring wall at {x} um for a via stack")
 
 
 def draw_lta(layout, description):
@@ -189,13 +291,12 @@ def draw_lta(layout, description):
     placements = {}
     for instance, side in zip(description.instances, ("left", "right")):
         if side == "left":
-            shift = snap(ring.outer.left - gap - booster.outline.right)
-            sheet.place(booster.cell, shift, lift)
-            where = {port: (shift + x, lift + y) for port, (_, x, y) in pins.items()}
-        else:
-            shift = snap(ring.outer.right + gap + booster.outline.right)
+            shift = snap(ring.outer.left - gap + booster.outline.left)
             sheet.place(booster.cell, shift, lift, mirror=True)
-            where = {port: (shift - x, lift + y) for port, (_, x, y) in pins.items()}
+        else:
+            shift = snap(ring.outer.right + gap - booster.outline.left)
+            sheet.place(booster.cell, shift, lift)
+        where = {port: (booster_x(shift, side, x), lift + y) for port, (_, x, y) in pins.items()}
         placements[instance.name] = (instance, side, where, shift)
 
     # Booster pins to the pair
@@ -219,25 +320,46 @@ def draw_lta(layout, description):
         sheet.wire("Metal2", ground_x, ground_y, wall, ground_y, TRACK)
         sheet.via1(wall, ground_y, lower=False)
         ends.append(reset_x)
-        reference_x, reference_y = where["VREF"]
-        sheet.via2(reference_x, reference_y)
     reset.left, reset.right = min(ends) - PAD / 2, max(ends) + PAD / 2
     reset.draw(sheet)
 
-    # Reference and supply across the top in Metal3
-    references = [placements[name][2]["VREF"] for name in placements]
-    reference_y = references[0][1]
-    sheet.wire("Metal3", references[0][0], reference_y, references[1][0], reference_y, TRACK)
-    supply_y = snap(lift + booster.ring.centre.top)
-    supply_x = []
+    # Bias, reference and supply across the pair in Metal3
+    # The pair's tracks are symmetric about the middle of the row, with INA on one side where INB is on the other.
+    # Every crossing keeps to that symmetry, or the extraction loads one input more: BIAS runs over the middle of the
+    # row, VREF over the OUT track, which mirrors RST's free level, and VDD over both walls of the pair ring. Lines
+    # below the ring alone put 0.15 fF more on INA and moved offset_nominal by -0.87 %. The line over the middle of
+    # the row takes most of RST's coupling, and BIAS, held by a diode, recovers from it sooner than VREF.
+    over_out = rise.y
+    if not math.isclose(reset_y + over_out, 2 * entry, abs_tol=1e-6):
+        raise ValueError(f"RST at {reset_y} um and OUT at {over_out} um are not symmetric about the row's middle")
+    supply_top = snap(lift + booster.ring.centre.top)
+    supply_bottom = snap(2 * entry - supply_top)
+    crossings = {"BIAS": entry, "VREF": over_out, "VDD": supply_top}
+    wall = booster.ring.centre.left
+    tie = free_level(booster, supply_bottom - lift, wall)
+    ends = {port: [] for port in ("VREF", "BIAS", "VDD", "wall")}
     for instance, side, where, shift in placements.values():
-        centre = booster.ring.centre.center().x
-        x = shift + centre if side == "left" else shift - centre
-        sheet.wire("Metal2", x - STACK_PAD / 2, supply_y, x + STACK_PAD / 2, supply_y, TRACK)
-        sheet.via1(x, supply_y)
-        sheet.via2(x, supply_y)
-        supply_x.append(x)
-    sheet.wire("Metal3", supply_x[0], supply_y, supply_x[1], supply_y, TRACK)
+        for port in ("VREF", "BIAS"):
+            x, y = where[port]
+            sheet.via2(x, y)
+            sheet.wire("Metal3", x, y, x, crossings[port], TRACK)
+            ends[port].append(x)
+        x = booster_x(shift, side, booster.ring.centre.center().x)
+        sheet.wire("Metal2", x - STACK_PAD / 2, supply_top, x + STACK_PAD / 2, supply_top, TRACK)
+        sheet.via1(x, supply_top)
+        sheet.via2(x, supply_top)
+        ends["VDD"].append(x)
+        x, inward = booster_x(shift, side, wall), booster_x(shift, side, wall + STACK_PAD)
+        sheet.wire("Metal2", inward, lift + tie, x, lift + tie, TRACK)
+        sheet.via1(x, lift + tie, lower=False)
+        sheet.via2(x, lift + tie)
+        sheet.wire("Metal3", x, lift + tie, x, supply_bottom, TRACK)
+        ends["wall"].append(x)
+    for port, y in crossings.items():
+        left, right = sorted(ends[port])
+        sheet.wire("Metal3", left, y, right, y, TRACK)
+    left, right = sorted(ends["wall"])
+    sheet.wire("Metal3", left, supply_bottom, right, supply_bottom, TRACK)
 
     # Ports
     booster_nets = description.instances[0].nets
@@ -247,8 +369,9 @@ def draw_lta(layout, description):
         second.drain: ("Metal2", joins[second.drain], row.track(second.drain, "above").y),
         first.source: ("Metal2", middle, rise.y),
         reset_net: ("Metal3", middle, reset_y),
-        booster_nets["VREF"]: ("Metal3", middle, reference_y),
-        booster_nets["VDD"]: ("Metal3", middle, supply_y),
+        booster_nets["VREF"]: ("Metal3", middle, crossings["VREF"]),
+        booster_nets["BIAS"]: ("Metal3", middle, crossings["BIAS"]),
+        booster_nets["VDD"]: ("Metal3", middle, supply_top),
         ground: ("Metal1", middle, ring.centre.bottom),
     }
     sheet.cover_thick_oxide()

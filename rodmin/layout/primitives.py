@@ -24,6 +24,8 @@ POLY_OVER_CONTACT = 0.07
 POLY_ENDCAP = 0.18
 POLY_SPACE = 0.25
 METAL1_ENDCAP = 0.05
+METAL1_SPACE = 0.18
+METAL2_SPACE = 0.21
 ACTIV_SPACE = 0.21
 VIA = 0.19
 PAD = 0.31
@@ -185,6 +187,53 @@ def chain(sheet, parts, x, y):
             start = x
         placed.append(place_device(sheet, name, kind, finger, length, fingers, start, y))
     return placed
+
+
+# Folded devices
+
+def fold(width, finger):
+    """The fewest fingers that make up width, none wider than finger, each on the 10 nm grid and at least 0.3 um."""
+    steps = round(width / 0.01)
+    if steps < 1 or abs(width / 0.01 - steps) > 1e-6:
+        raise ValueError(f"width {width} um is off the 10 nm grid")
+    for count in range(1, steps // 30 + 1):
+        if steps % count == 0 and steps // count <= finger / 0.01 + 1e-6:
+            return count
+    raise ValueError(f"width {width} um does not fold into fingers of 0.3 um to {finger} um on the 10 nm grid")
+
+
+@dataclass
+class Folded:
+    """One device drawn as a single PCell of several fingers, with the net of each of its strips, left to right."""
+    device: object
+    placed: Placed
+    nets: list
+
+    @property
+    def strips(self):
+        return list(zip(self.placed.strips, self.nets))
+
+
+def folded_row(sheet, parts, x, y):
+    """Place (device, fingers, left) parts left to right, left being the net of the part's first strip, with the
+    bottom of their diffusion at y. A part shares its first strip with the part before it where the finger widths
+    are equal and both strips carry one net, and otherwise starts a diffusion space further on."""
+    row = []
+    for device, fingers, left in parts:
+        if left not in (device.drain, device.source):
+            raise ValueError(f"{device.name} has no strip on {left}")
+        right = device.source if left == device.drain else device.drain
+        nets = [left if index % 2 == 0 else right for index in range(fingers + 1)]
+        finger = device.w / fingers
+        if row and math.isclose(row[-1].placed.finger, finger) and row[-1].nets[-1] == left:
+            start = row[-1].placed.strips[-1]
+        elif row:
+            start = row[-1].placed.right + ACTIV_SPACE + TAP / 2
+        else:
+            start = x
+        placed = place_device(sheet, device.name, device.kind, finger, device.l, fingers, start, y)
+        row.append(Folded(device, placed, nets))
+    return row
 
 
 # Matched pair row

@@ -15,8 +15,10 @@ RING_LAYERS = ("Activ", "Metal1", "Cont", "pSD")
 SMALL_SIZES = {
     "pair": {"w": 1.2, "l": 0.5, "fingers": 4},
     "reset": {"w": 0.6, "l": 0.45},
-    "booster_pair": {"w": 1.0, "l": 0.5},
-    "booster_tail": {"w": 0.3, "l": 1.0},
+    "booster_input": {"w": 2.0, "l": 0.5},
+    "booster_feed": {"w": 1.0, "l": 0.5},
+    "booster_switch": {"w": 1.0, "l": 0.45},
+    "booster_tail": {"w": 2.0, "l": 1.0},
 }
 
 # Small row: 0.3 um fingers of 0.5 um length on a 0.8 um gate pitch
