@@ -49,9 +49,9 @@ Design review of the architecture
      - VREF ladder in the wrong sense, booster leakage into selected nodes
      - At ss_cold, a loser of 18 µA against 19.8 µA meeting at layer 4 left a layer-1 selected leaf near 1.2 V while layer 4 decided, and the plan's ladder made VREF[1] the lowest.
      - high
-     - VREF falls from layer 1 to layer 4, or one reference meets the layer-1 bound. The bound is taken from the measured knee and the measured selected-node peak (D1).
-     - The sizing study at a7eb181 gives the bound of every layer at every corner for 1 µA and 20 µA (1.307 V for layer 1 at ss_cold and 20 µA, 1.463 V at ss_hot) and a reference of two hv NMOS diodes that meets the layer-1 bound by 0.11 V or more at every corner with 83 nA to 235 nA of standing current. The knee row and the transient test of the peak node against VREF are still to be built.
-     - The bound from the formula is met, but D1 shows that the booster it assumes is soft, and the reference falls with temperature while the bound rises. Open for the booster issue and the tree.
+     - One reference meets the layer-1 bound, which is taken from the measured knee and the study's highest selected-node voltage of each layer (D1, D2).
+     - The sizing study at RUN_COMMIT gives the bound of every layer at every locked corner and crossing for 1 µA and 20 µA. The 20 µA selected node dominates everywhere, and the layer-1 bound is 0.99 V to 1.19 V. The knee row of lta holds the knee 25 mV above every layer's selected node (LTA_RUN). The transient test of each layer's peak against VREF belongs to the tree.
+     - Fixed for the cell. Open for the tree's measured peaks (tree16:\*).
    * - R4
      - exact ties in the tree and the CAM
      - A cell decided 11 ns after reset at a 10 % split and 46 ns at an exact tie, so a late subtree looks smaller at the next layer and can be picked over the loser. A fully masked key ties every row.
@@ -154,18 +154,18 @@ Review of the changed plan
      - state
    * - D1
      - soft booster leaks into selected nodes
-     - The landed booster runs a tail of 15 µA to 47 µA with its pair in strong inversion. It passes 10 nA at 0.70 V with VREF at 1.6 V (tt), while a layer-1 selected node peaks at 0.76 V to 1.0 V. The leak on the loser's path reached 9 % at ff 125 °C and 14 % at sf.
+     - The first booster ran a tail of 15 µA to 47 µA with its pair in strong inversion. It passed 10 nA at 0.70 V with VREF at 1.6 V (tt), while a layer-1 selected node peaks at 0.76 V to 1.0 V. The leak on the loser's path reached 9 % at ff 125 °C and 14 % at sf.
      - high
-     - A booster with a weak-inversion pair and a controlled tail, VREF bound from the measured knee and peak, and the leak's mismatch in the budget.
-     - booster bench and knee row of lta, to be built. No lta row sees the leak, because a lone cell's selected node sits one drop above VSS, and the crossing run at sf and fs passed every lta row. The sizing study's test of the leak at the VREF bound (tests/test_sizing.py) measures 4.04 µA against the 10 nA that the bound allows at 1 µA and ss_cold, and stands as a strict expected failure. In the study's three-cell tree at tt, a layer-2 decision at 1 µA took 55.6 ns with VREF at 1.6 V against 82.0 ns with the tails off (tests/test_sizing.py at a7eb181).
-     - open (rodmin:survivor:booster_pair_width, tree16:\*)
+     - A booster whose tail is a copy of the reference's current (1.0 µA to 2.5 µA), M5 at 6/0.5 µm, M6 at 1/0.5 µm, and VREF set from the measured knee and the selected-node voltages. The knee lies 0.11 V to 0.19 V below VREF for 1 µA and within 36 mV of VREF for 20 µA.
+     - The knee row of lta (booster bench) and the sizing study at RUN_COMMIT. The leak into a layer-1 selected node at its highest voltage is at most 0.63 % of the input (ss_hot) at every locked corner and crossing. In the study's three-cell tree at tt, a 1 µA layer-2 decision took 88.3 ns with the booster and 92.0 ns with the tails off, where the first booster's leak had cut it to 55.6 ns. The leak's mismatch is part of the knee row's 25 mV margin (three sigma of 7.1 mV).
+     - Fixed for the cell. The tree's measured peaks are open (tree16:\*).
    * - D2
      - a row on the booster's half-tail point passes a soft booster
      - The half point stays within 16 mV of VREF at every corner, while the knee lies 0.5 V to 1.1 V below it.
      - high
      - The row holds the knee (0.01·Iin for 1 µA and 20 µA) above the highest selected-node voltage.
-     - knee row of lta, to be built
-     - open
+     - knee_margin in signoff/lta.toml, from the booster bench and its post script benches/lta/knee.py, at least 25 mV at every corner (LTA_RUN)
+     - Fixed.
    * - D3
      - the valid bit has no column, driver, sense or port
      - The bit powers up undefined, so a matching row with a clear bit ties a valid one-miss row and the search check can't tell why.
@@ -203,11 +203,11 @@ Review of the changed plan
      - open (rodmin:unbuilt:views/liberty)
    * - D8
      - one reference for all layers is kicked by 30 booster gates
-     - 67 fC to 86 fC left the reference on each RESET edge, which needs 8.6 pF for a 10 mV dip or 86 ns to recharge from the idle budget.
+     - 67 fC to 86 fC left the reference on each RESET edge with the first booster, which needs 8.6 pF for a 10 mV dip or 86 ns to recharge from the idle budget.
      - high
-     - A driver on while RESET is low, or a capacitor sized from the measured charge, the shortest RESET-high time from it, and a bench on VREF at every falling RESET.
-     - the reference's load in the sizing study, the select and settle benches of tree16
-     - open (tree16:\*)
+     - M6 at 1/0.5 µm cuts the charge on VREF to 31 fC to 59 fC for 30 boosters, and BIAS takes 22 fC to 33 fC. The study sizes MIM decoupling of 6 pF on VREF and 3.3 pF on BIAS for a 10 mV step. The charge is capacitive and returns when RESET rises, so with these capacitors the shortest RESET-high time is the cell's own 30 ns. A driver that is on while RESET is low would be off at the rising edge that lowers VREF.
+     - The reference load in the sizing study at RUN_COMMIT, compared with the step of a 1 pF capacitor in tests/test_sizing.py. The capacitors and the bench on VREF and BIAS at every falling RESET belong to the tree.
+     - Study done. Open for the tree (tree16:\*).
 
 Random fault draw
 -----------------
@@ -225,11 +225,11 @@ Random fault draw
      - state
    * - S1
      - an unequal booster pair passes every lta row
-     - In the draw with seed 91223, booster M5 at half and at twice its W and M6 at half its W passed every lta row, because both inputs carry the same booster and no row sees its switching point. M2 at 1.5 times its L failed the offset rows, and M2 with its gate on its own drain stopped the sizing study.
+     - In the draw with seed 91223, booster M5 at half and at twice its W and M6 at half its W passed every lta row, because both inputs carry the same booster and no row saw its switching point. M2 at 1.5 times its L failed the offset rows, and M2 with its gate on its own drain stopped the sizing study.
      - high
-     - The knee row of D2, and the fault booster_pair_unequal aimed at it.
-     - knee row and fault booster_pair_unequal, to be built
-     - open (rodmin:survivor:booster_pair_width)
+     - The knee row of D2, and the fault booster_pair_unequal (M5 at half its W) aimed at it. M5 at twice its W and M6 at half its W move the knee away from the selected nodes by 42 mV to 49 mV at ss_hot and only delay the boost (27.7 ns against 23.0 ns at 1 µA and tt for the wider M5, less than 1 % for the narrower M6). The lta settle row at 10 µA cannot see that delay.
+     - booster_pair_unequal in signoff/lta.toml, caught (LTA_RUN). The sizing study's variant rows (doc/sizing.md, Booster variants and the knee row).
+     - M5 at half its W caught. The other two stay listed (rodmin:survivor:booster_pair_width) until a tree bench at 1 µA catches them.
 
 Found in the project
 --------------------
@@ -260,11 +260,11 @@ Found in the project
      - resolve_low stretch row of lta
      - Fixed. resolve_low is met at every locked corner and crossing.
    * - P3
-     - the study's pair_double_width prediction is about twice the measured shift
-     - +29.8 % predicted at the drawn node capacitance against +15.2 % measured at tt. On the schematic it is +68.1 % against +36.7 %.
+     - the study's pair_double_width prediction is above the measured shift
+     - With the first booster, +29.8 % predicted at the drawn node capacitance against +15.2 % measured at tt, and +68.1 % against +36.7 % on the schematic. With the sharp booster's larger input node it is +39.0 % against +27.6 % on the schematic.
      - medium
-     - None yet. The sign and the order of magnitude are right. The sizing study at a7eb181 ruled out the devices' non-linearity (a two-node model with weak-inversion devices gives +63 %) and found that the charging slopes of the faulted cell share the doubled gate capacitance between INA and INB (+1.2 fF and +4.9 fF against −0.17 fF and +7.05 fF from the operating point). The cause is not settled.
-     - tests/test_sizing.py holds the schematic ratio between 0.5 and 2 (0.54 now)
+     - None yet. The sign and the order of magnitude are right. The sizing study ruled out most of the devices' non-linearity (a two-node model with weak-inversion devices gives +35.9 % at RUN_COMMIT) and found that the charging slopes of the faulted cell share the doubled gate capacitance between INA and INB (+1.05 fF and +4.90 fF against −0.17 fF and +7.05 fF from the operating point). The cause is not settled.
+     - tests/test_sizing.py holds the schematic ratio between 0.5 and 2 (0.71 now)
      - open, listed
    * - P4
      - the lta benches were never run at the corner crossings
@@ -331,8 +331,29 @@ Found in the project
      - open until the CAM
    * - P13
      - the reference falls with temperature while the VREF bound rises
-     - The sizing study's reference of two hv NMOS diodes at about 0.1 µA gives 1.96 V at ss_cold and 1.58 V at ss_hot, while the layer-1 bound is 1.31 V and 1.46 V there. The margin is 0.11 V at ss_hot, and at ss_cold the booster keeps only 6.6 % of its tail at 0.95·VDD.
+     - The bound is set by the selected node at 20 µA, whose decision voltage rises with temperature, from 1.07 V at ss_cold to 1.19 V at ss_hot. The reference's one diode fed by a PMOS stack falls from 1.43 V to 1.23 V over the same range, and rises with the supply. VREF therefore lies 0.35 V to 0.50 V above the bound at the cold corners and crossings, and a rejected input climbs that far by its own current before its booster takes over (94 ns to 141 ns for a layer-4 input at 1 µA).
      - medium
-     - None in the sizing issue. The booster issue sets VREF again from the measured knee and chooses what the reference must track, and the tree issue builds the reference.
-     - the sizing study (doc/sizing.md, section Booster reference), tests/test_sizing.py
-     - open for the booster issue
+     - None yet. The climb stays within the layer-4 decision time at 1 µA (212 ns to 284 ns). A reference that follows the selected node would be a replica of one pair finger at the 20 µA density, which needs 2 µA to 5 µA of a current that holds over temperature, driven while RESET is low and held on the decoupling capacitor while it is high.
+     - the sizing study at RUN_COMMIT (doc/sizing.md, Booster reference)
+     - open for the tree issue
+   * - P14
+     - the booster's M5 runs in moderate inversion at the cold corners
+     - The booster issue asked for a pair in weak inversion at the largest tail. At 2.5 µA (ff_cold) M5 at 6/0.5 µm has an inversion coefficient of 2.7 from its gm/Id, and 1.0 to 1.6 at tt and ss_cold. Weak inversion there would need M5 about ten times wider and tens of femtofarads more on every input.
+     - medium
+     - Accepted. The study holds the knee for 1 µA within 1.5·ηVT of the weak-inversion law at every locked corner and crossing (1.21·ηVT at most), and the knee row measures the knee itself.
+     - the sizing study at RUN_COMMIT (doc/sizing.md, Booster), tests/test_sizing.py, knee_margin of lta
+     - listed
+   * - P15
+     - the sharp booster's M5 slows every layer's decision
+     - M5 at 6/0.5 µm adds about 7 fF to every input node, so the path capacitance of layer 4 rose from 129 fF to 157 fF at tt. The four layers at 10 µA now decide in 45 ns to 57 ns, against 36 ns to 47 ns, inside the tree's 100 ns settling row.
+     - medium
+     - None in the booster issue. The settle bench of tree16 measures what is left for the boost to the rail.
+     - the sizing study at RUN_COMMIT (doc/sizing.md, Decision time), the settle row of tree16
+     - open (tree16:\*)
+   * - P16
+     - BIAS falls when RESET falls and lowers the knee at the start of a comparison
+     - M8's drain swings when M7 switches, and its gate-drain capacitance pulls BIAS down by 0.73 fC to 1.11 fC per booster as RESET falls. With 30 boosters and no capacitance on BIAS but the M8 gates (about 0.36 pF, estimated from their gate area) that is about 90 mV, which gives a larger tail and a lower knee while the first layer decides. The lta benches see one cell's share of it.
+     - high
+     - MIM decoupling of 3.3 pF on BIAS, sized in the sizing study for a 10 mV step.
+     - the reference load in the sizing study at RUN_COMMIT, the bench on VREF and BIAS at every falling RESET of tree16
+     - open (tree16:\*)
