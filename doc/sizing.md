@@ -2,7 +2,7 @@
 
 The LTA cell is a cross-coupled pair of sg13_hv_nmos devices (M1, M2) with two reset devices (M3, M4) and a PMOS booster (M5 to M8) on each input. The tree stacks 15 such cells in four layers, senses each layer's decision with an inverter on every input node, and feeds the boosters from one reference, which gives VREF and the bias of the booster tails. rodmin/sizing.py holds the design equations in sympy, evaluates them with numpy on figures from short ngspice runs of the kit's hv models, and writes build/sizes.json and build/spice/study.spice. `make sizes` runs it, and the netlister and the drawing code read the sizes from build/sizes.json. The ngspice runs go through rodmin/spice.py, which writes each deck into a fresh folder, holds ngspice to one thread and fails on a missing result.
 
-Every figure below was made by the run `python3 -m rodmin.sizing build/sizes.json build/spice/study.spice` at commit RUN_COMMIT on schematic netlists, without extracted wiring, in RUN_TIME on one thread. The inputs are fed through the same 2/2 µm PMOS mirrors as the benches. The booster and reference figures cover the five locked corners and the ten corner crossings of the lta block that differ from them in process, supply or temperature (signoff/lta-crossings.toml). The comparisons with ngspice are the tests of tests/test_sizing.py, run with `python3 -m pytest tests/test_sizing.py` at the same commit (TEST_COUNT passed).
+Every figure below was made by the run `python3 -m rodmin.sizing build/sizes.json build/spice/study.spice` at commit 480eb4a, inside `bash .ci/run` on a clean clone, on schematic netlists, without extracted wiring, in 4 min 0 s on one thread when run alone at the same commit. The inputs are fed through the same 2/2 µm PMOS mirrors as the benches. The booster and reference figures cover the five locked corners and the ten corner crossings of the lta block that differ from them in process, supply or temperature (signoff/lta-crossings.toml). The comparisons with ngspice are the tests of tests/test_sizing.py, run with `python3 -m pytest tests/test_sizing.py` at the same commit (46 passed).
 
 ## Sizes
 
@@ -56,7 +56,7 @@ The budget is set at the lowest Vdec (ff_hot), where the threshold term is large
 | reserve for charge injection of M3/M4 and the boosters | 0.65 % |
 | target | 1 % |
 
-The pair keeps W/L = 2, and L is the smallest on a 0.1 µm grid that gives the threshold term 70 % of the target (W·L ≥ 4.2 µm²). The signed-off cell measured 0.62 % sigma (doc/lta.md).
+The pair keeps W/L = 2, and L is the smallest on a 0.1 µm grid that gives the threshold term 70 % of the target (W·L ≥ 4.2 µm²). The signed-off cell measured 0.66 % sigma (doc/lta.md).
 
 ## Drop per layer
 
@@ -266,7 +266,7 @@ The reset time is taken from an ngspice transient at ss_cold. A decision at 20 �
 
 ## Comparisons with ngspice
 
-Each kind of prediction is compared once with a second simulation or a hand calculation in tests/test_sizing.py. The results are from the same runs at RUN_COMMIT, read out with the tests' own decks.
+Each kind of prediction is compared once with a second simulation or a hand calculation in tests/test_sizing.py. The results are from the same runs at 480eb4a, read out with the tests' own decks.
 
 | prediction | compared with | at | tolerance | result |
 |---|---|---|---|---|
