@@ -32,8 +32,6 @@ DROP_CURRENTS = (10e-6, 20e-6)
 LEAK_FRACTION = 0.01
 LAYER = 1
 LAYERS = 4
-VREF_STEP = 0.05
-VREF_MARGIN = 0.1
 RAIL_FRACTION = 0.95
 RESET_SETTLED = 5e-3
 RESET_MARGIN = 2.0
@@ -951,7 +949,6 @@ def study(pdk_mismatch=None):
     figures["vref_bound"] = bounds
     figures["decision_peak_v"] = {name: {f"{key * 1e6:g}ua": value for key, value in rows.items()}
                                   for name, rows in peaks.items()}
-    drop_max = max(row[f"{round(DROP_CURRENTS[-1] * 1e6)}ua"] for row in drops.values())
     figures["drop_max_v"] = drop_max
 
     # booster reference from the layer-1 bound, with the knee row's margin
