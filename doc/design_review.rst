@@ -157,7 +157,7 @@ Review of the changed plan
      - The first booster ran a tail of 15 µA to 47 µA with its pair in strong inversion. It passed 10 nA at 0.70 V with VREF at 1.6 V (tt), while a layer-1 selected node peaks at 0.76 V to 1.0 V. The leak on the loser's path reached 9 % at ff 125 °C and 14 % at sf.
      - high
      - A booster whose tail is a copy of the reference's current (1.0 µA to 2.5 µA), M5 at 6/0.5 µm, M6 at 1/0.5 µm, and VREF set from the measured knee and the selected-node voltages. The knee lies 0.11 V to 0.19 V below VREF for 1 µA and within 36 mV of VREF for 20 µA.
-     - The knee row of lta (booster bench) and the sizing study at 480eb4a. The leak into a layer-1 selected node at its highest voltage is at most 0.63 % of the input (ss_hot) at every locked corner and crossing. In the study's three-cell tree at tt, a 1 µA layer-2 decision took 88.3 ns with the booster and 92.0 ns with the tails off, where the first booster's leak had cut it to 55.6 ns. The leak's mismatch is part of the knee row's 25 mV margin (three sigma of 7.1 mV).
+     - The knee row of lta (booster bench) and the sizing study at 480eb4a. The leak into a layer-1 selected node at its highest voltage is at most 0.63 % of the input (ss_hot) at every locked corner and crossing. In the study's three-cell tree at tt, a 1 µA layer-2 decision took 88.3 ns with the booster and 92.0 ns with the tails off, where the first booster's leak had cut it to 55.6 ns. The leak's mismatch is part of the knee row's 25 mV margin (three sigma of 7.1 mV). The study's test of the leak at the VREF bound, a strict expected failure with the first booster, passes with 10.2 nA against 10 nA at 1 µA and ss_cold.
      - Fixed for the cell. The tree's measured peaks are open (tree16:\*).
    * - D2
      - a row on the booster's half-tail point passes a soft booster

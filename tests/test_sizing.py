@@ -440,3 +440,12 @@ def test_sharp_booster_leaves_the_one_microamp_decision_alone(sizes, corners):
     predicted = sizes["study"]["decision_ns"]["tt"]["layer2"]["1ua_step"] * 1e-9
     assert times[None] == pytest.approx(times["booster_gate_tied_off"], rel=0.05)
     assert times[None] == pytest.approx(predicted, rel=0.2)
+
+
+@pytest.mark.parametrize("current", ["1ua", "20ua"])
+def test_leak_at_the_bound_against_the_booster(sizes, corners, current):
+    study = sizes["study"]
+    row = study["vref_bound"]["ss_cold"]["layer1"][current]
+    leak = sizing.booster_tail(sizes, corners["ss_cold"], row["bound_v"], row["selected_v"])["inode"]
+    expected = sizing.LEAK_FRACTION * float(current[:-2]) * 1e-6
+    assert 0.5 < leak / expected < 2

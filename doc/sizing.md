@@ -287,6 +287,7 @@ Each kind of prediction is compared once with a second simulation or a hand calc
 | pair_double_width shift | a bisection of INB | tt | factor 2 | +39.0 % against +27.6 % |
 | decision time formula | a hand calculation | | exact | pass |
 | reference load | a hand calculation of two made-up corners | | exact | pass |
+| booster leak at the VREF bound | the booster with VREF at the layer-1 bound and its input at Vsel,max (a listed miss with the first booster, D1) | ss_cold | factor 2 | 10 nA against 10.2 nA at 1 µA, 0.2 µA against 0.203 µA at 20 µA, at 1c0d889 with the test added back |
 
 The knee comparison uses a small tail, so that M5 is in weak inversion. A factor of two in the tail would move the law by ηVT·ln 2, 24 mV, and a swapped pair would put the knee above VREF, so the 10 mV tolerance catches both. In the three-cell tree the booster no longer shortens a 1 µA decision by its leak, and the test holds the decision with the booster within 5 % of the one with the tails off (88.3 ns against 92.0 ns).
 
