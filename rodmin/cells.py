@@ -16,20 +16,22 @@ def load_sizes(path=SIZES):
 
 
 def booster(sizes):
-    dump, feed = sizes["booster_input"], sizes["booster_feed"]
-    switch, tail = sizes["booster_switch"], sizes["booster_tail"]
-    return Cell("booster", ["IN", "RST", "VREF", "BIAS", "VDD", "VSS"], devices=[
-        Device("M5", "pmos", "VSS", "IN", "TAIL", "VDD", dump["w"], dump["l"]),
-        Device("M6", "pmos", "IN", "VREF", "TAIL", "VDD", feed["w"], feed["l"]),
-        Device("M7", "pmos", "TAIL", "RST", "SOURCE", "VDD", switch["w"], switch["l"]),
-        Device("M8", "pmos", "SOURCE", "BIAS", "VDD", "VDD", tail["w"], tail["l"]),
+    """Keeper on one LTA input: an inverter senses IN, and while RST is low the switch MS and the pull-up MK,
+    in series from VDD, tie a rejected IN to VDD."""
+    inverter, switch, pullup = sizes["keeper_inverter"], sizes["keeper_switch"], sizes["keeper_pullup"]
+    low, high = inverter["nmos"], inverter["pmos"]
+    return Cell("booster", ["IN", "RST", "S", "VDD", "VSS"], devices=[
+        Device("MN", "nmos", "S", "IN", "VSS", "VSS", low["w"], low["l"]),
+        Device("MP", "pmos", "S", "IN", "VDD", "VDD", high["w"], high["l"]),
+        Device("MS", "pmos", "KEEP", "RST", "VDD", "VDD", switch["w"], switch["l"]),
+        Device("MK", "pmos", "IN", "S", "KEEP", "VDD", pullup["w"], pullup["l"]),
     ])
 
 
 def lta(sizes):
     pair, reset = sizes["pair"], sizes["reset"]
     boost = booster(sizes)
-    return Cell("lta", ["INA", "INB", "OUT", "RST", "VREF", "BIAS", "VDD", "VSS"], devices=[
+    return Cell("lta", ["INA", "INB", "OUT", "RST", "SA", "SB", "VDD", "VSS"], devices=[
         Device("M1", "nmos", "INA", "INB", "OUT", "VSS", pair["w"], pair["l"], pair["fingers"]),
         Device("M2", "nmos", "INB", "INA", "OUT", "VSS", pair["w"], pair["l"], pair["fingers"]),
         Device("M3", "nmos", "INA", "RST", "VSS", "VSS", reset["w"], reset["l"]),
@@ -37,33 +39,9 @@ def lta(sizes):
         Device("MD1", "nmos", "OUT", "VSS", "OUT", "VSS", pair["w"] / pair["fingers"], pair["l"]),
         Device("MD2", "nmos", "OUT", "VSS", "OUT", "VSS", pair["w"] / pair["fingers"], pair["l"]),
     ], instances=[
-        Instance("BA", boost, {"IN": "INA", "RST": "RST", "VREF": "VREF", "BIAS": "BIAS", "VDD": "VDD", "VSS": "VSS"}),
-        Instance("BB", boost, {"IN": "INB", "RST": "RST", "VREF": "VREF", "BIAS": "BIAS", "VDD": "VDD", "VSS": "VSS"}),
+        Instance("BA", boost, {"IN": "INA", "RST": "RST", "S": "SA", "VDD": "VDD", "VSS": "VSS"}),
+        Instance("BB", boost, {"IN": "INB", "RST": "RST", "S": "SB", "VDD": "VDD", "VSS": "VSS"}),
     ], matched=[Matched(("M1", "M2"), ("MD1", "MD2"), "ptap")])
-
-
-def sense(sizes):
-    """Inverter on a tree node, whose threshold is the stagger's detection threshold."""
-    low, high = sizes["sense"]["nmos"], sizes["sense"]["pmos"]
-    return Cell("sense", ["IN", "OUT", "VDD", "VSS"], devices=[
-        Device("MN", "nmos", "OUT", "IN", "VSS", "VSS", low["w"], low["l"]),
-        Device("MP", "pmos", "OUT", "IN", "VDD", "VDD", high["w"], high["l"]),
-    ])
-
-
-def reference(sizes):
-    """Booster reference: a long PMOS stack from VDD into a long diode-connected hv NMOS, and the booster
-    tail bias, a PMOS diode carrying a copy of the stack's current."""
-    found = sizes["reference"]
-    leaker, lower, diode = found["leaker"], found["lower"], found["tail_diode"]
-    stack = [f"S{index}" for index in range(1, leaker["count"])]
-    nodes = ["VDD", *stack, "VREF"]
-    devices = [Device(f"ML{index + 1}", "pmos", nodes[index + 1], "VSS", nodes[index], "VDD", leaker["w"], leaker["l"])
-               for index in range(leaker["count"])]
-    devices += [Device("MB", "nmos", "VREF", "VREF", "VSS", "VSS", lower["w"], lower["l"]),
-                Device("MC", "nmos", "BIAS", "VREF", "VSS", "VSS", lower["w"], lower["l"]),
-                Device("MT", "pmos", "BIAS", "BIAS", "VDD", "VDD", diode["w"], diode["l"])]
-    return Cell("reference", ["VREF", "BIAS", "VDD", "VSS"], devices=devices)
 
 
 # Unit array test cell: live rows and columns inside its ring of dummies
@@ -112,8 +90,8 @@ def guard_rings(sizes):
     ])
 
 
-CELLS = {"booster": booster, "lta": lta, "sense": sense, "reference": reference, "mirror_pmos": mirror_pmos,
-         "mirror_nmos": mirror_nmos, "unit_array": unit_array, "guard_rings": guard_rings}
+CELLS = {"booster": booster, "lta": lta, "mirror_pmos": mirror_pmos, "mirror_nmos": mirror_nmos,
+         "unit_array": unit_array, "guard_rings": guard_rings}
 
 
 def build(name, sizes=None):
