@@ -4,16 +4,21 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export PDK := ihp-sg13g2
 
 CELLS := booster lta mirror_pmos mirror_nmos unit_array guard_rings
-NETLISTS := $(CELLS) reference sense
+NETLISTS := $(CELLS)
 BLOCKS := lta primitives
 CROSSINGS := lta
 SOURCES := $(wildcard rodmin/*.py rodmin/layout/*.py)
+
+# The study imports the cell description and the ngspice runner, and reads the lta corners, its knee row and
+# its crossings.
+STUDY := $(wildcard rodmin/sizing/*.py) rodmin/cells.py rodmin/circuit.py rodmin/spice.py \
+	signoff/lta.toml signoff/lta.limits.toml signoff/lta-crossings.toml
 
 all: build/sizes.json $(NETLISTS:%=build/spice/%.spice) $(CELLS:%=build/gds/%.gds)
 
 sizes: build/sizes.json
 
-build/sizes.json build/spice/study.spice: rodmin/sizing.py
+build/sizes.json build/spice/study.spice: $(STUDY)
 	$(PYTHON) -m rodmin.sizing build/sizes.json build/spice/study.spice
 
 build/spice/%.spice: build/sizes.json $(SOURCES)

@@ -5,7 +5,7 @@ import re
 import sys
 from pathlib import Path
 
-from rodmin import sizing
+from rodmin.sizing import equations as sizing
 
 INPUTS = ("INA", "INB")
 CAPACITOR = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)\s*$")

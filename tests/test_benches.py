@@ -55,12 +55,11 @@ def knee_script():
 
 def write_sizes(path, rows):
     import json
-    path.write_text(json.dumps({"study": {"vref_bound": rows}}))
+    path.write_text(json.dumps({"study": {"selected_node_v": rows}}))
     return path
 
 
-PEAKS = {"tt": {"layer1": {"1ua": {"selected_v": 0.70}, "20ua": {"selected_v": 1.10}},
-                "layer2": {"1ua": {"selected_v": 0.69}, "20ua": {"selected_v": 1.07}}}}
+PEAKS = {"tt": {"layer1": {"1ua": 0.70, "20ua": 1.10}, "layer2": {"1ua": 0.69, "20ua": 1.07}}}
 
 
 def test_knee_margin_is_the_least_over_layers_and_currents(tmp_path):
@@ -80,13 +79,13 @@ def test_knee_margin_of_an_aliased_crossing(tmp_path):
     import json
     knee = knee_script()
     path = tmp_path / "sizes.json"
-    path.write_text(json.dumps({"study": {"vref_bound": PEAKS, "corner_aliases": {"tt_rc_bcs": "tt"}}}))
+    path.write_text(json.dumps({"study": {"selected_node_v": PEAKS, "corner_aliases": {"tt_rc_bcs": "tt"}}}))
     assert knee.selected_peaks(path, "tt_rc_bcs") == knee.selected_peaks(path, "tt")
 
 
 def test_knee_log_with_both_figures_is_read(tmp_path):
     log = tmp_path / "run.log"
-    log.write_text("vref_v = 1.4\nknee_1ua_v = 1.2\nknee_20ua_v = 1.35\n")
+    log.write_text("threshold_v = 1.4\nknee_1ua_v = 1.2\nknee_20ua_v = 1.35\n")
     assert knee_script().read_knees(log) == {"knee_1ua_v": 1.2, "knee_20ua_v": 1.35}
 
 

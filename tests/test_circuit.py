@@ -6,16 +6,12 @@ from rodmin.circuit import Cell, Device, Instance, netlist, subcircuit
 SIZES = {
     "pair": {"w": 2.0, "l": 1.0, "fingers": 4},
     "reset": {"w": 0.6, "l": 0.45},
-    "booster_input": {"w": 4.0, "l": 0.5},
-    "booster_feed": {"w": 1.0, "l": 0.5},
-    "booster_switch": {"w": 1.0, "l": 0.45},
-    "booster_tail": {"w": 4.0, "l": 1.0},
+    "keeper_inverter": {"nmos": {"w": 0.6, "l": 0.45}, "pmos": {"w": 1.1, "l": 0.45}},
+    "keeper_switch": {"w": 0.5, "l": 0.45},
+    "keeper_pullup": {"w": 0.75, "l": 0.45},
     "row_mirror": {"w": 8.0, "l": 4.0, "fingers": 4},
     "bias_mirror": {"w": 2.0, "l": 4.0, "fingers": 4},
     "unit_device": {"w": 2.0, "l": 4.0, "fingers": 4},
-    "sense": {"nmos": {"w": 0.6, "l": 0.45}, "pmos": {"w": 0.9, "l": 0.45}},
-    "reference": {"leaker": {"w": 0.3, "l": 50.0, "count": 4}, "lower": {"w": 0.3, "l": 66.0},
-                  "tail_diode": {"w": 0.5, "l": 1.5}},
 }
 
 
@@ -31,19 +27,19 @@ def test_lta_pair_is_cross_coupled():
     assert "w=2u" in found["XM1"] and "l=1u" in found["XM1"] and "ng=4" in found["XM1"]
 
 
-def test_booster_devices():
+def test_booster_is_an_inverter_and_a_switched_pull_up():
     found = {words[0]: words for words in lines(subcircuit(cells.build("booster", SIZES)))}
-    assert found["XM5"][1:6] == ["VSS", "IN", "TAIL", "VDD", "sg13_hv_pmos"]
-    assert found["XM6"][1:6] == ["IN", "VREF", "TAIL", "VDD", "sg13_hv_pmos"]
-    assert found["XM7"][1:6] == ["TAIL", "RST", "SOURCE", "VDD", "sg13_hv_pmos"]
-    assert found["XM8"][1:6] == ["SOURCE", "BIAS", "VDD", "VDD", "sg13_hv_pmos"]
-    assert "w=4u" in found["XM5"] and "w=1u" in found["XM6"]
+    assert found["XMN"][1:6] == ["S", "IN", "VSS", "VSS", "sg13_hv_nmos"]
+    assert found["XMP"][1:6] == ["S", "IN", "VDD", "VDD", "sg13_hv_pmos"]
+    assert found["XMS"][1:6] == ["KEEP", "RST", "VDD", "VDD", "sg13_hv_pmos"]
+    assert found["XMK"][1:6] == ["IN", "S", "KEEP", "VDD", "sg13_hv_pmos"]
+    assert "w=1.1u" in found["XMP"] and "w=0.5u" in found["XMS"] and "w=0.75u" in found["XMK"]
 
 
 def test_boosters_sit_on_both_inputs():
     found = {words[0]: words for words in lines(subcircuit(cells.build("lta", SIZES)))}
-    assert found["XBA"] == ["XBA", "INA", "RST", "VREF", "BIAS", "VDD", "VSS", "booster"]
-    assert found["XBB"] == ["XBB", "INB", "RST", "VREF", "BIAS", "VDD", "VSS", "booster"]
+    assert found["XBA"] == ["XBA", "INA", "RST", "SA", "VDD", "VSS", "booster"]
+    assert found["XBB"] == ["XBB", "INB", "RST", "SB", "VDD", "VSS", "booster"]
 
 
 def test_netlist_puts_subcells_first():
@@ -173,24 +169,3 @@ def test_guard_rings_cell():
 def test_primitive_cell_without_its_size_fails(name, key):
     with pytest.raises(KeyError):
         cells.build(name, {other: size for other, size in SIZES.items() if other != key})
-
-
-def test_reference_leaker_is_one_series_stack():
-    found = {words[0]: words for words in lines(subcircuit(cells.build("reference", SIZES)))}
-    assert [found[f"XML{index}"][1:5] for index in range(1, 5)] == [
-        ["S1", "VSS", "VDD", "VDD"], ["S2", "VSS", "S1", "VDD"], ["S3", "VSS", "S2", "VDD"], ["VREF", "VSS", "S3", "VDD"]]
-    assert found["XMB"][1:5] == ["VREF", "VREF", "VSS", "VSS"]
-
-
-def test_tail_bias_copies_the_reference_current():
-    found = {words[0]: words for words in lines(subcircuit(cells.build("reference", SIZES)))}
-    assert found["XMC"][1:5] == ["BIAS", "VREF", "VSS", "VSS"]
-    assert found["XMT"][1:5] == ["BIAS", "BIAS", "VDD", "VDD"]
-    assert [word for word in found["XMC"] if word[:2] in ("w=", "l=")] == \
-        [word for word in found["XMB"] if word[:2] in ("w=", "l=")]
-
-
-def test_sense_is_one_inverter():
-    found = {words[0]: words for words in lines(subcircuit(cells.build("sense", SIZES)))}
-    assert found["XMN"][1:6] == ["OUT", "IN", "VSS", "VSS", "sg13_hv_nmos"]
-    assert found["XMP"][1:6] == ["OUT", "IN", "VDD", "VDD", "sg13_hv_pmos"]

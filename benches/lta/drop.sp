@@ -4,12 +4,9 @@ LTA layer drop at 10 uA against 11 uA
 
 * cell
 VDUT VDD 0 {vdd}
-* booster reference on its own supply
-VGEN VGEN 0 {vdd}
-XGEN VREF BIAS VGEN 0 reference
 VRST RST 0 PULSE({vdd} 0 1n 0.1n 0.1n 1u 2u)
 VOUT OUT 0 0
-XDUT INA INB OUT RST VREF BIAS VDD 0 lta
+XDUT INA INB OUT RST SA SB VDD 0 lta
 
 * input mirrors
 VBUS VBUS 0 {vdd}

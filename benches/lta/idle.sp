@@ -5,12 +5,9 @@ LTA supply current in reset
 * cell, VDD pin measured alone
 VDUT VSUPPLY 0 {vdd}
 VIDD VSUPPLY VDD 0
-* booster reference on its own supply
-VGEN VGEN 0 {vdd}
-XGEN VREF BIAS VGEN 0 reference
 VRST RST 0 {vdd}
 VOUT OUT 0 0
-XDUT INA INB OUT RST VREF BIAS VDD 0 lta
+XDUT INA INB OUT RST SA SB VDD 0 lta
 
 * input mirrors
 VBUS VBUS 0 {vdd}

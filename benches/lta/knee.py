@@ -31,10 +31,10 @@ def read_knees(log):
 def selected_peaks(sizes, corner):
     study = json.loads(Path(sizes).read_text())["study"]
     corner = study.get("corner_aliases", {}).get(corner, corner)
-    rows = study["vref_bound"].get(corner)
+    rows = study["selected_node_v"].get(corner)
     if rows is None:
         raise ValueError(f"the sizing study has no selected-node voltages at corner {corner!r}")
-    return {layer: {current: row[current]["selected_v"] for current in KNEES} for layer, row in rows.items()}
+    return {layer: {current: float(row[current]) for current in KNEES} for layer, row in rows.items()}
 
 
 def knee_margin(knees, peaks):

@@ -5,12 +5,9 @@ LTA decision at 0.1 uA against 0.11 uA, both orders
 
 * cells, one for each order
 VDUT VDD 0 {vdd}
-* booster reference on its own supply
-VGEN VGEN 0 {vdd}
-XGEN VREF BIAS VGEN 0 reference
 VRST RST 0 PULSE({vdd} 0 1n 0.1n 0.1n 1 2)
-XDUT INA INB 0 RST VREF BIAS VDD 0 lta
-XSWAP SWA SWB 0 RST VREF BIAS VDD 0 lta
+XDUT INA INB 0 RST SA SB VDD 0 lta
+XSWAP SWA SWB 0 RST SWSA SWSB VDD 0 lta
 
 * input mirrors
 VBUS VBUS 0 {vdd}

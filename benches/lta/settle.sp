@@ -8,13 +8,10 @@ LTA settling at 10 uA against 11 uA, second of two comparisons
 
 * cell
 VDUT VDD 0 {vdd}
-* booster reference on its own supply
-VGEN VGEN 0 {vdd}
-XGEN VREF BIAS VGEN 0 reference
 VRST RST 0 PWL(0 {vdd} {first} {vdd} {first + edge} 0 {rise} 0 {rise + edge} {vdd}
 + {second} {vdd} {second + edge} 0)
 VOUT OUT 0 0
-XDUT INA INB OUT RST VREF BIAS VDD 0 lta
+XDUT INA INB OUT RST SA SB VDD 0 lta
 
 * input mirrors
 * INA is the judged loser and INB the runner-up. In the first comparison INA

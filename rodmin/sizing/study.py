@@ -1,0 +1,322 @@
+"""The sizing study, step by step, and the sizes and figures that it writes."""
+
+import json
+import math
+from pathlib import Path
+
+from rodmin import spice
+from rodmin.sizing import cell, keeper, kit, tree
+from rodmin.sizing.conditions import (
+    BOUND_CURRENTS, DECISION_CURRENT, DROP_CURRENTS, KEEPER_VARIANTS, KEEPER_WIDTHS, LAYERS, OFFSET_TARGET,
+    PAIR_FINGERS, PAIR_SHARE, PROVISIONAL_KEEPER, RESET_MARGIN, SETTLE_CURRENT, SETTLE_LIMIT, SETTLE_RESERVE,
+    SIGMA_COUNT, TREE_CURRENTS,
+)
+from rodmin.sizing.corners import corner_aliases, knee_row_margin, study_corners
+from rodmin.sizing.equations import (
+    area, drop, eta, fault_capacitance, fault_drive, fault_shift, layer, node_change_a, node_change_b, offset_vth,
+    regeneration_condition, selected_peak, thermal_voltage, vdec, vt, vth_area,
+)
+
+# The release delay is published on this grid.
+DELAY_GRID = 0.5e-9
+
+
+def first_sizes():
+    return {"pair": {"w": 2.0, "l": 1.0, "fingers": PAIR_FINGERS}, "reset": {"w": 0.6, "l": 0.45},
+            **keeper.keeper_sizes(PROVISIONAL_KEEPER["inverter_pmos"], PROVISIONAL_KEEPER["width"]),
+            "row_mirror": {"w": 8.0, "l": 4.0, "fingers": 4}, "bias_mirror": {"w": 2.0, "l": 4.0, "fingers": 4},
+            "unit_device": {"w": 2.0, "l": 4.0, "fingers": 4}}
+
+
+def size_pair(sizes, corners, mismatch, figures):
+    """Pair from the offset budget at the lowest decision voltage of any corner."""
+    sigma_area = mismatch["sg13g2_hv_nmos_delvto_mm"]
+    drawn = dict(sizes["pair"])
+    least_decision = min(cell.decision(sizes, corner) for corner in corners.values())
+    least_area = cell.pair_area_for_offset(sigma_area, PAIR_SHARE * OFFSET_TARGET, least_decision)
+    sizes["pair"] = cell.pair_for_area(least_area)
+    pair = sizes["pair"]
+
+    decisions = {name: cell.decision(sizes, corner) for name, corner in corners.items()}
+    capacitance_sigma = math.sqrt(2) * cell.gate_capacitance_mismatch(mismatch, pair)
+    vth_sigma = float(offset_vth.subs({vth_area: sigma_area, area: pair["w"] * pair["l"],
+                                       vdec: min(decisions.values())}))
+    figures["sigma_vth_area_v_um"] = sigma_area
+    figures["pair_drawn_before"] = drawn
+    figures["pair_area_min_um2"] = least_area
+    figures["sigma_vth_pair_mv"] = 1e3 * sigma_area / math.sqrt(pair["w"] * pair["l"])
+    figures["decision_voltage_v"] = decisions
+    figures["offset_budget"] = {
+        "target": OFFSET_TARGET,
+        "pair_vth": vth_sigma,
+        "node_capacitance": capacitance_sigma,
+        "reserve": math.sqrt(max(OFFSET_TARGET**2 - vth_sigma**2 - capacitance_sigma**2, 0.0)),
+    }
+    figures["offset_sigma_predicted"] = math.hypot(vth_sigma, capacitance_sigma)
+    return decisions
+
+
+def regeneration(sizes, corners, decisions, figures):
+    """Equation 5 with the kit's slope factor and lambda, of the pair and of the bench mirror."""
+    rows = {}
+    for name, corner in corners.items():
+        point = kit.pair_operating_point(sizes, corner, 0.5 * decisions[name])
+        source = kit.mirror_lambda(corner, DECISION_CURRENT, 0.5 * decisions[name])
+        temperature = thermal_voltage(corner.temp)
+        rows[name] = {
+            "eta": point["eta"], "lambda_pair": point["lambda"], "lambda_mirror": source,
+            "condition_pair": regeneration_condition(point["eta"], point["lambda"], temperature),
+            "condition_mirror": regeneration_condition(point["eta"], source, temperature),
+        }
+    figures["regeneration"] = rows
+    figures["pair_slope_tt"] = rows["tt"]["eta"]
+    figures["regeneration_kit"] = rows["tt"]["condition_pair"]
+
+
+def conductances(sizes, corners, figures):
+    """On-conductance of a conducting pair device and of a reset device, and the drop of a layer."""
+    found = {name: {"pair_s": kit.on_conductance(sizes["pair"], corner),
+                    "reset_s": kit.on_conductance(sizes["reset"], corner)} for name, corner in corners.items()}
+    figures["drop_v"] = {name: {f"{round(value * 1e6)}ua": value / row["pair_s"] for value in DROP_CURRENTS}
+                         for name, row in found.items()}
+    figures["on_conductance_us"] = {name: {key: 1e6 * value for key, value in row.items()}
+                                    for name, row in found.items()}
+    figures["drop_max_v"] = max(row[f"{round(DROP_CURRENTS[-1] * 1e6)}ua"] for row in figures["drop_v"].values())
+    return found
+
+
+def selected_nodes(sizes, corners, everywhere, figures):
+    """Decision peak of every current, and the highest selected-node voltage of each layer for 1 uA and 20 uA,
+    at every corner of the study."""
+    peaks, selected = {}, {}
+    for name, corner in everywhere.items():
+        currents = TREE_CURRENTS if name in corners else BOUND_CURRENTS
+        peaks[name] = {value: cell.decision(sizes, corner, value) for value in currents}
+        conductance = kit.on_conductance(sizes["pair"], corner)
+        selected[name] = {}
+        for layer_number in range(1, LAYERS + 1):
+            rows = selected[name][f"layer{layer_number}"] = {}
+            for value in BOUND_CURRENTS:
+                rows[keeper.current_name(value)] = float(selected_peak.subs({
+                    vdec: peaks[name][value], layer: layer_number, drop: value / conductance}))
+    figures["decision_peak_v"] = {name: {keeper.current_name(key): value for key, value in rows.items()}
+                                  for name, rows in peaks.items()}
+    figures["selected_node_v"] = selected
+    return peaks, selected
+
+
+def size_inverter(sizes, everywhere, selected, mismatch, figures):
+    """Inverter PMOS for the knee row's margin, then the knee, its sigma and its margin at every corner."""
+    margin = knee_row_margin()
+    width = keeper.least_inverter(sizes, everywhere, selected, margin)
+    sizes.update(keeper.keeper_sizes(width, sizes["keeper_switch"]["w"]))
+    figures["knee_margin_required_v"] = margin
+    figures["knee"] = knee_table(sizes, everywhere, selected, mismatch)
+    sigma = max(row["sigma_v"] for row in figures["knee"].values())
+    figures["knee_sigma_v"] = sigma
+    if SIGMA_COUNT * sigma > margin:
+        raise ValueError(f"the knee row's margin of {margin} V is under {SIGMA_COUNT} sigma of the knee, {sigma:.4g} V")
+
+
+def knee_table(sizes, everywhere, selected, mismatch):
+    rows = {}
+    for name, corner in everywhere.items():
+        found = keeper.knee(sizes, corner)
+        binding = BOUND_CURRENTS[-1]
+        point = keeper.knee_point(sizes, corner, found["knee"][binding])
+        rows[name] = {"knee_v": {keeper.current_name(value): level for value, level in found["knee"].items()},
+                      "threshold_v": found["threshold"], "detection_v": found["detection"], "margin_v": keeper.knee_margins(found, selected[name]),
+                      "sigma_v": keeper.knee_mismatch(mismatch, sizes, point), "gain": point["gain"]}
+    return rows
+
+
+def layers(sizes, corners, peaks, figures):
+    """Path capacitance, rejected-path capacitance and decision times of every layer at the locked corners."""
+    capacitances, rejected, decisions = {}, {}, {}
+    for name, corner in corners.items():
+        knee_row = figures["knee"][name]
+        peak = peaks[name][DECISION_CURRENT]
+        capacitances[name] = tree.layer_capacitances(sizes, corner, peak)
+        rejected[name] = tree.rejected_capacitances(sizes, corner, knee_row["detection_v"],
+                                                    figures["drop_v"][name][f"{round(DROP_CURRENTS[0] * 1e6)}ua"])
+        curve = keeper.keeper_curve(sizes, corner)
+        decisions[name] = tree.decision_table(capacitances[name], rejected[name], curve, knee_row["detection_v"],
+                                              figures["regeneration"][name]["eta"], corner.temp, peaks[name],
+                                              TREE_CURRENTS)
+    figures["path_capacitance_ff"] = {name: {f"layer{k}": 1e15 * value for k, value in rows.items()}
+                                      for name, rows in capacitances.items()}
+    figures["rejected_capacitance_ff"] = {name: {f"layer{k}": 1e15 * value for k, value in rows.items()}
+                                          for name, rows in rejected.items()}
+    figures["decision_ns"] = decisions
+    return capacitances, decisions
+
+
+def drains(sizes, corners, capacitances, conductance, peaks, figures):
+    """Charge that each layer's rejected input couples into its selected path, and its drain time."""
+    least = BOUND_CURRENTS[0]
+    rows = {}
+    for name, corner in corners.items():
+        knee_level = figures["knee"][name]["knee_v"][keeper.current_name(least)]
+        selected = figures["drop_v"][name][f"{round(DROP_CURRENTS[0] * 1e6)}ua"]
+        coupled = {"capacitance": tree.coupling_capacitance(sizes, corner, knee_level, selected),
+                   "swing": corner.vdd - knee_level}
+        nodes = tree.node_capacitances_of_path(capacitances[name])
+        allowed = tree.allowed_residual(peaks[name][least])
+        rows[name] = {"coupling_ff": 1e15 * coupled["capacitance"], "allowed_mv": 1e3 * allowed}
+        for layer_number in range(1, LAYERS):
+            resistances, ladder = tree.selected_ladder(layer_number, nodes, 1 / conductance[name]["reset_s"],
+                                                       1 / conductance[name]["pair_s"])
+            found = tree.drain(coupled, sum(ladder), resistances, ladder, allowed)
+            rows[name][f"layer{layer_number}"] = {"step_mv": 1e3 * found["step_v"], "tau_ns": 1e9 * found["tau_s"],
+                                                  "drain_ns": 1e9 * found["drain_s"]}
+    return rows
+
+
+def climbs(sizes, corners):
+    """Climb of each layer's rejected path at the least current, and of layer 4 at the settle current, in s."""
+    rows = {}
+    for name, corner in corners.items():
+        rows[name] = {f"layer{k}": keeper.climb(sizes, corner, k, BOUND_CURRENTS[0])["climbed"] for k in range(1, LAYERS)}
+        rows[name]["last"] = keeper.climb(sizes, corner, LAYERS, SETTLE_CURRENT)["climbed"]
+    return rows
+
+
+def timing(climbed, drained, decisions):
+    """Release delay of the stagger, the largest over layers and corners on the delay grid, and the settle time
+    that it predicts at each corner, in s."""
+    delays = {name: {f"layer{k}": climbed[name][f"layer{k}"] + 1e-9 * drained[name][f"layer{k}"]["drain_ns"]
+                     for k in range(1, LAYERS)} for name in climbed}
+    delay = tree.ceiling(max(value for rows in delays.values() for value in rows.values()), DELAY_GRID)
+    settle = {name: tree.settle_prediction(decisions[name], delay, climbed[name]["last"]) for name in climbed}
+    return delays, delay, settle
+
+
+def size_pullup(sizes, corners, capacitances, conductance, peaks, decisions, figures):
+    """The narrowest switch and pull-up whose predicted settle time leaves SETTLE_RESERVE of the settle row at
+    every corner, by bisection over KEEPER_WIDTHS, since the climbs shorten as the keeper widens."""
+    budget = (1 - SETTLE_RESERVE) * SETTLE_LIMIT
+    drained = drains(sizes, corners, capacitances, conductance, peaks, figures)
+    tried = {}
+
+    def settles(width):
+        trial = dict(sizes, **keeper.keeper_sizes(sizes["keeper_inverter"]["pmos"]["w"], width))
+        _, _, settle = timing(climbs(trial, corners), drained, decisions)
+        tried[width] = 1e9 * max(settle.values())
+        return tried[width] <= 1e9 * budget
+
+    if not settles(KEEPER_WIDTHS[-1]):
+        raise ValueError(f"no keeper up to {KEEPER_WIDTHS[-1]} um settles within {1e9 * budget:g} ns")
+    first, last = 0, len(KEEPER_WIDTHS) - 1
+    while first < last:
+        middle = (first + last) // 2
+        if settles(KEEPER_WIDTHS[middle]):
+            last = middle
+        else:
+            first = middle + 1
+    sizes.update(keeper.keeper_sizes(sizes["keeper_inverter"]["pmos"]["w"], KEEPER_WIDTHS[first]))
+    figures["keeper_width_search_ns"] = {f"{width:g}": value for width, value in sorted(tried.items())}
+    figures["settle_budget_ns"] = 1e9 * budget
+
+
+def stagger(sizes, corners, peaks, conductance, figures):
+    """Layers, drains, climbs and the release delay again with the chosen keeper, and the settle prediction."""
+    capacitances, decisions = layers(sizes, corners, peaks, figures)
+    drained = drains(sizes, corners, capacitances, conductance, peaks, figures)
+    climbed = climbs(sizes, corners)
+    delays, delay, settle = timing(climbed, drained, decisions)
+    figures["drain"] = drained
+    figures["climb_ns"] = {name: {key: 1e9 * value for key, value in rows.items()} for name, rows in climbed.items()}
+    figures["layer_delay_ns"] = {name: {key: 1e9 * value for key, value in rows.items()}
+                                 for name, rows in delays.items()}
+    figures["release_delay_ns"] = 1e9 * delay
+    figures["settle_predicted_ns"] = {name: 1e9 * value for name, value in settle.items()}
+    figures["slowest_corner"] = max(settle, key=settle.get)
+    sizes["release_delay_ns"] = round(1e9 * delay, 3)
+
+
+def faults(sizes, corners, everywhere, selected, figures):
+    """What each planted fault of the cell and the booster does to its row."""
+    figures["booster_gate_tied_off"] = {
+        name: {"stall_v": cell.source_follower_stall(sizes, corner), "rail_v": 0.95 * corner.vdd}
+        for name, corner in corners.items()}
+    figures["keeper_variants"] = {
+        variant: {name: keeper.knee_margins(keeper.knee(sizes, corner, variant=variant), selected[name])
+                  for name, corner in everywhere.items()}
+        for variant in KEEPER_VARIANTS}
+
+    tt = corners["tt"]
+    decision_tt = figures["decision_voltage_v"]["tt"]
+    voltages = [0.0, 0.5 * decision_tt, decision_tt]
+    clean = cell.effective_capacitance(cell.node_capacitances(sizes, tt, voltages))
+    faulty = cell.effective_capacitance(cell.node_capacitances(sizes, tt, voltages, "pair_double_width"))
+    mirror = cell.fixture_capacitance(tt, 0.5 * decision_tt)
+    figures["node_capacitance_ff"] = {side: value * 1e15 for side, value in clean.items()}
+    figures["pair_double_width_change_ff"] = {side: (faulty[side] - clean[side]) * 1e15 for side in ("INA", "INB")}
+    figures["fixture_capacitance_ff"] = mirror * 1e15
+    slopes = {"clean": cell.charging_slopes(sizes, tt), "fault": cell.charging_slopes(sizes, tt, "pair_double_width")}
+    figures["pair_double_width_slopes_ff"] = {name: {side: value * 1e15 for side, value in rows.items()}
+                                             for name, rows in slopes.items()}
+    loaded = {side: clean[side] + mirror for side in ("INA", "INB")}
+    figures["pair_double_width_two_node_pct"] = cell.two_node_trip(
+        loaded["INA"] + faulty["INA"] - clean["INA"], loaded["INB"] + faulty["INB"] - clean["INB"], 2.0,
+        figures["pair_slope_tt"], thermal_voltage(tt.temp), decision_tt)
+    figures["pair_double_width"] = {}
+    for load_name, extra in (("cell", 0.0), ("bench", mirror)):
+        changes = {side: (faulty[side] - clean[side]) / (clean[side] + extra) for side in ("INA", "INB")}
+        figures["pair_double_width"][load_name] = double_width_shift(figures["pair_slope_tt"], tt.temp, decision_tt,
+                                                                     changes)
+
+
+def double_width_shift(slope, temperature, decision_voltage, changes):
+    """Offset shift of pair_double_width in %, from the drive and the node capacitance terms."""
+    values = {eta: slope, vt: thermal_voltage(temperature), vdec: decision_voltage,
+              node_change_a: changes["INA"], node_change_b: changes["INB"]}
+    return {"drive_pct": 100 * float(fault_drive.subs(values)),
+            "capacitance_pct": 100 * float(fault_capacitance.subs(values)),
+            "shift_pct": 100 * float(fault_shift.subs(values))}
+
+
+def reset(sizes, corners, figures):
+    """Shortest RESET-high time, from the reset of a cell at the slow corner."""
+    found = cell.reset_time(sizes, corners["ss_cold"])
+    figures["reset_ns"] = 1e9 * found["settled"]
+    figures["reset_floor_mv"] = 1e3 * max(found["floor_a"], found["floor_b"])
+    figures["reset_keep_v"] = {"selected": found["keep_a"], "rejected": found["keep_b"]}
+    sizes["reset_high_ns"] = int(math.ceil(RESET_MARGIN * figures["reset_ns"] / 5) * 5)
+
+
+def study(pdk_mismatch=None):
+    corners = spice.corners()
+    mismatch = kit.kit_mismatch(pdk_mismatch)
+    everywhere = study_corners(corners)
+    figures = {"regeneration_paper": regeneration_condition(), "corner_aliases": corner_aliases(corners)}
+    sizes = first_sizes()
+
+    decisions = size_pair(sizes, corners, mismatch, figures)
+    regeneration(sizes, corners, decisions, figures)
+    conductance = conductances(sizes, corners, figures)
+    peaks, selected = selected_nodes(sizes, corners, everywhere, figures)
+    size_inverter(sizes, everywhere, selected, mismatch, figures)
+    capacitances, layer_decisions = layers(sizes, corners, peaks, figures)
+    size_pullup(sizes, corners, capacitances, conductance, peaks, layer_decisions, figures)
+    figures["knee"] = knee_table(sizes, everywhere, selected, mismatch)
+    stagger(sizes, corners, peaks, conductance, figures)
+    faults(sizes, corners, everywhere, selected, figures)
+    reset(sizes, corners, figures)
+
+    sizes["study"] = figures
+    return sizes
+
+
+def spice_parameters(found):
+    """The study's figures that the benches read, as .param lines."""
+    lines = ["* written by rodmin.sizing from the sizing study",
+             f".param reset_high_ns={found['reset_high_ns']:.4g}",
+             f".param release_delay_ns={found['release_delay_ns']:.4g}"]
+    return "\n".join(lines) + "\n"
+
+
+def write(found, sizes_path, parameters_path):
+    for path, text in ((sizes_path, json.dumps(found, indent=2) + "\n"), (parameters_path, spice_parameters(found))):
+        Path(path).parent.mkdir(parents=True, exist_ok=True)
+        Path(path).write_text(text)

@@ -1,0 +1,225 @@
+"""Tree layers: path capacitance, decision times, the charge that a rejected input couples into the selected path,
+the release delay of the stagger, the settle prediction, and tree runs with fixed release times."""
+
+import math
+
+import numpy as np
+
+from rodmin import spice
+from rodmin.sizing.conditions import LAYERS, MIRROR, RAIL_FRACTION, RESIDUAL_FRACTION, SETTLE_CURRENT, SPLITS
+from rodmin.sizing.decks import (
+    capacitance_control, capacitance_matrix, cell_under_test, flat_devices, lta_netlist, path_netlist, tree_netlist,
+    tree_node,
+)
+from rodmin.sizing.equations import (
+    coupled_step, coupling, current, decision_time, drain_time, elmore, elmore_delay, eta, node_c, path_c, rejected_climb,
+    residual, settle_v, split_symbol, swing, thermal_voltage, vt,
+)
+
+
+def path_capacitance(sizes, corner, layer, voltages, sibling=None):
+    """Capacitance that the input of a layer-k cell charges, with the whole path below it moving together, at each
+    voltage. The other input of the cell moves with it, or, if sibling is given, is held there as a selected input.
+    Rejected inputs of the path sit at VDD and the layer above holds OUT at VSS."""
+    text, devices = path_netlist(sizes, layer)
+    moving = ["A1"] + (["B1"] if sibling is None else []) + [f"A{level + 1}" for level in range(1, layer)]
+    sources = [f"V{net} {net} 0 0" for net in moving]
+    if sibling is not None:
+        sources.append(f"VB1 B1 0 {sibling:.6g}")
+    sources += [f"VR{level} RJ{level} 0 {{vdd}}" for level in range(1, layer)]
+    body = "\n".join([text, "VDUT VDD 0 {vdd}", "VRST RST 0 0", "VMG MG 0 {vdd}", *sources])
+    steps = [[f"alter V{net} dc={voltage:.6g}" for net in moving] for voltage in voltages]
+    control, names = capacitance_control(devices, steps)
+    found = spice.run(spice.deck("* path capacitance", corner, body, control), names)
+    nets = sorted({net for _, _, terminals in devices for net in terminals})
+    side = [net for net in moving if net != "B1"]
+    results = []
+    for index in range(len(voltages)):
+        matrix, place = capacitance_matrix(found, devices, index, nets)
+        rows = [place[net] for net in side]
+        columns = [place[net] for net in moving]
+        results.append(float(matrix[np.ix_(rows, columns)].sum()))
+    return results
+
+
+def simpson(values):
+    return (values[0] + 4 * values[1] + values[2]) / 6
+
+
+def layer_capacitances(sizes, corner, level):
+    """Path capacitance of every layer in F, averaged from 0 V to level by Simpson's rule."""
+    return {layer: simpson(path_capacitance(sizes, corner, layer, [0.0, level / 2, level]))
+            for layer in range(1, LAYERS + 1)}
+
+
+def rejected_capacitances(sizes, corner, high, sibling):
+    """Capacitance of every layer's rejected path in F, from VSS to high with the selected sibling at sibling. It
+    holds the gate of the conducting pair device, whose channel the selected input has turned on."""
+    return {layer: simpson(path_capacitance(sizes, corner, layer, [0.0, high / 2, high], sibling))
+            for layer in range(1, LAYERS + 1)}
+
+
+def climb_time(curve, low, high, capacitance, value):
+    """Time in s for a node of capacitance to climb from low to high on its input current and its keeper, by the
+    trapezoidal rule over the keeper's DC curve."""
+    levels, currents = (np.asarray(part, dtype=float) for part in curve)
+    if not levels[0] <= low < high <= levels[-1]:
+        raise ValueError(f"the climb from {low:.3g} V to {high:.3g} V leaves the keeper's curve")
+    grid = np.linspace(low, high, 200)
+    drive = value + np.clip(np.interp(grid, levels, currents), 0.0, None)
+    inverse = 1.0 / drive
+    return float(capacitance * np.sum((inverse[1:] + inverse[:-1]) / 2 * np.diff(grid)))
+
+
+def layer_decision(capacitance, rejected, curve, peak, detection, value, split, slope, temperature):
+    """Time in s from a layer's release until its rejected input's booster output falls."""
+    climb = climb_time(curve, 0.0, detection, rejected, value)
+    return float(decision_time.subs({node_c: capacitance, current: value, eta: slope, vt: thermal_voltage(temperature),
+                                     split_symbol: split, settle_v: peak, rejected_climb: climb}))
+
+
+def decision_table(capacitances, rejected, curve, detection, slope, temperature, peaks, currents):
+    """Decision time in ns of every layer, current and split, {layerK: {<I>ua_<split>: ns}}."""
+    table = {}
+    for layer, capacitance in capacitances.items():
+        rows = table[f"layer{layer}"] = {}
+        for value in currents:
+            for name, split in SPLITS.items():
+                rows[f"{value * 1e6:g}ua_{name}"] = 1e9 * layer_decision(
+                    capacitance, rejected[layer], curve, peaks[value], detection, value, split, slope, temperature)
+    return table
+
+
+def coupling_capacitance(sizes, corner, knee, selected):
+    """Capacitance from a rejected INB to the selected INA and OUT while INB climbs from the knee to VDD, by
+    Simpson's rule over knee, the middle and VDD, with INA at selected and OUT at VSS."""
+    cell, _ = lta_netlist(sizes)
+    devices = flat_devices(cell)
+    levels = [knee, (knee + corner.vdd) / 2, corner.vdd]
+    body = "\n".join([cell_under_test(sizes, out="OUT"), "VRST RST 0 0", f"VA INA 0 {selected:.6g}", "VB INB 0 0",
+                      "VOUT OUT 0 0"])
+    steps = [[f"alter VB dc={level:.6g}"] for level in levels]
+    control, names = capacitance_control(devices, steps)
+    found = spice.run(spice.deck("* coupling into the selected path", corner, body, control), names)
+    nets = sorted({net for _, _, terminals in devices for net in terminals})
+    samples = []
+    for index in range(len(levels)):
+        matrix, place = capacitance_matrix(found, devices, index, nets)
+        samples.append(-float(matrix[place["INB"], place["INA"]] + matrix[place["INB"], place["OUT"]]))
+    return simpson(samples)
+
+
+def node_capacitances_of_path(capacitances):
+    """Capacitance of a leaf and of an inner node, from the path capacitances of layers 1 and 2: an inner node is
+    also the OUT of a cell below."""
+    return {"leaf": capacitances[1], "inner": capacitances[2] - capacitances[1]}
+
+
+def drain(coupled, selected_path, resistances, capacitances, allowed):
+    """Coupled step on the selected path in V, its Elmore time constant and the time for it to fall to allowed."""
+    values = {coupling: coupled["capacitance"], swing: coupled["swing"], path_c: selected_path, residual: allowed}
+    tau = elmore_delay(resistances, capacitances)
+    values[elmore] = tau
+    return {"step_v": float(coupled_step.subs(values)), "tau_s": tau, "drain_s": float(drain_time.subs(values))}
+
+
+def selected_ladder(layer, nodes, reset_resistance, pair_resistance):
+    """Resistances and capacitances from ground of the selected path of a layer-k cell, with OUT held by the next
+    layer's reset device: OUT, the layer-k input, then one node a layer down to the leaf."""
+    chain = ["inner"] + ["inner"] * (layer - 1) + ["leaf"]
+    resistances = [reset_resistance] + [pair_resistance] * layer
+    return resistances, [nodes[name] for name in chain]
+
+
+def allowed_residual(decision_peak):
+    return RESIDUAL_FRACTION * decision_peak
+
+
+def settle_prediction(decisions, delay, last_climb):
+    """Settle time in s at SETTLE_CURRENT: every layer's decision with a tied sibling, the delays, the last climb."""
+    name = f"{SETTLE_CURRENT * 1e6:g}ua_tie"
+    total = sum(1e-9 * decisions[f"layer{layer}"][name] for layer in range(1, LAYERS + 1))
+    return total + (LAYERS - 1) * delay + last_climb
+
+
+def tree_run(sizes, corner, layers, currents, releases, stop, fault=None):
+    """A bare tree with the bench mirrors on its leaves, {index: A}, RST1 falling at releases[0] and RST[k] at
+    releases[k-1]. Returns every input node and booster output at stop, and the settle time from the first release:
+    the last time that any input node is outside the band of where it ends, rejected at or above RAIL_FRACTION of
+    VDD or selected at most 0.05 VDD above its end."""
+    if len(releases) != layers or sorted(releases) != list(releases):
+        raise ValueError(f"a tree of {layers} layers needs {layers} release times in order, not {releases}")
+    tree, text = tree_netlist(sizes, layers, fault)
+    w, l = MIRROR["w"], MIRROR["l"]
+    lines = [text, f"XTREE {' '.join(port if port != 'VSS' else '0' for port in tree.ports)} {tree.name}",
+             "VSUPPLY VDD 0 {vdd}", "VBUS VBUS 0 {vdd}"]
+    for layer, start in enumerate(releases, 1):
+        lines.append(f"VRST{layer} RST{layer} 0 PWL(0 {{vdd}} {start:.6g} {{vdd}} {start + 0.1e-9:.6g} 0)")
+    for index in range(2 ** layers):
+        lines += [f"IR{index} R{index} 0 {currents[index]:.9g}",
+                  f"XPR{index} R{index} R{index} VBUS VBUS sg13_hv_pmos w={w}u l={l}u",
+                  f"XPO{index} IN{index} R{index} VBUS VBUS sg13_hv_pmos w={w}u l={l}u"]
+    nodes = [tree_node(layer, index) for layer in range(1, layers + 1) for index in range(2 ** (layers - layer + 1))]
+    control = [f"tran 0.05n {stop:.6g}", "let last = length(time) - 1", "let supply = v(vdd)[last]",
+               f"let judged = time ge {releases[0]:.6g}", "let outside = 0 * time"]
+    names = []
+    for node in nodes:
+        low = node.lower()
+        control += [f"let end_{low} = v({low})[last]",
+                    f"let rejected_{low} = end_{low} ge {RAIL_FRACTION} * supply",
+                    f"let out_{low} = rejected_{low} * (v({low}) lt {RAIL_FRACTION} * supply)"
+                    f" + (1 - rejected_{low}) * (v({low}) gt end_{low} + 0.05 * supply)",
+                    f"let outside = outside + out_{low}",
+                    f"let s_{low} = v(s_{low})[last]", f"print end_{low}", f"print s_{low}"]
+        names += [f"end_{low}", f"s_{low}"]
+    control += [f"let settle = vecmax(time * judged * (outside gt 0)) - {releases[0]:.6g}", "print settle"]
+    found = spice.run(spice.deck(f"* tree of {layers} layers", corner, "\n".join(lines), "\n".join(control)),
+                      names + ["settle"])
+    return {"nodes": {node: found[f"end_{node.lower()}"] for node in nodes},
+            "outputs": {node: found[f"s_{node.lower()}"] for node in nodes}, "settle": found["settle"]}
+
+
+def picked(run, corner, layers):
+    """The leaves left low with their booster output high, as indices."""
+    return [index for index in range(2 ** layers)
+            if run["nodes"][f"IN{index}"] < corner.vdd / 2 and run["outputs"][f"IN{index}"] > corner.vdd / 2]
+
+
+def ceiling(value, step):
+    return math.ceil(value / step - 1e-9) * step
+
+
+def layer_two(sizes, corner, current, split, fault=None, release=40e-9, stop=None):
+    """Three cells as layers 1 and 2 of a tree, fed by mirrors: the layer-2 inputs carry current and
+    current * (1 + split), each beside a sibling at twice the current. RST1 falls at 1 ns and RST2 at release.
+    Returns the decision time of layer 2 to its rejected booster output falling through VDD/2, the selected
+    layer-2 node's peak, its charging-slope capacitance and the rejected node at the end."""
+    stop = stop or release + max(60e-9, 4 * 200e-15 * 1.5 / current)
+    _, text = tree_netlist(sizes, 2, fault)
+    w, l = MIRROR["w"], MIRROR["l"]
+    leaves = {0: current, 1: 2 * current, 2: current * (1 + split), 3: 2 * current}
+    lines = [text, "XTREE IN0 IN1 IN2 IN3 N2_0 N2_1 S_IN0 S_IN1 S_IN2 S_IN3 S_N2_0 S_N2_1 RST1 RST2 VDD 0 tree4",
+             "VSUPPLY VDD 0 {vdd}", "VBUS VBUS 0 {vdd}", "VRST1 RST1 0 PULSE({vdd} 0 1n 0.1n 0.1n 1 2)",
+             f"VRST2 RST2 0 PULSE({{vdd}} 0 {release:.6g} 0.1n 0.1n 1 2)"]
+    for index, value in leaves.items():
+        lines += [f"IR{index} R{index} 0 {value:.6g}", f"XPR{index} R{index} R{index} VBUS VBUS sg13_hv_pmos w={w}u l={l}u",
+                  f"XPO{index} IN{index} R{index} VBUS VBUS sg13_hv_pmos w={w}u l={l}u"]
+    start = release + 0.05e-9
+    control = f"""
+tran {stop / 20000:.4g} {stop:.4g}
+meas tran crossed when v(s_n2_1)={corner.vdd / 2:.6g} fall=1 from={start:.6g}
+meas tran peak max v(n2_0) from={start:.6g} to={stop:.6g}
+meas tran low when v(n2_0)=0.3 rise=1 from={start:.6g}
+meas tran high when v(n2_0)=0.5 rise=1 from={start:.6g}
+meas tran rejected find v(n2_1) at={stop:.6g}
+meas tran selected find v(n2_0) at={stop:.6g}
+let decided = crossed - {start:.6g}
+let charged = {current:.6g} * (high - low) / 0.2
+print decided
+print peak
+print charged
+print rejected
+print selected
+"""
+    names = ["decided", "peak", "charged", "rejected", "selected"]
+    return spice.run(spice.deck("* layers 1 and 2", corner, "\n".join(lines), control), names)

@@ -2,7 +2,7 @@
 
 Rodmin is a Python layout-primitive library and array compiler for a nearest-match ternary CAM on IHP SG13G2. Every row of the CAM sinks one unit current for each mismatching bit, and a synchronous loser-take-all (LTA) tree picks the row with the least current. All devices are sg13_hv_nmos and sg13_hv_pmos at a 3.3 V supply.
 
-The library sizes the circuit (rodmin/sizing.py), describes each cell once as devices, nets and sub-cell instances (rodmin/cells.py), writes the SPICE subcircuits (rodmin/netlist.py) and draws the layouts with klayout.db from the kit's SG13_dev PCells (rodmin/layout/). Benches are plain ngspice decks in benches/.
+The library sizes the circuit (the package rodmin/sizing/), describes each cell once as devices, nets and sub-cell instances (rodmin/cells.py), writes the SPICE subcircuits (rodmin/netlist.py) and draws the layouts with klayout.db from the kit's SG13_dev PCells (rodmin/layout/). Benches are plain ngspice decks in benches/.
 
 ## Blocks
 
