@@ -4,7 +4,7 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export PDK := ihp-sg13g2
 
 CELLS := booster lta mirror_pmos mirror_nmos unit_array guard_rings
-NETLISTS := $(CELLS) reference sense
+NETLISTS := $(CELLS)
 BLOCKS := lta primitives
 CROSSINGS := lta
 SOURCES := $(wildcard rodmin/*.py rodmin/layout/*.py)

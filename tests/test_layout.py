@@ -17,12 +17,9 @@ pytestmark = pytest.mark.skipif(shutil.which("klayout") is None or not KIT.is_di
 SIZES = {
     "pair": {"w": 3.0, "l": 1.5, "fingers": 4},
     "reset": {"w": 0.6, "l": 0.45},
-    "booster_input": {"w": 6.0, "l": 0.5},
-    "booster_feed": {"w": 1.0, "l": 0.5},
-    "booster_switch": {"w": 1.0, "l": 0.45},
-    "booster_tail": {"w": 4.0, "l": 1.0},
-    "reference": {"leaker": {"w": 0.3, "l": 50.0, "count": 4}, "lower": {"w": 0.3, "l": 50.0},
-                  "tail_diode": {"w": 0.5, "l": 1.5}},
+    "keeper_inverter": {"nmos": {"w": 0.6, "l": 0.45}, "pmos": {"w": 1.2, "l": 0.45}},
+    "keeper_switch": {"w": 1.0, "l": 0.45},
+    "keeper_pullup": {"w": 1.0, "l": 0.45},
     "row_mirror": {"w": 8.0, "l": 4.0, "fingers": 4},
     "bias_mirror": {"w": 2.0, "l": 4.0, "fingers": 4},
     "unit_device": {"w": 2.0, "l": 4.0, "fingers": 4},
@@ -36,7 +33,7 @@ import klayout.db as db
 from rodmin import cells
 from rodmin.layout import primitives as p
 from rodmin.circuit import Device
-from rodmin.layout.draw import DRAWERS, DUMMIES, draw_booster, draw_lta, draw_unit
+from rodmin.layout.draw import BOOSTER_FINGER, DRAWERS, DUMMIES, draw_booster, draw_lta, draw_unit
 
 def fresh():
     layout = db.Layout()
@@ -81,10 +78,13 @@ def lta_facts(sizes):
     layout = fresh()
     description = cells.build("lta", sizes)
     top = draw_lta(layout, description)
-    labels = sorted({shape.text.string for index in layout.layer_indexes() for shape in top.shapes(index).each()
-                     if shape.is_text() and layout.get_info(index).datatype == p.LABEL})
+    texts = [shape.text for index in layout.layer_indexes() for shape in top.shapes(index).each()
+             if shape.is_text() and layout.get_info(index).datatype == p.LABEL]
+    labels = sorted({text.string for text in texts})
+    places = {text.string: [round(text.x * 0.001, 3), round(text.y * 0.001, 3)] for text in texts}
+    box = top.dbbox()
     taps = (region(top, "Activ") & region(top, "pSD")).merged()
-    ring = next(polygon.bbox() for polygon in taps.each() if polygon.holes() == 1).to_dtype(0.001)
+    ring = max((polygon.bbox() for polygon in taps.each() if polygon.holes() == 1), key=db.Box.area).to_dtype(0.001)
     pair = description.device("M1")
     rows = [box for box in channels_of(top) if round(box[2] - box[0], 3) == pair.l]
     crossings = [round(shape.dbox.center().y, 3) for shape in top.shapes(layout.layer(*p.LAYERS["Metal3"])).each()
@@ -93,7 +93,8 @@ def lta_facts(sizes):
                  instance.dcplx_trans.is_mirror()]
                 for instance, box in ((instance, instance.dbbox()) for instance in top.each_inst())
                 if instance.cell.name == "booster"]
-    return {"labels": labels, "box": [top.dbbox().width(), top.dbbox().height()], "crossings": crossings,
+    return {"labels": labels, "places": places, "edges": [box.left, box.right],
+            "box": [box.width(), box.height()], "crossings": crossings,
             "row_middle": round(sum(box[1] + box[3] for box in rows) / 2 / len(rows), 3),
             "ring_middle": round(ring.center().x, 3), "boosters": boosters}
 
@@ -103,24 +104,43 @@ def channels_of(cell):
     return [[round(value * 0.001, 3) for value in (box.left, box.bottom, box.right, box.top)]
             for box in (polygon.bbox() for polygon in gates.each())]
 
-def booster_facts(sizes, input_width=None):
+def booster_facts(sizes, widths=()):
     description = cells.build("booster", sizes)
-    if input_width is not None:
-        description.device("M5").w = input_width
+    for name, width in widths:
+        description.device(name).w = width
     layout = fresh()
     drawn = draw_booster(layout, description)
     cell = drawn.cell
     gates = region(cell, "GatPoly") & region(cell, "Activ")
-    return {"channels": channels_of(cell), "input_y": drawn.pins["IN"][2],
-            "wells": [polygon.holes() for polygon in region(cell, "NWell").each()],
-            "gates_outside_well": not (gates - region(cell, "NWell")).is_empty(),
-            "ring": ring_of(cell, drawn.ring), "labels": labels_of(cell)}
+    well, implant = region(cell, "NWell"), region(cell, "pSD")
+    devices = {}
+    for name, placed in drawn.devices.items():
+        found = [box for box in channels_of(cell) if placed.left < (box[0] + box[2]) / 2 < placed.right]
+        devices[name] = {"w": round(sum(box[3] - box[1] for box in found), 3), "fingers": len(found),
+                         "l": sorted({round(box[2] - box[0], 3) for box in found})}
+    ties = ((region(cell, "Activ") & implant) - well).merged()
+    nmos = (gates - implant).merged()
+    around = [polygon.holes() for polygon in ties.each()
+              if polygon.holes() and (nmos - db.Region(db.Polygon(list(polygon.each_point_hole(0))))).is_empty()]
+    outline = drawn.outline
+    return {"devices": devices, "wells": [polygon.holes() for polygon in well.each()],
+            "pmos_outside_well": not ((gates & implant) - well).is_empty(),
+            "nmos_in_well": not (nmos & well).is_empty(), "ring": ring_of(cell, drawn.ring),
+            "ties": [polygon.holes() for polygon in ties.each()], "nmos_in_tie": around == [1],
+            "labels": labels_of(cell), "pins": {net: [x, y] for net, (_, x, y) in drawn.pins.items()},
+            "outline": [outline.left, outline.bottom, outline.right, outline.top]}
 
 def booster_refusal(sizes):
     description = cells.build("booster", sizes)
-    description.device("M6").drain = "ELSEWHERE"
+    description.device("MK").drain = "ELSEWHERE"
     layout = fresh()
     return refused(lambda: draw_booster(layout, description))
+
+# the sizes that the sizing study may choose, a planted fault and the finger limit
+BOOSTER_CASES = {"provisional": (), "inverter_nmos_doubled": (("MN", 1.2),), "inverter_pmos_narrow": (("MP", 0.8),),
+                 "inverter_pmos_wide": (("MP", 2.0),), "keeper_narrow": (("MS", 0.5), ("MK", 0.5)),
+                 "keeper_wide": (("MS", 3.0), ("MK", 3.0)), "pmos_at_limit": (("MP", BOOSTER_FINGER),),
+                 "pmos_past_limit": (("MP", round(BOOSTER_FINGER + 0.02, 2)),)}
 
 # a shared strip, a part apart for its net and a part apart for its finger width
 def folding_facts():
@@ -254,8 +274,8 @@ print("FACTS " + json.dumps({"ptap": ring_facts("ptap"), "ntap": ring_facts("nta
                              "mirror_pmos": mirror_facts(SIZES, "mirror_pmos"),
                              "mirror_nmos": mirror_facts(SIZES, "mirror_nmos"),
                              "array": array_facts(SIZES), "refused": refusals(SIZES), "guard_rings": guard_facts(SIZES),
-                             "booster": booster_facts(SIZES),
-                             "booster_half": booster_facts(SIZES, SIZES["booster_input"]["w"] / 2),
+                             "boosters": {case: booster_facts(SIZES, widths) for case, widths in BOOSTER_CASES.items()},
+                             "booster_limit": BOOSTER_FINGER,
                              "booster_refused": booster_refusal(SIZES), "folding": folding_facts()}))
 """
 
@@ -328,7 +348,15 @@ def test_wider_first_device_still_draws(facts):
 
 
 def test_lta_labels_every_port(facts):
-    assert facts["lta"]["labels"] == sorted(["INA", "INB", "OUT", "RST", "VREF", "BIAS", "VDD", "VSS"])
+    assert facts["lta"]["labels"] == sorted(["INA", "INB", "OUT", "RST", "SA", "SB", "VDD", "VSS"])
+
+
+def test_lta_keeper_outputs_leave_at_the_outer_edges(facts):
+    lta = facts["lta"]
+    left, right = lta["edges"]
+    assert lta["places"]["SA"][0] == pytest.approx(left, abs=0.2)
+    assert lta["places"]["SB"][0] == pytest.approx(right, abs=0.2)
+    assert lta["places"]["SA"][1] == lta["places"]["SB"][1]
 
 
 def test_lta_boosters_are_mirror_images(facts):
@@ -343,52 +371,83 @@ def test_lta_boosters_are_mirror_images(facts):
 def test_lta_crossings_lie_symmetric_about_the_row(facts):
     lta = facts["lta"]
     levels = sorted(lta["crossings"])
-    assert len(levels) == 5
+    assert len(levels) == 3
     assert sorted(round(2 * lta["row_middle"] - level, 3) for level in levels) == levels
 
 
 # Booster
 
-BOOSTER = {"M5": "booster_input", "M6": "booster_feed", "M7": "booster_switch", "M8": "booster_tail"}
+DEVICES = {"MN": ("keeper_inverter", "nmos"), "MP": ("keeper_inverter", "pmos"), "MS": ("keeper_switch",),
+           "MK": ("keeper_pullup",)}
+CASES = ["provisional", "inverter_nmos_doubled", "inverter_pmos_narrow", "inverter_pmos_wide", "keeper_narrow",
+         "keeper_wide", "pmos_at_limit", "pmos_past_limit"]
 
 
-def gate_widths(booster, upper):
-    """Total gate width at each length, in the upper row or in the lower row."""
-    found = {}
-    for left, bottom, right, top in booster["channels"]:
-        if (bottom > booster["input_y"]) == upper:
-            length = round(right - left, 3)
-            found[length] = round(found.get(length, 0.0) + top - bottom, 3)
-    return found
+def size_of(name):
+    size = SIZES
+    for key in DEVICES[name]:
+        size = size[key]
+    return size
+
+
+def drawn_widths(case):
+    return {name: device["w"] for name, device in case["devices"].items()}
 
 
 def test_booster_devices_take_their_sizes_from_the_description(facts):
-    assert gate_widths(facts["booster"], upper=True) == {SIZES["booster_input"]["l"]: SIZES["booster_input"]["w"]}
-    lower = {SIZES[BOOSTER[name]]["l"]: SIZES[BOOSTER[name]]["w"] for name in ("M6", "M7", "M8")}
-    assert gate_widths(facts["booster"], upper=False) == lower
+    devices = facts["boosters"]["provisional"]["devices"]
+    for name in DEVICES:
+        size = size_of(name)
+        assert devices[name]["w"] == pytest.approx(size["w"]) and devices[name]["l"] == [size["l"]]
 
 
-def test_booster_input_device_at_half_width_is_drawn_at_half_width(facts):
-    size = SIZES["booster_input"]
-    assert gate_widths(facts["booster_half"], upper=True) == {size["l"]: size["w"] / 2}
-    assert gate_widths(facts["booster_half"], upper=False) == gate_widths(facts["booster"], upper=False)
+@pytest.mark.parametrize("case, changed", [("inverter_nmos_doubled", {"MN": 1.2}), ("inverter_pmos_narrow", {"MP": 0.8}),
+                                           ("inverter_pmos_wide", {"MP": 2.0}),
+                                           ("keeper_narrow", {"MS": 0.5, "MK": 0.5}),
+                                           ("keeper_wide", {"MS": 3.0, "MK": 3.0})])
+def test_booster_draws_each_size_the_study_may_choose(facts, case, changed):
+    wanted = {name: changed.get(name, size_of(name)["w"]) for name in DEVICES}
+    assert drawn_widths(facts["boosters"][case]) == pytest.approx(wanted)
 
 
-def test_booster_sits_in_one_well_inside_a_closed_ntap_ring(facts):
-    booster = facts["booster"]
+def test_booster_folds_a_device_just_past_the_finger_limit(facts):
+    limit = facts["booster_limit"]
+    at, past = facts["boosters"]["pmos_at_limit"]["devices"]["MP"], facts["boosters"]["pmos_past_limit"]["devices"]["MP"]
+    assert at["fingers"] == 1 and at["w"] == pytest.approx(limit)
+    assert past["fingers"] == 2 and past["w"] == pytest.approx(limit + 0.02)
+
+
+@pytest.mark.parametrize("case", CASES)
+def test_booster_pmos_sit_in_one_well_inside_a_closed_ntap_ring(facts, case):
+    booster = facts["boosters"][case]
     assert booster["wells"] == [0]
-    assert not booster["gates_outside_well"]
+    assert not booster["pmos_outside_well"]
     ring = booster["ring"]
     assert ring["Activ"] == [1] and ring["Activ_full"]
     assert ring["Metal1"] == [1] and ring["Metal1_full"]
 
 
+@pytest.mark.parametrize("case", CASES)
+def test_booster_nmos_sits_outside_the_well_in_a_closed_ptap_ring(facts, case):
+    booster = facts["boosters"][case]
+    assert not booster["nmos_in_well"]
+    assert booster["ties"] == [1] and booster["nmos_in_tie"]
+
+
 def test_booster_labels_every_port(facts):
-    assert facts["booster"]["labels"] == sorted(["IN", "RST", "VREF", "BIAS", "VDD", "VSS"])
+    assert facts["boosters"]["provisional"]["labels"] == sorted(["IN", "RST", "S", "VDD", "VSS"])
 
 
-def test_booster_refuses_a_feed_that_misses_the_input(facts):
-    assert "M6 must feed IN" in facts["booster_refused"]
+def test_booster_pins_face_the_pair_and_s_leaves_on_the_far_side(facts):
+    booster = facts["boosters"]["provisional"]
+    left, _, right, _ = booster["outline"]
+    for net in ("IN", "RST", "VSS"):
+        assert booster["pins"][net][0] == pytest.approx(left)
+    assert booster["pins"]["S"][0] == pytest.approx(right)
+
+
+def test_booster_refuses_a_pullup_that_misses_the_input(facts):
+    assert "MK must pull IN up from KEEP" in facts["booster_refused"]
 
 
 def test_folded_row_shares_a_strip_only_for_one_net_and_one_finger_width(facts):

@@ -13,9 +13,9 @@ import klayout.db as db  # noqa: E402
 
 from rodmin import cells  # noqa: E402
 from rodmin.layout.primitives import (  # noqa: E402
-    BAR_TO_ACTIV, CLEARANCE, CONTACT, CONTACT_PITCH, GATE_CONTACT_DROP, GATE_OVERLAP, GRID, LAYERS, METAL1_SPACE,
-    METAL2_SPACE, NWELL_OVER_TAP, PAD, POLY_OVER_CONTACT, TAP, TAPS, TRACK, TRACK_PITCH, TRACK_RISE, WIRE, Sheet, Track,
-    fold, folded_row, guard_ring, mirror, pair_row, place_device, snap, unit_array,
+    BAR_TO_ACTIV, CLEARANCE, CONTACT, CONTACT_PITCH, GATE_CONTACT_DROP, GATE_OVERLAP, GRID, LAYERS, METAL2_SPACE,
+    NWELL_OVER_TAP, PAD, POLY_OVER_CONTACT, TAP, TAPS, THICK_OXIDE_OVER, TRACK, TRACK_PITCH, TRACK_RISE, WIRE, Sheet,
+    Track, fold, folded_row, guard_ring, mirror, pair_row, place_device, snap, unit_array,
 )
 
 
@@ -28,171 +28,186 @@ RESET_OFFSET = TAP + 0.3
 # Metal2 under a via stack runs this far along its track, for the Metal2 minimum area
 STACK_PAD = 0.6
 
-# The Metal2 of a lone via stack runs this far past its pad, for the same minimum area of 0.144 um2
-STACK_STUB = 0.16
+# Booster devices fold into fingers no wider than this. At the provisional sizes it keeps the booster within the
+# height of the lta's pair ring without folding MP.
+BOOSTER_FINGER = 1.2
+
+# Metal1 of a strip that no track takes runs at least this far up, for the Metal1 minimum area of 0.09 um2
+LONE_STRIP = 0.5
 
 
 @dataclass
 class Drawn:
-    """A drawn cell, its pins (net: (layer, x, y)), its outline and its ring."""
+    """A drawn cell, its pins (net: (layer, x, y)), its outline, its ring and its placed devices by name."""
     cell: db.Cell
     pins: dict
     outline: db.DBox
     ring: object
-
-
-def run_out(sheet, tracks, edge):
-    """Run each track out to the cell edge at x = edge, on whichever side it lies: {net: (layer, x, y)} of the track
-    ends."""
-    pins = {}
-    for track in tracks:
-        if edge < track.left:
-            track.left = edge
-        else:
-            track.right = edge
-        track.draw(sheet)
-        pins[track.net] = (track.layer, edge, track.y)
-    return pins
+    devices: dict
 
 
 def other_side(device, net):
     return device.source if net == device.drain else device.drain
 
 
-def tie_close_pads(sheet, xs, y):
-    """Join the Metal1 pads of neighbouring vias on one track that stand closer than the Metal1 space allows."""
-    for left, right in zip(xs, xs[1:]):
-        if right - left < PAD + METAL1_SPACE:
-            sheet.wire("Metal1", left, y, right, y, PAD)
-
-
-def draw_booster(layout, description):
+def draw_booster(layout, description, offset=0.0):
+    """The keeper booster with IN, RST and VSS on its left edge, which faces the pair, and S on its right edge. The
+    IN pin sits offset above the cell's vertical middle, or as near to it as MK's input strip reaches."""
     sheet = Sheet(layout.create_cell(description.name))
-    dump, feed, switch, tail = devices = [description.device(name) for name in ("M5", "M6", "M7", "M8")]
-    supply = tail.bulk
-    if any(device.kind != "pmos" or device.bulk != supply for device in devices):
-        raise ValueError(f"{description.name}: M5 to M8 must be pmos devices on the bulk {supply}")
-    common = {dump.drain, dump.source} & {feed.drain, feed.source} & {switch.drain, switch.source}
-    if len(common) != 1:
-        raise ValueError(f"{description.name}: M5, M6 and M7 must share one tail net")
-    common = common.pop()
-    between = other_side(switch, common)
-    if supply not in (tail.drain, tail.source) or other_side(tail, supply) != between:
-        raise ValueError(f"{description.name}: M8 must run from {supply} into {between}, the far side of M7")
-    ground, fed = other_side(dump, common), other_side(feed, common)
-    if fed != dump.gate:
-        raise ValueError(f"{description.name}: M6 must feed {dump.gate}, the gate of M5, not {fed}")
+    low, high, switch, pullup = (description.device(name) for name in ("MN", "MP", "MS", "MK"))
+    supply, ground = high.bulk, low.bulk
+    if low.kind != "nmos" or any(device.kind != "pmos" or device.bulk != supply for device in (high, switch, pullup)):
+        raise ValueError(f"{description.name}: MN must be an nmos, and MP, MS and MK pmos devices on the bulk {supply}")
+    if low.source != ground:
+        raise ValueError(f"{description.name}: MN must source into its bulk {ground}")
+    if (low.gate, low.drain) != (high.gate, high.drain):
+        raise ValueError(f"{description.name}: MN and MP must share their gate and drain as one inverter")
+    sense, output = high.gate, high.drain
+    if high.source != supply or supply not in (switch.drain, switch.source):
+        raise ValueError(f"{description.name}: MP and MS must source from {supply}")
+    keep = other_side(switch, supply)
+    if {pullup.drain, pullup.source} != {sense, keep} or pullup.gate != output:
+        raise ValueError(f"{description.name}: MK must pull {sense} up from {keep} under the gate {output}")
 
-    # Every device is folded to fingers no wider than the narrowest device, so that neighbours share their strips.
-    finger = min(device.w / device.fingers for device in devices)
-    fingers = {device.name: fold(device.w, finger) for device in devices}
-
-    # Feed, switch and tail in the lower row
-    lower = folded_row(sheet, [(feed, fingers[feed.name], fed), (switch, fingers[switch.name], common),
-                               (tail, fingers[tail.name], between)], 0, 0)
+    # Folding
+    # Each device takes the orientation that lets it share a strip with the device before it, or else the one
+    # that offers the next device a strip to share.
+    fingers = {device.name: fold(device.w, BOOSTER_FINGER) for device in (low, high, switch, pullup)}
+    parts, previous = [], None
+    for device, near, far in ((pullup, sense, keep), (switch, keep, supply), (high, supply, output)):
+        count = fingers[device.name]
+        finger = device.w / count
+        if previous is not None and previous[0] == near and math.isclose(previous[1], finger):
+            left = near
+        else:
+            left = far if count % 2 == 0 else near
+        parts.append((device, count, left))
+        previous = (left if count % 2 == 0 else ({near, far} - {left}).pop(), finger)
+    row = folded_row(sheet, parts, 0, 0)
+    placed = {part.device.name: part for part in row}
     strips = {}
-    for part in lower:
+    for part in row:
         for x, net in part.strips:
-            strips.setdefault(x, (net, min(other.placed.finger for other in lower
+            strips.setdefault(x, (net, min(other.placed.finger for other in row
                                             if other.placed.left <= x <= other.placed.right) / 2))
-    source_y = snap(max(part.placed.finger for part in lower) + TRACK_RISE)
-    tail_y = snap(source_y + TRACK_PITCH)
-    input_y = snap(tail_y + TRACK_PITCH)
 
-    # Input device in the upper row, its first tail strip over the lower row's
-    anchor = min(x for x, (net, _) in strips.items() if net == common)
-    upper = folded_row(sheet, [(dump, fingers[dump.name], common)], anchor, snap(input_y + GATE_CONTACT_DROP))[0]
-    upper_middle = upper.placed.y + upper.placed.finger / 2
-    ground_y = snap(upper.placed.y + upper.placed.finger + TRACK_RISE)
+    # Track levels
+    # IN runs below the row and S above it, RST one pitch under IN, and KEEP one pitch over S when its strips
+    # are not one shared strip.
+    height = max(device.w / fingers[device.name] for device in (low, high, switch, pullup))
+    gate_y = -GATE_CONTACT_DROP
+    reset_y = snap(gate_y - TRACK_PITCH)
+    output_y = snap(height + GATE_CONTACT_DROP)
+    keeps = sorted(x for x, (net, _) in strips.items() if net == keep)
+    keep_y = snap(output_y + TRACK_PITCH) if len(keeps) > 1 else None
+    reach = CONTACT / 2 + POLY_OVER_CONTACT
+    vias = {sense: [], output: [], keep: []}
 
     # Strips to their levels
-    # Tail and source cross between the rows on Metal2 tracks, and the feed's output rises to the input level.
-    levels = {fed: input_y, common: tail_y, between: source_y}
-    vias = {net: set() for net in (fed, common, between, ground)}
     for x, (net, middle) in strips.items():
-        if net in levels:
-            sheet.wire("Metal1", x, middle, x, levels[net], WIRE)
-            vias[net].add(x)
-    for x, net in upper.strips:
-        sheet.wire("Metal1", x, upper_middle, x, ground_y if net == ground else tail_y, WIRE)
-        vias[net].add(x)
+        if net == sense:
+            sheet.wire("Metal1", x, middle, x, gate_y, WIRE)
+            sheet.via1(x, gate_y)
+            vias[sense].append(x)
+        elif net == output:
+            sheet.wire("Metal1", x, middle, x, output_y, WIRE)
+            sheet.via1(x, output_y)
+            vias[output].append(x)
+        elif net == keep and keep_y is not None:
+            sheet.wire("Metal1", x, middle, x, keep_y, WIRE)
+            sheet.via1(x, keep_y)
+            vias[keep].append(x)
+        elif net == keep:
+            # The PCell's strip metal alone is under the Metal1 minimum area on fingers under 0.57 um.
+            sheet.box("Metal1", x - WIRE / 2, 0, x + WIRE / 2, max(2 * middle, LONE_STRIP))
 
-    # Input gate contact under the first ground strip of the upper row
-    reach = CONTACT / 2 + POLY_OVER_CONTACT
-    gates, contact_x = upper.placed.gates, upper.placed.strips[1]
-    sheet.box("GatPoly", min(gates[0].left, contact_x - reach), input_y - reach,
-              max(gates[-1].right, contact_x + reach), upper.placed.y - BAR_TO_ACTIV)
-    sheet.poly_contact(contact_x, input_y, (PAD, PAD))
-    vias[fed].add(contact_x)
+    # MK's gate contact above the row, over an input strip, which runs down only
+    pull = placed[pullup.name]
+    gates = pull.placed.gates
+    contact_x = next(x for x, net in pull.strips if net == sense)
+    sheet.box("GatPoly", min(gates[0].left, contact_x - reach), pull.placed.finger + BAR_TO_ACTIV,
+              max(gates[-1].right, contact_x + reach), output_y + reach)
+    sheet.poly_contact(contact_x, output_y, (PAD, PAD))
+    sheet.via1(contact_x, output_y)
+    vias[output].append(contact_x)
 
-    tracks = {}
-    for net, y in ((fed, input_y), (ground, ground_y), (common, tail_y), (between, source_y)):
-        xs = sorted(vias[net])
-        if len(xs) < 2 and net in (common, between):
-            continue
-        for x in xs:
-            sheet.via1(x, y)
-        tie_close_pads(sheet, xs, y)
-        tracks[net] = Track(net, "Metal2", y, xs[0] - PAD / 2, xs[-1] + PAD / 2)
-
-    # Gate contacts below the lower row
-    # A device with supply strips, which run down to the ring, takes its contact on one of its other strips.
-    contact_y = -GATE_CONTACT_DROP
+    # Gate contacts of MS and MP below the row, where none of their strips runs
     contacts = {}
-    for part in lower:
-        gates = part.placed.gates
-        if supply in part.nets:
-            free = [x for x, net in part.strips[1:] if net != supply]
-            x = free[0] if free else snap(gates[0].center().x)
-            nearest = min(abs(x - strip) for strip, net in part.strips if net == supply)
-            if nearest < PAD / 2 + WIRE / 2 + METAL1_SPACE - 1e-6:
-                raise ValueError(f"{part.device.name}: its gate contact is {nearest:.3f} um from a supply strip")
-        else:
-            x = snap(gates[0].center().x)
-        sheet.box("GatPoly", min(gates[0].left, x - reach), contact_y - reach, max(gates[-1].right, x + reach),
-                  part.placed.y - BAR_TO_ACTIV)
-        sheet.poly_contact(x, contact_y, (PAD, PAD))
-        contacts[part.device.name] = x
-
-    # RST on a track out to the pin edge, BIAS and VREF in via stacks past the switch
-    # The lta cell takes BIAS and VREF up in Metal3 from their stacks, VREF two pitches further in, so that its Metal3
-    # can cross above BIAS. VREF comes from a reference of high impedance and reaches its stack one level below the RST
-    # track. Run beside the RST track across the booster it took 2 fF from it, and RST's falling edge pulled VREF
-    # down by 0.34 V.
+    for device in (switch, high):
+        gates = placed[device.name].placed.gates
+        x = snap(gates[0].center().x)
+        sheet.box("GatPoly", min(gates[0].left, x - reach), gate_y - reach, max(gates[-1].right, x + reach),
+                  -BAR_TO_ACTIV)
+        sheet.poly_contact(x, gate_y, (PAD, PAD))
+        contacts[device.name] = x
     reset_x = contacts[switch.name]
-    sheet.via1(reset_x, contact_y)
-    tracks[switch.gate] = Track(switch.gate, "Metal2", contact_y, reset_x - PAD / 2, reset_x + PAD / 2)
-    bias_x, feed_x = contacts[tail.name], contacts[feed.name]
-    if not feed_x < reset_x < bias_x:
-        raise ValueError(f"{description.name}: gate contacts of M6, M7 and M8 out of order")
-    sheet.via1(bias_x, contact_y)
-    sheet.wire("Metal2", bias_x, contact_y, bias_x, contact_y + STACK_STUB, TRACK)
-    reference_x, reference_y = snap(bias_x + 2 * TRACK_PITCH), snap(contact_y - TRACK_PITCH)
-    sheet.wire("Metal1", feed_x, contact_y, feed_x, reference_y, WIRE)
-    sheet.via1(feed_x, reference_y)
-    sheet.wire("Metal2", feed_x, reference_y, reference_x, reference_y, TRACK)
-    stacks = {tail.gate: ("Metal2", bias_x, contact_y), feed.gate: ("Metal2", reference_x, reference_y)}
+    sheet.wire("Metal1", reset_x, gate_y, reset_x, reset_y, WIRE)
+    sheet.via1(reset_x, reset_y)
+    sheet.via1(contacts[high.name], gate_y)
+    vias[sense].append(contacts[high.name])
 
-    # Closed ntap ring, supply strips down to it
-    inside = sheet.extent("Activ", "GatPoly", "Metal1", "Metal2")
-    ring = guard_ring(sheet, inside.enlarged(CLEARANCE, CLEARANCE), "ntap")
+    # Closed ntap ring, supply strips up to it
+    inside = sheet.extent("Activ", "GatPoly", "Metal1").enlarged(CLEARANCE, CLEARANCE)
+    ring = guard_ring(sheet, inside, "ntap")
     for x, (net, middle) in strips.items():
         if net == supply:
-            sheet.wire("Metal1", x, middle, x, ring.inner.bottom, WIRE)
+            sheet.wire("Metal1", x, middle, x, ring.inner.top, WIRE)
 
-    # Pins at the edge on the feed's side
-    outline = ring.bound
-    for net in (common, between):
-        if net in tracks:
-            tracks.pop(net).draw(sheet)
-    pins = run_out(sheet, tracks.values(), outline.left)
-    pins.update(stacks)
-    pins[supply] = ("Metal1", ring.centre.right, ring.centre.center().y)
+    # MN beyond the well in a ptap ring of its own, the ring's spare width all on its far side
+    start = snap(ring.bound.right + NWELL_OVER_TAP + TAP)
+    count = fingers[low.name]
+    first = snap(start + CLEARANCE + PAD / 2)
+    tied = folded_row(sheet, [(low, count, output)], first, 0)[0]
+    gates = tied.placed.gates
+    sheet.box("GatPoly", min(gates[0].left, first - reach), gate_y - reach, max(gates[-1].right, first + reach),
+              -BAR_TO_ACTIV)
+    sheet.poly_contact(first, gate_y, (PAD, PAD))
+    sheet.via1(first, gate_y)
+    vias[sense].append(first)
+    for x, net in tied.strips:
+        if net == output:
+            sheet.wire("Metal1", x, tied.placed.finger / 2, x, output_y, WIRE)
+            sheet.via1(x, output_y)
+            vias[output].append(x)
+    end = snap(max(tied.placed.right, tied.placed.strips[-1] + PAD / 2) + CLEARANCE)
+    spare = -round((end - start + TAP) / GRID) % round(CONTACT_PITCH / GRID)
+    tie = guard_ring(sheet, db.DBox(start, inside.bottom, snap(end + spare * GRID), inside.top), "ptap")
+    for x, net in tied.strips:
+        if net == ground:
+            sheet.wire("Metal1", x, tied.placed.finger / 2, x, tie.inner.bottom, WIRE)
+    outline = db.DBox(ring.bound.left, ring.bound.bottom, tie.outer.right + THICK_OXIDE_OVER, ring.bound.top)
+
+    # IN pin on MK's first input strip, nearest to the asked height that the strip reaches
+    pin_x = min(vias[sense])
+    lowest, highest = gate_y, snap(pull.placed.finger - PAD / 2)
+    pin_y = snap(min(max(outline.center().y + offset, lowest), highest))
+    sheet.wire("Metal2", pin_x, gate_y, pin_x, pin_y, PAD)
+    if pin_y - gate_y >= TRACK_PITCH - 1e-6:
+        sheet.via1(pin_x, pin_y)
+        sheet.wire("Metal1", pin_x, gate_y, pin_x, pin_y, PAD)
+
+    # Tracks
+    supply_y = ring.centre.top
+    sheet.via1(tie.centre.left, supply_y, lower=False)
+    tracks = [Track(sense, "Metal2", gate_y, min(vias[sense]) - PAD / 2, max(vias[sense]) + PAD / 2),
+              Track(output, "Metal2", output_y, min(vias[output]) - PAD / 2, outline.right)]
+    if keep_y is not None:
+        tracks.append(Track(keep, "Metal2", keep_y, min(vias[keep]) - PAD / 2, max(vias[keep]) + PAD / 2))
+    tracks += [Track(switch.gate, "Metal2", reset_y, outline.left, reset_x + PAD / 2),
+               Track(ground, "Metal2", supply_y, outline.left, tie.centre.left + PAD / 2),
+               Track(sense, "Metal2", pin_y, outline.left, pin_x + PAD / 2)]
+    for track in tracks:
+        track.draw(sheet)
+
+    # Pins
+    pins = {sense: ("Metal2", outline.left, pin_y), switch.gate: ("Metal2", outline.left, reset_y),
+            ground: ("Metal2", outline.left, supply_y), output: ("Metal2", outline.right, output_y),
+            supply: ("Metal1", ring.centre.center().x, ring.centre.bottom)}
     sheet.cover_thick_oxide()
-    for port in description.ports:
-        layer, x, y = pins[port]
-        sheet.label(layer, port, x + TRACK / 2 if math.isclose(x, outline.left) else x, y)
-    return Drawn(sheet.cell, pins, outline, ring)
+    label_pins(sheet, description, pins, outline)
+    devices = {name: part.placed for name, part in placed.items()}
+    devices[low.name] = tied.placed
+    return Drawn(sheet.cell, pins, outline, ring, devices)
 
 
 def booster_x(shift, side, x):
@@ -279,32 +294,30 @@ def draw_lta(layout, description):
         wall = ring.inner.left if sign < 0 else ring.inner.right
         sheet.wire("Metal1", strip, placed.y + placed.height / 2, wall, placed.y + placed.height / 2, CONTACT)
 
-    # Boosters on both sides, the right one mirrored
-    booster = draw_booster(layout, description.instances[0].cell)
-    pins = booster.pins
-    reset_net = left_reset.gate
+    # Boosters on both sides, the left one mirrored, each centred on the pair ring
     entry = snap(row.top / 2)
     if min(row.levels["above"][0] - entry, entry - row.levels["below"][0]) < TRACK_PITCH - 1e-6:
         raise ValueError(f"the pair row is too low at {row.top} um for the booster inputs to enter between its tracks")
+    booster = draw_booster(layout, description.instances[0].cell, entry - ring.centre.center().y)
+    pins = booster.pins
     lift = snap(entry - pins["IN"][2])
-    gap = NWELL_OVER_TAP
-    placements = {}
+    placements = []
     for instance, side in zip(description.instances, ("left", "right")):
         if side == "left":
-            shift = snap(ring.outer.left - gap + booster.outline.left)
+            shift = snap(ring.outer.left - NWELL_OVER_TAP + booster.outline.left)
             sheet.place(booster.cell, shift, lift, mirror=True)
         else:
-            shift = snap(ring.outer.right + gap - booster.outline.left)
+            shift = snap(ring.outer.right + NWELL_OVER_TAP - booster.outline.left)
             sheet.place(booster.cell, shift, lift)
         where = {port: (booster_x(shift, side, x), lift + y) for port, (_, x, y) in pins.items()}
-        placements[instance.name] = (instance, side, where, shift)
+        placements.append((instance, side, where, shift))
 
     # Booster pins to the pair
     # RST crosses in Metal3 over the free level between the gate tracks. In Metal2 beside both gate tracks it put
     # about 5 fF on each input, and its falling edge pulled the inputs to -0.5 V.
-    reset = Track(reset_net, "Metal3", reset_y, 0, 0)
+    reset_net = left_reset.gate
     ends = []
-    for instance, side, where, shift in placements.values():
+    for instance, side, where, shift in placements:
         nets = instance.nets
         sign = -1 if side == "left" else 1
         input_x, input_y = where["IN"]
@@ -315,53 +328,42 @@ def draw_lta(layout, description):
         reset_x = snap(reset_x + sign * TRACK / 2)
         sheet.wire("Metal2", reset_x, reset_pin, reset_x, reset_y, TRACK)
         sheet.via2(reset_x, reset_y)
+        ends.append(reset_x)
+
+        # Booster ground to the pair ring's wall, down to its corner where the booster stands higher
         ground_x, ground_y = where["VSS"]
         wall = ring.centre.left if sign < 0 else ring.centre.right
+        level = min(ground_y, ring.centre.top)
         sheet.wire("Metal2", ground_x, ground_y, wall, ground_y, TRACK)
-        sheet.via1(wall, ground_y, lower=False)
-        ends.append(reset_x)
-    reset.left, reset.right = min(ends) - PAD / 2, max(ends) + PAD / 2
-    reset.draw(sheet)
+        sheet.wire("Metal2", wall, ground_y, wall, level, TRACK)
+        sheet.via1(wall, level, lower=False)
+    sheet.wire("Metal3", min(ends), reset_y, max(ends), reset_y, TRACK)
 
-    # Bias, reference and supply across the pair in Metal3
+    # Supply across the pair in Metal3
     # The pair's tracks are symmetric about the middle of the row, with INA on one side where INB is on the other.
-    # Every crossing keeps to that symmetry, or the extraction loads one input more: BIAS runs over the middle of the
-    # row, VREF over the OUT track, which mirrors RST's free level, and VDD over both walls of the pair ring. Lines
-    # below the ring alone put 0.15 fF more on INA and moved offset_nominal by -0.87 %. The line over the middle of
-    # the row takes most of RST's coupling, and BIAS, held by a diode, recovers from it sooner than VREF.
+    # Every crossing keeps to that symmetry, or the extraction loads one input more. VDD runs over the OUT track,
+    # which mirrors RST's free level, and over the middle of the row, and both booster walls take it on a via stack
+    # at a free level nearby. The line over the middle shields the upper tracks from RST. Without it the extracted
+    # cell had 0.029 fF more from RST on INA than on INB, and 0.024 fF more from VDD on INB.
     over_out = rise.y
     if not math.isclose(reset_y + over_out, 2 * entry, abs_tol=1e-6):
         raise ValueError(f"RST at {reset_y} um and OUT at {over_out} um are not symmetric about the row's middle")
-    supply_top = snap(lift + booster.ring.centre.top)
-    supply_bottom = snap(2 * entry - supply_top)
-    crossings = {"BIAS": entry, "VREF": over_out, "VDD": supply_top}
+    crossings = (over_out, entry)
     wall = booster.ring.centre.left
-    tie = free_level(booster, supply_bottom - lift, wall)
-    ends = {port: [] for port in ("VREF", "BIAS", "VDD", "wall")}
-    for instance, side, where, shift in placements.values():
-        for port in ("VREF", "BIAS"):
-            x, y = where[port]
-            sheet.via2(x, y)
-            sheet.wire("Metal3", x, y, x, crossings[port], TRACK)
-            ends[port].append(x)
-        x = booster_x(shift, side, booster.ring.centre.center().x)
-        sheet.wire("Metal2", x - STACK_PAD / 2, supply_top, x + STACK_PAD / 2, supply_top, TRACK)
-        sheet.via1(x, supply_top)
-        sheet.via2(x, supply_top)
-        ends["VDD"].append(x)
+    level = snap(lift + free_level(booster, over_out - lift, wall))
+    ends = []
+    for instance, side, where, shift in placements:
         x, inward = booster_x(shift, side, wall), booster_x(shift, side, wall + STACK_PAD)
-        sheet.wire("Metal2", inward, lift + tie, x, lift + tie, TRACK)
-        sheet.via1(x, lift + tie, lower=False)
-        sheet.via2(x, lift + tie)
-        sheet.wire("Metal3", x, lift + tie, x, supply_bottom, TRACK)
-        ends["wall"].append(x)
-    for port, y in crossings.items():
-        left, right = sorted(ends[port])
-        sheet.wire("Metal3", left, y, right, y, TRACK)
-    left, right = sorted(ends["wall"])
-    sheet.wire("Metal3", left, supply_bottom, right, supply_bottom, TRACK)
+        sheet.wire("Metal2", inward, level, x, level, TRACK)
+        sheet.via1(x, level, lower=False)
+        sheet.via2(x, level)
+        sheet.wire("Metal3", x, min(level, *crossings), x, max(level, *crossings), TRACK)
+        ends.append(x)
+    for y in crossings:
+        sheet.wire("Metal3", min(ends), y, max(ends), y, TRACK)
 
     # Ports
+    # SA and SB leave at the two outer edges, as far from the other input as the cell allows.
     booster_nets = description.instances[0].nets
     middle = snap((row.left + row.right) / 2)
     labels = {
@@ -369,11 +371,12 @@ def draw_lta(layout, description):
         second.drain: ("Metal2", joins[second.drain], row.track(second.drain, "above").y),
         first.source: ("Metal2", middle, rise.y),
         reset_net: ("Metal3", middle, reset_y),
-        booster_nets["VREF"]: ("Metal3", middle, crossings["VREF"]),
-        booster_nets["BIAS"]: ("Metal3", middle, crossings["BIAS"]),
-        booster_nets["VDD"]: ("Metal3", middle, supply_top),
+        booster_nets["VDD"]: ("Metal3", middle, over_out),
         ground: ("Metal1", middle, ring.centre.bottom),
     }
+    for instance, side, where, shift in placements:
+        x, y = where["S"]
+        labels[instance.nets["S"]] = ("Metal2", x + (TRACK / 2 if side == "left" else -TRACK / 2), y)
     sheet.cover_thick_oxide()
     for port in description.ports:
         layer, x, y = labels[port]

@@ -15,10 +15,9 @@ RING_LAYERS = ("Activ", "Metal1", "Cont", "pSD")
 SMALL_SIZES = {
     "pair": {"w": 1.2, "l": 0.5, "fingers": 4},
     "reset": {"w": 0.6, "l": 0.45},
-    "booster_input": {"w": 2.0, "l": 0.5},
-    "booster_feed": {"w": 1.0, "l": 0.5},
-    "booster_switch": {"w": 1.0, "l": 0.45},
-    "booster_tail": {"w": 2.0, "l": 1.0},
+    "keeper_inverter": {"nmos": {"w": 0.6, "l": 0.45}, "pmos": {"w": 1.2, "l": 0.45}},
+    "keeper_switch": {"w": 1.0, "l": 0.45},
+    "keeper_pullup": {"w": 1.0, "l": 0.45},
 }
 
 # Small row: 0.3 um fingers of 0.5 um length on a 0.8 um gate pitch
@@ -47,9 +46,10 @@ def um(box, dbu=0.001):
 # Edited copies of the drawn lta cell
 
 def lta_ring(cell):
-    """(outer, inner) of the closed ptap ring of the lta cell, in database units."""
+    """(outer, inner) of the closed ptap ring around the lta cell's pair row, in database units. Each booster
+    has a smaller one around its NMOS."""
     taps = (region(cell, "Activ") & region(cell, "pSD")).merged()
-    ring = next(polygon for polygon in taps.each() if polygon.holes() == 1)
+    ring = max((polygon for polygon in taps.each() if polygon.holes() == 1), key=lambda polygon: polygon.bbox().area())
     return ring.bbox(), db.Polygon(list(ring.each_point_hole(0))).bbox()
 
 
