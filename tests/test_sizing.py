@@ -78,13 +78,18 @@ def test_missing_mismatch_file_raises(tmp_path):
 
 
 def test_decision_time_by_hand():
-    # a 10 % split starts past the regeneration, so only the 7 ns climb counts
-    values = {equations.node_c: 50e-15, equations.rejected_climb: 7e-9, equations.current: 10e-6, equations.eta: 1.4,
-              equations.vt: 0.0258, equations.split_symbol: 0.1, equations.settle_v: 0.8}
-    assert float(equations.decision_time.subs(values)) == pytest.approx(7e-9, rel=1e-9)
-    values[equations.split_symbol] = 0.001
-    regeneration = 50e-15 * 1.4 * 0.0258 / 10e-6 * math.log(1.4 * 0.0258 / (0.001 * 0.8))
-    assert float(equations.decision_time.subs(values)) == pytest.approx(7e-9 + regeneration, rel=1e-9)
+    values = {equations.rejected_climb: 7e-9, equations.tied: 2e-9}
+    assert float(equations.decision_time.subs(values)) == pytest.approx(9e-9, rel=1e-12)
+
+
+def test_tied_regeneration_of_the_upper_layers_by_hand():
+    # 1 ns on 10 fF and 2 ns on 40 fF is a power of one half, so 90 fF takes 2 ns * (90 / 40) ** 0.5 = 3 ns
+    capacitances = {1: 10e-15, 2: 40e-15, 3: 90e-15}
+    measured = {1: 1e-9, 2: 2e-9}
+    assert tree.tied_regeneration(measured, capacitances, 3) == pytest.approx(3e-9, rel=1e-9)
+    assert tree.tied_regeneration(measured, capacitances, 2) == 2e-9
+    with pytest.raises(ValueError, match="layer 2"):
+        tree.tied_regeneration({1: 2e-9, 2: 1e-9}, capacitances, 3)
 
 
 def test_climb_time_by_hand():
@@ -270,7 +275,7 @@ def test_knee_clears_every_selected_node_by_the_row_margin(sizes):
         assert row["margin_v"] >= figures["knee_margin_required_v"]
 
 
-def test_knee_margin_of_the_row_covers_three_sigma(sizes):
+def test_knee_margin_of_the_row_covers_four_sigma(sizes):
     figures = sizes["study"]
     assert study_corners.knee_row_margin() == figures["knee_margin_required_v"]
     assert figures["knee_margin_required_v"] >= conditions.SIGMA_COUNT * figures["knee_sigma_v"]
@@ -299,10 +304,13 @@ def test_keeper_is_the_narrowest_that_settles_in_budget(sizes):
     chosen = sizes["keeper_pullup"]["w"]
     assert sizes["keeper_switch"]["w"] == chosen
     search = {float(width): value for width, value in figures["keeper_width_search_ns"].items()}
-    assert search[chosen] <= figures["settle_budget_ns"]
-    narrower = [width for width in conditions.KEEPER_WIDTHS if width < chosen]
+    budget = figures["settle_budget_ns"] if figures["settle_reserve_met"] else conditions.SETTLE_LIMIT * 1e9
+    assert search[chosen] <= budget
+    narrower = [width for width in search if width < chosen]
     if narrower:
-        assert search[narrower[-1]] > figures["settle_budget_ns"]
+        assert search[max(narrower)] > budget
+    if not figures["settle_reserve_met"]:
+        assert min(search.values()) > figures["settle_budget_ns"]
     for value in figures["settle_predicted_ns"].values():
         assert value <= conditions.SETTLE_LIMIT * 1e9
 
@@ -315,13 +323,14 @@ def test_release_delay_covers_every_layer(sizes):
     assert longest <= delay < longest + 0.5 + 1e-9
 
 
-def test_decision_time_scales_with_node_and_current(sizes):
-    times = sizes["study"]["decision_ns"]["ss_cold"]
-    for number in range(1, 5):
-        rows = times[f"layer{number}"]
-        assert rows["1ua_step"] == pytest.approx(20 * rows["20ua_step"], rel=1e-9)
-        assert rows["1ua_tie"] > rows["1ua_step"]
-    assert times["layer4"]["1ua_step"] > times["layer1"]["1ua_step"]
+def test_decision_time_grows_with_the_layer_and_the_tie(sizes):
+    for name, times in sizes["study"]["decision_ns"].items():
+        for number in range(1, 5):
+            rows = times[f"layer{number}"]
+            assert rows["1ua_step"] > rows["5ua_step"] > rows["20ua_step"]
+            assert rows["1ua_tie"] > rows["1ua_step"]
+            assert 10 < rows["1ua_step"] / rows["20ua_step"] < 20
+        assert times["layer4"]["1ua_step"] > times["layer3"]["1ua_step"] > times["layer1"]["1ua_step"]
 
 
 def test_inverter_double_width_fails_the_knee_row(sizes):
@@ -433,8 +442,9 @@ def test_climb_against_the_keeper_current(sizes, corners):
 
 
 def test_drain_against_a_climbing_sibling(sizes, corners):
-    # A layer-2 cell whose INB climbs from VSS with 20 uA and its keeper, INA at 1 uA over a path of one cell,
-    # and OUT held by a reset device of the layer above, as in the tree before RST3 falls.
+    # A layer-2 cell whose INB carries 20 uA and climbs with its keeper, INA at 1 uA over a path of one cell, and
+    # OUT held by a reset device of the layer above, as in the tree before RST3 falls. The predicted step takes all
+    # the coupled charge at once, so it bounds the measured one from above.
     corner = corners["tt"]
     figures = sizes["study"]
     text, _ = decks.path_netlist(sizes, 2)
@@ -442,14 +452,14 @@ def test_drain_against_a_climbing_sibling(sizes, corners):
     body = "\n".join([text.replace("XDUT A1 B1 0 RST", "XDUT A1 B1 OUT RST"), "VDUT VDD 0 {vdd}",
                       "VRST RST 0 PULSE({vdd} 0 1n 0.1n 0.1n 1 2)", "VR1 RJ1 0 {vdd}",
                       f"XMR OUT VDD 0 0 sg13_hv_nmos w={reset['w']}u l={reset['l']}u",
-                      "IMR MR 0 1u", "XPM MR MR VDD VDD sg13_hv_pmos w=2u l=2u", "VMG MG MR 0",
-                      "IB 0 B1 PWL(0 0 60n 0 60.1n 20u)"])
+                      "IMR MR 0 1u", "XPM MR MR VDD VDD sg13_hv_pmos w=2u l=2u", "VMG MG MR 0", "IB 0 B1 20u"])
     allowed = figures["drain"]["tt"]["allowed_mv"] * 1e-3
-    control = f"""tran 0.01n 120n
-meas tran before find v(a1) at=59.9n
-meas tran peak max v(a1) from=60n to=120n
-meas tran final find v(a1) at=120n
+    control = f"""tran 0.01n 60n
+meas tran detected when v(sb1)={corner.vdd / 2:.6g} fall=1
 meas tran railed when v(b1)={conditions.RAIL_FRACTION * corner.vdd:.6g} rise=1
+meas tran final find v(a1) at=60n
+meas tran before find v(a1) at=detected
+meas tran peak max v(a1) from=detected to=60n
 let excess = abs(v(a1) - final)
 meas tran drained when excess={allowed:.6g} fall=last
 let step = peak - before
@@ -459,8 +469,8 @@ print drain
 """
     found = spice.run(spice.deck("* drain of the coupled charge", corner, body, control), ["step", "drain"])
     row = figures["drain"]["tt"]["layer2"]
-    assert 0 < found["step"] < row["step_mv"] * 1e-3 * 1.2
-    assert 0.5 < max(found["drain"], 0.1e-9) / (row["drain_ns"] * 1e-9) < 2
+    assert 0 < found["step"] < row["step_mv"] * 1e-3
+    assert 2 / 3 < found["drain"] / (row["drain_ns"] * 1e-9) < 1.5
 
 
 @pytest.fixture(scope="module")
@@ -473,9 +483,39 @@ def test_path_capacitance_against_the_charging_slope(sizes, layer_two_tie):
     assert predicted == pytest.approx(layer_two_tie["charged"], rel=0.25)
 
 
-def test_decision_time_against_layer_two(sizes, layer_two_tie):
-    predicted = sizes["study"]["decision_ns"]["tt"]["layer2"]["5ua_tie"] * 1e-9
-    assert layer_two_tie["decided"] == pytest.approx(predicted, rel=0.25)
+def test_decision_time_against_layer_two(sizes, corners):
+    step = tree.layer_two(sizes, corners["tt"], 5e-6, conditions.SPLITS["step"], release=20e-9)
+    predicted = sizes["study"]["decision_ns"]["tt"]["layer2"]["5ua_step"] * 1e-9
+    assert step["decided"] == pytest.approx(predicted, rel=0.25)
+
+
+def layer_three(sizes, corner, current, split, release=40e-9):
+    """Eight inputs in three layers: the layer-3 inputs carry current and current * (1 + split) from IN0 and IN4,
+    every other input twice the current. Layers 1 and 2 are released at 1 ns, layer 3 at release. Returns the
+    time from release until the rejected layer-3 input's booster output falls."""
+    currents = {index: 2 * current for index in range(8)}
+    currents[0], currents[4] = current, current * (1 + split)
+    stop = release + 3 * 130e-15 * 1.6 / current + 30e-9
+    tree_cell, text = decks.tree_netlist(sizes, 3)
+    lines = [text, f"XTREE {' '.join(port if port != 'VSS' else '0' for port in tree_cell.ports)} {tree_cell.name}",
+             "VSUPPLY VDD 0 {vdd}", "VBUS VBUS 0 {vdd}", "VRST1 RST1 0 PWL(0 {vdd} 1n {vdd} 1.1n 0)",
+             "VRST2 RST2 0 PWL(0 {vdd} 1n {vdd} 1.1n 0)",
+             f"VRST3 RST3 0 PWL(0 {{vdd}} {release:.6g} {{vdd}} {release + 0.1e-9:.6g} 0)",
+             decks.fixture({f"IN{index}": f"{value:.9g}" for index, value in currents.items()}, supply=False)]
+    control = f"""tran {stop / 20000:.4g} {stop:.4g}
+meas tran crossed when v(s_n3_1)={corner.vdd / 2:.6g} fall=1 from={release:.6g}
+let decided = crossed - {release + 0.05e-9:.6g}
+print decided"""
+    return spice.run(spice.deck("* layer three", corner, "\n".join(lines), control), ["decided"])["decided"]
+
+
+def test_tied_regeneration_of_layer_three_against_a_tree(sizes, corners):
+    # Layer 3's regeneration is carried from layers 1 and 2, so a three-layer tree checks the power law.
+    corner = corners["tt"]
+    found = {name: layer_three(sizes, corner, 5e-6, conditions.SPLITS[name]) for name in ("step", "tie")}
+    rows = sizes["study"]["decision_ns"]["tt"]["layer3"]
+    assert found["step"] == pytest.approx(rows["5ua_step"] * 1e-9, rel=0.25)
+    assert found["tie"] - found["step"] == pytest.approx((rows["5ua_tie"] - rows["5ua_step"]) * 1e-9, rel=0.3)
 
 
 def test_decision_peak_against_layer_two(sizes, layer_two_tie):

@@ -30,13 +30,15 @@ MIRROR = {"w": 2.0, "l": 2.0}
 
 # tree layers and stagger
 TREE_CURRENTS = (1e-6, 2e-6, 5e-6, 10e-6, 18e-6, 20e-6)
+TIE_CURRENTS = (1e-6, 5e-6, 10e-6, 20e-6)
 SPLITS = {"step": 0.1, "tie": 0.001}
 SETTLE_CURRENT = 10e-6
 SETTLE_LIMIT = 100e-9
 IDLE_LIMIT = 1e-6
 
 # Keeper. The inverter's NMOS is fixed and its PMOS is the narrowest on the grid whose knee clears every selected
-# node by SIGMA_COUNT sigma of the threshold's mismatch. Switch and pull-up share one width, the narrowest whose
+# node by the knee row's margin, which must cover SIGMA_COUNT sigma of the knee. Four sigma, because any of the
+# tree's 30 keepers may sit on a selected path. Switch and pull-up share one width, the narrowest whose
 # predicted settle time at 10 uA leaves SETTLE_RESERVE of the settle row for the stagger logic and the wiring.
 INVERTER_NMOS = {"w": 0.6, "l": 0.45}
 INVERTER_PMOS_LENGTH = 0.45
@@ -47,7 +49,7 @@ KEEPER_WIDTHS = (0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0)
 PROVISIONAL_KEEPER = {"inverter_pmos": 1.0, "width": 1.0}
 SETTLE_RESERVE = 0.2
 KNEE_STEP = 0.001
-SIGMA_COUNT = 3
+SIGMA_COUNT = 4
 
 # A layer is released once the charge that its rejected inputs couple into the selected paths has drained to this
 # fraction of the decision voltage at the least current, a tenth of the 10 % step.

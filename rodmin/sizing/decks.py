@@ -7,15 +7,16 @@ from rodmin.circuit import Cell, Device, Instance, netlist
 from rodmin.sizing.conditions import CAPACITANCES, KEEPER_VARIANTS, MIRROR, TERMINALS
 
 
-def fixture(currents, prefix="", supply="VBUS"):
-    """PMOS mirror inputs, as in the benches, one for each node: {node: current}."""
+def fixture(currents, supply=True):
+    """PMOS mirror inputs on VBUS, as in the benches, one for each node: {node: current}. supply adds VBUS's
+    source."""
     w, l = MIRROR["w"], MIRROR["l"]
-    lines = [f"V{supply} {supply} 0 {{vdd}}"] if not prefix else []
+    lines = ["VBUS VBUS 0 {vdd}"] if supply else []
     for node, value in currents.items():
-        reference = f"R{prefix}{node}"
+        reference = f"R{node}"
         lines += [f"I{reference} {reference} 0 {value}",
-                  f"XP{reference} {reference} {reference} {supply} {supply} sg13_hv_pmos w={w}u l={l}u",
-                  f"XPO{prefix}{node} {node} {reference} {supply} {supply} sg13_hv_pmos w={w}u l={l}u"]
+                  f"XP{reference} {reference} {reference} VBUS VBUS sg13_hv_pmos w={w}u l={l}u",
+                  f"XPO{node} {node} {reference} VBUS VBUS sg13_hv_pmos w={w}u l={l}u"]
     return "\n".join(lines)
 
 

@@ -21,11 +21,14 @@ selected_peak = vdec + (LAYERS - layer) * drop
 # decision of a tree layer, from RST[k] falling until the rejected input's booster output falls. The rejected path
 # climbs from VSS to the detection level on its input current and its keeper (T_r, integrated over the keeper's DC
 # curve), with the capacitance that it has once the selected sibling has turned the conducting pair device on. The
-# charge that the sibling's fall pulls through the same gate makes up for the common ramp below Vdec. A split too
-# small to part the two inputs by eta VT adds a regeneration time.
-node_c, threshold, split_symbol, settle_v, rejected_climb = sp.symbols("C_k V_sw delta V_dec T_r", positive=True)
-regeneration_time = node_c * eta * vt / current * sp.log(sp.Max(1, eta * vt / (split_symbol * settle_v)))
-decision_time = regeneration_time + rejected_climb
+# charge that the sibling's fall pulls through the same gate makes up for the common ramp below Vdec. A tied pair
+# adds its regeneration T_g, measured on layers 1 and 2 and carried to the larger paths of layers 3 and 4 by the
+# power of the path capacitance that joins those two.
+node_c, rejected_climb, tied = sp.symbols("C_k T_r T_g", positive=True)
+first_c, second_c, first_g, second_g = sp.symbols("C_1 C_2 T_g1 T_g2", positive=True)
+decision_time = rejected_climb + tied
+regeneration_power = sp.log(second_g / first_g) / sp.log(second_c / first_c)
+regeneration_of_layer = second_g * (node_c / second_c) ** regeneration_power
 
 # threshold of an inverter, square law on both devices
 gain_n, gain_p, vtn, vtp, supply, switch = sp.symbols("K_n K_p V_tn V_tp V_DD V_sw", positive=True)

@@ -2,6 +2,8 @@
 
 import json
 import math
+import sys
+import time
 from pathlib import Path
 
 from rodmin import spice
@@ -9,7 +11,7 @@ from rodmin.sizing import cell, keeper, kit, tree
 from rodmin.sizing.conditions import (
     BOUND_CURRENTS, DECISION_CURRENT, DROP_CURRENTS, KEEPER_VARIANTS, KEEPER_WIDTHS, LAYERS, OFFSET_TARGET,
     PAIR_FINGERS, PAIR_SHARE, PROVISIONAL_KEEPER, RESET_MARGIN, SETTLE_CURRENT, SETTLE_LIMIT, SETTLE_RESERVE,
-    SIGMA_COUNT, TREE_CURRENTS,
+    SIGMA_COUNT, TIE_CURRENTS, TREE_CURRENTS,
 )
 from rodmin.sizing.corners import corner_aliases, knee_row_margin, study_corners
 from rodmin.sizing.equations import (
@@ -130,23 +132,27 @@ def knee_table(sizes, everywhere, selected, mismatch):
     return rows
 
 
-def layers(sizes, corners, peaks, figures):
-    """Path capacitance, rejected-path capacitance and decision times of every layer at the locked corners."""
-    capacitances, rejected, decisions = {}, {}, {}
+def layers(sizes, corners, figures, currents=TREE_CURRENTS, tied=TIE_CURRENTS):
+    """Path capacitance, rejected-path capacitance, tied regeneration and decision times of every layer at the
+    locked corners, with a step for each of currents and with a tie for each of tied."""
+    capacitances, rejected, decisions, regenerations = {}, {}, {}, {}
     for name, corner in corners.items():
         knee_row = figures["knee"][name]
-        peak = peaks[name][DECISION_CURRENT]
-        capacitances[name] = tree.layer_capacitances(sizes, corner, peak)
+        capacitances[name] = tree.layer_capacitances(sizes, corner, figures["decision_voltage_v"][name])
         rejected[name] = tree.rejected_capacitances(sizes, corner, knee_row["detection_v"],
                                                     figures["drop_v"][name][f"{round(DROP_CURRENTS[0] * 1e6)}ua"])
         curve = keeper.keeper_curve(sizes, corner)
+        regenerations[name] = tree.measured_regeneration(sizes, corner, tied)
         decisions[name] = tree.decision_table(capacitances[name], rejected[name], curve, knee_row["detection_v"],
-                                              figures["regeneration"][name]["eta"], corner.temp, peaks[name],
-                                              TREE_CURRENTS)
+                                              currents, regenerations[name])
     figures["path_capacitance_ff"] = {name: {f"layer{k}": 1e15 * value for k, value in rows.items()}
                                       for name, rows in capacitances.items()}
     figures["rejected_capacitance_ff"] = {name: {f"layer{k}": 1e15 * value for k, value in rows.items()}
                                           for name, rows in rejected.items()}
+    figures["tied_regeneration_ns"] = {name: {keeper.current_name(value): {f"layer{k}": 1e9 * time
+                                                                           for k, time in row.items()}
+                                              for value, row in rows.items()}
+                                       for name, rows in regenerations.items()}
     figures["decision_ns"] = decisions
     return capacitances, decisions
 
@@ -193,34 +199,46 @@ def timing(climbed, drained, decisions):
 
 def size_pullup(sizes, corners, capacitances, conductance, peaks, decisions, figures):
     """The narrowest switch and pull-up whose predicted settle time leaves SETTLE_RESERVE of the settle row at
-    every corner, by bisection over KEEPER_WIDTHS, since the climbs shorten as the keeper widens."""
-    budget = (1 - SETTLE_RESERVE) * SETTLE_LIMIT
+    every corner, by bisection over KEEPER_WIDTHS, since the climbs shorten as the keeper widens. Where no width
+    leaves the reserve, the narrowest that meets the row itself, and the study says so."""
     drained = drains(sizes, corners, capacitances, conductance, peaks, figures)
     tried = {}
 
-    def settles(width):
-        trial = dict(sizes, **keeper.keeper_sizes(sizes["keeper_inverter"]["pmos"]["w"], width))
-        _, _, settle = timing(climbs(trial, corners), drained, decisions)
-        tried[width] = 1e9 * max(settle.values())
-        return tried[width] <= 1e9 * budget
+    def settle(width):
+        if width not in tried:
+            trial = dict(sizes, **keeper.keeper_sizes(sizes["keeper_inverter"]["pmos"]["w"], width))
+            _, _, found = timing(climbs(trial, corners), drained, decisions)
+            tried[width] = max(found.values())
+        return tried[width]
 
-    if not settles(KEEPER_WIDTHS[-1]):
-        raise ValueError(f"no keeper up to {KEEPER_WIDTHS[-1]} um settles within {1e9 * budget:g} ns")
-    first, last = 0, len(KEEPER_WIDTHS) - 1
-    while first < last:
-        middle = (first + last) // 2
-        if settles(KEEPER_WIDTHS[middle]):
-            last = middle
-        else:
-            first = middle + 1
-    sizes.update(keeper.keeper_sizes(sizes["keeper_inverter"]["pmos"]["w"], KEEPER_WIDTHS[first]))
-    figures["keeper_width_search_ns"] = {f"{width:g}": value for width, value in sorted(tried.items())}
-    figures["settle_budget_ns"] = 1e9 * budget
+    def narrowest(budget):
+        if settle(KEEPER_WIDTHS[-1]) > budget:
+            return None
+        first, last = 0, len(KEEPER_WIDTHS) - 1
+        while first < last:
+            middle = (first + last) // 2
+            if settle(KEEPER_WIDTHS[middle]) <= budget:
+                last = middle
+            else:
+                first = middle + 1
+        return KEEPER_WIDTHS[first]
+
+    reserved = (1 - SETTLE_RESERVE) * SETTLE_LIMIT
+    width = narrowest(reserved)
+    figures["settle_reserve_met"] = width is not None
+    if width is None:
+        width = narrowest(SETTLE_LIMIT)
+    if width is None:
+        raise ValueError(f"no keeper up to {KEEPER_WIDTHS[-1]} um settles within {1e9 * SETTLE_LIMIT:g} ns, "
+                         f"{1e9 * settle(KEEPER_WIDTHS[-1]):.1f} ns predicted")
+    sizes.update(keeper.keeper_sizes(sizes["keeper_inverter"]["pmos"]["w"], width))
+    figures["keeper_width_search_ns"] = {f"{key:g}": 1e9 * value for key, value in sorted(tried.items())}
+    figures["settle_budget_ns"] = 1e9 * reserved
 
 
 def stagger(sizes, corners, peaks, conductance, figures):
     """Layers, drains, climbs and the release delay again with the chosen keeper, and the settle prediction."""
-    capacitances, decisions = layers(sizes, corners, peaks, figures)
+    capacitances, decisions = layers(sizes, corners, figures)
     drained = drains(sizes, corners, capacitances, conductance, peaks, figures)
     climbed = climbs(sizes, corners)
     delays, delay, settle = timing(climbed, drained, decisions)
@@ -249,13 +267,20 @@ def faults(sizes, corners, everywhere, selected, figures):
     voltages = [0.0, 0.5 * decision_tt, decision_tt]
     clean = cell.effective_capacitance(cell.node_capacitances(sizes, tt, voltages))
     faulty = cell.effective_capacitance(cell.node_capacitances(sizes, tt, voltages, "pair_double_width"))
+    figures["node_capacitance_operating_point_ff"] = {side: value * 1e15 for side, value in clean.items()}
+    figures["pair_double_width_operating_point_change_ff"] = {side: (faulty[side] - clean[side]) * 1e15
+                                                             for side in ("INA", "INB")}
+
+    # The prediction takes the node capacitances from the charging slopes, which share the doubled gate between
+    # the two inputs as the cell does. The operating point puts all of it on INB and overpredicted by 1.4 to 2.2.
+    slopes = {"clean": cell.charging_slopes(sizes, tt), "fault": cell.charging_slopes(sizes, tt, "pair_double_width")}
+    clean, faulty = slopes["clean"], slopes["fault"]
     mirror = cell.fixture_capacitance(tt, 0.5 * decision_tt)
+    figures["pair_double_width_slopes_ff"] = {name: {side: value * 1e15 for side, value in rows.items()}
+                                             for name, rows in slopes.items()}
     figures["node_capacitance_ff"] = {side: value * 1e15 for side, value in clean.items()}
     figures["pair_double_width_change_ff"] = {side: (faulty[side] - clean[side]) * 1e15 for side in ("INA", "INB")}
     figures["fixture_capacitance_ff"] = mirror * 1e15
-    slopes = {"clean": cell.charging_slopes(sizes, tt), "fault": cell.charging_slopes(sizes, tt, "pair_double_width")}
-    figures["pair_double_width_slopes_ff"] = {name: {side: value * 1e15 for side, value in rows.items()}
-                                             for name, rows in slopes.items()}
     loaded = {side: clean[side] + mirror for side in ("INA", "INB")}
     figures["pair_double_width_two_node_pct"] = cell.two_node_trip(
         loaded["INA"] + faulty["INA"] - clean["INA"], loaded["INB"] + faulty["INB"] - clean["INB"], 2.0,
@@ -285,6 +310,12 @@ def reset(sizes, corners, figures):
     sizes["reset_high_ns"] = int(math.ceil(RESET_MARGIN * figures["reset_ns"] / 5) * 5)
 
 
+def step(label, started):
+    """Print the time of a finished step of the study on stderr."""
+    now = time.monotonic()
+    print(f"sizing: {label} done at {now - started:.0f} s", file=sys.stderr, flush=True)
+
+
 def study(pdk_mismatch=None):
     corners = spice.corners()
     mismatch = kit.kit_mismatch(pdk_mismatch)
@@ -292,17 +323,25 @@ def study(pdk_mismatch=None):
     figures = {"regeneration_paper": regeneration_condition(), "corner_aliases": corner_aliases(corners)}
     sizes = first_sizes()
 
+    started = time.monotonic()
     decisions = size_pair(sizes, corners, mismatch, figures)
     regeneration(sizes, corners, decisions, figures)
     conductance = conductances(sizes, corners, figures)
+    step("pair", started)
     peaks, selected = selected_nodes(sizes, corners, everywhere, figures)
+    step("selected nodes", started)
+
+    # The knee depends a little on the pull-up, so the inverter is sized again once the pull-up is chosen.
     size_inverter(sizes, everywhere, selected, mismatch, figures)
-    capacitances, layer_decisions = layers(sizes, corners, peaks, figures)
+    capacitances, layer_decisions = layers(sizes, corners, figures, (SETTLE_CURRENT,), (SETTLE_CURRENT,))
     size_pullup(sizes, corners, capacitances, conductance, peaks, layer_decisions, figures)
-    figures["knee"] = knee_table(sizes, everywhere, selected, mismatch)
+    size_inverter(sizes, everywhere, selected, mismatch, figures)
+    step("keeper", started)
     stagger(sizes, corners, peaks, conductance, figures)
+    step("stagger", started)
     faults(sizes, corners, everywhere, selected, figures)
     reset(sizes, corners, figures)
+    step("faults and reset", started)
 
     sizes["study"] = figures
     return sizes

@@ -8,12 +8,12 @@ import numpy as np
 from rodmin import spice
 from rodmin.sizing.conditions import LAYERS, MIRROR, RAIL_FRACTION, RESIDUAL_FRACTION, SETTLE_CURRENT, SPLITS
 from rodmin.sizing.decks import (
-    capacitance_control, capacitance_matrix, cell_under_test, flat_devices, lta_netlist, path_netlist, tree_netlist,
-    tree_node,
+    capacitance_control, capacitance_matrix, cell_under_test, flat_devices, lta_netlist, pair_fixture, path_netlist,
+    tree_netlist, tree_node,
 )
 from rodmin.sizing.equations import (
-    coupled_step, coupling, current, decision_time, drain_time, elmore, elmore_delay, eta, node_c, path_c, rejected_climb,
-    residual, settle_v, split_symbol, swing, thermal_voltage, vt,
+    coupled_step, coupling, decision_time, drain_time, elmore, elmore_delay, first_c, first_g, node_c, path_c,
+    regeneration_of_layer, rejected_climb, residual, second_c, second_g, swing, tied,
 )
 
 
@@ -71,23 +71,62 @@ def climb_time(curve, low, high, capacitance, value):
     return float(capacitance * np.sum((inverse[1:] + inverse[:-1]) / 2 * np.diff(grid)))
 
 
-def layer_decision(capacitance, rejected, curve, peak, detection, value, split, slope, temperature):
-    """Time in s from a layer's release until its rejected input's booster output falls."""
+def layer_decision(rejected, curve, detection, value, regeneration=0.0):
+    """Time in s from a layer's release until its rejected input's booster output falls, with the regeneration of a
+    tied pair if given."""
     climb = climb_time(curve, 0.0, detection, rejected, value)
-    return float(decision_time.subs({node_c: capacitance, current: value, eta: slope, vt: thermal_voltage(temperature),
-                                     split_symbol: split, settle_v: peak, rejected_climb: climb}))
+    return float(decision_time.subs({rejected_climb: climb, tied: regeneration}))
 
 
-def decision_table(capacitances, rejected, curve, detection, slope, temperature, peaks, currents):
-    """Decision time in ns of every layer, current and split, {layerK: {<I>ua_<split>: ns}}."""
+def tied_regeneration(measured, capacitances, layer):
+    """Regeneration of a tied pair in layer k, from those measured on layers 1 and 2 ({1: s, 2: s})."""
+    if layer in measured:
+        return measured[layer]
+    if not 0 < measured[1] < measured[2]:
+        raise ValueError(f"the tied regeneration of layer 2, {measured[2]:.3g} s, is not above that of layer 1")
+    return float(regeneration_of_layer.subs({node_c: capacitances[layer], first_c: capacitances[1],
+                                             second_c: capacitances[2], first_g: measured[1],
+                                             second_g: measured[2]}))
+
+
+def decision_table(capacitances, rejected, curve, detection, currents, regenerations):
+    """Decision time in ns of every layer, for each of currents with a 10 % step, and for each current of
+    regenerations ({A: {1: s, 2: s}}) with a 0.1 % tie, {layerK: {<I>ua_<split>: ns}}."""
     table = {}
-    for layer, capacitance in capacitances.items():
+    for layer in capacitances:
         rows = table[f"layer{layer}"] = {}
         for value in currents:
-            for name, split in SPLITS.items():
-                rows[f"{value * 1e6:g}ua_{name}"] = 1e9 * layer_decision(
-                    capacitance, rejected[layer], curve, peaks[value], detection, value, split, slope, temperature)
+            step = layer_decision(rejected[layer], curve, detection, value)
+            rows[f"{value * 1e6:g}ua_step"] = 1e9 * step
+            if value in regenerations:
+                rows[f"{value * 1e6:g}ua_tie"] = 1e9 * (step + tied_regeneration(regenerations[value], capacitances,
+                                                                                 layer))
     return table
+
+
+def lone_decision(sizes, corner, current, split):
+    """Time from RST falling until the larger input's booster output falls, in a lone cell fed by the mirrors."""
+    stop = 1e-9 + 40e-15 * 1.6 / current + 40e-9
+    body = "\n".join([cell_under_test(sizes), "VRST RST 0 PULSE({vdd} 0 1n 0.1n 0.1n 1 2)",
+                      pair_fixture(current, current * (1 + split))])
+    control = f"""tran {stop / 4000:.4g} {stop:.4g}
+meas tran crossed when v(sb)={corner.vdd / 2:.6g} fall=1
+let decided = crossed - 1.05e-9
+print decided"""
+    return spice.run(spice.deck("* decision of a lone cell", corner, body, control), ["decided"])["decided"]
+
+
+def measured_regeneration(sizes, corner, currents):
+    """Regeneration of a tied pair on layers 1 and 2 at each current, as the decision with a 0.1 % split less the
+    one with a 10 % step, {A: {1: s, 2: s}}."""
+    found = {}
+    for value in currents:
+        first = {name: lone_decision(sizes, corner, value, SPLITS[name]) for name in ("step", "tie")}
+        release = 60e-9 if value < 2e-6 else 20e-9
+        second = {name: layer_two(sizes, corner, value, SPLITS[name], release=release, only_decision=True)["decided"]
+                  for name in ("step", "tie")}
+        found[value] = {1: first["tie"] - first["step"], 2: second["tie"] - second["step"]}
+    return found
 
 
 def coupling_capacitance(sizes, corner, knee, selected):
@@ -189,12 +228,13 @@ def ceiling(value, step):
     return math.ceil(value / step - 1e-9) * step
 
 
-def layer_two(sizes, corner, current, split, fault=None, release=40e-9, stop=None):
+def layer_two(sizes, corner, current, split, fault=None, release=40e-9, stop=None, only_decision=False):
     """Three cells as layers 1 and 2 of a tree, fed by mirrors: the layer-2 inputs carry current and
     current * (1 + split), each beside a sibling at twice the current. RST1 falls at 1 ns and RST2 at release.
     Returns the decision time of layer 2 to its rejected booster output falling through VDD/2, the selected
     layer-2 node's peak, its charging-slope capacitance and the rejected node at the end."""
-    stop = stop or release + max(60e-9, 4 * 200e-15 * 1.5 / current)
+    # Layer 2 decides within about three times 60 fF charged to 1.6 V, tie or not.
+    stop = stop or release + 3 * 60e-15 * 1.6 / current + 20e-9
     _, text = tree_netlist(sizes, 2, fault)
     w, l = MIRROR["w"], MIRROR["l"]
     leaves = {0: current, 1: 2 * current, 2: current * (1 + split), 3: 2 * current}
@@ -205,21 +245,18 @@ def layer_two(sizes, corner, current, split, fault=None, release=40e-9, stop=Non
         lines += [f"IR{index} R{index} 0 {value:.6g}", f"XPR{index} R{index} R{index} VBUS VBUS sg13_hv_pmos w={w}u l={l}u",
                   f"XPO{index} IN{index} R{index} VBUS VBUS sg13_hv_pmos w={w}u l={l}u"]
     start = release + 0.05e-9
-    control = f"""
-tran {stop / 20000:.4g} {stop:.4g}
-meas tran crossed when v(s_n2_1)={corner.vdd / 2:.6g} fall=1 from={start:.6g}
-meas tran peak max v(n2_0) from={start:.6g} to={stop:.6g}
-meas tran low when v(n2_0)=0.3 rise=1 from={start:.6g}
-meas tran high when v(n2_0)=0.5 rise=1 from={start:.6g}
-meas tran rejected find v(n2_1) at={stop:.6g}
-meas tran selected find v(n2_0) at={stop:.6g}
-let decided = crossed - {start:.6g}
-let charged = {current:.6g} * (high - low) / 0.2
-print decided
-print peak
-print charged
-print rejected
-print selected
-"""
-    names = ["decided", "peak", "charged", "rejected", "selected"]
+    control = [f"tran {stop / 4000:.4g} {stop:.4g}",
+               f"meas tran crossed when v(s_n2_1)={corner.vdd / 2:.6g} fall=1 from={start:.6g}",
+               f"let decided = crossed - {start:.6g}", "print decided"]
+    names = ["decided"]
+    if not only_decision:
+        control += [f"meas tran peak max v(n2_0) from={start:.6g} to={stop:.6g}",
+                    f"meas tran low when v(n2_0)=0.3 rise=1 from={start:.6g}",
+                    f"meas tran high when v(n2_0)=0.5 rise=1 from={start:.6g}",
+                    f"meas tran rejected find v(n2_1) at={stop:.6g}",
+                    f"meas tran selected find v(n2_0) at={stop:.6g}",
+                    f"let charged = {current:.6g} * (high - low) / 0.2",
+                    "print peak", "print charged", "print rejected", "print selected"]
+        names += ["peak", "charged", "rejected", "selected"]
+    control = "\n".join(control)
     return spice.run(spice.deck("* layers 1 and 2", corner, "\n".join(lines), control), names)
