@@ -572,9 +572,17 @@ def first_family(sizes, corner, loser):
     return tree.tree_run(sizes, corner, 2, currents, [1e-9, release], stop)
 
 
+# The study's layer-1 decision at ss_cold and 1 uA is 20 % short of a lone cell's (19.4 ns against 24.3 ns), so
+# layer 2 is released before the cell of the loser and its 1.1 uA sibling has decided and drained.
+SHORT_DECISION = pytest.mark.xfail(strict=True, reason="listed miss P19: layer 2 released early at ss_cold, 1 uA")
+
+
 @pytest.mark.parametrize("loser", [1e-6, 5e-6, 18e-6])
-@pytest.mark.parametrize("where", ["tt", "slowest"])
-def test_first_family_on_two_layers(sizes, corners, where, loser):
-    corner = corners[sizes["study"]["slowest_corner"] if where == "slowest" else where]
+@pytest.mark.parametrize("where", ["tt", "slowest", "ss_cold", "ss_hot", "ff_cold"])
+def test_first_family_on_two_layers(request, sizes, corners, where, loser):
+    name = sizes["study"]["slowest_corner"] if where == "slowest" else where
+    if name == "ss_cold" and loser == 1e-6:
+        request.applymarker(SHORT_DECISION)
+    corner = corners[name]
     run = first_family(sizes, corner, loser)
     assert tree.picked(run, corner, 2) == [0]
