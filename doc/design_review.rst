@@ -1,9 +1,9 @@
 Design review table
 ===================
 
-This is the project's review table. It has one row for each hazard of the design review of the architecture (R1 to R9), each later case (C1 to C4), each case of the review of the changed plan (D1 to D8), the survivors of the random fault draw (S1), and each hazard that the project found itself (P1 onwards). Every row gives the failing case, its severity, the fix or the reason for none, the test or run that covers it, and its state.
+This is the project's review table. It has one row for each hazard of the design review of the architecture (R1 to R9), each later case (C1 to C4), each case of the review of the changed plan (D1 to D8), the survivors of the random fault draw (S1), the cases of the review of the sharp booster in a tree (E1 to E4), the findings of the review of the keeper plan (F1 to F10), and each hazard that the project found itself (P1 onwards). Every row gives the failing case, its severity, the fix or the reason for none, the test or run that covers it, and its state.
 
-A state of open means that the covering part is not built yet, and the part stands in signoff/pending under the name given. The lta figures come from two runs at commit 480eb4a. The specification run is ``bash .ci/run`` on a clean clone, as doc/lta.md gives it, and the crossing run is ``make crossings``, as doc/lta.md gives it under Corner crossings. The sizing figures are those of the study in the same CI run (doc/sizing.md). Rows that the sharp booster did not touch keep the runs that they name.
+A state of open means that the covering part is not built yet, and the part stands in signoff/pending under the name given. The lta figures of the keeper booster come from two runs at commit KEEPER_COMMIT. The specification run is ``bash .ci/run`` on a clean clone, as doc/lta.md gives it, and the crossing run is ``make crossings``, as doc/lta.md gives it under Corner crossings. The sizing figures are those of the study at commit 624c660 (doc/sizing.md), which the CI run repeats. Rows that the keeper did not touch keep the runs that they name.
 
 Severity
 --------
@@ -43,14 +43,14 @@ Design review of the architecture
      - A layer-1 decision at 1 µA took 19.5 ns at ss_cold, and a rejected node at 1 µA against 1.1 µA took 70 ns to 220 ns to reach 1.5 V, so three fixed delays exceed 100 ns before layer 4 starts.
      - high
      - A self-timed stagger releases RST[k+1] when every cell of layer k has one input above the detection threshold.
-     - The sizing study at 480eb4a (doc/sizing.md) gives the sense inverter (threshold 1.29 V to 1.56 V, at least 17 mV above the highest selected input at every corner) and the decision time of each layer. At 10 µA the four layers decide within 57 ns at every corner, and at 1 µA with a tied sibling within 649 ns. The select and settle benches of tree16 are still to be built.
+     - The sizing study at 624c660 (doc/sizing.md) gives the keeper's detection level (1.30 V to 1.57 V, S at VDD/2), the decision time of each layer and the release delay of 6.5 ns. At 10 µA the four layers decide within 47 ns with steps and 75 ns with 0.1 % ties at every corner, and at 1 µA with a tied sibling within 573 ns. The select and settle benches of tree16 are still to be built.
      - Study done. Benches open (tree16:\*).
    * - R3
      - VREF ladder in the wrong sense, booster leakage into selected nodes
      - At ss_cold, a loser of 18 µA against 19.8 µA meeting at layer 4 left a layer-1 selected leaf near 1.2 V while layer 4 decided, and the plan's ladder made VREF[1] the lowest.
      - high
-     - One reference meets the layer-1 bound, which is taken from the measured knee and the study's highest selected-node voltage of each layer (D1, D2).
-     - The sizing study at 480eb4a gives the bound of every layer at every locked corner and crossing for 1 µA and 20 µA. The 20 µA selected node dominates everywhere, and the layer-1 bound is 0.99 V to 1.19 V. The knee row of lta holds the knee 25 mV above every layer's selected node (lta run at 480eb4a). The transient test of each layer's peak against VREF belongs to the tree.
+     - The keeper needs no VREF. Its knee, the IN voltage at which it passes 1 % of the input, must clear the highest selected-node voltage of every layer by four sigma of the knee's mismatch (F1).
+     - knee_margin of lta (least 64 mV at ss_hot on the schematic in the study at 624c660), the sizing study at every locked corner and crossing. The transient test of each layer's peak selected node against the knee belongs to the tree.
      - Fixed for the cell. Open for the tree's measured peaks (tree16:\*).
    * - R4
      - exact ties in the tree and the CAM
@@ -84,9 +84,9 @@ Design review of the architecture
      - booster reference and memory carried between comparisons
      - A reference of about 1 MΩ with 0.2 pF and 15 booster gates rose from 1.0 V to 2.09 V during a comparison and started the next at 0.85 V after a 50 ns reset.
      - high
-     - The reference carries decoupling or a gated driver sized from the booster gate charge, and the select and settle benches judge the second of two comparisons at the shortest RESET-high time.
-     - settle bench of lta (two comparisons at reset_high_ns, 25 ns). VREF is a bench source in the lta benches, so the reference belongs to the tree.
-     - Met for lta. The reference generator is open (tree16:\*).
+     - With the keeper there is no reference to carry between comparisons. The select and settle benches judge the second of two comparisons at the shortest RESET-high time, which catches memory in the keeper's inner node (F7).
+     - settle bench of lta (two comparisons at reset_high_ns, 5 ns)
+     - Met for lta. Open for the tree (tree16:\*).
    * - R9
      - CI time not derived from runs and cases
      - A select bench of 128 or more transients on an extracted tree16 takes 15 minutes or more a run, over many corners and faults.
@@ -135,7 +135,7 @@ Later cases
      - Without one published read time, a bench can wait as long as it likes.
      - medium
      - One t_read for 1 µA to 20 µA with ties, a shortest RESET-high time and a shortest SEARCH-to-RESET time, used by every bench, model and view.
-     - The shortest RESET-high time of the lta cell is reset_high_ns of the study (25 ns). The read time belongs to the tree.
+     - The shortest RESET-high time of the lta cell is reset_high_ns of the study (5 ns). The read time belongs to the tree.
      - open (tree16:\*)
 
 Review of the changed plan
@@ -156,15 +156,15 @@ Review of the changed plan
      - soft booster leaks into selected nodes
      - The first booster ran a tail of 15 µA to 47 µA with its pair in strong inversion. It passed 10 nA at 0.70 V with VREF at 1.6 V (tt), while a layer-1 selected node peaks at 0.76 V to 1.0 V. The leak on the loser's path reached 9 % at ff 125 °C and 14 % at sf.
      - high
-     - A booster whose tail is a copy of the reference's current (1.0 µA to 2.5 µA), M5 at 6/0.5 µm, M6 at 1/0.5 µm, and VREF set from the measured knee and the selected-node voltages. The knee lies 0.11 V to 0.19 V below VREF for 1 µA and within 36 mV of VREF for 20 µA.
-     - The knee row of lta (booster bench) and the sizing study at 480eb4a. The leak into a layer-1 selected node at its highest voltage is at most 0.63 % of the input (ss_hot) at every locked corner and crossing. In the study's three-cell tree at tt, a 1 µA layer-2 decision took 88.3 ns with the booster and 92.0 ns with the tails off, where the first booster's leak had cut it to 55.6 ns. The leak's mismatch is part of the knee row's 25 mV margin (three sigma of 7.1 mV). The study's test of the leak at the VREF bound, a strict expected failure with the first booster, passes with 10.2 nA against 10 nA at 1 µA and ss_cold.
+     - The keeper replaced the sharp booster. Below the inverter's threshold its pull-up is off, and its off current into a selected node is 0.2 % to 0.3 % of 0.1 µA at ff_hot (F6).
+     - knee_margin of lta and the sizing study at 624c660
      - Fixed for the cell. The tree's measured peaks are open (tree16:\*).
    * - D2
      - a row on the booster's half-tail point passes a soft booster
      - The half point stays within 16 mV of VREF at every corner, while the knee lies 0.5 V to 1.1 V below it.
      - high
      - The row holds the knee (0.01·Iin for 1 µA and 20 µA) above the highest selected-node voltage.
-     - knee_margin in signoff/lta.toml, from the booster bench and its post script benches/lta/knee.py, at least 25 mV at every corner (lta run at 480eb4a)
+     - knee_margin in signoff/lta.toml, from the booster bench and its post script benches/lta/knee.py, at least 50 mV at every corner
      - Fixed.
    * - D3
      - the valid bit has no column, driver, sense or port
@@ -205,9 +205,141 @@ Review of the changed plan
      - one reference for all layers is kicked by 30 booster gates
      - 67 fC to 86 fC left the reference on each RESET edge with the first booster, which needs 8.6 pF for a 10 mV dip or 86 ns to recharge from the idle budget.
      - high
-     - M6 at 1/0.5 µm cuts the charge on VREF to 31 fC to 59 fC for 30 boosters, and BIAS takes 22 fC to 33 fC. The study sizes MIM decoupling of 6 pF on VREF and 3.3 pF on BIAS for a 10 mV step. The charge is capacitive and returns when RESET rises, so with these capacitors the shortest RESET-high time is the cell's own 30 ns. A driver that is on while RESET is low would be off at the rising edge that lowers VREF.
-     - The reference load in the sizing study at 480eb4a, compared with the step of a 1 pF capacitor in tests/test_sizing.py. The capacitors and the bench on VREF and BIAS at every falling RESET belong to the tree.
-     - Study done. Open for the tree (tree16:\*).
+     - The keeper needs no reference, so the tree carries no VREF or BIAS and no decoupling, and this charge case does not arise.
+     - none needed
+     - closed, the reference is gone
+
+Review of the sharp booster in a tree
+-------------------------------------
+
+These rows are the cases of the last review of the architecture, which built a 16-input schematic tree from the sharp booster. The keeper booster answers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 24 7 20 18 12
+
+   * - id
+     - hazard
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+     - state
+   * - E1
+     - the first select family picks the loser's rival
+     - Loser L at input 0, 1.1·L at inputs 1, 2, 4 and 8, 20 µA elsewhere. The tree of sharp boosters rejected the loser at all five corners for L = 1, 5 and 18 µA, because a rejected input held only by its mirror and a 1 µA to 2.5 µA tail lets the gate of the conducting device below the selected path bootstrap, and its last climb coupled about 0.3 V into the selected path as the next layer was released.
+     - high
+     - The booster is a keeper that ties a rejected input to VDD, and each layer is released a delay after the layer below has decided. The study sizes the delay from the keeper's climb and the time for the coupled charge to drain through the next layer's reset devices.
+     - test_first_family_on_two_layers in tests/test_sizing.py (three lta cells, layer 2 released at the study's decision time plus the delay, L = 1, 5 and 18 µA at tt and at the study's slowest corner), and the select bench of tree16
+     - Fixed on two layers, 14 of 15 cases right over the five corners and three currents with the study's release times. The case at ss_cold and 1 µA is wrong because the study's release comes early (P19). Open for the four-layer select bench (tree16:\*).
+   * - E2
+     - the rejected root path creeps to the rail
+     - Settle at 10 µA took 61 ns to 92 ns before any logic delay or wiring, because above VDD minus a threshold each inner node of the rejected root path was carried by its booster's tail alone.
+     - medium
+     - The keeper carries the last climb. The study predicts settle as the layer decisions plus the delays plus the last climb.
+     - test_settle_prediction_against_a_tree in tests/test_sizing.py (16 inputs at tt, layers released at the study's times), the settle bench of tree16
+     - The study predicts 73 ns to 97 ns at 10 µA with 0.1 % ties on the schematic, and the 16-input tree at tt settled in 76.0 ns against 84.7 ns predicted. Open for the tree's settle row, which the wiring puts at risk (F5).
+   * - E3
+     - exact ties decide through numerical asymmetry
+     - With every input but the 10 µA loser at exactly 11 µA, the ss_cold tree rejected the loser, while 0.1 % splits gave the right pick.
+     - high
+     - The settle bench gives the other inputs fixed 0.1 % steps, and separate settle and select cases keep exact ties and are judged like the rest.
+     - the settle and select benches of tree16. The study measures the regeneration of a 0.1 % tie on layers 1 and 2 (doc/sizing.md, Decision time).
+     - open (tree16:\*)
+   * - E4
+     - a booster device whose fault only slows the boost
+     - In the draw with seed 122426, M8 at half its W passed every lta row, because half the tail moves the knee up and only slows the boost.
+     - medium
+     - The keeper has no tail, no M5, M6 or M8 and no reference, so rodmin:survivor:booster_tail_width and rodmin:survivor:booster_pair_width leave signoff/pending. The keeper's own knee-up direction is a listed miss (F3).
+     - none until a random fault draw is run on the keeper
+     - closed for the old devices. No draw has been run on the keeper yet.
+
+Review of the keeper plan
+-------------------------
+
+Before the keeper was designed, one reviewer who had no part in the change read the requirements and the changed plan and tried to break it with short ngspice runs. The probes used the landed lta sizes, a keeper with an inverter of 0.6/0.45 µm and 0.9/0.45 µm and a switch and pull-up of 1/0.45 µm each, the benches' 2/2 µm PMOS mirrors and an ideal stagger without logic delay, on schematic netlists at the five locked corners. One probe added 13.6 fF to every tree node for wiring. The figures in the failing cases are the reviewer's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 24 7 20 18 12
+
+   * - id
+     - hazard
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+     - state
+   * - F1
+     - the knee margin counts the inverter's sigma only, for one keeper
+     - A 40-sample mismatch run of the keeper gave σ of the threshold 10.4 mV and σ of the 200 nA knee 12.3 mV at ss_hot. A margin of 36 mV passes three sigma of the threshold and misses three sigma of the knee. With 30 keepers in a tree, three sigma per keeper leaves about 4 % of dies with one keeper below the bound (reasoning).
+     - medium
+     - The study's sigma of the knee includes the pull-up through the inverter's gain (12.2 mV at ff_hot, 9.5 mV at ss_hot), and the knee row's minimum is 50 mV, four sigma of the study's worst corner and of the reviewer's run.
+     - knee_margin of lta, test_knee_margin_of_the_row_covers_four_sigma and test_knee_sigma_against_a_shifted_threshold in tests/test_sizing.py
+     - fixed. The knee margin is 64 mV at ss_hot on the extracted cell in the lta run.
+   * - F2
+     - the knee bound is conservative against the real failure
+     - At ss_hot with 20 µA against 22 µA meeting at layer 4, the leaf peaked at 1.106 V against the study's bound of 1.223 V. The keeper latched only with 0.2 V of inverter offset, and the pick went wrong at 0.25 V.
+     - low
+     - None needed. The study keeps the summed bound. The transient test of each layer's peak selected node against the knee belongs to the tree.
+     - the peak-against-knee test of tree16
+     - open (tree16:\*)
+   * - F3
+     - a fault that raises the knee is seen by no row
+     - The knee row has only a lower limit. The planted fault that doubles the inverter's NMOS lowers the knee and is caught, but a narrower NMOS raises the knee and only slows the rejection (reasoning).
+     - low
+     - None. A higher knee lengthens every decision, which the tree's settle row measures.
+     - inverter_double_width in signoff/lta.toml for the knee-down direction
+     - listed miss for the knee-up direction
+   * - F4
+     - the release delay must hold at the corner where the drain is slowest
+     - In a two-layer tree with the first family at 1 µA, no delay picked wrong at all five corners and 3 ns picked right. The least delay that picked right was 1.0 ns to 2.0 ns, most at ss_hot. Layers 3 and 4 were not probed.
+     - medium
+     - The study takes the delay as the largest, over layers 1 to 3 and the five corners, of the keeper's climb plus the drain of the coupled charge to 1 % of the decision voltage. ss_hot sets it. The stagger logic's own delay must count inside it.
+     - test_first_family_on_two_layers and test_drain_against_a_climbing_sibling in tests/test_sizing.py, the select bench of tree16
+     - Met on two layers at four of the five corners, and wrong at ss_cold and 1 µA only where the study's release comes early (P19). Open for layers 3 and 4 (tree16:\*).
+   * - F5
+     - settle at 10 µA fails at ff_hot with exact ties and wiring
+     - With a 3 ns delay the four-layer tree settled in 52 ns to 66 ns with 0.1 % steps and 68 ns to 83.5 ns with exact ties. With 13.6 fF more on every node, ff_hot took 86.7 ns and 114.2 ns. The inverter's threshold rises with the supply, so a rejected input climbs farther on its own current at ff_hot.
+     - high
+     - None yet. The study's settle prediction carries the ties, the delays and the last climb, and leaves 3.5 ns at ff_hot on the schematic. The tree issue must win time back, from a detection level that does not rise with the supply, a delay set for each layer, or a faster regeneration of ties.
+     - the settle prediction of the study (doc/sizing.md, Settle), the settle bench of tree16 on the extracted tree
+     - open (tree16:\*)
+   * - F6
+     - 0.1 µA rejected inputs are not at the rail by the 400 ns read
+     - With 13.6 fF per input the rejected 0.11 µA input reached 0.95·VDD in 395 ns to 456 ns, so resolve_low counts 2 errors at four corners. The keeper's off current into a selected node is 0.2 % to 0.3 % of 0.1 µA at ff_hot, and the gate leakage is below 1 pA.
+     - low
+     - None. Below the knee a rejected input climbs on its own current, which the keeper does not change. The read time of select_low is the tree's to derive.
+     - resolve_low of lta
+     - listed, stretch row missed (P17)
+   * - F7
+     - memory and reset of the keeper's inner node
+     - After 30 ns of RESET high the second comparison's trip moved by 0.03 % to 0.04 %, through the node between the switch and the pull-up, which is left at 2.3 V to 2.8 V on the side rejected before and 0.06 V to 0.36 V above VDD on the other. 3 ns of RESET high gave the right pick and 1 ns the wrong one. A slow RST edge draws a crowbar of up to 0.25 pC per cell through the switch, the pull-up and M3 at ff_hot.
+     - low
+     - The study judges reset by the inputs and S, not by the inner nodes, which never agree during reset. reset_high_ns is twice the measured reset time, rounded up to 5 ns.
+     - test_reset_settles_within_the_reset_high_time in tests/test_sizing.py, the settle bench of lta (second comparison after reset_high_ns)
+     - fixed for lta
+   * - F8
+     - the settling fault must name its gate
+     - With the switch's gate tied to VDD the four-layer settle case reported the whole window at all five corners, and with the pull-up's gate tied to VDD at ss_hot the same. A gate tied to VSS would hold the keeper on, which is another fault.
+     - low
+     - The tree issue plants the pull-up's gate (MK) tied to VDD in the booster cell, as the plan names it. The study predicts where an inner rejected node stops with it.
+     - the fault booster_gate_tied_off of tree16, the stop prediction in doc/sizing.md
+     - open (rodmin:unbuilt:fault/booster_gate_tied_off)
+   * - F9
+     - ties in a two-layer tree
+     - The second family with the runner-up's sibling exactly tied or split by 0.1 % picked right at all five corners at 1 µA and 18 µA. An exact tie delayed layer 1's detection to 50 ns to 81 ns at 1 µA, against 29 ns to 40 ns with a 0.1 % split.
+     - low
+     - None needed. The exact-tie cases stay in the tree's benches (E3).
+     - the select and settle benches of tree16
+     - open (tree16:\*)
+   * - F10
+     - the WIN load on the keeper's gate
+     - With 50 fF and 200 fF on every leaf S the pick stayed right, but detection came 2.9 ns and 7.2 ns later. The selected leaf's S dips to 2.57 V at ss_hot while layer 4 decides.
+     - low
+     - WIN gets its own inverter on every leaf in tree16, so that the port load stays off the keeper's gate.
+     - the tree16 netlist
+     - open (tree16:\*)
 
 Random fault draw
 -----------------
@@ -227,9 +359,9 @@ Random fault draw
      - an unequal booster pair passes every lta row
      - In the draw with seed 91223, booster M5 at half and at twice its W and M6 at half its W passed every lta row, because both inputs carry the same booster and no row saw its switching point. M2 at 1.5 times its L failed the offset rows, and M2 with its gate on its own drain stopped the sizing study.
      - high
-     - The knee row of D2, and the fault booster_pair_unequal (M5 at half its W) aimed at it. M5 at twice its W and M6 at half its W move the knee away from the selected nodes by 42 mV to 49 mV at ss_hot and only delay the boost (27.7 ns against 23.0 ns at 1 µA and tt for the wider M5, less than 1 % for the narrower M6). The lta settle row at 10 µA cannot see that delay.
-     - booster_pair_unequal in signoff/lta.toml, caught (lta run at 480eb4a). The sizing study's variant rows (doc/sizing.md, Booster variants and the knee row).
-     - M5 at half its W caught. The other two stay listed (rodmin:survivor:booster_pair_width) until a tree bench at 1 µA catches them.
+     - The keeper has no M5, M6 or M8. The knee row and the fault inverter_double_width (MN at twice its W) aim at the keeper's switching point instead.
+     - inverter_double_width in signoff/lta.toml, knee_margin of lta
+     - closed for the old devices, and rodmin:survivor:booster_pair_width left signoff/pending. No draw has been run on the keeper yet (E4).
 
 Found in the project
 --------------------
@@ -263,9 +395,9 @@ Found in the project
      - the study's pair_double_width prediction is above the measured shift
      - With the first booster, +29.8 % predicted at the drawn node capacitance against +15.2 % measured at tt, and +68.1 % against +36.7 % on the schematic. With the sharp booster's larger input node it is +39.0 % against +27.6 % on the schematic.
      - medium
-     - None yet. The sign and the order of magnitude are right. The sizing study ruled out most of the devices' non-linearity (a two-node model with weak-inversion devices gives +35.9 % at 480eb4a) and found that the charging slopes of the faulted cell share the doubled gate capacitance between INA and INB (+1.05 fF and +4.90 fF against −0.17 fF and +7.05 fF from the operating point). The cause is not settled.
-     - tests/test_sizing.py holds the schematic ratio between 0.5 and 2 (0.71 now)
-     - open, listed
+     - The study now takes the node capacitances from the charging slopes of the clean and the faulted cell, which share the doubled gate between INA and INB as the cell does. The operating-point matrix put it all on INB and predicted +63 % against +28.4 % with the keeper's smaller node.
+     - test_pair_double_width_shift in tests/test_sizing.py holds the ratio between 0.5 and 2 (0.96 at 624c660, +29.4 % predicted against +28.4 % measured)
+     - fixed on the schematic. The extracted comparison is in doc/lta.md.
    * - P4
      - the lta benches were never run at the corner crossings
      - The locked corners hold process, supply and temperature together, so a failure at ss with 3.6 V, ff with 3.0 V, sf or fs, or the res and cap corners against the opposite devices would not show.
@@ -335,39 +467,46 @@ Found in the project
      - medium
      - None yet. The climb stays within the layer-4 decision time at 1 µA (212 ns to 284 ns). A reference that follows the selected node would be a replica of one pair finger at the 20 µA density, which needs 2 µA to 5 µA of a current that holds over temperature, driven while RESET is low and held on the decoupling capacitor while it is high.
      - the sizing study at 480eb4a (doc/sizing.md, Booster reference)
-     - open for the tree issue
+     - closed, the reference is gone with the keeper
    * - P14
      - the booster's M5 runs in moderate inversion at the cold corners
      - The booster issue asked for a pair in weak inversion at the largest tail. At 2.5 µA (ff_cold) M5 at 6/0.5 µm has an inversion coefficient of 2.7 from its gm/Id, and 1.0 to 1.6 at tt and ss_cold. Weak inversion there would need M5 about ten times wider and tens of femtofarads more on every input.
      - medium
      - Accepted. The study holds the knee for 1 µA within 1.5·ηVT of the weak-inversion law at every locked corner and crossing (1.21·ηVT at most), and the knee row measures the knee itself.
      - the sizing study at 480eb4a (doc/sizing.md, Booster), tests/test_sizing.py, knee_margin of lta
-     - listed
+     - closed, M5 is gone with the keeper
    * - P15
      - the sharp booster's M5 slows every layer's decision
      - M5 at 6/0.5 µm adds about 7 fF to every input node, so the path capacitance of layer 4 rose from 129 fF to 157 fF at tt. The four layers at 10 µA now decide in 45 ns to 57 ns, against 36 ns to 47 ns, inside the tree's 100 ns settling row.
      - medium
-     - None in the booster issue. The settle bench of tree16 measures what is left for the boost to the rail.
-     - the sizing study at 480eb4a (doc/sizing.md, Decision time), the settle row of tree16
-     - open (tree16:\*)
+     - The keeper's input node is 10.1 fF at tt against 16.3 fF, and layer 4's path 122 fF against 157 fF. The decisions now include the rejected path's climb and the measured tie regeneration, 35 ns to 47 ns with steps and 52 ns to 75 ns with ties at 10 µA.
+     - the sizing study at 624c660 (doc/sizing.md, Decision time), the settle row of tree16
+     - open for the tree's settle row (F5)
    * - P16
      - BIAS falls when RESET falls and lowers the knee at the start of a comparison
      - M8's drain swings when M7 switches, and its gate-drain capacitance pulls BIAS down by 0.73 fC to 1.11 fC per booster as RESET falls. With 30 boosters and no capacitance on BIAS but the M8 gates (about 0.36 pF, estimated from their gate area) that is about 90 mV, which gives a larger tail and a lower knee while the first layer decides. The lta benches see one cell's share of it.
      - high
      - MIM decoupling of 3.3 pF on BIAS, sized in the sizing study for a 10 mV step.
      - the reference load in the sizing study at 480eb4a, the bench on VREF and BIAS at every falling RESET of tree16
-     - open (tree16:\*)
+     - closed, BIAS is gone with the keeper
    * - P17
-     - the sharp booster no longer carries a 0.11 µA rejected input to the rail within 400 ns
-     - resolve_low (stretch) counts 2 errors at every corner on the extracted cell, against 0 on the schematic and 0 with the first booster. The decision is right, but the rejected input reaches only about 1.18 V at the 400 ns read, below VREF, so its booster never takes over. The first booster's leak below VREF (D1) had carried it there.
+     - a 0.11 µA rejected input is not at the rail within 400 ns
+     - resolve_low (stretch) counts 2 errors at every corner on the extracted cell. The decision is right, but below the knee a rejected input climbs on its own current, and with 13.6 fF of wiring a 0.11 µA input needs 395 ns to 456 ns to reach 0.95·VDD (F6).
      - medium
-     - None. The row is a stretch row at a tenth of the specified least current. A lower VREF, which a reference that tracks the bound would give (P13), and a smaller input node would both help.
-     - resolve_low of lta (lta run at 480eb4a)
+     - None. The row is a stretch row at a tenth of the specified least current, and the keeper cannot help below its knee.
+     - resolve_low of lta
      - listed, stretch row missed
    * - P18
      - the lta cell outgrew its area stretch row
      - The cell is 347.0 µm² against the stretch row's 250 µm² (243.2 µm² with the first booster). Each booster now holds four devices, with M5 at 6/0.5 µm and M8 at 4/1 µm, and is 78 µm².
      - low
-     - None. M5's width follows from the knee (P14) and M8's from the headroom near the rail (91 % to 95 % of the tail at 0.95·VDD).
-     - area of lta (lta run at 480eb4a)
-     - listed, stretch row missed
+     - The keeper cell is 47.7 µm², and the lta cell 246.2 µm².
+     - area of lta
+     - fixed, stretch row met
+   * - P19
+     - the study's decision time is short at ss_cold
+     - The layer-1 decision with a 10 % step at 1 µA is 19.4 ns in the study against 24.3 ns in a lone cell at ss_cold, and up to 14 % short at the other corners. Released at the study's time plus the 6.5 ns delay, the two-layer first family at 1 µA and ss_cold picked input 2, the runner-up beside 20 µA.
+     - medium
+     - None yet. The real stagger releases each layer from the cells' own S outputs, so only the read time and the settle prediction depend on this figure, and they must carry the error. A model with nine samples of the rejected-path capacitance was 10 % to 20 % short everywhere, so the missing charge is elsewhere, probably the selected sibling's fall through the pair's gate-drain capacitance.
+     - test_first_family_on_two_layers[ss_cold-1e-06] in tests/test_sizing.py, a strict expected failure
+     - listed miss

@@ -1,8 +1,8 @@
 # LTA cell and booster
 
-The LTA cell compares two input currents. During RESET high, M3 and M4 hold INA and INB at VSS and the booster tails are off. When RST falls, both inputs charge from their currents. The cross-coupled pair M1 and M2 lets the input that rises first pull the other one down, so the smaller input stays low and passes its current to OUT, while the larger input is rejected and rises towards VDD. Each input has a booster. Its tail M8 is a current source mirrored from BIAS and switched on by M7 while RST is low. Below VREF, M5 dumps the tail to VSS, and once a rejected input passes VREF, M6 feeds the tail into it and pulls it to the rail. The booster is sharp, so that it passes less than 1 % of the input current into a selected node, whose highest voltage is a few tenths of a volt below VREF.
+The LTA cell compares two input currents. During RESET high, M3 and M4 hold INA and INB at VSS and the keepers are switched off. When RST falls, both inputs charge from their currents. The cross-coupled pair M1 and M2 lets the input that rises first pull the other one down, so the smaller input stays low and passes its current to OUT, while the larger input is rejected and rises towards VDD. Each input has a keeper booster. Its inverter MN, MP senses the input, and once a rejected input passes the inverter's threshold, S falls and the pull-up MK, in series with the switch MS that RST opens, ties the input to VDD. Below the threshold MK is off, so a selected input receives only its off current. S tells the tree's stagger that the input has been rejected.
 
-The cell is described once in rodmin/cells.py. rodmin/netlist.py writes build/spice/booster.spice and build/spice/lta.spice from that description, and rodmin/layout/draw.py draws build/gds/booster.gds and build/gds/lta.gds from it. VREF and BIAS come from the reference (`reference` in rodmin/cells.py, build/spice/reference.spice), which the tree builds in and the benches use as a fixture.
+The cell is described once in rodmin/cells.py. rodmin/netlist.py writes build/spice/booster.spice and build/spice/lta.spice from that description, and rodmin/layout/draw.py draws build/gds/booster.gds and build/gds/lta.gds from it. The keeper needs no reference, so the cell has no VREF or BIAS.
 
 ## Ports
 
@@ -10,11 +10,11 @@ The cell is described once in rodmin/cells.py. rodmin/netlist.py writes build/sp
 |---|---|---|---|
 | INA, INB | lta | input current | the two compared inputs, reset to VSS |
 | OUT | lta | output current | the current of the selected (smaller) input |
-| RST | lta, booster | input | high resets the inputs and turns the boosters off |
-| VREF | lta, booster | reference | booster threshold, 1.15 V to 1.58 V from the reference |
-| BIAS | lta, booster | reference | gate of the booster tail, from the reference's tail diode |
+| RST | lta, booster | input | high resets the inputs and opens the keepers' switches |
+| SA, SB | lta | output | keeper outputs of INA and INB, low once that input is rejected |
+| IN | booster | inout | the input that the keeper senses and pulls up |
+| S | booster | output | the keeper's inverter output |
 | VDD, VSS | lta, booster | supply | 3.3 V nominal |
-| IN | booster | inout | the input that the booster pulls up |
 
 ## Devices
 
@@ -25,41 +25,42 @@ The cell is described once in rodmin/cells.py. rodmin/netlist.py writes build/sp
 | M3 | sg13_hv_nmos | INA | RST | VSS | 0.6 / 0.45 | 1 |
 | M4 | sg13_hv_nmos | INB | RST | VSS | 0.6 / 0.45 | 1 |
 | MD1, MD2 | sg13_hv_nmos | OUT | VSS | OUT | 0.75 / 1.5 | 1 |
-| M5 (booster) | sg13_hv_pmos | VSS | IN | TAIL | 6 / 0.5 | 1 |
-| M6 (booster) | sg13_hv_pmos | IN | VREF | TAIL | 1 / 0.5 | 1 |
-| M7 (booster) | sg13_hv_pmos | TAIL | RST | SOURCE | 1 / 0.45 | 1 |
-| M8 (booster) | sg13_hv_pmos | SOURCE | BIAS | VDD | 4 / 1 | 1 |
+| MN (booster) | sg13_hv_nmos | S | IN | VSS | 0.6 / 0.45 | 1 |
+| MP (booster) | sg13_hv_pmos | S | IN | VDD | 0.95 / 0.45 | 1 |
+| MS (booster) | sg13_hv_pmos | KEEP | RST | VDD | 0.5 / 0.45 | 1 |
+| MK (booster) | sg13_hv_pmos | IN | S | KEEP | 0.5 / 0.45 | 1 |
 
-The sizes come from the sizing study, which doc/sizing.md describes. MD1 and MD2 are the end dummies of the pair row. Each has one finger of the pair's size with its gate on VSS and both diffusions on OUT, so that it adds no path from an input. M5 is the narrowest device that keeps the knee near the weak-inversion law at the largest tail, and M6 is small because its channel charge kicks VREF (doc/sizing.md, Booster). M8 mirrors the reference's 0.5/1.5 µm tail diode at twelve times its W/L, which gives a tail of 1.0 µA to 2.5 µA over the corners.
+The sizes come from the sizing study, which doc/sizing.md describes. MD1 and MD2 are the end dummies of the pair row. Each has one finger of the pair's size with its gate on VSS and both diffusions on OUT, so that it adds no path from an input. MP is the narrowest that puts the knee 50 mV above every layer's highest selected node at every corner, and MS and MK are the narrowest that keep the tree's predicted settle time within its row (doc/sizing.md, Keeper booster and Stagger). MS sits on the VDD side, so that the RST edge couples into KEEP and not into IN.
 
 ## Layout
 
 ![lta layout](lta_layout.png)
 
-The lta cell is 45.30 µm by 7.66 µm (347.0 µm²), and each booster is 10.18 µm by 7.66 µm. The pair row in the middle is common-centroid, with two-finger units in the order MD1, M1, M2, M2, M1, MD2 and a closed ptap ring around it. M3 sits at the left end on the INA join, M4 at the right end on the INB join. The booster BA is placed on the left and BB mirrored on the right, each in its own NWell inside a closed ntap ring. Every booster device is folded into fingers of the narrowest device's width (1 µm). The lower row holds M6, M7 and M8, which share strips, and M5 sits above it with its first tail strip over the lower row's. The Metal2 tracks above the pair row carry INA, OUT and INB from the row outwards, and those below carry the INB gates, a free level and the INA gates. RST crosses in Metal3 over the free level. VREF and BIAS end in via stacks inside each booster and cross the cell in Metal3.
+The lta cell is 43.50 µm by 5.66 µm (246.2 µm²), and each booster is 9.28 µm by 5.14 µm (47.7 µm²). The pair row in the middle is common-centroid, with two-finger units in the order MD1, M1, M2, M2, M1, MD2 and a closed ptap ring around it. M3 sits at the left end on the INA join, M4 at the right end on the INB join. The booster BA is placed on the left and BB mirrored on the right. In each booster MP, MS and MK sit in an NWell inside a closed ntap ring, with MK on the pair side and MS between KEEP and VDD, and MN lies beyond the well in a closed ptap ring of its own. The kit's deck asks 0.62 µm from a thick-oxide ptap to an NWell, and that space sets the spacing inside the booster and between each booster and the pair ring. The Metal2 tracks above the pair row carry INA, OUT and INB from the row outwards, and those below carry the INB gates, a free level and the INA gates. RST crosses in Metal3 over the free level, and VDD in Metal3 over the OUT track and over the middle of the row. SA and SB leave at the outer cell edges, away from the other input.
 
-Note that the reset edge makes the layout of the inputs critical. RST swings the full supply in 0.1 ns in the benches, and its coupling to the two inputs must match to a few hundredths of a femtofarad. In an offset run at tt on the first layout's extracted netlist, setting the INB to RST capacitor equal to the INA one moved the offset by 7.9 % for 0.66 fF, or about 12 % per femtofarad. The first drawn layout had INA and INB tracks of unequal length and unequal numbers of crossings. After extraction it had 3.31 fF from INA to RST against 3.96 fF from INB, and offset_nominal was +5.0 % to +6.1 % over the corners. The static nets matter too. A redraw for the present booster that ran VREF, BIAS and VDD in Metal3 below the pair ring put 0.15 fF more on INA and left RST 0.023 fF uneven, and offset_nominal went to −0.82 % to −0.90 %. The coupling works out at about 15 % per femtofarad for RST and about 3 % per femtofarad for each static net. The rules below give equal couplings.
+Note that the reset edge makes the layout of the inputs critical. RST swings the full supply in 0.1 ns in the benches, and its coupling to the two inputs must match to a few hundredths of a femtofarad. In an offset run at tt on the first layout's extracted netlist, setting the INB to RST capacitor equal to the INA one moved the offset by 7.9 % for 0.66 fF, or about 12 % per femtofarad. The static nets matter too, at about 3 % per femtofarad each. The rules below give equal couplings.
 
 - Both input tracks on each side run from the INA join to the INB join.
 - Every strip and every gate contact runs its Metal1 out to the farthest track level, so that each input crosses the other tracks the same number of times.
 - Both joins span all track levels.
-- The pair's tracks are symmetric about the middle of the row, and every Metal3 crossing keeps that symmetry. RST runs over the free level and VREF over the OUT track, which mirrors it. BIAS runs over the middle of the row, and VDD over both walls of the pair ring.
-- RST, VREF and BIAS do not run side by side inside the booster. A first redraw that had them so coupled RST to VREF by 4.7 fF, and VREF dipped 0.34 V on each RST edge. It is 0.69 fF now, with a dip of 0.067 V.
+- The pair's tracks are symmetric about the middle of the row, and every Metal3 crossing keeps that symmetry. RST runs over the free level and VDD over the OUT track, which mirrors it, and over the middle of the row, where it shields the upper tracks from RST.
+- The two boosters are mirror images, and each S leaves at the outer edge of its own booster.
 
-| coupling (fF) | first layout, INA / INB | this layout, INA / INB |
+| coupling (fF) | INA | INB |
 |---|---|---|
-| to RST | 3.31 / 3.96 | 0.613 / 0.611 |
-| to OUT | 3.94 / 3.21 | 5.035 / 5.037 |
-| to VREF | 1.15 / 0.89 | 0.351 / 0.351 |
-| to BIAS | | 0.589 / 0.589 |
-| to VDD | 0.48 / 0.70 | 1.800 / 1.803 |
-| all wiring except INA to INB | 12.30 / 12.15 | 13.58 / 13.59 |
+| to RST | 1.041 | 1.052 |
+| to OUT | 5.035 | 5.037 |
+| to SA | 0.339 | 0.000 |
+| to SB | 0.000 | 0.338 |
+| to VDD | 1.470 | 1.461 |
+| to VSS | 4.556 | 4.555 |
+| all wiring except INA to INB | 12.477 | 12.479 |
 
-The couplings are those of the Magic extraction in signoff's pex step, summed over the nodes of each net. The first layout's figures are from the lta run at commit 684a3d7, and the present figures from the lta run at commit b93e55f. The tree must also allow for 1.20 fF from RST to BIAS and 2.23 fF from VREF to BIAS inside the cell. Nothing checks the input balance on its own. rodmin/extracted.py prints the couplings after each lta run, and offset_nominal is the row that sees them.
+The couplings are those of the Magic extraction in signoff's pex step, summed over the nodes of each net, from the lta run at commit 888c35a. INA to INB is 3.12 fF. RST takes about 1.04 fF of each input, against 0.61 fF in the sharp booster's layout, mostly from the booster's own RST track under its IN track, and it is balanced to 0.011 fF. Each S couples only to its own input, as its pull-up's gate does. Nothing checks the input balance on its own. rodmin/extracted.py prints the wiring after each lta run, and offset_nominal is the row that sees it.
 
 ## Benches
 
-Each bench is an ngspice deck in benches/lta/. Input currents come from 2/2 µm PMOS mirror outputs. VREF and BIAS come from the project's reference on a supply of its own, and supply current is measured at the cell's VDD pin only. signoff adds the corner, the cell netlist, build/spice/study.spice and build/spice/reference.spice.
+Each bench is an ngspice deck in benches/lta/. Input currents come from 2/2 µm PMOS mirror outputs, and supply current is measured at the cell's VDD pin only. signoff adds the corner, the cell netlist and build/spice/study.spice.
 
 | bench | measures | figure |
 |---|---|---|
@@ -68,78 +69,66 @@ Each bench is an ngspice deck in benches/lta/. Input currents come from 2/2 µm 
 | settle | RESET low until both inputs are settled against the rails, second of two comparisons | settle_ns |
 | idle | VDD current with RESET high | idd_ua |
 | resolve_low | wrong decisions at 0.1 µA against 0.11 µA, both orders, read at 400 ns | errors |
-| booster | IN swept from 0 V to 3 V in 1 mV steps on one booster with RST low, the IN voltage at which it passes 10 nA and 200 nA, then the margin over the study's selected-node voltages | knee_1ua_v, knee_20ua_v, knee_margin_v |
+| booster | IN swept from 0 V to 3 V in 1 mV steps on one keeper with RST low, the IN voltage at which it passes 10 nA and 200 nA, then the margin over the study's selected-node voltages | knee_1ua_v, knee_20ua_v, knee_margin_v |
 
-The settle bench runs a first comparison with INA at 20 µA and INB at 10 µA, then raises RESET for reset_high_ns (30 ns) and switches to INA at 10 µA and INB at 11 µA. A cell that keeps its first decision would then select the wrong input, and a wrong or missing decision reports the whole 150 ns window.
+The settle bench runs a first comparison with INA at 20 µA and INB at 10 µA, then raises RESET for reset_high_ns (5 ns) and switches to INA at 10 µA and INB at 11 µA. A cell that keeps its first decision would then select the wrong input, and a wrong or missing decision reports the whole 150 ns window.
 
-The booster bench's post script, benches/lta/knee.py, reads the two knees from the run's log and the highest selected-node voltage of every layer at the run's corner from build/sizes.json, and prints the least difference as knee_margin_v. The knee row (knee_margin, the project's own) holds it at 25 mV or more, which is three sigma of the knee's mismatch. A crossing that only differs from a locked corner in its res and cap models takes that corner's voltages.
+The booster bench's post script, benches/lta/knee.py, reads the two knees from the run's log and the highest selected-node voltage of every layer at the run's corner from build/sizes.json, and prints the least difference as knee_margin_v. The knee row (knee_margin, the project's own) holds it at 50 mV or more, which is four sigma of the knee's mismatch at its worst corner. A crossing that only differs from a locked corner in its res and cap models takes that corner's voltages.
 
 ## Specification
 
-The table below is signoff's spec/table.md from `bash .ci/run` on a clean clone of commit 480eb4a, with a copy of the lock beside it. All rows are measured on the netlist that Magic extracted with wiring capacitance and resistance. The rows without a sample count are judged at all five corners, and the Monte Carlo rows on 40 fixed-seed samples at tt. drc, lvs and pex passed for both cells in the same run.
+The table below is signoff's spec/table.md from `bash .ci/run` on a clean clone of commit CI_COMMIT, with a copy of the lock beside it. All rows are measured on the netlist that Magic extracted with wiring capacitance and resistance. The rows without a sample count are judged at all five corners, and the Monte Carlo rows on 40 fixed-seed samples at tt. drc, lvs and pex passed for both cells in the same run.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| input-referred offset of one cell at 5 uA, 40-run fixed-seed Monte Carlo | at most 5 | 0.65949 | % | tt, sigma of 40 samples | 0.65949 | 0.65949 | met |
-| systematic offset plus and minus three sigma, from the same Monte Carlo | at least -15, at most 15 | -2.0683 | % | tt, 3sigma of 40 samples | -2.0683 | 1.8886 | met |
-| systematic input-referred offset at 5 uA without mismatch, at every corner | at least -1, at most 1 | -0.039062 | % | tt | -0.039062 | -0.039062 | met |
-| ohmic drop from the selected input to the output at 10 uA | at most 0.1 | 0.029097 | V | ss_hot | 0.011093 | 0.029097 | met |
-| RESET low to both inputs settled at 10 uA, boosters active | at most 100 | 13.575 | ns | ff_hot | 10.275 | 13.575 | met |
-| supply current while RESET is high | at most 1 | 0.00046688 | uA | ff_hot | 4.2397e-09 | 0.00046688 | met |
-| input-referred offset sigma of 1 % | at most 1 | 0.65949 | % | tt, sigma of 40 samples | 0.65949 | 0.65949 | met (stretch) |
-| wrong decisions at 0.1 uA with the larger input 10 % above the smaller, both orders | at most 0 | 2 |  | tt | 2 | 2 | missed (stretch) |
-| LTA cell with both boosters, dummies and guard ring | at most 250 | 347 | um2 | the bounding box of lta | 347 | 347 | missed (stretch) |
-| input-referred offset sigma of one cell at 5 uA, the cell's share of the mismatch budget | at most 1.5 | 0.65949 | % | tt, sigma of 40 samples | 0.65949 | 0.65949 | met |
-| booster knee for 1 uA and 20 uA above the highest selected-node voltage of every layer | at least 0.025 | 0.040084 | V | ss_hot | 0.040084 | 0.49883 | met |
+SPEC_TABLE
 
-The last two rows are the project's own. offset_sigma_budget comes from the mismatch budget of the second review's case 1 in doc/design_review.rst, and knee_margin from the knee of D1 and D2 there. offset_nominal came out at −0.039 % at every corner, which is within one bisection step of zero. The knee margin is least at ss_hot, 40 mV against the study's 38 mV on the schematic.
+The last two rows are the project's own. offset_sigma_budget comes from the mismatch budget of the second review's case 1 in doc/design_review.rst, and knee_margin from the knee of D1, D2 and F1 there. offset_nominal came out at 0.117 % at every corner, which is within two bisection steps of zero. The knee margin is least at ss_hot, 64 mV, as in the study on the schematic.
 
-Two stretch rows are missed. The cell is 347 µm², because each booster now holds four devices (P18 of the review table). resolve_low counts 2 errors at every corner. Both decisions are right, but the rejected input at 0.11 µA reaches only about 1.18 V by the 400 ns read, which is below VREF. The first booster's leak below VREF used to carry it to the rail, and the sharp booster does not (P17). On the schematic the row is met, and the extracted wiring of 13.6 fF on each input makes the difference.
+One stretch row is missed. resolve_low counts 2 errors at every corner. Both decisions are right, but below the knee a rejected input climbs on its own current, and at 0.11 µA with the extracted wiring it is not at the rail by the 400 ns read (P17). The area stretch row is met now, at 246.2 µm².
 
 ## Planted faults
 
-Each fault is a patch in tests/faults/ that changes the cell description, so the netlist and the layout change together. The builds keep the good cell's build/sizes.json, because the sizing study refuses a pair of unequal devices.
+Each fault is a patch in tests/faults/ that changes the cell description or the drawing code, so the netlist and the layout change together. The builds keep the good cell's build/sizes.json, because the sizing study would size a faulted cell again.
 
 | fault | change | aimed at | caught by |
 |---|---|---|---|
 | pair_double_width | M1 at twice its W | offset_nominal | offset_nominal at every corner |
-| booster_pair_unequal | booster M5 at half its W, in both boosters | knee_margin | knee_margin at ss_hot |
+| inverter_double_width | keeper MN at twice its W, in both boosters | knee_margin | knee_margin at ss_cold, ss_hot and ff_hot |
 | pair_dummies_removed | the pair row drawn without MD1 and MD2 | the matching check | "left dummy MD1 missing" |
 | guard_ring_removed | the pair row drawn without its ptap ring | the matching check | "no ptap ring around the row" |
 
 | fault figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| offset_nominal with pair_double_width (%) | +15.04 | +19.73 | +9.41 | +20.59 | +9.65 |
-| knee_margin with booster_pair_unequal (V) | 0.246 | 0.311 | −0.010 | 0.449 | 0.166 |
+| offset_nominal with pair_double_width (%) | +13.55 | +17.93 | +8.55 | +18.48 | +8.24 |
+| knee_margin with inverter_double_width (V) | 0.068 | 0.040 | −0.105 | 0.190 | 0.024 |
 
-The figures are from the crossing run at commit 480eb4a, whose locked corners repeat the specification run. For pair_double_width the sizing study predicts +20.4 % at tt with the extracted wiring of 13.58 fF on INA and 13.59 fF on INB added to the node capacitance (`python3 -m rodmin.extracted`, run by `make test`), a drive term of −3.2 % and a capacitance term of +23.5 %. The measured shift at tt is +15.0 %, so the model overpredicts by a factor of 1.35, against 2.0 with the first booster's smaller input node. The sign and the order of magnitude are right, but the cause of the factor has not been found (P3). For booster_pair_unequal the study predicts knee margins of −10 mV at ss_hot and 0.246 V at tt on the schematic (doc/sizing.md, Booster variants and the knee row), which the extracted cell repeats to within a millivolt. The fault moves the knee down by ηVT·ln 2 and fails only where the good cell's margin is least.
+The figures are from the crossing run at commit 888c35a, whose locked corners repeat the specification run. For pair_double_width the sizing study predicts +13.0 % at tt with the extracted wiring of 12.48 fF on each input added to the charging-slope capacitance of the node (`python3 -m rodmin.extracted`, run by `make test`), a drive term of −3.2 % and a capacitance term of +16.2 %. The measured shift at tt is +13.4 % from the clean cell's +0.117 %, so the prediction now holds to 3 % (P3). For inverter_double_width the study predicts knee margins of 40 mV at ss_cold, −105 mV at ss_hot and 24 mV at ff_hot on the schematic (doc/sizing.md, Inverter NMOS at twice its W), which the extracted cell repeats to within a millivolt.
 
 ## Corner crossings
 
-The locked corners hold process, supply and temperature together. We ran every lta bench once more at the crossings that the ranges allow, outside CI, with `make crossings`. signoff/lta-crossings.toml includes signoff/lta.toml and adds 14 corners, so the run repeats the locked corners, the 40-sample Monte Carlo at tt and every fault beside them. The table below is from that run at commit 480eb4a, on the same extracted netlist as the specification run. It ended with SIGNOFF PASS lta-crossings.
+The locked corners hold process, supply and temperature together. We ran every lta bench once more at the crossings that the ranges allow, outside CI, with `make crossings`. signoff/lta-crossings.toml includes signoff/lta.toml and adds 14 corners, so the run repeats the locked corners, the 40-sample Monte Carlo at tt and every fault beside them. The table below is from that run at commit 888c35a, on the same extracted netlist as the specification run. It ended with SIGNOFF PASS lta-crossings.
 
-| corner | process | VDD (V) | temp (°C) | res, cap | offset_nominal (%) | drop (mV) | settle (ns) | idle (pA) | knee margin (V) | knee margin with booster_pair_unequal (V) | offset_nominal with pair_double_width (%) |
+| corner | process | VDD (V) | temp (°C) | res, cap | offset_nominal (%) | drop (mV) | settle (ns) | idle (pA) | knee margin (V) | knee margin with inverter_double_width (V) | offset_nominal with pair_double_width (%) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold_3v6 | ss | 3.6 | −40 | wcs | −0.039 | 13.7 | 11.78 | 0.0 | 0.475 | 0.426 | +20.20 |
-| ff_hot_3v0 | ff | 3.0 | 125 | bcs | −0.039 | 24.7 | 12.12 | 425.2 | 0.088 | 0.037 | +9.26 |
-| sf_cold_3v0 | sf | 3.0 | −40 | typical | −0.039 | 13.7 | 10.28 | 0.0 | 0.377 | 0.335 | +19.80 |
-| sf_cold_3v6 | sf | 3.6 | −40 | typical | 0.039 | 13.1 | 11.78 | 0.0 | 0.504 | 0.454 | +19.96 |
-| sf_hot_3v0 | sf | 3.0 | 125 | typical | −0.039 | 28.0 | 11.82 | 306.8 | 0.071 | 0.020 | +9.41 |
-| sf_hot_3v6 | sf | 3.6 | 125 | typical | −0.039 | 25.0 | 13.28 | 340.4 | 0.212 | 0.154 | +9.80 |
-| fs_cold_3v0 | fs | 3.0 | −40 | typical | −0.039 | 12.5 | 10.53 | 0.0 | 0.353 | 0.311 | +20.43 |
-| fs_cold_3v6 | fs | 3.6 | −40 | typical | −0.039 | 11.8 | 12.03 | 0.0 | 0.473 | 0.423 | +20.82 |
-| fs_hot_3v0 | fs | 3.0 | 125 | typical | −0.039 | 25.8 | 12.12 | 199.8 | 0.058 | 0.008 | +9.34 |
-| fs_hot_3v6 | fs | 3.6 | 125 | typical | −0.039 | 22.9 | 13.57 | 225.9 | 0.191 | 0.134 | +9.73 |
-| ss_cold_rc_bcs | ss | 3.0 | −40 | bcs | −0.039 | 14.3 | 10.28 | 0.0 | 0.352 | 0.311 | +19.73 |
-| ss_hot_rc_bcs | ss | 3.0 | 125 | bcs | −0.039 | 29.1 | 11.88 | 175.4 | 0.040 | −0.010 | +9.41 |
-| ff_cold_rc_wcs | ff | 3.6 | −40 | wcs | −0.039 | 11.1 | 12.03 | 0.1 | 0.499 | 0.449 | +20.59 |
-| ff_hot_rc_wcs | ff | 3.6 | 125 | wcs | −0.039 | 21.9 | 13.57 | 466.9 | 0.224 | 0.166 | +9.65 |
+| ss_cold_3v6 | ss | 3.6 | −40 | wcs | 0.117 | 13.7 | 7.53 | 0.0 | 0.396 | 0.164 | +17.93 |
+| ff_hot_3v0 | ff | 3.0 | 125 | bcs | 0.117 | 24.7 | 7.72 | 556.0 | 0.109 | −0.075 | +8.16 |
+| sf_cold_3v0 | sf | 3.0 | −40 | typical | 0.117 | 13.7 | 6.42 | 0.0 | 0.246 | 0.076 | +18.09 |
+| sf_cold_3v6 | sf | 3.6 | −40 | typical | 0.117 | 13.1 | 7.28 | 0.1 | 0.452 | 0.205 | +18.01 |
+| sf_hot_3v0 | sf | 3.0 | 125 | typical | 0.117 | 28.0 | 7.78 | 103.6 | 0.101 | −0.080 | +8.48 |
+| sf_hot_3v6 | sf | 3.6 | 125 | typical | 0.117 | 25.0 | 8.57 | 118.1 | 0.271 | 0.033 | +8.55 |
+| fs_cold_3v0 | fs | 3.0 | −40 | typical | 0.117 | 12.5 | 6.53 | 0.0 | 0.203 | 0.041 | +18.40 |
+| fs_cold_3v6 | fs | 3.6 | −40 | typical | 0.117 | 11.8 | 7.28 | 0.0 | 0.386 | 0.153 | +18.32 |
+| fs_hot_3v0 | fs | 3.0 | 125 | typical | 0.117 | 25.8 | 7.92 | 236.8 | 0.081 | −0.094 | +8.32 |
+| fs_hot_3v6 | fs | 3.6 | 125 | typical | 0.117 | 22.9 | 8.68 | 284.0 | 0.241 | 0.011 | +8.40 |
+| ss_cold_rc_bcs | ss | 3.0 | −40 | bcs | 0.117 | 14.3 | 6.67 | 0.0 | 0.193 | 0.040 | +17.93 |
+| ss_hot_rc_bcs | ss | 3.0 | 125 | bcs | 0.117 | 29.1 | 8.07 | 36.9 | 0.064 | −0.105 | +8.55 |
+| ff_cold_rc_wcs | ff | 3.6 | −40 | wcs | 0.117 | 11.1 | 7.08 | 0.5 | 0.438 | 0.190 | +18.48 |
+| ff_hot_rc_wcs | ff | 3.6 | 125 | wcs | 0.117 | 21.9 | 8.47 | 661.0 | 0.259 | 0.024 | +8.24 |
 
-Every row is met at every crossing, and both spec faults are caught in the same run (pair_double_width at all 19 corners, +9.26 % to +20.82 %, and booster_pair_unequal at ss_hot, ss_hot_rc_bcs, sf_hot_3v0 and fs_hot_3v0). resolve_low counts 2 errors at every corner, as in the specification run. The knee margin is least at the hot corners with the low supply, where VREF is lowest and the selected node at 20 µA highest. It is 40 mV at ss_hot, 58 mV at fs_hot_3v0 and 71 mV at sf_hot_3v0.
+Every row is met at every crossing, and both spec faults are caught in the same run (pair_double_width at all 19 corners, +8.16 % to +18.48 %, and inverter_double_width at 12 of the 19 corners, from −0.105 V to 0.041 V against the 50 mV row). resolve_low counts 2 errors at every corner, as in the specification run. The knee margin is least at the hot corners with the low supply, where the selected node at 20 µA is highest. It is 64 mV at ss_hot, 81 mV at fs_hot_3v0 and 101 mV at sf_hot_3v0.
 
 Note that the four res and cap crossings gave every figure of ss_cold, ss_hot, ff_cold and ff_hot to the last printed digit. The res and cap corners select only the kit's resistor and MIM models, and the kit ships one typical interconnect description for Magic, so the extracted wiring is the same at every corner.
 
-The crossing run took 2 min 11 s of wall time on 8 cores, with the drawing and the sizing study before it taking 4 min 11 s.
+The crossing run took 2 min 30 s of wall time on 8 cores.
 
 ## Run times
 
