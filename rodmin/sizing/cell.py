@@ -10,9 +10,7 @@ from rodmin import spice
 from rodmin.sizing.conditions import (
     DECISION_CURRENT, DECISION_SPLIT, LENGTH_GRID, MIRROR, PAIR_ASPECT, PAIR_FINGERS, RESET_SETTLED,
 )
-from rodmin.sizing.decks import (
-    capacitance_control, capacitance_matrix, cell_under_test, flat_devices, lta_netlist, pair_fixture, probe,
-)
+from rodmin.sizing.decks import capacitance_matrices, cell_under_test, flat_devices, lta_netlist, pair_fixture, probe
 from rodmin.sizing.equations import area, offset_vth, vdec, vth_area
 
 
@@ -64,13 +62,8 @@ def node_capacitances(sizes, corner, voltages, fault=None):
     devices = flat_devices(cell)
     body = "\n".join([cell_under_test(sizes, fault), "VRST RST 0 0", "VA INA 0 0", "VB INB 0 0"])
     steps = [[f"alter VA dc={voltage:.6g}", f"alter VB dc={voltage:.6g}"] for voltage in voltages]
-    control, names = capacitance_control(devices, steps)
-    found = spice.run(spice.deck("* node capacitances of the LTA cell", corner, body, control), names)
-
-    nets = sorted({net for _, _, nets in devices for net in nets})
     results = []
-    for index in range(len(voltages)):
-        matrix, place = capacitance_matrix(found, devices, index, nets)
+    for matrix, place in capacitance_matrices("* node capacitances of the LTA cell", corner, body, devices, steps):
         moving = [place["INA"], place["INB"]]
         results.append({side: float(matrix[place[side], moving].sum()) for side in ("INA", "INB")})
     return results

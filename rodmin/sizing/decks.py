@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from rodmin import cells
+from rodmin import cells, spice
 from rodmin.circuit import Cell, Device, Instance, netlist
 from rodmin.sizing.conditions import CAPACITANCES, KEEPER_VARIANTS, MIRROR, TERMINALS
 
@@ -106,6 +106,14 @@ def capacitance_matrix(found, devices, index, nets):
             incidence[i, place[net]] = 1
         matrix += incidence.T @ local @ incidence
     return matrix, place
+
+
+def capacitance_matrices(title, corner, body, devices, steps):
+    """The nodal capacitance matrix after each step's alter lines, as (matrix, {net: index})."""
+    control, names = capacitance_control(devices, steps)
+    found = spice.run(spice.deck(title, corner, body, control), names)
+    nets = sorted({net for _, _, terminals in devices for net in terminals})
+    return [capacitance_matrix(found, devices, index, nets) for index in range(len(steps))]
 
 
 def path_netlist(sizes, layer, fault=None):

@@ -8,8 +8,7 @@ import numpy as np
 from rodmin import spice
 from rodmin.sizing.conditions import LAYERS, MIRROR, RAIL_FRACTION, RESIDUAL_FRACTION, SETTLE_CURRENT, SPLITS
 from rodmin.sizing.decks import (
-    capacitance_control, capacitance_matrix, cell_under_test, flat_devices, lta_netlist, pair_fixture, path_netlist,
-    tree_netlist, tree_node,
+    capacitance_matrices, cell_under_test, flat_devices, lta_netlist, pair_fixture, path_netlist, tree_netlist, tree_node,
 )
 from rodmin.sizing.equations import (
     coupled_step, coupling, decision_time, drain_time, elmore, elmore_delay, first_c, first_g, node_c, path_c,
@@ -29,13 +28,9 @@ def path_capacitance(sizes, corner, layer, voltages, sibling=None):
     sources += [f"VR{level} RJ{level} 0 {{vdd}}" for level in range(1, layer)]
     body = "\n".join([text, "VDUT VDD 0 {vdd}", "VRST RST 0 0", "VMG MG 0 {vdd}", *sources])
     steps = [[f"alter V{net} dc={voltage:.6g}" for net in moving] for voltage in voltages]
-    control, names = capacitance_control(devices, steps)
-    found = spice.run(spice.deck("* path capacitance", corner, body, control), names)
-    nets = sorted({net for _, _, terminals in devices for net in terminals})
     side = [net for net in moving if net != "B1"]
     results = []
-    for index in range(len(voltages)):
-        matrix, place = capacitance_matrix(found, devices, index, nets)
+    for matrix, place in capacitance_matrices("* path capacitance", corner, body, devices, steps):
         rows = [place[net] for net in side]
         columns = [place[net] for net in moving]
         results.append(float(matrix[np.ix_(rows, columns)].sum()))
@@ -138,13 +133,9 @@ def coupling_capacitance(sizes, corner, knee, selected):
     body = "\n".join([cell_under_test(sizes, out="OUT"), "VRST RST 0 0", f"VA INA 0 {selected:.6g}", "VB INB 0 0",
                       "VOUT OUT 0 0"])
     steps = [[f"alter VB dc={level:.6g}"] for level in levels]
-    control, names = capacitance_control(devices, steps)
-    found = spice.run(spice.deck("* coupling into the selected path", corner, body, control), names)
-    nets = sorted({net for _, _, terminals in devices for net in terminals})
-    samples = []
-    for index in range(len(levels)):
-        matrix, place = capacitance_matrix(found, devices, index, nets)
-        samples.append(-float(matrix[place["INB"], place["INA"]] + matrix[place["INB"], place["OUT"]]))
+    samples = [-float(matrix[place["INB"], place["INA"]] + matrix[place["INB"], place["OUT"]])
+               for matrix, place in capacitance_matrices("* coupling into the selected path", corner, body, devices,
+                                                         steps)]
     return simpson(samples)
 
 
