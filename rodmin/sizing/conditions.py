@@ -19,7 +19,6 @@ DECISION_SPLIT = 1.01
 BOUND_CURRENTS = (1e-6, 20e-6)
 DROP_CURRENTS = (10e-6, 20e-6)
 LEAK_FRACTION = 0.01
-LAYER = 1
 LAYERS = 4
 RAIL_FRACTION = 0.95
 RESET_SETTLED = 5e-3
@@ -34,7 +33,6 @@ TIE_CURRENTS = (1e-6, 5e-6, 10e-6, 20e-6)
 SPLITS = {"step": 0.1, "tie": 0.001}
 SETTLE_CURRENT = 10e-6
 SETTLE_LIMIT = 100e-9
-IDLE_LIMIT = 1e-6
 
 # Keeper. The inverter's NMOS is fixed and its PMOS is the narrowest on the grid whose knee clears every selected
 # node by the knee row's margin, which must cover SIGMA_COUNT sigma of the knee. Four sigma, because any of the
