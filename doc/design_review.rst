@@ -3,7 +3,7 @@ Design review table
 
 This is the project's review table. It has one row for each hazard of the design review of the architecture (R1 to R9), each later case (C1 to C4), each case of the review of the changed plan (D1 to D8), the survivors of the random fault draw (S1), the cases of the review of the sharp booster in a tree (E1 to E4), the findings of the review of the keeper plan (F1 to F10), and each hazard that the project found itself (P1 onwards). Every row gives the failing case, its severity, the fix or the reason for none, the test or run that covers it, and its state.
 
-A state of open means that the covering part is not built yet, and the part stands in signoff/pending under the name given. The lta figures of the keeper booster come from two runs at commit KEEPER_COMMIT. The specification run is ``bash .ci/run`` on a clean clone, as doc/lta.md gives it, and the crossing run is ``make crossings``, as doc/lta.md gives it under Corner crossings. The sizing figures are those of the study at commit 624c660 (doc/sizing.md), which the CI run repeats. Rows that the keeper did not touch keep the runs that they name.
+A state of open means that the covering part is not built yet, and the part stands in signoff/pending under the name given. The lta figures of the keeper booster come from two runs. The specification run is ``bash .ci/run`` on a clean clone of commit 1a4fa65, as doc/lta.md gives it, and the crossing run is ``make crossings`` at commit 888c35a, as doc/lta.md gives it under Corner crossings. Both used the same sizes and layout. The sizing figures are those of the study at commit 624c660 (doc/sizing.md), which the CI run repeats. Rows that the keeper did not touch keep the runs that they name.
 
 Severity
 --------
@@ -276,7 +276,7 @@ Before the keeper was designed, one reviewer who had no part in the change read 
      - medium
      - The study's sigma of the knee includes the pull-up through the inverter's gain (12.2 mV at ff_hot, 9.5 mV at ss_hot), and the knee row's minimum is 50 mV, four sigma of the study's worst corner and of the reviewer's run.
      - knee_margin of lta, test_knee_margin_of_the_row_covers_four_sigma and test_knee_sigma_against_a_shifted_threshold in tests/test_sizing.py
-     - fixed. The knee margin is 64 mV at ss_hot on the extracted cell in the lta run.
+     - fixed. The knee margin is 64 mV at ss_hot on the extracted cell in the specification run.
    * - F2
      - the knee bound is conservative against the real failure
      - At ss_hot with 20 µA against 22 µA meeting at layer 4, the leaf peaked at 1.106 V against the study's bound of 1.223 V. The keeper latched only with 0.2 V of inverter offset, and the pick went wrong at 0.25 V.

@@ -56,7 +56,7 @@ Note that the reset edge makes the layout of the inputs critical. RST swings the
 | to VSS | 4.556 | 4.555 |
 | all wiring except INA to INB | 12.477 | 12.479 |
 
-The couplings are those of the Magic extraction in signoff's pex step, summed over the nodes of each net, from the lta run at commit 888c35a. INA to INB is 3.12 fF. RST takes about 1.04 fF of each input, against 0.61 fF in the sharp booster's layout, mostly from the booster's own RST track under its IN track, and it is balanced to 0.011 fF. Each S couples only to its own input, as its pull-up's gate does. Nothing checks the input balance on its own. rodmin/extracted.py prints the wiring after each lta run, and offset_nominal is the row that sees it.
+The couplings are those of the Magic extraction in signoff's pex step, summed over the nodes of each net, from the specification run at commit 1a4fa65. INA to INB is 3.12 fF. RST takes about 1.04 fF of each input, against 0.61 fF in the sharp booster's layout, mostly from the booster's own RST track under its IN track, and it is balanced to 0.011 fF. Each S couples only to its own input, as its pull-up's gate does. Nothing checks the input balance on its own. rodmin/extracted.py prints the wiring after each lta run, and offset_nominal is the row that sees it.
 
 ## Benches
 
@@ -77,9 +77,21 @@ The booster bench's post script, benches/lta/knee.py, reads the two knees from t
 
 ## Specification
 
-The table below is signoff's spec/table.md from `bash .ci/run` on a clean clone of commit CI_COMMIT, with a copy of the lock beside it. All rows are measured on the netlist that Magic extracted with wiring capacitance and resistance. The rows without a sample count are judged at all five corners, and the Monte Carlo rows on 40 fixed-seed samples at tt. drc, lvs and pex passed for both cells in the same run.
+The table below is signoff's spec/table.md from `bash .ci/run` on a clean clone of commit 1a4fa65, with a copy of the lock beside it. All rows are measured on the netlist that Magic extracted with wiring capacitance and resistance. The rows without a sample count are judged at all five corners, and the Monte Carlo rows on 40 fixed-seed samples at tt. drc, lvs and pex passed for both cells in the same run.
 
-SPEC_TABLE
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| input-referred offset of one cell at 5 uA, 40-run fixed-seed Monte Carlo | at most 5 | 0.50239 | % | tt, sigma of 40 samples | 0.50239 | 0.50239 | met |
+| systematic offset plus and minus three sigma, from the same Monte Carlo | at least -15, at most 15 | 1.599 | % | tt, 3sigma of 40 samples | -1.4154 | 1.599 | met |
+| systematic input-referred offset at 5 uA without mismatch, at every corner | at least -1, at most 1 | 0.11719 | % | tt | 0.11719 | 0.11719 | met |
+| ohmic drop from the selected input to the output at 10 uA | at most 0.1 | 0.029097 | V | ss_hot | 0.011092 | 0.029097 | met |
+| RESET low to both inputs settled at 10 uA, boosters active | at most 100 | 8.475 | ns | ff_hot | 6.675 | 8.475 | met |
+| supply current while RESET is high | at most 1 | 0.00066102 | uA | ff_hot | 1.0214e-08 | 0.00066102 | met |
+| input-referred offset sigma of 1 % | at most 1 | 0.50239 | % | tt, sigma of 40 samples | 0.50239 | 0.50239 | met (stretch) |
+| wrong decisions at 0.1 uA with the larger input 10 % above the smaller, both orders | at most 0 | 2 |  | tt | 2 | 2 | missed (stretch) |
+| LTA cell with both boosters, dummies and guard ring | at most 250 | 246.21 | um2 | the bounding box of lta | 246.21 | 246.21 | met (stretch) |
+| input-referred offset sigma of one cell at 5 uA, the cell's share of the mismatch budget | at most 1.5 | 0.50239 | % | tt, sigma of 40 samples | 0.50239 | 0.50239 | met |
+| booster knee for 1 uA and 20 uA above the highest selected-node voltage of every layer | at least 0.05 | 0.063908 | V | ss_hot | 0.063908 | 0.43789 | met |
 
 The last two rows are the project's own. offset_sigma_budget comes from the mismatch budget of the second review's case 1 in doc/design_review.rst, and knee_margin from the knee of D1, D2 and F1 there. offset_nominal came out at 0.117 % at every corner, which is within two bisection steps of zero. The knee margin is least at ss_hot, 64 mV, as in the study on the schematic.
 
@@ -132,13 +144,13 @@ The crossing run took 2 min 30 s of wall time on 8 cores.
 
 ## Run times
 
-The lta run (`signoff run signoff/lta.toml`) took 76 s in its checks on this machine's 8 cores in the clean-clone run of commit 480eb4a. lock took 0 s, drc 6 s, lvs 0 s, pex 1 s, spec 40 s and the four faults 29 s, inside the 10 minute budget. The whole `bash .ci/run` took 7 min 6 s with the package installation, the sizing study, the drawing, the unit tests (204 passed and one listed miss, 97 s) and the primitives run included. Each ngspice run took the wall times below in that run, with signoff's runs side by side on the 8 cores.
+The lta run (`signoff run signoff/lta.toml`) took 184 s in its checks on this machine's 8 cores in the clean-clone run of commit 1a4fa65. lock took 0 s, drc 30 s, lvs 1 s, pex 3 s, spec 73 s and the four faults 76 s, inside the 10 minute budget. The whole `bash .ci/run` took 23 min 54 s with the package installation, the sizing study (15 min 45 s, against 10 min 25 s when run alone), the drawing, the unit tests (248 passed and two listed misses, 4 min 6 s) and the primitives run included. Each ngspice run took the wall times below in that run, read to the second from its log files, with signoff's runs side by side on the 8 cores.
 
 | bench | runs in the lta run | time per run (s) |
 |---|---|---|
-| offset | 5 corners and 40 samples | 4.9 to 10.9 |
-| drop | 5 | 1.1 to 1.2 |
-| settle | 5 | 3.5 to 3.6 |
-| idle | 5 | 0.2 to 0.3 |
-| resolve_low | 5 | 0.8 to 1.0 |
-| booster | 5 | 0.8 to 0.9 |
+| offset | 5 corners and 40 samples | 7 to 21 |
+| drop | 5 | 1 to 2 |
+| settle | 5 | 4 to 7 |
+| idle | 5 | 0 to 1 |
+| resolve_low | 5 | 1 to 2 |
+| booster | 5 | 0 to 1 |
