@@ -37,7 +37,7 @@ Design review of the architecture
      - high
      - The locked row offset_nominal holds the offset without mismatch within ±1 % at every corner, and the fault pair_double_width aims at it. The sizing study predicts the shift from the drive and the capacitance term at the drawn node capacitance.
      - fault pair_double_width in signoff/lta.toml, the prediction in rodmin/sizing.py and rodmin/extracted.py, tests/test_sizing.py
-     - Caught at all five locked corners (+9.4 % to +20.6 %) and at all 19 corners of the crossing run (+9.3 % to +20.8 %), both at 480eb4a. The prediction is off by a factor of 1.35 on the extracted cell (P3).
+     - Caught at all five locked corners and at all 19 corners of the crossing run at 888c35a (+8.2 % to +18.5 %). The prediction with the extracted wiring is +13.0 % against +13.4 % measured at tt (P3).
    * - R2
      - fixed stagger against selection at 1 µA and settling in 100 ns
      - A layer-1 decision at 1 µA took 19.5 ns at ss_cold, and a rejected node at 1 µA against 1.1 µA took 70 ns to 220 ns to reach 1.5 V, so three fixed delays exceed 100 ns before layer 4 starts.
@@ -57,15 +57,15 @@ Design review of the architecture
      - A cell decided 11 ns after reset at a 10 % split and 46 ns at an exact tie, so a late subtree looks smaller at the next layer and can be picked over the loser. A fully masked key ties every row.
      - high
      - Tied siblings with a 0.1 % split in both orders in the select bench, a set-valued nearest row in rodmin.nearest, and tied-minimum and fully masked searches in the pattern.
-     - The sizing study at 480eb4a gives each layer's decision time at a 0.1 % split beside the 10 % step (at ss_cold, 212 ns against 198 ns for layer 4 at 1 µA). The select bench of tree16 and the pattern bench and rodmin.nearest of tcam16x8 are still to be built.
+     - The sizing study at 624c660 gives each layer's decision time at a 0.1 % split beside the 10 % step, with the tie's regeneration measured on layers 1 and 2 (at ss_cold, 184 ns against 154 ns for layer 4 at 1 µA). The select bench of tree16 and the pattern bench and rodmin.nearest of tcam16x8 are still to be built.
      - open (tree16:\*, tcam16x8:\*)
    * - R5
      - settle measured where a layout fault can't probe, or against creeping nodes
      - Under a layout fault only labelled top-cell nets can be probed, and inner rejected nodes that stall below VDD count as settled when judged against the end of the run.
      - high
      - Settled is judged against the rails on the IN and WIN ports and on labelled inner nodes.
-     - settle bench of lta on the ports INA, INB and OUT, and the settle bench of tree16 with the booster_gate_tied_off fault. The sizing study at 480eb4a predicts that with the tails off an inner rejected node stops at 2.17 V to 3.04 V, below 0.95·VDD at every corner, so the tree's settle row reports the whole window. A three-cell tree at tt stopped at 2.33 V against 2.58 V predicted.
-     - Met for lta (9.3 ns worst at ss_hot, 9.5 ns worst over the crossings at fs_hot_3v0). Predicted caught for the tree, whose bench is open.
+     - settle bench of lta on the ports INA, INB and OUT, and the settle bench of tree16 with the booster_gate_tied_off fault. The sizing study at 624c660 predicts that with the pull-up's gate on VDD an inner rejected node stops at 2.17 V to 3.04 V, below 0.95·VDD at every corner, so the tree's settle row reports the whole window. A three-cell tree at tt stopped at 2.35 V against 2.58 V predicted.
+     - Met for lta (8.5 ns worst at ff_hot in the specification run at 1a4fa65, 8.7 ns worst over the crossings at fs_hot_3v6). Predicted caught for the tree, whose bench is open.
    * - R6
      - a frozen tree voids the run instead of failing
      - With the stagger reversed, layer 4 is released first, never reports, and every WIN stays high, so a crossing measure fails and voids the run.
@@ -115,7 +115,7 @@ Later cases
      - high
      - One mismatch budget against the 10 % step at four sigma. The LTA cell's share is 1.5 %, and the tree and the CAM count wrong picks under fixed-seed mismatch.
      - own row offset_sigma_budget in signoff/lta.toml, and own rows of tree16 and tcam16x8 still to be written
-     - Met for lta (0.66 %, lta run at 480eb4a). Open for the tree and the CAM.
+     - Met for lta (0.50 % in the specification run at 1a4fa65). Open for the tree and the CAM.
    * - C2
      - memory of the previous decision hidden by equal currents
      - With the same currents in both comparisons, a RESET-high time of 0.3 ns still passed the lta settle deck at ss_cold.
@@ -404,7 +404,7 @@ Found in the project
      - medium
      - signoff/lta-crossings.toml adds 14 crossing corners to the lta configuration, and ``make crossings`` runs it outside CI.
      - the crossing run of doc/lta.md
-     - Fixed for lta. In the crossing run at 480eb4a every row but the resolve_low stretch row (P17) is met at every crossing, and every fault is caught. Open for tree16 and tcam16x8 (rodmin:unbuilt:crossings/tree16, crossings/tcam16x8).
+     - Fixed for lta. In the crossing run at 888c35a every row but the resolve_low stretch row (P17) is met at every crossing, and every fault is caught. Open for tree16 and tcam16x8 (rodmin:unbuilt:crossings/tree16, crossings/tcam16x8).
    * - P5
      - the res and cap corners do not reach the lta cell
      - In the crossing run, ss_cold_rc_bcs, ss_hot_rc_bcs, ff_cold_rc_wcs and ff_hot_rc_wcs gave every figure of ss_cold, ss_hot, ff_cold and ff_hot to the last printed digit. The res and cap corners select only the kit's resistor and MIM models, and the kit ships one typical interconnect description, so the extracted wiring is the same at every corner.
@@ -466,14 +466,14 @@ Found in the project
      - The bound is set by the selected node at 20 µA, whose decision voltage rises with temperature, from 1.07 V at ss_cold to 1.19 V at ss_hot. The reference's one diode fed by a PMOS stack falls from 1.43 V to 1.23 V over the same range, and rises with the supply. VREF therefore lies 0.35 V to 0.50 V above the bound at the cold corners and crossings, and a rejected input climbs that far by its own current before its booster takes over (94 ns to 141 ns for a layer-4 input at 1 µA).
      - medium
      - None yet. The climb stays within the layer-4 decision time at 1 µA (212 ns to 284 ns). A reference that follows the selected node would be a replica of one pair finger at the 20 µA density, which needs 2 µA to 5 µA of a current that holds over temperature, driven while RESET is low and held on the decoupling capacitor while it is high.
-     - the sizing study at 480eb4a (doc/sizing.md, Booster reference)
+     - the sizing study at 480eb4a (doc/sizing.md at that commit, Booster reference)
      - closed, the reference is gone with the keeper
    * - P14
      - the booster's M5 runs in moderate inversion at the cold corners
      - The booster issue asked for a pair in weak inversion at the largest tail. At 2.5 µA (ff_cold) M5 at 6/0.5 µm has an inversion coefficient of 2.7 from its gm/Id, and 1.0 to 1.6 at tt and ss_cold. Weak inversion there would need M5 about ten times wider and tens of femtofarads more on every input.
      - medium
      - Accepted. The study holds the knee for 1 µA within 1.5·ηVT of the weak-inversion law at every locked corner and crossing (1.21·ηVT at most), and the knee row measures the knee itself.
-     - the sizing study at 480eb4a (doc/sizing.md, Booster), tests/test_sizing.py, knee_margin of lta
+     - the sizing study at 480eb4a (doc/sizing.md at that commit, Booster)
      - closed, M5 is gone with the keeper
    * - P15
      - the sharp booster's M5 slows every layer's decision
@@ -487,7 +487,7 @@ Found in the project
      - M8's drain swings when M7 switches, and its gate-drain capacitance pulls BIAS down by 0.73 fC to 1.11 fC per booster as RESET falls. With 30 boosters and no capacitance on BIAS but the M8 gates (about 0.36 pF, estimated from their gate area) that is about 90 mV, which gives a larger tail and a lower knee while the first layer decides. The lta benches see one cell's share of it.
      - high
      - MIM decoupling of 3.3 pF on BIAS, sized in the sizing study for a 10 mV step.
-     - the reference load in the sizing study at 480eb4a, the bench on VREF and BIAS at every falling RESET of tree16
+     - the reference load in the sizing study at 480eb4a (doc/sizing.md at that commit)
      - closed, BIAS is gone with the keeper
    * - P17
      - a 0.11 µA rejected input is not at the rail within 400 ns
