@@ -498,10 +498,10 @@ def layer_three(sizes, corner, current, split, release=40e-9):
     stop = release + 3 * 130e-15 * 1.6 / current + 30e-9
     tree_cell, text = decks.tree_netlist(sizes, 3)
     lines = [text, f"XTREE {' '.join(port if port != 'VSS' else '0' for port in tree_cell.ports)} {tree_cell.name}",
-             "VSUPPLY VDD 0 {vdd}", "VBUS VBUS 0 {vdd}", "VRST1 RST1 0 PWL(0 {vdd} 1n {vdd} 1.1n 0)",
+             "VSUPPLY VDD 0 {vdd}", "VRST1 RST1 0 PWL(0 {vdd} 1n {vdd} 1.1n 0)",
              "VRST2 RST2 0 PWL(0 {vdd} 1n {vdd} 1.1n 0)",
              f"VRST3 RST3 0 PWL(0 {{vdd}} {release:.6g} {{vdd}} {release + 0.1e-9:.6g} 0)",
-             decks.fixture({f"IN{index}": f"{value:.9g}" for index, value in currents.items()}, supply=False)]
+             decks.fixture({f"IN{index}": f"{value:.9g}" for index, value in currents.items()})]
     control = f"""tran {stop / 20000:.4g} {stop:.4g}
 meas tran crossed when v(s_n3_1)={corner.vdd / 2:.6g} fall=1 from={release:.6g}
 let decided = crossed - {release + 0.05e-9:.6g}

@@ -7,11 +7,10 @@ from rodmin.circuit import Cell, Device, Instance, netlist
 from rodmin.sizing.conditions import CAPACITANCES, KEEPER_VARIANTS, MIRROR, TERMINALS
 
 
-def fixture(currents, supply=True):
-    """PMOS mirror inputs on VBUS, as in the benches, one for each node: {node: current}. supply adds VBUS's
-    source."""
+def fixture(currents):
+    """PMOS mirror inputs on their own supply VBUS, as in the benches, one for each node: {node: current}."""
     w, l = MIRROR["w"], MIRROR["l"]
-    lines = ["VBUS VBUS 0 {vdd}"] if supply else []
+    lines = ["VBUS VBUS 0 {vdd}"]
     for node, value in currents.items():
         reference = f"R{node}"
         lines += [f"I{reference} {reference} 0 {value}",

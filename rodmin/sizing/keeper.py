@@ -135,31 +135,27 @@ def climb(sizes, corner, layer, current, fault=None):
             "climbed": max(found[name] for name in names[1:]) - found["detected"]}
 
 
-def keeper_curve(sizes, corner, step=0.01):
-    """The keeper's current into IN held at every step from VSS to VDD with RST low, as (levels, currents)."""
+def keeper_currents(sizes, corner, levels):
+    """The keeper's current into IN held at each of levels, with RST low."""
     body = "\n".join([netlist(booster_cell(sizes)), "XB INTO RST S VDD 0 booster", "VDUT VDD 0 {vdd}",
                       "VRST RST 0 0", "VIN IN 0 0", "VSENSE INTO IN 0"])
-    levels = [index * step for index in range(int(corner.vdd / step + 1e-9) + 1)]
     control, names = [], []
     for index, level in enumerate(levels):
         control += [f"alter VIN dc={level:.6g}", "op", f"let i{index} = i(vsense)", f"print i{index}"]
         names.append(f"i{index}")
-    found = spice.run(spice.deck("* keeper curve", corner, body, "\n".join(control)), names)
-    return levels, [found[name] for name in names]
+    found = spice.run(spice.deck("* keeper current", corner, body, "\n".join(control)), names)
+    return [found[name] for name in names]
+
+
+def keeper_curve(sizes, corner, step=0.01):
+    """The keeper's DC curve from VSS to VDD, as (levels, currents)."""
+    levels = [index * step for index in range(int(corner.vdd / step + 1e-9) + 1)]
+    return levels, keeper_currents(sizes, corner, levels)
 
 
 def keeper_current(sizes, corner, low, high, points=5):
-    """Mean current of one keeper into IN held at evenly spaced levels from low to high, with RST low."""
-    body = "\n".join([netlist(booster_cell(sizes)), "XB INTO RST S VDD 0 booster", "VDUT VDD 0 {vdd}",
-                      "VRST RST 0 0", "VIN IN 0 0", "VSENSE INTO IN 0"])
-    control, names = [], []
-    for index in range(points):
-        level = low + (high - low) * index / (points - 1)
-        control += [f"alter VIN dc={level:.6g}", "op", f"let i{index} = i(vsense)", f"print i{index}"]
-        names.append(f"i{index}")
-    found = spice.run(spice.deck("* keeper current", corner, body, "\n".join(control)), names)
-    values = [found[name] for name in names]
-    # trapezoidal mean over the swing
+    """Mean current of one keeper into IN over evenly spaced levels from low to high, by the trapezoidal rule."""
+    values = keeper_currents(sizes, corner, [low + (high - low) * index / (points - 1) for index in range(points)])
     return (sum(values) - (values[0] + values[-1]) / 2) / (points - 1)
 
 

@@ -6,9 +6,10 @@ import math
 import numpy as np
 
 from rodmin import spice
-from rodmin.sizing.conditions import LAYERS, MIRROR, RAIL_FRACTION, RESIDUAL_FRACTION, SETTLE_CURRENT, SPLITS
+from rodmin.sizing.conditions import LAYERS, RAIL_FRACTION, RESIDUAL_FRACTION, SETTLE_CURRENT, SPLITS
 from rodmin.sizing.decks import (
-    capacitance_matrices, cell_under_test, flat_devices, lta_netlist, pair_fixture, path_netlist, tree_netlist, tree_node,
+    capacitance_matrices, cell_under_test, fixture, flat_devices, lta_netlist, pair_fixture, path_netlist, tree_netlist,
+    tree_node,
 )
 from rodmin.sizing.equations import (
     coupled_step, coupling, decision_time, drain_time, elmore, elmore_delay, first_c, first_g, node_c, path_c,
@@ -180,15 +181,10 @@ def tree_run(sizes, corner, layers, currents, releases, stop, fault=None):
     if len(releases) != layers or sorted(releases) != list(releases):
         raise ValueError(f"a tree of {layers} layers needs {layers} release times in order, not {releases}")
     tree, text = tree_netlist(sizes, layers, fault)
-    w, l = MIRROR["w"], MIRROR["l"]
     lines = [text, f"XTREE {' '.join(port if port != 'VSS' else '0' for port in tree.ports)} {tree.name}",
-             "VSUPPLY VDD 0 {vdd}", "VBUS VBUS 0 {vdd}"]
+             "VSUPPLY VDD 0 {vdd}", fixture({f"IN{index}": f"{currents[index]:.9g}" for index in range(2 ** layers)})]
     for layer, start in enumerate(releases, 1):
         lines.append(f"VRST{layer} RST{layer} 0 PWL(0 {{vdd}} {start:.6g} {{vdd}} {start + 0.1e-9:.6g} 0)")
-    for index in range(2 ** layers):
-        lines += [f"IR{index} R{index} 0 {currents[index]:.9g}",
-                  f"XPR{index} R{index} R{index} VBUS VBUS sg13_hv_pmos w={w}u l={l}u",
-                  f"XPO{index} IN{index} R{index} VBUS VBUS sg13_hv_pmos w={w}u l={l}u"]
     nodes = [tree_node(layer, index) for layer in range(1, layers + 1) for index in range(2 ** (layers - layer + 1))]
     control = [f"tran 0.05n {stop:.6g}", "let last = length(time) - 1", "let supply = v(vdd)[last]",
                f"let judged = time ge {releases[0]:.6g}", "let outside = 0 * time"]
@@ -227,14 +223,11 @@ def layer_two(sizes, corner, current, split, fault=None, release=40e-9, stop=Non
     # Layer 2 decides within about three times 60 fF charged to 1.6 V, tie or not.
     stop = stop or release + 3 * 60e-15 * 1.6 / current + 20e-9
     _, text = tree_netlist(sizes, 2, fault)
-    w, l = MIRROR["w"], MIRROR["l"]
     leaves = {0: current, 1: 2 * current, 2: current * (1 + split), 3: 2 * current}
     lines = [text, "XTREE IN0 IN1 IN2 IN3 N2_0 N2_1 S_IN0 S_IN1 S_IN2 S_IN3 S_N2_0 S_N2_1 RST1 RST2 VDD 0 tree4",
-             "VSUPPLY VDD 0 {vdd}", "VBUS VBUS 0 {vdd}", "VRST1 RST1 0 PULSE({vdd} 0 1n 0.1n 0.1n 1 2)",
-             f"VRST2 RST2 0 PULSE({{vdd}} 0 {release:.6g} 0.1n 0.1n 1 2)"]
-    for index, value in leaves.items():
-        lines += [f"IR{index} R{index} 0 {value:.6g}", f"XPR{index} R{index} R{index} VBUS VBUS sg13_hv_pmos w={w}u l={l}u",
-                  f"XPO{index} IN{index} R{index} VBUS VBUS sg13_hv_pmos w={w}u l={l}u"]
+             "VSUPPLY VDD 0 {vdd}", "VRST1 RST1 0 PULSE({vdd} 0 1n 0.1n 0.1n 1 2)",
+             f"VRST2 RST2 0 PULSE({{vdd}} 0 {release:.6g} 0.1n 0.1n 1 2)",
+             fixture({f"IN{index}": f"{value:.6g}" for index, value in leaves.items()})]
     start = release + 0.05e-9
     control = [f"tran {stop / 4000:.4g} {stop:.4g}",
                f"meas tran crossed when v(s_n2_1)={corner.vdd / 2:.6g} fall=1 from={start:.6g}",
