@@ -4,14 +4,15 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export PDK := ihp-sg13g2
 
 CELLS := booster lta mirror_pmos mirror_nmos unit_array guard_rings
-NETLISTS := $(CELLS)
-BLOCKS := lta primitives
+NETLISTS := $(CELLS) tree16
+BLOCKS := lta primitives tree16
 CROSSINGS := lta
 SOURCES := $(wildcard rodmin/*.py rodmin/layout/*.py)
 
-# The study imports the cell description and the ngspice runner, and reads the lta corners, its knee row and
-# its crossings.
-STUDY := $(wildcard rodmin/sizing/*.py) rodmin/cells.py rodmin/circuit.py rodmin/spice.py \
+# The study imports the cell description, the ngspice runner and the tree's bench cases, and reads the lta
+# corners, its knee row and its crossings.
+STUDY := $(wildcard rodmin/sizing/*.py) rodmin/cells.py rodmin/circuit.py rodmin/spice.py rodmin/benches.py \
+	rodmin/picker.py \
 	signoff/lta.toml signoff/lta.limits.toml signoff/lta-crossings.toml
 
 all: build/sizes.json $(NETLISTS:%=build/spice/%.spice) $(CELLS:%=build/gds/%.gds)
@@ -43,10 +44,14 @@ test: all
 crossings: all
 	status=0; for block in $(CROSSINGS); do signoff run signoff/$$block-crossings.toml || status=1; done; exit $$status
 
+# The tree16 decks are generated from their case lists and committed, and a unit test holds them equal.
+benches:
+	$(PYTHON) -m rodmin.benches benches/tree16
+
 clean:
 	rm -rf build
 
-.PHONY: all sizes test crossings clean
+.PHONY: all sizes test crossings benches clean
 
 doc/lta_layout.png: build/gds/lta.gds rodmin/layout/picture.py
 	$(KLAYOUT) -zz -r rodmin/layout/picture.py -rd gds=$< -rd output=$@

@@ -179,7 +179,7 @@ Review of the changed plan
      - medium
      - Budgets in thread-minutes over the cores, chained cases, a time step tied to the slew, fewer chosen select_low positions.
      - select bench of tree16 and its timing in doc/tree16.md
-     - open (tree16:\*)
+     - open. The bench is chained and its budget derived, but the 0.2 ns step that the tree needs (P20) lets it run 12 of its 96 cases a corner.
    * - D5
      - own checks that fail when they find nothing
      - A check that demands an N+ area outside NWell or a pair would fail the booster, and every cell would fail the TopMetal2 clause.
@@ -510,3 +510,17 @@ Found in the project
      - None yet. The real stagger releases each layer from the cells' own S outputs, so only the read time and the settle prediction depend on this figure, and they must carry the error. A model with nine samples of the rejected-path capacitance was 10 % to 20 % short everywhere, so the missing charge is elsewhere, probably the selected sibling's fall through the pair's gate-drain capacitance.
      - test_first_family_on_two_layers[ss_cold-1e-06] in tests/test_sizing.py, a strict expected failure
      - listed miss
+   * - P20
+     - the tree's transients stop on longer time steps
+     - Chained select decks of tree16 with a maximum step of 0.5 ns to 10 ns stopped with "time step too small" at every corner, with the trapezoidal rule or gear, KLU, a larger gmin, looser or tighter tolerances, and also on the bare tree without stagger logic. The operating point at ss_cold failed with every node at NaN until a 10 pS shunt was put on every node. No cause was found.
+     - medium
+     - The tree's decks and the study's tree runs use gear, reltol 1e-4, rshunt 1e11 and a 0.2 ns step (0.1 ns in settle), which ran every corner to the end. The cost of the step leaves room in the 20 minute budget for 12 select cases a corner out of the 96 of the whole list, so the select bench runs loser positions 5 and 10 only (doc/tree16.md, Simulation and Budget).
+     - select, select_low and settle of tree16
+     - open: the whole select list has not been run, and the selection row covers two loser positions
+   * - P21
+     - the bench's mirrors carry the last comparison's current into the next
+     - With the input currents switched as RESET rose and 5 ns of RESET high, the 1 µA loser of the first chained case drew the previous 20 µA at release, because the reference current alone charges the mirror's gates (about 30 ns at 1 µA), and the loser was rejected at layer 1 at all five corners.
+     - high
+     - The currents switch just after each sample, a lead of 60 ns, 500 ns and 20 ns before RESET rises in select, select_low and settle. The tree still holds the comparison before while they change.
+     - select, select_low and settle of tree16, test_tree_benches.py
+     - fixed in the benches. The CAM's shortest SEARCH-to-RESET time must cover the settling of its own row mirrors.

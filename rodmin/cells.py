@@ -90,8 +90,116 @@ def guard_rings(sizes):
     ])
 
 
+def inverter(name, size):
+    low, high = size["nmos"], size["pmos"]
+    return Cell(name, ["A", "Y", "VDD", "VSS"], devices=[
+        Device("MN", "nmos", "Y", "A", "VSS", "VSS", low["w"], low["l"]),
+        Device("MP", "pmos", "Y", "A", "VDD", "VDD", high["w"], high["l"]),
+    ])
+
+
+def nand(name, size, inputs):
+    """NAND of inputs A, B, ... with the series NMOS widened by their count."""
+    low, high = size["nmos"], size["pmos"]
+    names = "ABCD"[:inputs]
+    chain = ["Y"] + [f"N{index}" for index in range(1, inputs)] + ["VSS"]
+    devices = [Device(f"MN{pin}", "nmos", chain[index], pin, chain[index + 1], "VSS", inputs * low["w"], low["l"])
+               for index, pin in enumerate(names)]
+    devices += [Device(f"MP{pin}", "pmos", "Y", pin, "VDD", "VDD", high["w"], high["l"]) for pin in names]
+    return Cell(name, [*names, "Y", "VDD", "VSS"], devices=devices)
+
+
+def release(sizes):
+    """X rises once A, B and RESET are all low, through a weak PMOS stack, and falls at once through any NMOS. The
+    load devices on X set the stagger's release delay."""
+    low, weak = sizes["logic"]["nmos"], sizes["release_pullup"]
+    chain = ["VDD", "P1", "P2", "X"]
+    pins = ["RESET", "A", "B"]
+    devices = [Device(f"MP{pin}", "pmos", chain[index + 1], pin, chain[index], "VDD", weak["w"], weak["l"])
+               for index, pin in enumerate(pins)]
+    devices += [Device(f"MN{pin}", "nmos", "X", pin, "VSS", "VSS", low["w"], low["l"]) for pin in pins]
+    return Cell("release", ["A", "B", "RESET", "X", "VDD", "VSS"], devices=devices)
+
+
+def delay_load(sizes):
+    size = sizes["delay_load"]
+    return Cell("delay_load", ["X", "VSS"], devices=[
+        Device("MC", "nmos", "VSS", "X", "VSS", "VSS", size["w"], size["l"])])
+
+
+LAYERS = 4
+INPUTS = 2 ** LAYERS
+
+
+def tree_node(layer, index):
+    """Input index of a layer: IN<index> for layer 1, N<layer>_<index> above it."""
+    return f"IN{index}" if layer == 1 else f"N{layer}_{index}"
+
+
+def tree16(sizes):
+    """Four layers of lta cells with the self-timed reset stagger and the WIN buffers. RST1 follows RESET, and
+    RST<k+1> falls a release delay after every cell of layer k has one booster output low."""
+    cell = lta(sizes)
+    gate, driver = sizes["logic"], sizes["driver"]
+    small, strong = inverter("logic_inverter", gate), inverter("driver_inverter", driver)
+    both, four = nand("logic_nand2", gate, 2), nand("logic_nand4", gate, 4)
+    stage, load = release(sizes), delay_load(sizes)
+    power = {"VDD": "VDD", "VSS": "VSS"}
+    ports = [f"IN{index}" for index in range(INPUTS)] + [f"WIN{index}" for index in range(INPUTS)]
+    instances = []
+
+    def place(name, kind, **nets):
+        instances.append(Instance(name, kind, {**nets, **power}))
+
+    # cells
+    for layer in range(1, LAYERS + 1):
+        for index in range(2 ** (LAYERS - layer)):
+            first, second = tree_node(layer, 2 * index), tree_node(layer, 2 * index + 1)
+            out = tree_node(layer + 1, index) if layer < LAYERS else "VSS"
+            place(f"C{layer}_{index}", cell, INA=first, INB=second, OUT=out, RST=f"RST{layer}",
+                  SA=f"S_{first}", SB=f"S_{second}")
+
+    # RST1
+    chain = ["RESET", "R1", "R2", "R3"]
+    for number in range(1, 4):
+        place(f"U{number}", small, A=chain[number - 1], Y=chain[number])
+    place("D1", strong, A="R3", Y="RST1")
+
+    # decided cells, layers 1 to 3
+    for layer in range(1, LAYERS):
+        for index in range(2 ** (LAYERS - layer)):
+            first, second = tree_node(layer, 2 * index), tree_node(layer, 2 * index + 1)
+            place(f"G{layer}_{index}", both, A=f"S_{first}", B=f"S_{second}", Y=f"DONE{layer}_{index}")
+
+    # every cell of a layer decided, low
+    done = {layer: [f"DONE{layer}_{index}" for index in range(2 ** (LAYERS - layer))] for layer in range(1, LAYERS)}
+    place("H1_0", four, **dict(zip("ABCD", done[1][:4])), Y="ALL1_0")
+    place("H1_1", four, **dict(zip("ABCD", done[1][4:])), Y="ALL1_1")
+    place("H2_0", four, **dict(zip("ABCD", done[2])), Y="ALL2_0")
+    place("H3_0", both, A=done[3][0], B=done[3][1], Y="ALL3_0")
+    waiting = {1: ("ALL1_0", "ALL1_1"), 2: ("ALL2_0", "VSS"), 3: ("ALL3_0", "VSS")}
+
+    # release delay and RST2 to RST4
+    for layer in range(1, LAYERS):
+        upper = layer + 1
+        first, second = waiting[layer]
+        place(f"E{layer}", stage, A=first, B=second, RESET="RESET", X=f"X{layer}")
+        for number in range(sizes["release_loads"][f"layer{layer}"]):
+            instances.append(Instance(f"L{layer}_{number}", load, {"X": f"X{layer}", "VSS": "VSS"}))
+        place(f"V{upper}_1", small, A=f"X{layer}", Y=f"Q{upper}_1")
+        place(f"V{upper}_2", small, A=f"Q{upper}_1", Y=f"Q{upper}_2")
+        place(f"D{upper}", strong, A=f"Q{upper}_2", Y=f"RST{upper}")
+
+    # WIN buffers on the leaves
+    for index in range(INPUTS):
+        place(f"W{index}_1", small, A=f"S_IN{index}", Y=f"WB{index}")
+        place(f"W{index}_2", small, A=f"WB{index}", Y=f"WIN{index}")
+
+    return Cell("tree16", ports + ["RESET", "VDD", "VSS"], instances=instances)
+
+
 CELLS = {"booster": booster, "lta": lta, "mirror_pmos": mirror_pmos, "mirror_nmos": mirror_nmos,
-         "unit_array": unit_array, "guard_rings": guard_rings}
+         "unit_array": unit_array, "guard_rings": guard_rings, "tree16": tree16}
 
 
 def build(name, sizes=None):

@@ -12,6 +12,11 @@ SIZES = {
     "row_mirror": {"w": 8.0, "l": 4.0, "fingers": 4},
     "bias_mirror": {"w": 2.0, "l": 4.0, "fingers": 4},
     "unit_device": {"w": 2.0, "l": 4.0, "fingers": 4},
+    "logic": {"nmos": {"w": 0.6, "l": 0.45}, "pmos": {"w": 1.2, "l": 0.45}},
+    "driver": {"nmos": {"w": 2.0, "l": 0.45}, "pmos": {"w": 4.0, "l": 0.45}},
+    "release_pullup": {"w": 0.5, "l": 2.0},
+    "delay_load": {"w": 2.0, "l": 2.0},
+    "release_loads": {"layer1": 1, "layer2": 2, "layer3": 3},
 }
 
 

@@ -53,6 +53,27 @@ SIGMA_COUNT = 4
 # fraction of the decision voltage at the least current, a tenth of the 10 % step.
 RESIDUAL_FRACTION = 0.01
 
+# Stagger logic of tree16. The weak stack of each release gate charges its release node and the loads on it, whose
+# count per layer the study chooses so that each layer's delay covers RELEASE_MARGIN times the study's delay of that
+# layer at every corner. The first trial puts RELEASE_TRIAL loads on every layer.
+LOGIC = {"nmos": {"w": 0.6, "l": 0.45}, "pmos": {"w": 1.2, "l": 0.45}}
+DRIVER = {"nmos": {"w": 2.0, "l": 0.45}, "pmos": {"w": 4.0, "l": 0.45}}
+RELEASE_PULLUP = {"w": 0.5, "l": 2.0}
+DELAY_LOAD = {"w": 2.0, "l": 2.0}
+RELEASE_MARGIN = 1.2
+RELEASE_TRIAL = 4
+RELEASE_ROUNDS = 6
+
+# t_read is READ_MARGIN times the longest time to a valid WIN of the slowest select cases at READ_CURRENT over the
+# corners, on READ_GRID. The margin covers the wiring and the mismatch that the schematic leaves out.
+READ_CURRENT = 1e-6
+READ_MARGIN = 1.5
+READ_GRID = 10e-9
+READ_STOP = 1.5e-6
+
+# Exact ties decide through rounding, and ngspice stops on a longer step across such a decision.
+READ_STEP = 0.2e-9
+
 # planted fault of the knee row, and the device that it widens
 KEEPER_VARIANTS = {"inverter_double_width": ("MN", 2.0)}
 

@@ -7,11 +7,11 @@ import time
 from pathlib import Path
 
 from rodmin import spice
-from rodmin.sizing import cell, keeper, kit, tree
+from rodmin.sizing import cell, keeper, kit, tree, tree16
 from rodmin.sizing.conditions import (
-    BOUND_CURRENTS, DECISION_CURRENT, DROP_CURRENTS, KEEPER_VARIANTS, KEEPER_WIDTHS, LAYERS, OFFSET_TARGET,
-    PAIR_FINGERS, PAIR_SHARE, PROVISIONAL_KEEPER, RESET_MARGIN, SETTLE_CURRENT, SETTLE_LIMIT, SETTLE_RESERVE,
-    SIGMA_COUNT, TIE_CURRENTS, TREE_CURRENTS,
+    BOUND_CURRENTS, DECISION_CURRENT, DELAY_LOAD, DRIVER, DROP_CURRENTS, KEEPER_VARIANTS, KEEPER_WIDTHS, LAYERS,
+    LOGIC, OFFSET_TARGET, PAIR_FINGERS, PAIR_SHARE, PROVISIONAL_KEEPER, RELEASE_PULLUP, RESET_MARGIN, SETTLE_CURRENT,
+    SETTLE_LIMIT, SETTLE_RESERVE, SIGMA_COUNT, TIE_CURRENTS, TREE_CURRENTS,
 )
 from rodmin.sizing.corners import corner_aliases, knee_row_margin, study_corners
 from rodmin.sizing.equations import (
@@ -27,7 +27,9 @@ def first_sizes():
     return {"pair": {"w": 2.0, "l": 1.0, "fingers": PAIR_FINGERS}, "reset": {"w": 0.6, "l": 0.45},
             **keeper.keeper_sizes(PROVISIONAL_KEEPER["inverter_pmos"], PROVISIONAL_KEEPER["width"]),
             "row_mirror": {"w": 8.0, "l": 4.0, "fingers": 4}, "bias_mirror": {"w": 2.0, "l": 4.0, "fingers": 4},
-            "unit_device": {"w": 2.0, "l": 4.0, "fingers": 4}}
+            "unit_device": {"w": 2.0, "l": 4.0, "fingers": 4},
+            "logic": LOGIC, "driver": DRIVER, "release_pullup": RELEASE_PULLUP, "delay_load": DELAY_LOAD,
+            "release_loads": {f"layer{layer}": 0 for layer in range(1, LAYERS)}}
 
 
 def size_pair(sizes, corners, mismatch, figures):
@@ -301,13 +303,41 @@ def double_width_shift(slope, temperature, decision_voltage, changes):
             "shift_pct": 100 * float(fault_shift.subs(values))}
 
 
+def release(sizes, corners, figures):
+    """Loads on each layer's release node for the study's delay of that layer, and the settle time that the
+    measured delays predict."""
+    required = {name: {layer: 1e-9 * rows[f"layer{layer}"] for layer in range(1, LAYERS)}
+                for name, rows in figures["layer_delay_ns"].items()}
+    loads, delays = tree16.size_release(sizes, corners, required)
+    sizes["release_loads"] = {f"layer{layer}": count for layer, count in loads.items()}
+    figures["release_measured_ns"] = {name: {f"layer{layer}": 1e9 * value for layer, value in rows.items()}
+                                      for name, rows in delays.items()}
+    name = f"{SETTLE_CURRENT * 1e6:g}ua_tie"
+    figures["settle_with_stagger_ns"] = {
+        corner: sum(figures["decision_ns"][corner][f"layer{layer}"][name] for layer in range(1, LAYERS + 1))
+        + sum(1e9 * value for value in delays[corner].values()) + figures["climb_ns"][corner]["last"]
+        for corner in corners}
+
+
+def read(sizes, corners, figures):
+    """The published read time of the tree."""
+    found, table = tree16.read_time(sizes, corners)
+    figures["read_valid_ns"] = table
+    sizes["t_read_ns"] = round(1e9 * found)
+
+
 def reset(sizes, corners, figures):
-    """Shortest RESET-high time, from the reset of a cell at the slow corner."""
+    """Shortest RESET-high time, from the reset of a cell at the slow corner and of the whole tree at every
+    corner."""
     found = cell.reset_time(sizes, corners["ss_cold"])
     figures["reset_ns"] = 1e9 * found["settled"]
     figures["reset_floor_mv"] = 1e3 * max(found["floor_a"], found["floor_b"])
     figures["reset_keep_v"] = {"selected": found["keep_a"], "rejected": found["keep_b"]}
-    sizes["reset_high_ns"] = int(math.ceil(RESET_MARGIN * figures["reset_ns"] / 5) * 5)
+    names = list(corners)
+    times = tree16.in_parallel(lambda name: tree16.reset_time(sizes, corners[name]), names)
+    figures["tree_reset_ns"] = {name: 1e9 * value for name, value in zip(names, times)}
+    longest = max(figures["reset_ns"], *figures["tree_reset_ns"].values())
+    sizes["reset_high_ns"] = int(math.ceil(RESET_MARGIN * longest / 5) * 5)
 
 
 def step(label, started):
@@ -339,9 +369,13 @@ def study(pdk_mismatch=None):
     step("keeper", started)
     stagger(sizes, corners, peaks, conductance, figures)
     step("stagger", started)
+    release(sizes, corners, figures)
+    step("release loads", started)
     faults(sizes, corners, everywhere, selected, figures)
     reset(sizes, corners, figures)
     step("faults and reset", started)
+    read(sizes, corners, figures)
+    step("read time", started)
 
     sizes["study"] = figures
     return sizes
@@ -351,7 +385,7 @@ def spice_parameters(found):
     """The study's figures that the benches read, as .param lines."""
     lines = ["* written by rodmin.sizing from the sizing study",
              f".param reset_high_ns={found['reset_high_ns']:.4g}",
-             f".param release_delay_ns={found['release_delay_ns']:.4g}"]
+             f".param t_read_ns={found['t_read_ns']:.4g}"]
     return "\n".join(lines) + "\n"
 
 
