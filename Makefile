@@ -36,7 +36,10 @@ build/gds/%.gds: build/sizes.json $(SOURCES)
 test: all
 	$(PYTHON) -m pytest -q tests
 	status=0; for cell in $(CELLS); do $(PYTHON) -m rodmin.checks.matching build/gds/$$cell.gds $$cell || status=1; done; exit $$status
-	for block in $(BLOCKS); do signoff run signoff/$$block.toml || exit 1; done
+	@# tree16 runs beside the other blocks, in its own build folder, and its log is printed once it ends.
+	status=0; signoff run signoff/tree16.toml > build/tree16-signoff.log 2>&1 & tree=$$!; \
+	for block in $(filter-out tree16,$(BLOCKS)); do signoff run signoff/$$block.toml || status=1; done; \
+	wait $$tree || status=1; cat build/tree16-signoff.log; exit $$status
 	$(PYTHON) -m rodmin.extracted build/signoff/lta/netlists/lta.spice build/sizes.json
 
 # Corner crossings of each block, outside CI. Every block is run, and the
