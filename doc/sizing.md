@@ -163,6 +163,8 @@ While the rejected input climbs, the gate of the conducting pair device couples 
 
 The release delay is the largest climb plus drain over layers 1 to 3 and the five corners, rounded up to 0.5 ns. That is 6.5 ns, set by layer 3 at ss_hot. The stagger logic's own delay counts inside it. The review found the least delay that still picked right in a two-layer tree to be 1.0 ns to 2.0 ns (F4), against 2.3 ns to 3.5 ns here for layer 1, so the delay carries the bound's margin.
 
+The tree's stagger gives each layer its own delay. The study counts the loads on each layer's release node so that the delay measured on the whole tree16 covers 1.2 times that layer's climb plus drain at every corner (doc/tree16.md, Stagger). The single 6.5 ns figure remains the bound of the model and the basis of the settle prediction above.
+
 ### Pull-up and settle prediction
 
 The study predicts the settle time at 10 µA as the four layers' decisions with a tied sibling, plus three release delays, plus the last climb of the layer-4 path at 10 µA. It takes the narrowest switch and pull-up, from 0.5 µm to 4 µm at L = 0.45 µm, whose prediction leaves 20 % of the 100 ns settle row for the stagger logic and the wiring at every corner, and otherwise the narrowest that meets the row itself. No width leaves the reserve.
@@ -218,6 +220,8 @@ The inner node stays below the rail criterion at every corner, so the settle ben
 ## RESET-high time
 
 The reset time is taken from an ngspice transient at ss_cold. A decision at 20 µA against 22 µA is followed by RST high, and the time is measured until both inputs are within 5 mV of their reset level and both S outputs within 5 mV of VDD. It took 1.15 ns, and reset_high_ns is twice that, rounded up to 5 ns. The inputs keep their current during reset, so the reset level is the input current times the on-resistance of M3 (48.7 mV at 20 µA), not VSS. The keepers' inner nodes are not judged, because they float while RST is high and never agree. After this reset the node on the previously selected side sat at 3.32 V, above the 3.0 V supply, pushed by the RST edge through MS, and on the rejected side at 2.34 V, discharged through MK while IN fell. Both return to VDD when RST falls, and the review measured the memory that this leaves at 0.03 % to 0.04 % of the trip (F7).
+
+The whole tree is reset the same way at every corner after a comparison at the settle bench's currents, and judged by every input, inner node, booster output, release node and layer reset. It took 1.13 ns to 2.26 ns (ss_hot), so reset_high_ns stays 5 ns. The read time t_read comes from the whole tree too (doc/tree16.md, Read time and reset).
 
 ## Comparisons with ngspice
 

@@ -32,7 +32,21 @@ All devices are sg13_hv_nmos and sg13_hv_pmos. The logic gates use 0.6/0.45 µm 
 
 All four layer resets rise with RESET, RST1 through four inverters and RST2 to RST4 through the NMOS of their release gate and three inverters. RST1 falls with RESET. A cell of layer k is done when one of its keepers has fired, and RST[k+1] falls once every cell of layer k is done and the release node has charged through the weak stack to the threshold of the first inverter. That charging time is the release delay. It lets every rejected input of layer k finish its climb, and the charge that the climb couples into the selected paths drain through the reset devices of layer k+1, which are still on.
 
-The study sets the number of loads on each release node so that the delay measured on the whole tree, from the last booster output of layer k falling through VDD/2 to RST[k+1] falling through VDD/2, covers 1.2 times the study's delay of that layer (the climb and the drain, doc/sizing.md) at every locked corner. The counts and delays are in build/sizes.json under release_loads and study.release_measured_ns.
+The study sets the number of loads on each release node so that the delay measured on the whole tree, from the last booster output of layer k falling through VDD/2 to RST[k+1] falling through VDD/2, covers 1.2 times the study's delay of that layer (the climb and the drain, doc/sizing.md) at every locked corner. The counts and delays are in build/sizes.json under release_loads and study.release_measured_ns. In the study run on the code of commit 2a344e5, layer 1 needs no load and layers 2 and 3 one each.
+
+| corner | layer 1 (ns) | layer 2 (ns) | layer 3 (ns) | needed, layer 3 (ns) |
+|---|---|---|---|---|
+| tt | 2.91 | 5.63 | 5.61 | 4.86 |
+| ss_cold | 2.90 | 5.32 | 5.30 | 4.54 |
+| ss_hot | 4.54 | 8.83 | 8.78 | 7.55 |
+| ff_cold | 2.04 | 4.00 | 3.99 | 3.41 |
+| ff_hot | 3.22 | 6.61 | 6.59 | 5.97 |
+
+The last column is 1.2 times the study's delay of layer 3. The delay follows the keeper's climb over the corners, since both are set by a PMOS current, so ss_hot is slowest for both. With these delays the study predicts settling at 10 µA with 0.1 % ties in 67.4 ns (ss_cold) to 93.4 ns (ff_hot), against 100 ns.
+
+## Read time and reset
+
+The study publishes t_read as 1.5 times the longest time from the falling RESET to a valid one-hot WIN over the slowest select cases at 1 µA (the first family, the second split both ways and the ties family at loser position 0) at the five corners, on a 10 ns grid. The longest was 440.9 ns at ff_hot, so t_read is 670 ns. The margin covers the wiring and the mismatch that the schematic leaves out. The shortest RESET-high time stays 5 ns, twice the longest reset of the whole tree, 2.26 ns at ss_hot, rounded up to 5 ns. Both are .param lines of build/spice/study.spice, which every bench reads.
 
 A node in the NAND stacks and the release stacks floats between off devices while RESET is high. That is normal for static CMOS, but see Simulation below.
 
