@@ -6,16 +6,6 @@ from rodmin import cells, spice
 from rodmin.sizing import cell, conditions, corners as study_corners, decks, equations, keeper, kit, study, tree
 
 
-@pytest.fixture(scope="module")
-def sizes():
-    return cells.load_sizes()
-
-
-@pytest.fixture(scope="module")
-def corners():
-    return spice.corners()
-
-
 def offset(sizes, corner, fault=None, current=5e-6, low=0.5, high=2.5, steps=12):
     """Trip of INB over INA in percent, by bisection inside one ngspice run."""
     mirrors = decks.pair_fixture(current, current).replace(f"IRINB RINB 0 {current:.6g}",

@@ -13,16 +13,6 @@ ROOT = Path(__file__).resolve().parents[1]
 pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
 
-@pytest.fixture(scope="module")
-def sizes():
-    return cells.load_sizes()
-
-
-@pytest.fixture(scope="module")
-def corners():
-    return spice.corners()
-
-
 def test_tree16_has_its_cells_stagger_and_buffers(sizes):
     tree = cells.build("tree16", sizes)
     names = [instance.name for instance in tree.instances]
@@ -48,8 +38,11 @@ def test_win_is_buffered_from_the_leaf_booster_output(sizes):
 
 def peaks(sizes, corner, loser):
     """Peak of each layer's selected node after the layer's release, first family with the loser at input 0."""
-    case = benches.Case("first_0", "first", 0, loser)
-    currents = benches.currents(case, None, None)
+    # Every other input carries 1.2 times the loser, above the runner-ups, which is past the 20 uA range at 20 uA.
+    currents = [1.2 * loser] * cells.INPUTS
+    currents[0] = loser
+    for layer in range(1, cells.LAYERS + 1):
+        currents[benches.opposing(0, layer)[0]] = 1.1 * loser
     stop = 1.2e-6 if loser < 5e-6 else 300e-9
     control = [f"tran 0.2n {stop:.4g}"]
     names = []
