@@ -32,7 +32,7 @@ All devices are sg13_hv_nmos and sg13_hv_pmos. The logic gates use 0.6/0.45 µm 
 
 All four layer resets rise with RESET, RST1 through four inverters and RST2 to RST4 through the NMOS of their release gate and three inverters. RST1 falls with RESET. A cell of layer k is done when one of its keepers has fired, and RST[k+1] falls once every cell of layer k is done and the release node has charged through the weak stack to the threshold of the first inverter. That charging time is the release delay. It lets every rejected input of layer k finish its climb, and the charge that the climb couples into the selected paths drain through the reset devices of layer k+1, which are still on.
 
-The study sets the number of loads on each release node so that the delay measured on the whole tree, from the last booster output of layer k falling through VDD/2 to RST[k+1] falling through VDD/2, covers 1.2 times the study's delay of that layer (the climb and the drain, doc/sizing.md) at every locked corner. The counts and delays are in build/sizes.json under release_loads and study.release_measured_ns. In the study run on the code of commit 2a344e5, layer 1 needs no load and layers 2 and 3 one each.
+The study sets the number of loads on each release node so that the delay measured on the whole tree, from the last booster output of layer k falling through VDD/2 to RST[k+1] falling through VDD/2, covers 1.2 times the study's delay of that layer (the climb and the drain, doc/sizing.md) at every locked corner. The counts and delays are in build/sizes.json under release_loads and study.release_measured_ns. In the study of the clean-clone run at commit 95110a8 (byte-identical to a study run on the code of 2a344e5), layer 1 needs no load and layers 2 and 3 one each.
 
 | corner | layer 1 (ns) | layer 2 (ns) | layer 3 (ns) | needed, layer 3 (ns) |
 |---|---|---|---|---|
@@ -60,7 +60,7 @@ The decks in benches/tree16 are written by rodmin/benches.py from its case lists
 | select_low | errors | as select at 0.1 µA, read at ten times t_read |
 | settle | settle_ns, twice | four comparisons at 10 µA, the second with the others at 11 µA in 0.1 % steps, the fourth with them exactly at 11 µA |
 | drop | layer_drop_v | the largest drop of one layer on the selected path at 10 µA against 11 µA |
-| idle | idd_ua | supply current at the VDD pin with RESET high |
+| idle | idd_ua | supply current at the VDD pin with RESET high, which includes up to about 20 nA of the simulator's shunt (Simulation) |
 
 Each select case belongs to a family. In the first family an input of 1.1 times the loser sits in each opposing subtree. In the second the loser's sibling carries 20 µA and the runner-up's sibling is 0.1 % above or below it. The ties family is the first family with every other input at exactly 20 µA. Other inputs carry 20 µA in fixed 0.05 % steps. The chain puts the winner of each comparison among the runner-ups of the next, and the next case's loser at about 20 µA, so a tree that keeps its last decision gives the wrong answer. The expected winner of each case comes from rodmin.picker, which returns every input within 0.1 % of the least. A case counts as an error unless WIN is one-hot on that set when sampled, so a frozen tree counts every case.
 
@@ -97,4 +97,4 @@ Times a comparison are those of the eight-case run above on five busy cores. The
 
 ## Results
 
-The specification table of the tree comes from the clean-clone CI run that lands this issue and is not written here yet.
+Single benches run with `signoff sim --schematic` on the sizes of that study gave a layer drop of 17.4 mV at tt (the study's on-conductance gives 17.1 mV), an idle current of 0.030 µA at ss_cold, and settling at ff_hot of 77.4 ns with the others in 0.1 % steps and 96.7 ns with them exactly at 11 µA, against the 100 ns row. The exact-tie case leaves 3.3 ns. The specification table of the whole tree16 run is not written here yet, because the clean-clone run that carries it had not ended when this report was written.
