@@ -514,7 +514,7 @@ Found in the project
      - the tree's transients stop on longer time steps
      - Chained select decks of tree16 with a maximum step of 0.5 ns to 10 ns stopped with "time step too small" at every corner, with the trapezoidal rule or gear, KLU, a larger gmin, looser or tighter tolerances, and also on the bare tree without stagger logic. The operating point at ss_cold failed with every node at NaN until a 10 pS shunt was put on every node. No cause was found.
      - medium
-     - The tree's decks and the study's tree runs use gear, reltol 1e-4, rshunt 1e11 and a 0.2 ns step (0.1 ns in settle), which ran every corner to the end. The cost of the step leaves room in the 20 minute budget for 12 select cases a corner out of the 96 of the whole list, so the select bench runs loser positions 5 and 10 only (doc/tree16.md, Simulation and Budget).
+     - The tree's decks and the study's tree runs use gear, reltol 1e-4, rshunt 1e11 and a 0.2 ns step (0.1 ns in settle), which ran a local eight-case chain to the end but stopped the twelve-case select deck at every corner in the clean-clone run at 261922a. The cost of the step leaves room in the 20 minute budget for 12 select cases a corner out of the 96 of the whole list, so the select bench runs loser positions 5 and 10 only (doc/tree16.md, Simulation and Budget).
      - select, select_low and settle of tree16
      - open: the whole select list has not been run, and the selection row covers two loser positions
    * - P21

@@ -72,7 +72,7 @@ Every tree deck and the study's tree runs use `.option reltol=1e-4 method=gear r
 
 - With the default options the operating point at ss_cold failed with every node at NaN, because of the floating stack nodes. A shunt of 10 pS from every node to ground (33 pA at 3.3 V, about 20 nA over the tree) lets it converge.
 - With the trapezoidal rule a selected path rang from step to step.
-- With a maximum step of 0.5 ns to 10 ns, chained select runs stopped with "time step too small" at every corner, at release edges, at exact ties and in cases with neither, also with KLU, a larger gmin, looser or tighter tolerances and without the stagger logic. A lone lta cell and the release chain on its own ran cleanly at 10 ns. With ideal current sources in place of the mirrors the bare tree ran at 10 ns. No cause was found. At 0.2 ns all five corners ran an eight-case chain to the end.
+- With a maximum step of 0.5 ns to 10 ns, chained select runs stopped with "time step too small" at every corner, at release edges, at exact ties and in cases with neither, also with KLU, a larger gmin, looser or tighter tolerances and without the stagger logic. A lone lta cell and the release chain on its own ran cleanly at 10 ns. With ideal current sources in place of the mirrors the bare tree ran at 10 ns. No cause was found. At 0.2 ns a local eight-case chain ran to the end at all five corners, but in the clean-clone run at 261922a the twelve-case select deck stopped with a time step too small at all five corners and select_low at three, so the select row has no value yet (P20).
 
 The 0.2 ns step costs about 45 s of one thread for a 1 µA case of about 900 ns. The full case list of rodmin.benches.select_cases() has 96 cases, every loser position in both families at 1 µA and 18 µA, the ties family at one current a position and the second family split both ways. That is about 70 minutes of one thread a corner, and it does not fit the 20 minute budget. The select bench in CI therefore runs the chosen loser positions 5 and 10 only, 12 cases a corner, and select_low one position, two cases, at a 1 ns step. The whole list has not been run. This is an open gap of the selection row (doc/design_review.rst, D4 and P20).
 
@@ -86,7 +86,7 @@ The 0.2 ns step costs about 45 s of one thread for a 1 µA case of about 900 ns.
 | settle, and with booster_gate_tied_off | 10 | 4 | 20 | 13 |
 | drop and idle | 10 | 1 | 5 | 1 |
 
-Times a comparison are those of the eight-case run above on five busy cores. The sum is about 127 thread-minutes, or 16 minutes over the eight cores that signoff uses, against the 20 minute budget.
+Times a comparison are estimates from the local eight-case run above (working tree of 2a344e5, five busy cores), not measured bench times. The clean-clone run at 261922a took 636 s for the specification and 487 s for the faults of tree16, beside lta. The sum is about 127 thread-minutes, or 16 minutes over the eight cores that signoff uses, against the 20 minute budget.
 
 ## Faults
 
