@@ -37,6 +37,12 @@ MIRROR = "w=2u l=2u mm_ok=0"
 # from every node to ground, 33 pA at 3.3 V.
 TREE_OPTIONS = "reltol=1e-4 method=gear rshunt=1e11"
 
+# The benches' chained runs add trtol=1, which shortens the steps as a keeper loop starts to regenerate. A step near
+# the loop's time constant leaves the Newton matrix nearly singular, one iterate lands where the device model gives
+# NaN, and ngspice retries an OSDI device from that iterate, so the run stops with a time step too small
+# (doc/tree16.md, Simulation). KLU gave the same waveform as the default solver at one point and is faster.
+BENCH_OPTIONS = f"{TREE_OPTIONS} trtol=1 klu"
+
 # Background inputs sit in fixed steps below 20 uA in this scrambled order. The steps are 0.05 %, so that all of
 # them stay above the 19.8 uA runner-up of an 18 uA loser.
 BACKGROUND_STEP = 5e-4
@@ -246,18 +252,17 @@ def one_hot(prefix, expected):
     return " + ".join(f"({term})" for term in terms)
 
 
-def select_deck(title, order, read, lead, step="0.2n"):
+def select_deck(title, order, read, lead, step):
     rows = schedule(order)
     count = len(rows)
     lines = [title, f"* written by rodmin.benches from its {len(order)} chained cases, do not edit", "",
-             f".option {TREE_OPTIONS}", *timing_lines(read, lead), f".csparam stop={{first + {count}*period}} supply={{vdd}}"]
+             f".option {BENCH_OPTIONS}", *timing_lines(read, lead), f".csparam stop={{first + {count}*period}} supply={{vdd}}"]
     for index in range(1, count):
         lines.append(f".csparam sample{index}={{first + {index}*period + edge/2 + read}}")
     lines += ["", "* tree", "VSUPPLY VDD 0 {vdd}", tree_instance(), reset_source(count), "",
               "* input mirrors, switched while RESET rises", *fixture(rows), "", "* time step of the ties cases",
               step_source(order), "", ".control",
               f"save {' '.join(f'v(win{index})' for index in range(INPUTS))}",
-              "* Longer steps made ngspice stop with a time step too small (doc/tree16.md).",
               f"tran {step} $&stop", "let errors = 0"]
     for index, case in enumerate(order, 1):
         expected = least(rows[index])
@@ -307,7 +312,7 @@ def settle_deck():
     selected = path(SETTLE_LOSER)
     nodes = [f"IN{index}" for index in range(INPUTS)] + inner_nodes()
     lines = ["tree16 settling at 10 uA, second and fourth of four comparisons",
-             "* written by rodmin.benches, do not edit", "", f".option {TREE_OPTIONS}",
+             "* written by rodmin.benches, do not edit", "", f".option {BENCH_OPTIONS}",
              *timing_lines(SETTLE_WINDOW_NS, SETTLE_LEAD),
              f".csparam stop={{first + {count}*period}} supply={{vdd}} window={SETTLE_WINDOW_NS}"]
     for index in range(count):
@@ -315,8 +320,8 @@ def settle_deck():
     lines += ["", "* tree", "VSUPPLY VDD 0 {vdd}", tree_instance(), reset_source(count), "",
               "* input mirrors, switched while RESET rises", *fixture(rows), "", ".control",
               "save " + " ".join([probe(node) for node in nodes] + [f"v(win{index})" for index in range(INPUTS)]),
-              "* The settle time is read from the time points, so the step is held to 0.1 ns.",
-              "tran 0.1n $&stop"]
+              "* The settle time is read from the time points, so the step is held to 0.2 ns.",
+              "tran 0.2n $&stop"]
     for index in (1, 3):
         end = "$&finish"
         lines += ["", f"* comparison {index + 1}, judged from the falling RESET",
@@ -347,7 +352,7 @@ def drop_deck():
     rows = settle_rows()[1:2]
     selected = path(SETTLE_LOSER)
     lines = ["tree16 ohmic drop of each layer at 10 uA", "* written by rodmin.benches, do not edit", "",
-             f".option {TREE_OPTIONS}", ".param edge=0.1n first=1n", ".csparam stop=150n", "", "* tree", "VSUPPLY VDD 0 {vdd}",
+             f".option {BENCH_OPTIONS}", ".param edge=0.1n first=1n", ".csparam stop=150n", "", "* tree", "VSUPPLY VDD 0 {vdd}",
              tree_instance(), "VRESET RESET 0 PWL(0 {vdd} {first} {vdd} {first + edge} 0)", "",
              "* input mirrors", *fixture(rows), "", ".control", "tran 0.2n $&stop",
              "let last = length(time) - 1"]
@@ -365,21 +370,22 @@ def idle_deck():
     inputs = " ".join(f"IN{index}" for index in range(INPUTS))
     outputs = " ".join(f"WIN{index}" for index in range(INPUTS))
     lines = ["tree16 supply current in reset", "* written by rodmin.benches, do not edit", "",
-             f".option {TREE_OPTIONS}", "* tree, VDD pin measured alone", "VSUPPLY VSUPPLY 0 {vdd}", "VIDD VSUPPLY VDD 0",
+             f".option {BENCH_OPTIONS}", "* tree, VDD pin measured alone", "VSUPPLY VSUPPLY 0 {vdd}", "VIDD VSUPPLY VDD 0",
              f"XDUT {inputs} {outputs} RESET VDD 0 tree16", "VRESET RESET 0 {vdd}", "", "* input mirrors",
              *fixture(rows), "", ".control", "op", "let idd_ua = i(vidd) * 1e6", "print idd_ua", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def low_cases():
-    return [unit for unit in select_cases((LOW_CURRENT,), LOW_POSITIONS) if unit[0].family == "first"]
+    """The first-family cases of select_cases at the low current, without the cases that follow them."""
+    return [leader for leader, _ in select_cases((LOW_CURRENT,), LOW_POSITIONS) if leader.family == "first"]
 
 
 DECKS = {
     "select.sp": lambda: select_deck("tree16 selection, chosen loser positions at 1 uA and 18 uA",
-                                     chain(select_cases(positions=SELECT_POSITIONS)), "t_read_ns", SELECT_LEAD),
+                                     chain(select_cases(positions=SELECT_POSITIONS)), "t_read_ns", SELECT_LEAD, "0.5n"),
     "select_low.sp": lambda: select_deck("tree16 selection down to 0.1 uA, chosen loser positions, read at ten "
-                                         "times t_read", chain(low_cases()), "10*t_read_ns", LOW_LEAD, "1n"),
+                                         "times t_read", low_cases(), "10*t_read_ns", LOW_LEAD, "1n"),
     "settle.sp": settle_deck,
     "drop.sp": drop_deck,
     "idle.sp": idle_deck,

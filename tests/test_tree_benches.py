@@ -111,7 +111,7 @@ def run(deck, cell, names, read=700):
 
 
 def small_select(order):
-    return benches.select_deck("selection on a stand-in", order, "t_read_ns", benches.SELECT_LEAD)
+    return benches.select_deck("selection on a stand-in", order, "t_read_ns", benches.SELECT_LEAD, "1n")
 
 
 @needs_ngspice

@@ -1,7 +1,7 @@
 tree16 settling at 10 uA, second and fourth of four comparisons
 * written by rodmin.benches, do not edit
 
-.option reltol=1e-4 method=gear rshunt=1e11
+.option reltol=1e-4 method=gear rshunt=1e11 trtol=1 klu
 .param edge=0.1n first=1n read={150*1n} lead=20n high={reset_high_ns*1n}
 .param period={read + lead + 2*edge + high}
 .csparam stop={first + 4*period} supply={vdd} window=150
@@ -72,8 +72,8 @@ XPO15 IN15 R15 VBUS VBUS sg13_hv_pmos w=2u l=2u mm_ok=0
 
 .control
 save v(in0) v(in1) v(in2) v(in3) v(in4) v(in5) v(in6) v(in7) v(in8) v(in9) v(in10) v(in11) v(in12) v(in13) v(in14) v(in15) v(xdut.n2_0) v(xdut.n2_1) v(xdut.n2_2) v(xdut.n2_3) v(xdut.n2_4) v(xdut.n2_5) v(xdut.n2_6) v(xdut.n2_7) v(xdut.n3_0) v(xdut.n3_1) v(xdut.n3_2) v(xdut.n3_3) v(xdut.n4_0) v(xdut.n4_1) v(win0) v(win1) v(win2) v(win3) v(win4) v(win5) v(win6) v(win7) v(win8) v(win9) v(win10) v(win11) v(win12) v(win13) v(win14) v(win15)
-* The settle time is read from the time points, so the step is held to 0.1 ns.
-tran 0.1n $&stop
+* The settle time is read from the time points, so the step is held to 0.2 ns.
+tran 0.2n $&stop
 
 * comparison 2, judged from the falling RESET
 let finish = start1 + window * 1e-9
