@@ -44,35 +44,35 @@ Design review of the architecture
      - high
      - A self-timed stagger releases RST[k+1] when every cell of layer k has one input above the detection threshold.
      - The sizing study at 624c660 (doc/sizing.md) gives the keeper's detection level (1.30 V to 1.57 V, S at VDD/2), the decision time of each layer and the release delay of 6.5 ns. At 10 µA the four layers decide within 47 ns with steps and 75 ns with 0.1 % ties at every corner, and at 1 µA with a tied sibling within 573 ns. The select and settle benches of tree16 are still to be built.
-     - Study done. Benches open (tree16:\*).
+     - Met on the schematic. The self-timed stagger of tree16 picked right in all 12 select cases and settled within 93.5 ns at every corner in the local tree16 run at 6041ee3 (doc/tree16.md, Results). Open on the extracted tree (tree16:spec:\*).
    * - R3
      - VREF ladder in the wrong sense, booster leakage into selected nodes
      - At ss_cold, a loser of 18 µA against 19.8 µA meeting at layer 4 left a layer-1 selected leaf near 1.2 V while layer 4 decided, and the plan's ladder made VREF[1] the lowest.
      - high
      - The keeper needs no VREF. Its knee, the IN voltage at which it passes 1 % of the input, must clear the highest selected-node voltage of every layer by four sigma of the knee's mismatch (F1).
      - knee_margin of lta (least 64 mV at ss_hot on the schematic in the study at 624c660), the sizing study at every locked corner and crossing. The transient test of each layer's peak selected node against the knee belongs to the tree.
-     - Fixed for the cell. Open for the tree's measured peaks (tree16:\*).
+     - Fixed for the cell. On the schematic, test_selected_node_peaks_stay_below_the_knee in tests/test_tree16.py holds each layer's peak selected node at 1 µA and 20 µA below the knee by the knee row's margin at the corner of least margin. Open on the extracted tree.
    * - R4
      - exact ties in the tree and the CAM
      - A cell decided 11 ns after reset at a 10 % split and 46 ns at an exact tie, so a late subtree looks smaller at the next layer and can be picked over the loser. A fully masked key ties every row.
      - high
      - Tied siblings with a 0.1 % split in both orders in the select bench, a set-valued nearest row in rodmin.nearest, and tied-minimum and fully masked searches in the pattern.
      - The sizing study at 624c660 gives each layer's decision time at a 0.1 % split beside the 10 % step, with the tie's regeneration measured on layers 1 and 2 (at ss_cold, 184 ns against 154 ns for layer 4 at 1 µA). The select bench of tree16 and the pattern bench and rodmin.nearest of tcam16x8 are still to be built.
-     - open (tree16:\*, tcam16x8:\*)
+     - Met on the schematic for the tree, both split orders and the exact ties in the local tree16 run at 6041ee3. Open on the extracted tree and for tcam16x8 (tcam16x8:\*).
    * - R5
      - settle measured where a layout fault can't probe, or against creeping nodes
      - Under a layout fault only labelled top-cell nets can be probed, and inner rejected nodes that stall below VDD count as settled when judged against the end of the run.
      - high
      - Settled is judged against the rails on the IN and WIN ports and on labelled inner nodes.
      - settle bench of lta on the ports INA, INB and OUT, and the settle bench of tree16 with the booster_gate_tied_off fault. The sizing study at 624c660 predicts that with the pull-up's gate on VDD an inner rejected node stops at 2.17 V to 3.04 V, below 0.95·VDD at every corner, so the tree's settle row reports the whole window. A three-cell tree at tt stopped at 2.35 V against 2.58 V predicted.
-     - Met for lta (8.5 ns worst at ff_hot in the specification run at 1a4fa65, 8.7 ns worst over the crossings at fs_hot_3v6). Predicted caught for the tree, whose bench is open.
+     - Met for lta (8.5 ns worst at ff_hot in the specification run at 1a4fa65, 8.7 ns worst over the crossings at fs_hot_3v6). Caught on the schematic tree at every corner in the local tree16 run at 6041ee3 (settle_ns 149.8 ns to 150.0 ns). The layout fault is the next issue's.
    * - R6
      - a frozen tree voids the run instead of failing
      - With the stagger reversed, layer 4 is released first, never reports, and every WIN stays high, so a crossing measure fails and voids the run.
      - high
      - Errors are counted from WIN sampled at a fixed read time, and settle_ns is the window length unless WIN ends one-hot on the expected row.
      - settle bench of lta (a wrong or missing decision reports the whole 150 ns window), select bench and fault reset_stagger_reversed of tree16
-     - lta bench built. Open for the tree.
+     - Caught on the schematic tree, 12 errors of 12 at every corner in the local tree16 run at 6041ee3.
    * - R7
      - an omitted compare device gives at most a tie
      - With one device missing in one cell instance, the affected row loses at most one unit and can only tie the true nearest row.
@@ -86,14 +86,14 @@ Design review of the architecture
      - high
      - With the keeper there is no reference to carry between comparisons. The select and settle benches judge the second of two comparisons at the shortest RESET-high time, which catches memory in the keeper's inner node (F7).
      - settle bench of lta (two comparisons at reset_high_ns, 5 ns)
-     - Met for lta. Open for the tree (tree16:\*).
+     - Met for lta. Met on the schematic tree, whose select and settle decks judge comparisons after reset_high_ns (5 ns) in the local tree16 run at 6041ee3.
    * - R9
      - CI time not derived from runs and cases
      - A select bench of 128 or more transients on an extracted tree16 takes 15 minutes or more a run, over many corners and faults.
      - medium
      - Budgets derived from runs × cases × measured time per case, one thread for every ngspice run, chained select cases.
      - bench times in doc/lta.md, one thread in rodmin.spice and in signoff
-     - lta timed. The tree16 and tcam16x8 budgets are open.
+     - lta timed. tree16 timed on the schematic in the local tree16 run at 6041ee3, 117 thread-minutes and 19.0 minutes (doc/tree16.md, Budget). The tcam16x8 budget is open.
 
 Later cases
 -----------
@@ -122,7 +122,7 @@ Later cases
      - high
      - In the first comparison the judged loser carries 20 µA and the judged runner-up is the least input.
      - settle bench of lta. With copies of the deck at a fixed RESET-high time, run by ``signoff sim`` on the extracted cell at ss_cold at commit a773580, 0.3 ns and 1 ns gave a wrong second decision (the whole 150 ns window) and 3 ns settled in 8.3 ns.
-     - Fixed for lta. Open for the tree.
+     - Fixed for lta. The tree's select and settle chains give every judged loser about 20 µA in the comparison before. Met on the schematic in the local tree16 run at 6041ee3.
    * - C3
      - an unused row ties or beats a used row under masked key bits
      - A row stored as (1, 1) mismatches only on unmasked bits, so with bits masked it can tie a used row and win.
@@ -135,8 +135,8 @@ Later cases
      - Without one published read time, a bench can wait as long as it likes.
      - medium
      - One t_read for 1 µA to 20 µA with ties, a shortest RESET-high time and a shortest SEARCH-to-RESET time, used by every bench, model and view.
-     - The shortest RESET-high time of the lta cell is reset_high_ns of the study (5 ns). The read time belongs to the tree.
-     - open (tree16:\*)
+     - The shortest RESET-high time of the lta cell is reset_high_ns of the study (5 ns). The study publishes t_read (670 ns) and reset_high_ns in build/spice/study.spice, and every tree16 bench reads them.
+     - fixed for the tree on the schematic. The SEARCH-to-RESET time belongs to tcam16x8 (tcam16x8:\*).
 
 Review of the changed plan
 --------------------------
@@ -179,7 +179,7 @@ Review of the changed plan
      - medium
      - Budgets in thread-minutes over the cores, chained cases, a time step tied to the slew, fewer chosen select_low positions.
      - select bench of tree16 and its timing in doc/tree16.md
-     - open. The bench is chained and its budget derived, but the 0.2 ns step that the tree needs (P20) lets it run 12 of its 96 cases a corner.
+     - open. The select bench runs 12 chained cases a corner, loser positions 5 and 10, in 52 of the run's 117 thread-minutes (doc/tree16.md, Budget). The whole list of 96 cases would take about 400 thread-minutes and has not been run.
    * - D5
      - own checks that fail when they find nothing
      - A check that demands an N+ area outside NWell or a pair would fail the booster, and every cell would fail the TopMetal2 clause.
@@ -231,21 +231,21 @@ These rows are the cases of the last review of the architecture, which built a 1
      - high
      - The booster is a keeper that ties a rejected input to VDD, and each layer is released a delay after the layer below has decided. The study sizes the delay from the keeper's climb and the time for the coupled charge to drain through the next layer's reset devices.
      - test_first_family_on_two_layers in tests/test_sizing.py (three lta cells, layer 2 released at the study's decision time plus the delay, L = 1, 5 and 18 µA at tt and at the study's slowest corner), and the select bench of tree16
-     - Fixed on two layers, 14 of 15 cases right over the five corners and three currents with the study's release times. The case at ss_cold and 1 µA is wrong because the study's release comes early (P19). Open for the four-layer select bench (tree16:\*).
+     - Fixed on two layers, 14 of 15 cases right over the five corners and three currents with the study's release times. The case at ss_cold and 1 µA is wrong because the study's release comes early (P19). On four layers the first family at 1 µA and 18 µA, loser positions 5 and 10, picked right at every corner in the local tree16 run at 6041ee3.
    * - E2
      - the rejected root path creeps to the rail
      - Settle at 10 µA took 61 ns to 92 ns before any logic delay or wiring, because above VDD minus a threshold each inner node of the rejected root path was carried by its booster's tail alone.
      - medium
      - The keeper carries the last climb. The study predicts settle as the layer decisions plus the delays plus the last climb.
      - test_settle_prediction_against_a_tree in tests/test_sizing.py (16 inputs at tt, layers released at the study's times), the settle bench of tree16
-     - The study predicts 73 ns to 97 ns at 10 µA with 0.1 % ties on the schematic, and the 16-input tree at tt settled in 76.0 ns against 84.7 ns predicted. Open for the tree's settle row, which the wiring puts at risk (F5).
+     - The study predicts 73 ns to 97 ns at 10 µA with 0.1 % ties on the schematic, and the 16-input tree at tt settled in 76.0 ns against 84.7 ns predicted. The settle bench gave 59.2 ns to 77.4 ns with 0.1 % steps in the local tree16 run at 6041ee3. Open on the extracted tree, which the wiring puts at risk (F5).
    * - E3
      - exact ties decide through numerical asymmetry
      - With every input but the 10 µA loser at exactly 11 µA, the ss_cold tree rejected the loser, while 0.1 % splits gave the right pick.
      - high
      - The settle bench gives the other inputs fixed 0.1 % steps, and separate settle and select cases keep exact ties and are judged like the rest.
      - the settle and select benches of tree16. The study measures the regeneration of a 0.1 % tie on layers 1 and 2 (doc/sizing.md, Decision time).
-     - open (tree16:\*)
+     - met on the schematic. The exact-tie settle case and both ties select cases were right at every corner in the local tree16 run at 6041ee3. Open on the extracted tree.
    * - E4
      - a booster device whose fault only slows the boost
      - In the draw with seed 122426, M8 at half its W passed every lta row, because half the tail moves the knee up and only slows the boost.
@@ -283,7 +283,7 @@ Before the keeper was designed, one reviewer who had no part in the change read 
      - low
      - None needed. The study keeps the summed bound. The transient test of each layer's peak selected node against the knee belongs to the tree.
      - the peak-against-knee test of tree16
-     - open (tree16:\*)
+     - met on the schematic by test_selected_node_peaks_stay_below_the_knee in tests/test_tree16.py. Open on the extracted tree.
    * - F3
      - a fault that raises the knee is seen by no row
      - The knee row has only a lower limit. The planted fault that doubles the inverter's NMOS lowers the knee and is caught, but a narrower NMOS raises the knee and only slows the rejection (reasoning).
@@ -297,14 +297,14 @@ Before the keeper was designed, one reviewer who had no part in the change read 
      - medium
      - The study takes the delay as the largest, over layers 1 to 3 and the five corners, of the keeper's climb plus the drain of the coupled charge to 1 % of the decision voltage. ss_hot sets it. The stagger logic's own delay must count inside it.
      - test_first_family_on_two_layers and test_drain_against_a_climbing_sibling in tests/test_sizing.py, the select bench of tree16
-     - Met on two layers at four of the five corners, and wrong at ss_cold and 1 µA only where the study's release comes early (P19). Open for layers 3 and 4 (tree16:\*).
+     - Met on two layers at four of the five corners, and wrong at ss_cold and 1 µA only where the study's release comes early (P19). On four layers the stagger's measured delays cover 1.2 times the study's layer delays at every corner (doc/tree16.md, Stagger), and the first family was right at every corner in the local tree16 run at 6041ee3.
    * - F5
      - settle at 10 µA fails at ff_hot with exact ties and wiring
      - With a 3 ns delay the four-layer tree settled in 52 ns to 66 ns with 0.1 % steps and 68 ns to 83.5 ns with exact ties. With 13.6 fF more on every node, ff_hot took 86.7 ns and 114.2 ns. The inverter's threshold rises with the supply, so a rejected input climbs farther on its own current at ff_hot.
      - high
      - None yet. The study's settle prediction carries the ties, the delays and the last climb, and leaves 3.5 ns at ff_hot on the schematic. The tree issue must win time back, from a detection level that does not rise with the supply, a delay set for each layer, or a faster regeneration of ties.
      - the settle prediction of the study (doc/sizing.md, Settle), the settle bench of tree16 on the extracted tree
-     - open (tree16:\*)
+     - open on the extracted tree. On the schematic the exact-tie case settled in 93.5 ns at ss_hot and 92.5 ns at ff_hot in the local tree16 run at 6041ee3.
    * - F6
      - 0.1 µA rejected inputs are not at the rail by the 400 ns read
      - With 13.6 fF per input the rejected 0.11 µA input reached 0.95·VDD in 395 ns to 456 ns, so resolve_low counts 2 errors at four corners. The keeper's off current into a selected node is 0.2 % to 0.3 % of 0.1 µA at ff_hot, and the gate leakage is below 1 pA.
@@ -325,21 +325,21 @@ Before the keeper was designed, one reviewer who had no part in the change read 
      - low
      - The tree issue plants the pull-up's gate (MK) tied to VDD in the booster cell, as the plan names it. The study predicts where an inner rejected node stops with it.
      - the fault booster_gate_tied_off of tree16, the stop prediction in doc/sizing.md
-     - open (rodmin:unbuilt:fault/booster_gate_tied_off)
+     - fixed. The fault is planted and was caught at every corner in the local tree16 run at 6041ee3.
    * - F9
      - ties in a two-layer tree
      - The second family with the runner-up's sibling exactly tied or split by 0.1 % picked right at all five corners at 1 µA and 18 µA. An exact tie delayed layer 1's detection to 50 ns to 81 ns at 1 µA, against 29 ns to 40 ns with a 0.1 % split.
      - low
      - None needed. The exact-tie cases stay in the tree's benches (E3).
      - the select and settle benches of tree16
-     - open (tree16:\*)
+     - met on the schematic tree in the local tree16 run at 6041ee3. Open on the extracted tree.
    * - F10
      - the WIN load on the keeper's gate
      - With 50 fF and 200 fF on every leaf S the pick stayed right, but detection came 2.9 ns and 7.2 ns later. The selected leaf's S dips to 2.57 V at ss_hot while layer 4 decides.
      - low
      - WIN gets its own inverter on every leaf in tree16, so that the port load stays off the keeper's gate.
      - the tree16 netlist
-     - open (tree16:\*)
+     - fixed in the tree16 netlist (W<i>_1, W<i>_2). Open on the extracted tree.
 
 Random fault draw
 -----------------
@@ -512,11 +512,11 @@ Found in the project
      - listed miss
    * - P20
      - the tree's transients stop on longer time steps
-     - Chained select decks of tree16 with a maximum step of 0.5 ns to 10 ns stopped with "time step too small" at every corner, with the trapezoidal rule or gear, KLU, a larger gmin, looser or tighter tolerances, and also on the bare tree without stagger logic. The operating point at ss_cold failed with every node at NaN until a 10 pS shunt was put on every node. No cause was found.
+     - Chained select decks of tree16 stopped with "time step too small" at every corner, with the trapezoidal rule or gear, KLU, a larger gmin, looser or tighter tolerances, mirrors on VDD, and also on the bare tree without stagger logic, and the clean-clone run at 261922a stopped the twelve-case deck at all five corners even at a 0.2 ns step. The operating point at ss_cold failed with every node at NaN until a 10 pS shunt was put on every node. At the failing point every node and device is NaN. ngspice evaluates an OSDI device at the previous Newton iterate and does not restore the accepted solution after a rejected step, so one iterate at which the PSP model gives NaN ends the run. The probed failures came as the keepers of a rejected path fired.
      - medium
-     - The tree's decks and the study's tree runs use gear, reltol 1e-4, rshunt 1e11 and a 0.2 ns step (0.1 ns in settle), which ran a local eight-case chain to the end but stopped the twelve-case select deck at every corner in the clean-clone run at 261922a. The cost of the step leaves room in the 20 minute budget for 12 select cases a corner out of the 96 of the whole list, so the select bench runs loser positions 5 and 10 only (doc/tree16.md, Simulation and Budget).
-     - select, select_low and settle of tree16
-     - open: the whole select list has not been run, and the selection row covers two loser positions
+     - The benches add trtol=1 to the study's options and take a 0.5 ns step in select, which ran the twelve-case deck to the end at all five corners, where trtol=1 at 1 ns stopped once in seven runs (doc/tree16.md, Simulation). The study keeps its options, since none of its single comparisons has stopped.
+     - select, select_low, settle, drop and idle of tree16
+     - fixed in the benches. No rule shows that a run cannot stop this way, so a stopped run in CI is read as this hazard first.
    * - P21
      - the bench's mirrors carry the last comparison's current into the next
      - With the input currents switched as RESET rose and 5 ns of RESET high, the 1 µA loser of the first chained case drew the previous 20 µA at release, because the reference current alone charges the mirror's gates (about 30 ns at 1 µA), and the loser was rejected at layer 1 at all five corners.
@@ -524,3 +524,10 @@ Found in the project
      - The currents switch just after each sample, a lead of 60 ns, 500 ns and 20 ns before RESET rises in select, select_low and settle. The tree still holds the comparison before while they change.
      - select, select_low and settle of tree16, test_tree_benches.py
      - fixed in the benches. The CAM's shortest SEARCH-to-RESET time must cover the settling of its own row mirrors.
+   * - P22
+     - the first family at 0.1 µA picks the runner-up in the other half
+     - Loser 0.1 µA at input 5, 0.11 µA at inputs 0, 4, 6 and 8, about 20 µA elsewhere, read at ten times t_read. Input 8 won at tt, ss_hot, ff_cold and ff_hot in the local tree16 run at 6041ee3, so layer 4 chose wrongly between its two paths. ss_cold was right.
+     - low
+     - None yet. The row is a stretch row. The mirrors settle within about 300 ns at 0.1 µA, inside the 500 ns lead, so the bench is not expected to cause it. The cause has not been traced.
+     - select_low of tree16
+     - listed miss, stretch row missed on the schematic

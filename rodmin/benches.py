@@ -13,8 +13,8 @@ TIE_SPLIT = 1e-3
 BACKGROUND = 20 * MICRO
 SELECT_CURRENTS = (1 * MICRO, 18 * MICRO)
 LOW_CURRENT = 0.1 * MICRO
-# The tree takes about 45 s of one thread a case at the 0.2 ns step, so the bench in CI runs the chosen loser
-# positions below and not the whole list of select_cases() (doc/tree16.md, Budget).
+# A chained comparison takes about 50 s of one thread at the bench's options, so the bench in CI runs the chosen
+# loser positions below and not the whole list of select_cases() (doc/tree16.md, Budget).
 SELECT_POSITIONS = (5, 10)
 LOW_POSITIONS = (5,)
 SETTLE_LOSER = 5

@@ -57,44 +57,90 @@ The decks in benches/tree16 are written by rodmin/benches.py from its case lists
 | bench | prints | how |
 |---|---|---|
 | select | errors | chained comparisons at the published read time t_read, WIN sampled t_read after each falling RESET |
-| select_low | errors | as select at 0.1 µA, read at ten times t_read |
+| select_low | errors | the first-family case at 0.1 µA, read at ten times t_read |
 | settle | settle_ns, twice | four comparisons at 10 µA, the second with the others at 11 µA in 0.1 % steps, the fourth with them exactly at 11 µA |
 | drop | layer_drop_v | the largest drop of one layer on the selected path at 10 µA against 11 µA |
 | idle | idd_ua | supply current at the VDD pin with RESET high, which includes up to about 20 nA of the simulator's shunt (Simulation) |
 
 Each select case belongs to a family. In the first family an input of 1.1 times the loser sits in each opposing subtree. In the second the loser's sibling carries 20 µA and the runner-up's sibling is 0.1 % above or below it. The ties family is the first family with every other input at exactly 20 µA. Other inputs carry 20 µA in fixed 0.05 % steps. The chain puts the winner of each comparison among the runner-ups of the next, and the next case's loser at about 20 µA, so a tree that keeps its last decision gives the wrong answer. The expected winner of each case comes from rodmin.picker, which returns every input within 0.1 % of the least. A case counts as an error unless WIN is one-hot on that set when sampled, so a frozen tree counts every case.
 
+The full case list of rodmin.benches.select_cases() has 96 cases, every loser position in both families at 1 µA and 18 µA, the ties family at one current a position and the second family split both ways. It does not fit the 20 minute budget (Budget). The select bench therefore runs loser positions 5 and 10, one in each half of the tree, which gives 12 chained cases a corner, every family at both currents and both orders of the split. select_low runs the first-family case at position 5 alone, after the warm-up comparison that every chain starts with. The whole list has not been run, and this is an open gap of the selection row (doc/design_review.rst, D4).
+
 The bench's mirror takes about 30 ns at 1 µA and 300 ns at 0.1 µA to settle from 20 µA, since the reference current alone charges its gates. In a first chained run with the currents switched as RESET rose and 5 ns of RESET high, the 1 µA loser of the first case still drew the previous 20 µA at release and was rejected at layer 1 at every corner. The currents now switch just after each sample, 60 ns (select), 500 ns (select_low) or 20 ns (settle) before RESET rises, while the tree still holds the comparison before.
 
 ## Simulation
 
-Every tree deck and the study's tree runs use `.option reltol=1e-4 method=gear rshunt=1e11` (rodmin.benches.TREE_OPTIONS) and a maximum time step of 0.2 ns, 0.1 ns in the settle bench.
+The study's tree runs use `.option reltol=1e-4 method=gear rshunt=1e11` (rodmin.benches.TREE_OPTIONS) at a maximum step of 0.2 ns. The benches add `trtol=1` and the KLU solver (rodmin.benches.BENCH_OPTIONS), and take a maximum step of 0.5 ns in select, 1 ns in select_low and 0.2 ns in settle and drop.
 
 - With the default options the operating point at ss_cold failed with every node at NaN, because of the floating stack nodes. A shunt of 10 pS from every node to ground (33 pA at 3.3 V, about 20 nA over the tree) lets it converge.
 - With the trapezoidal rule a selected path rang from step to step.
-- With a maximum step of 0.5 ns to 10 ns, chained select runs stopped with "time step too small" at every corner, at release edges, at exact ties and in cases with neither, also with KLU, a larger gmin, looser or tighter tolerances and without the stagger logic. A lone lta cell and the release chain on its own ran cleanly at 10 ns. With ideal current sources in place of the mirrors the bare tree ran at 10 ns. No cause was found. At 0.2 ns a local eight-case chain ran to the end at all five corners, but in the clean-clone run at 261922a the twelve-case select deck stopped with a time step too small at all five corners and select_low at three, so the select row has no value yet (P20).
+- Chained select runs stopped with "time step too small" at places that moved with every change of option or corner (P20). With `set ngdebug` ngspice reported every node at NaN at the failing time point, and `show all` gave NaN for every device. The trouble node that ngspice names, in0 or vbus#branch, is only the first unknown that it tests. In the three runs that we probed with every node saved, the failure came as the keepers of a rejected runner-up path fired, with the inverters along that path in their transition at once and steps of 0.1 ns to 0.9 ns just before. Two other runs stopped at a falling RESET edge.
+- We read the OSDI load and the transient loop in the ngspice sources (a stored copy, not necessarily version 45). An OSDI device is evaluated at the previous Newton iterate, and a rejected step does not restore the last accepted solution. A single iterate at which the PSP model returns NaN therefore ends the run, however short the retries are. We expect such an iterate where the step is near the time constant of a regenerating keeper loop, a few hundred picoseconds, because the Newton matrix of the implicit step is nearly singular there. We did not trace the iterate itself.
+- `trtol=1` makes the truncation-error control seven times stricter than the default, so the step shrinks as a loop starts to regenerate. The table gives the runs of the twelve-case select deck that decided the options. Each run is one corner.
 
-The 0.2 ns step costs about 45 s of one thread for a 1 µA case of about 900 ns. The full case list of rodmin.benches.select_cases() has 96 cases, every loser position in both families at 1 µA and 18 µA, the ties family at one current a position and the second family split both ways. That is about 70 minutes of one thread a corner, and it does not fit the 20 minute budget. The select bench in CI therefore runs the chosen loser positions 5 and 10 only, 12 cases a corner, and select_low one position, two cases, at a 1 ns step. The whole list has not been run. This is an open gap of the selection row (doc/design_review.rst, D4 and P20).
+| options beyond TREE_OPTIONS | maximum step | runs to the end | where |
+|---|---|---|---|
+| none | 0.2 ns | 0 of 5 | clean-clone run at 261922a |
+| vntol=1e-5 | 1 ns | 0 of 3 | local, tt, ss_hot, ff_hot |
+| vntol=1e-5 abstol=1e-10 | 1 ns | 1 of 5 | local |
+| trtol=1 | 1 ns | 6 of 7 | local, tt and ss_hot twice, stopped at ss_cold |
+| trtol=1 | 5 ns | 2 of 2 | local, tt, ss_hot |
+| trtol=1, reltol=1e-3 | 0.5 ns | 3 of 5 | local, stopped at ff_cold and ff_hot |
+| trtol=0.5 | 1 ns | 5 of 5 | local |
+| trtol=1 | 0.5 ns | 5 of 5 | local |
+
+Mirrors on VDD in place of VBUS did not help either. All four runs at 1 ns and 5 ns, at tt and ss_cold, stopped. We took trtol=1 at 0.5 ns, which cost the same as trtol=0.5 at 1 ns. KLU and the default solver gave the same 5,957 time points and the same IN5 voltage to six digits over the first 1.5 µs of the select deck at ss_cold with these options, and KLU took 8 % less time. The study's runs are single comparisons, and none of them has stopped, so they keep TREE_OPTIONS and the study's figures stand.
+
+The step of the settle bench went from 0.1 ns to 0.2 ns to fit the budget. The settle time is read from the time points, so it is resolved to 0.2 ns.
 
 ## Budget
 
-| run | corners | comparisons | time a comparison (thread-s) | thread-minutes |
-|---|---|---|---|---|
-| select | 5 | 13 | 45 | 49 |
-| select with reset_stagger_reversed | 5 | 13 | 45 at most | 49 at most |
-| select_low | 5 | 3 | 60 | 15 |
-| settle, and with booster_gate_tied_off | 10 | 4 | 20 | 13 |
-| drop and idle | 10 | 1 | 5 | 1 |
+The times below are wall seconds of each ngspice run in the local `signoff run signoff/tree16.toml` at commit 6041ee3, with tree16 alone on the eight cores. Every run takes one thread, and signoff ran up to eight at once.
 
-Times a comparison are estimates from the local eight-case run above (working tree of 2a344e5, five busy cores), not measured bench times. The clean-clone run at 261922a took 636 s for the specification and 487 s for the faults of tree16, beside lta. The sum is about 127 thread-minutes, or 16 minutes over the eight cores that signoff uses, against the 20 minute budget.
+| run | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| select | 632 | 599 | 622 | 657 | 637 |
+| select_low | 228 | 221 | 210 | 157 | 154 |
+| settle | 185 | 168 | 153 | 185 | 170 |
+| drop | 31 | 39 | 36 | 41 | 39 |
+| idle | 3 | 3 | 3 | 3 | 3 |
+| settle with booster_gate_tied_off | 130 | 137 | 156 | 152 | 122 |
+| select with reset_stagger_reversed | 226 | 245 | 257 | 245 | 188 |
+
+| run | corners | comparisons | thread-s a comparison | thread-minutes |
+|---|---|---|---|---|
+| select | 5 | 13 | 48 | 52 |
+| select_low | 5 | 2 | 97 | 16 |
+| settle | 5 | 4 | 43 | 14 |
+| drop and idle | 5 | 1 | 40 | 3 |
+| faults, settle and select | 5 and 5 | 4 and 13 | 35 and 18 | 31 |
+
+The sum is 117 thread-minutes, 15 minutes over eight cores. The run took 19.0 minutes (726 s for the specification and 415 s for the faults), because the five select runs are the longest and the faults start only after them. It fits the 20 minute budget with little room, so another select case costs about 4 thread-minutes and one more minute of the run. A comparison costs the same at a 1 ns step as at 0.5 ns (619 s to 678 s for select in a local run at 1 ns), because trtol=1 rather than the maximum step sets most steps. The full list of 96 cases would take about 400 thread-minutes.
 
 ## Faults
 
-| fault | patch | aimed at | predicted |
-|---|---|---|---|
-| booster_gate_tied_off | MK's gate on VDD in the booster cell | settle/schematic | every keeper is off, so an inner rejected node stops where its source follower leaves it, 2.17 V to 3.04 V (doc/sizing.md), below 0.95·VDD, and settle_ns reports the 150 ns window |
-| reset_stagger_reversed | layer k gets RST[5-k] | selection/schematic | layer 4 is released first and layer 1 last, after layer 3 is done, which waits on layer 1, so the tree never decides and every WIN stays high, and every case is an error |
+The measured column is from the local signoff run at commit 6041ee3 (Results).
+
+| fault | patch | aimed at | predicted | measured |
+|---|---|---|---|---|
+| booster_gate_tied_off | MK's gate on VDD in the booster cell | settle/schematic | every keeper is off, so an inner rejected node stops where its source follower leaves it, 2.17 V to 3.04 V (doc/sizing.md), below 0.95·VDD, and settle_ns reports the 150 ns window | settle_ns of 149.8 ns to 150.0 ns at every corner |
+| reset_stagger_reversed | layer k gets RST[5-k] | selection/schematic | layer 4 is released first and layer 1 last, after layer 3 is done, which waits on layer 1, so the tree never decides and every WIN stays high, and every case is an error | 12 errors of 12 cases at every corner |
 
 ## Results
 
-Single benches run with `signoff sim --schematic` on the sizes of that study gave a layer drop of 17.4 mV at tt (the study's on-conductance gives 17.1 mV), an idle current of 0.030 µA at ss_cold, and settling at ff_hot of 77.4 ns with the others in 0.1 % steps and 96.7 ns with them exactly at 11 µA, against the 100 ns row. The exact-tie case leaves 3.3 ns. The specification table of the whole tree16 run is not written here yet, because the clean-clone run that carries it had not ended when this report was written.
+The table is from the local `signoff run signoff/tree16.toml` at commit 6041ee3, on the schematic netlist and the sizes of the study cited above. The run ended SIGNOFF FAIL only because signoff/pending still held the rows of selection/schematic and of the reversed-stagger fault, which it now met and caught.
+
+| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| selection (wrong picks) | 0 | 0 | 0 | 0 | 0 | 0 |
+| settle, 0.1 % steps (ns) | 100 | 66.7 | 59.2 | 75.6 | 63.6 | 77.4 |
+| settle, exact ties (ns) | 100 | 78.5 | 66.9 | 93.5 | 70.9 | 92.5 |
+| layer_drop (mV) | 100 | 17.4 | 14.4 | 30.0 | 11.0 | 22.1 |
+| idle (µA) | 1 | 0.033 | 0.030 | 0.032 | 0.036 | 0.059 |
+| selection_low, stretch (wrong picks) | 0 | 1 | 0 | 1 | 1 | 1 |
+
+Both faults were caught in that run, as the Faults table gives.
+
+The settle figures at the 0.2 ns step are within 0.2 ns of those of a local run at 0.1 ns with trtol=1 and the default solver (ss_hot 93.63 ns and ff_hot 92.43 ns with exact ties). The study predicted 67.4 ns at ss_cold and 93.4 ns at ff_hot with 0.1 % steps, 8 ns and 16 ns above the bench, so its prediction is conservative there. The layer drop at tt agrees with the 17.1 mV of the study's on-conductance.
+
+selection_low is a stretch row. The first-family case at 0.1 µA picked input 8, the runner-up at 0.11 µA in the other half of the tree, at tt, ss_hot, ff_cold and ff_hot, so layer 4 chose wrongly between its two paths. The bench's mirrors settle within about 300 ns at 0.1 µA, inside the 500 ns lead, so we do not expect the bench to cause it. The cause has not been traced (doc/design_review.rst, P22).
