@@ -93,7 +93,7 @@ Design review of the architecture
      - medium
      - Budgets derived from runs × cases × measured time per case, one thread for every ngspice run, chained select cases.
      - bench times in doc/lta.md, one thread in rodmin.spice and in signoff
-     - lta timed. tree16 timed on the schematic in the local tree16 run at 6041ee3, 117 thread-minutes and 19.0 minutes (doc/tree16.md, Budget). The tcam16x8 budget is open.
+     - lta timed. tree16 timed on the schematic, 117 thread-minutes and 19.0 minutes alone in the local tree16 run at 6041ee3, and 20.2 minutes beside lta and primitives in the clean-clone CI run at 412ddec, before the shorter warm-up of select_low (doc/tree16.md, Budget). The tcam16x8 budget is open.
 
 Later cases
 -----------

@@ -192,43 +192,57 @@ def tree_instance():
     return f"XDUT {inputs} {outputs} RESET VDD 0 tree16"
 
 
-def timing_lines(read, lead):
+def timing_lines(read, lead, warm=None):
     """Comparison k: RESET falls from first + k*period, WIN is sampled read after its middle, the input currents
-    switch just after the sample, and RESET rises lead later and stays high for the shortest RESET-high time."""
-    return [f".param edge=0.1n first=1n read={{{read}*1n}} lead={lead} high={{reset_high_ns*1n}}",
-            ".param period={read + lead + 2*edge + high}"]
+    switch just after the sample, and RESET rises lead later and stays high for the shortest RESET-high time. With
+    warm, the warm-up comparison reads for warm and takes warm_period, and comparison k starts a period less later."""
+    lines = [f".param edge=0.1n first=1n read={{{read}*1n}} lead={lead} high={{reset_high_ns*1n}}",
+             ".param period={read + lead + 2*edge + high}"]
+    if warm:
+        lines.append(f".param warm={{{warm}*1n}} warm_period={{warm + lead + 2*edge + high}}")
+    return lines
 
 
-def pwl(levels, name):
+def start(index, warm=False):
+    if warm and index > 0:
+        return f"first + warm_period + {index - 1}*period"
+    return f"first + {index}*period"
+
+
+def reading(index, warm=False):
+    return "warm" if warm and index == 0 else "read"
+
+
+def pwl(levels, name, warm=False):
     """PWL of a value that takes levels[k] in comparison k and changes while RESET rises before comparison k."""
     points = [f"0 {levels[0]:.6g}"]
     for index in range(1, len(levels)):
         if levels[index] != levels[index - 1]:
-            rise = f"first + {index - 1}*period + edge + read"
+            rise = f"{start(index - 1, warm)} + edge + {reading(index - 1, warm)}"
             points.append(f"{{{rise}}} {levels[index - 1]:.6g} {{{rise} + edge}} {levels[index]:.6g}")
     return f"{name} PWL({' '.join(points)})"
 
 
-def reset_source(count):
+def reset_source(count, warm=False):
     points = ["0 {vdd}"]
     for index in range(count):
-        start = f"first + {index}*period"
-        points.append(f"{{{start}}} {{vdd}} {{{start} + edge}} 0 {{{start} + edge + read + lead}} 0 "
-                      f"{{{start} + 2*edge + read + lead}} {{vdd}}")
+        begin, read = start(index, warm), reading(index, warm)
+        points.append(f"{{{begin}}} {{vdd}} {{{begin} + edge}} 0 {{{begin} + edge + {read} + lead}} 0 "
+                      f"{{{begin} + 2*edge + {read} + lead}} {{vdd}}")
     return "VRESET RESET 0 PWL(" + "\n+ ".join(points) + ")"
 
 
-def fixture(rows):
+def fixture(rows, warm=False):
     lines = ["VBUS VBUS 0 {vdd}"]
     for position in range(INPUTS):
         levels = [row[position] for row in rows]
-        lines += [pwl(levels, f"IR{position} R{position} 0"),
+        lines += [pwl(levels, f"IR{position} R{position} 0", warm),
                   f"XPR{position} R{position} R{position} VBUS VBUS sg13_hv_pmos {MIRROR}",
                   f"XPO{position} IN{position} R{position} VBUS VBUS sg13_hv_pmos {MIRROR}"]
     return lines
 
 
-def step_source(order):
+def step_source(order, warm=False):
     """A source whose breakpoints every TIE_STEP through the first TIE_WINDOW of each ties case hold the time step
     near TIE_STEP there. An exact tie in a noiseless run decides only through rounding, and a longer step across
     that decision makes ngspice stop with a time step too small."""
@@ -237,8 +251,8 @@ def step_source(order):
     for index, case in enumerate(order, 1):
         if case.family != "ties":
             continue
-        start = f"first + {index}*period"
-        points += [f"{{{start} + {step * TIE_STEP * 1e9:g}n}} {(step % 2) * 1e-3:g}" for step in range(count + 1)]
+        begin = start(index, warm)
+        points += [f"{{{begin} + {step * TIE_STEP * 1e9:g}n}} {(step % 2) * 1e-3:g}" for step in range(count + 1)]
     return "VSTEP STEP 0 PWL(" + "\n+ ".join(" ".join(points[place:place + 8]) for place in range(0, len(points), 8)) + ")"
 
 
@@ -252,16 +266,17 @@ def one_hot(prefix, expected):
     return " + ".join(f"({term})" for term in terms)
 
 
-def select_deck(title, order, read, lead, step):
+def select_deck(title, order, read, lead, step, warm=None):
     rows = schedule(order)
     count = len(rows)
-    lines = [title, f"* written by rodmin.benches from its {len(order)} chained cases, do not edit", "",
-             f".option {BENCH_OPTIONS}", *timing_lines(read, lead), f".csparam stop={{first + {count}*period}} supply={{vdd}}"]
+    lines = [title, f"* written by rodmin.benches from its {len(order)} chained case{'s' if len(order) > 1 else ''}, do not edit", "",
+             f".option {BENCH_OPTIONS}", *timing_lines(read, lead, warm),
+             f".csparam stop={{{start(count, warm)}}} supply={{vdd}}"]
     for index in range(1, count):
-        lines.append(f".csparam sample{index}={{first + {index}*period + edge/2 + read}}")
-    lines += ["", "* tree", "VSUPPLY VDD 0 {vdd}", tree_instance(), reset_source(count), "",
-              "* input mirrors, switched while RESET rises", *fixture(rows), "", "* time step of the ties cases",
-              step_source(order), "", ".control",
+        lines.append(f".csparam sample{index}={{{start(index, warm)} + edge/2 + read}}")
+    lines += ["", "* tree", "VSUPPLY VDD 0 {vdd}", tree_instance(), reset_source(count, warm), "",
+              "* input mirrors, switched while RESET rises", *fixture(rows, bool(warm)), "",
+              "* time step of the ties cases", step_source(order, bool(warm)), "", ".control",
               f"save {' '.join(f'v(win{index})' for index in range(INPUTS))}",
               f"tran {step} $&stop", "let errors = 0"]
     for index, case in enumerate(order, 1):
@@ -384,8 +399,8 @@ def low_cases():
 DECKS = {
     "select.sp": lambda: select_deck("tree16 selection, chosen loser positions at 1 uA and 18 uA",
                                      chain(select_cases(positions=SELECT_POSITIONS)), "t_read_ns", SELECT_LEAD, "0.5n"),
-    "select_low.sp": lambda: select_deck("tree16 selection down to 0.1 uA, chosen loser positions, read at ten "
-                                         "times t_read", low_cases(), "10*t_read_ns", LOW_LEAD, "1n"),
+    "select_low.sp": lambda: select_deck("tree16 selection down to 0.1 uA, the first-family case, read at ten "
+                                         "times t_read", low_cases(), "10*t_read_ns", LOW_LEAD, "1n", "t_read_ns"),
     "settle.sp": settle_deck,
     "drop.sp": drop_deck,
     "idle.sp": idle_deck,

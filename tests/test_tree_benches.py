@@ -130,6 +130,28 @@ def test_select_without_the_tree_fails():
         run(small_select(ORDER[:2]), "", ["errors"], read=50)
 
 
+def windowed(right, wrong, window_ns):
+    """tree16 whose WIN is high on right inside window_ns and on wrong outside it."""
+    begin, end = window_ns
+    lines = [f".subckt tree16 {PORTS}"]
+    for index in range(INPUTS):
+        inside, outside = (1 if index == right else 0), (1 if index == wrong else 0)
+        lines.append(f"VW{index} WIN{index} VSS PWL(0 {{vdd * {outside}}} {begin}n {{vdd * {outside}}} "
+                     f"{begin + 0.1}n {{vdd * {inside}}} {end}n {{vdd * {inside}}} {end + 0.1}n {{vdd * {outside}}})")
+    return "\n".join(lines + [".ends tree16"])
+
+
+# With t_read at 50 ns the warm-up of select_low reads 50 ns and takes 1 + 50 + 500 + 0.2 + 5 ns, so its case is
+# sampled 0.05 + 500 ns after that, at 1056.25 ns, where the stand-in below is right only from 1050 ns to 1060 ns.
+@needs_ngspice
+@pytest.mark.parametrize("window, errors", [((1050, 1060), 0), ((1060, 1070), 1), ((1040, 1050), 1)])
+def test_select_low_samples_its_case_after_the_short_warm_up(window, errors):
+    deck = benches.DECKS["select_low.sp"]()
+    case = benches.low_cases()[0]
+    found = run(deck, windowed(case.loser, 8, window), ["errors"], read=50)
+    assert found["errors"] == errors
+
+
 def settled_nodes(rise_ns):
     """IN and inner nodes: the settle loser's path at 20 mV, the rest ramping from 0 V to VDD over 1 ns starting
     rise_ns after each RESET fall of the settle deck."""

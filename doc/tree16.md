@@ -64,7 +64,7 @@ The decks in benches/tree16 are written by rodmin/benches.py from its case lists
 
 Each select case belongs to a family. In the first family an input of 1.1 times the loser sits in each opposing subtree. In the second the loser's sibling carries 20 µA and the runner-up's sibling is 0.1 % above or below it. The ties family is the first family with every other input at exactly 20 µA. Other inputs carry 20 µA in fixed 0.05 % steps. The chain puts the winner of each comparison among the runner-ups of the next, and the next case's loser at about 20 µA, so a tree that keeps its last decision gives the wrong answer. The expected winner of each case comes from rodmin.picker, which returns every input within 0.1 % of the least. A case counts as an error unless WIN is one-hot on that set when sampled, so a frozen tree counts every case.
 
-The full case list of rodmin.benches.select_cases() has 96 cases, every loser position in both families at 1 µA and 18 µA, the ties family at one current a position and the second family split both ways. It does not fit the 20 minute budget (Budget). The select bench therefore runs loser positions 5 and 10, one in each half of the tree, which gives 12 chained cases a corner, every family at both currents and both orders of the split. select_low runs the first-family case at position 5 alone, after the warm-up comparison that every chain starts with. The whole list has not been run, and this is an open gap of the selection row (doc/design_review.rst, D4).
+The full case list of rodmin.benches.select_cases() has 96 cases, every loser position in both families at 1 µA and 18 µA, the ties family at one current a position and the second family split both ways. It does not fit the 20 minute budget (Budget). The select bench therefore runs loser positions 5 and 10, one in each half of the tree, which gives 12 chained cases a corner, every family at both currents and both orders of the split. select_low runs the first-family case at position 5 alone, after the warm-up comparison that every chain starts with. Its warm-up is at 1 µA, so it reads for t_read only and takes t_read, the 500 ns lead and RESET high. The whole list has not been run, and this is an open gap of the selection row (doc/design_review.rst, D4).
 
 The bench's mirror takes about 30 ns at 1 µA and 300 ns at 0.1 µA to settle from 20 µA, since the reference current alone charges its gates. In a first chained run with the currents switched as RESET rose and 5 ns of RESET high, the 1 µA loser of the first case still drew the previous 20 µA at release and was rejected at layer 1 at every corner. The currents now switch just after each sample, 60 ns (select), 500 ns (select_low) or 20 ns (settle) before RESET rises, while the tree still holds the comparison before.
 
@@ -89,7 +89,7 @@ The study's tree runs use `.option reltol=1e-4 method=gear rshunt=1e11` (rodmin.
 | trtol=0.5 | 1 ns | 5 of 5 | local |
 | trtol=1 | 0.5 ns | 5 of 5 | local |
 
-Mirrors on VDD in place of VBUS did not help either. All four runs at 1 ns and 5 ns, at tt and ss_cold, stopped. We took trtol=1 at 0.5 ns, which cost the same as trtol=0.5 at 1 ns. KLU and the default solver gave the same 5,957 time points and the same IN5 voltage to six digits over the first 1.5 µs of the select deck at ss_cold with these options, and KLU took 8 % less time. The study's runs are single comparisons, and none of them has stopped, so they keep TREE_OPTIONS and the study's figures stand.
+Mirrors on VDD in place of VBUS did not help either. All four runs at 1 ns and 5 ns, at tt and ss_cold, stopped. We took trtol=1 at 0.5 ns, which cost the same as trtol=0.5 at 1 ns. KLU and the default solver gave the same 5,957 time points over the first 1.5 µs of the select deck at ss_cold with these options, and the same IN5 voltage at 1.5 µs to six digits, and KLU took 8 % less time. The study's runs are single comparisons, and none of them has stopped, so they keep TREE_OPTIONS and the study's figures stand.
 
 The step of the settle bench went from 0.1 ns to 0.2 ns to fit the budget. The settle time is read from the time points, so it is resolved to 0.2 ns.
 
@@ -115,7 +115,9 @@ The times below are wall seconds of each ngspice run in the local `signoff run s
 | drop and idle | 5 | 1 | 40 | 3 |
 | faults, settle and select | 5 and 5 | 4 and 13 | 35 and 18 | 31 |
 
-The sum is 117 thread-minutes, 15 minutes over eight cores. The run took 19.0 minutes (726 s for the specification and 415 s for the faults), because the five select runs are the longest and the faults start only after them. It fits the 20 minute budget with little room, so another select case costs about 4 thread-minutes and one more minute of the run. A comparison costs the same at a 1 ns step as at 0.5 ns (619 s to 678 s for select in a local run at 1 ns), because trtol=1 rather than the maximum step sets most steps. The full list of 96 cases would take about 400 thread-minutes.
+The sum is 117 thread-minutes, 15 minutes over eight cores. The run took 19.0 minutes (726 s for the specification and 415 s for the faults), because the five select runs are the longest and the faults start only after them. It fits the 20 minute budget with little room, so another select case costs about 4 thread-minutes and one more minute of the run.
+
+In the clean-clone CI run at 412ddec, beside lta and primitives, the tree16 run took 746 s for the specification and 466 s for the faults, 20.2 minutes, 12 s over its budget. signoff starts the benches in the order of the specification's rows, so select_low, the last row, started after settle, drop and idle and ended last. Its warm-up comparison then read for ten times t_read like its case. It now reads for t_read, and select_low took 144 s to 183 s a corner in a local run of the five corners at once, against 154 s to 228 s before, with the same picks. A comparison costs the same at a 1 ns step as at 0.5 ns (619 s to 678 s for select in a local run at 1 ns), because trtol=1 rather than the maximum step sets most steps. The full list of 96 cases would take about 400 thread-minutes.
 
 ## Faults
 
