@@ -33,7 +33,7 @@ On a fresh machine with the tools above, from the repository's root:
     python3 -m pip install -r requirements.txt && make
     make test
 
-The first command runs the sizing study and builds every layout and netlist from source into build/. The second runs the unit tests, the project's own layout checks on every drawn cell and `signoff run` whole on every block. The study runs on one thread for ten to nineteen minutes, depending on the load, and on 8 cores the tests and both blocks take about ten minutes more (doc/sizing.md, doc/lta.md). `bash .ci/run` does both after installing what it needs, and prints signoff/pending at the end.
+The first command runs the sizing study and builds every layout and netlist from source into build/. The second runs the unit tests, the project's own layout checks on every drawn cell and `signoff run` whole on every block. In the clean-clone CI run at 412ddec on 8 cores the study took about 18 minutes, and the tests and the three blocks about 25 minutes more, of which the tree16 sign-off took 20 (doc/sizing.md, doc/lta.md, doc/tree16.md). `bash .ci/run` does both after installing what it needs, and prints signoff/pending at the end.
 
 `make crossings` runs each block once more at the corner crossings that the locked corners leave out (signoff/lta-crossings.toml). CI does not run it, and doc/lta.md gives its last run.
 
