@@ -13,9 +13,7 @@ TIE_SPLIT = 1e-3
 BACKGROUND = 20 * MICRO
 SELECT_CURRENTS = (1 * MICRO, 18 * MICRO)
 LOW_CURRENT = 0.1 * MICRO
-# A chained comparison takes about 50 s of one thread at the bench's options, so the bench in CI runs the chosen
-# loser positions below and not the whole list of select_cases() (doc/tree16.md, Budget).
-SELECT_POSITIONS = (5, 10)
+SELECT_STEP = "0.5n"
 LOW_POSITIONS = (5,)
 SETTLE_LOSER = 5
 SETTLE_CURRENT = 10 * MICRO
@@ -49,13 +47,49 @@ BACKGROUND_STEP = 5e-4
 SCRAMBLE = (7, 12, 2, 9, 15, 0, 5, 11, 3, 14, 8, 1, 10, 6, 13, 4)
 
 
-@dataclass
+@dataclass(frozen=True)
 class Case:
     name: str
     family: str
     loser: int
     current: float
     split: int = 0
+
+
+# Families, currents and split orders of the select cases, in the order that the rotation walks. A second-family
+# case splits its runner-up pair up or down, and a level case has the others in 0.1 % steps or exactly tied. The
+# second-family entries sit apart, since each of them must follow a case in the sibling pair of its own pair.
+ROTATION = (("first", 1 * MICRO, 0), ("second", 1 * MICRO, 1), ("ties", 1 * MICRO, 0), ("second", 18 * MICRO, -1),
+            ("level", 1 * MICRO, 1), ("first", 18 * MICRO, 0), ("second", 18 * MICRO, 1),
+            ("ties", 18 * MICRO, 0), ("second", 1 * MICRO, -1), ("level", 1 * MICRO, 0))
+SPLITS = {"first": (0,), "ties": (0,), "second": (1, -1), "level": (1, 0)}
+SUFFIXES = {("second", 1): "_up", ("second", -1): "_down", ("level", 1): "_steps", ("level", 0): "_tied"}
+
+# Each corner's select deck takes the rotation that starts this far along, so that each corner judges every loser
+# position in another family.
+CORNER_ROTATIONS = {"tt": 0, "ss_cold": 2, "ss_hot": 4, "ff_cold": 6, "ff_hot": 8}
+
+
+def case(family, loser, current, split=0):
+    label = f"{current / MICRO:g}ua".replace(".", "p")
+    return Case(f"{family}_{loser}_{label}{SUFFIXES.get((family, split), '')}", family, loser, current, split)
+
+
+def check(case):
+    """A case that no family, position or current of the bench fits is refused."""
+    if not isinstance(case, Case):
+        raise ValueError(f"{case!r} is not a select case")
+    if case.family not in SPLITS:
+        raise ValueError(f"{case.name}: no family {case.family!r}")
+    if case.split not in SPLITS[case.family]:
+        raise ValueError(f"{case.name}: a {case.family} case has no split {case.split!r}")
+    if isinstance(case.loser, bool) or not isinstance(case.loser, int) or not 0 <= case.loser < INPUTS:
+        raise ValueError(f"{case.name}: loser {case.loser!r} is no input of the tree")
+    lowest = min(background(position) for position in range(INPUTS))
+    if isinstance(case.current, bool) or not isinstance(case.current, float) or not 0 < 1.1 * case.current < lowest:
+        raise ValueError(f"{case.name}: current {case.current!r} A does not leave its runner-ups below every other "
+                         f"input")
+    return case
 
 
 def opposing(position, layer):
@@ -73,12 +107,32 @@ def runner_slots(case):
     """Groups of leaves that each hold one runner-up of the case."""
     if case.family == "second":
         return [opposing(case.loser, 2)]
+    if case.family == "level":
+        return [[leaf for leaf in range(INPUTS) if leaf != case.loser]]
     return [opposing(case.loser, layer) for layer in range(1, LAYERS + 1)]
+
+
+def level(case, before):
+    """Every input but the loser at the runner-up level. With steps the leaf that won before sits on the lowest and
+    the others rise by 0.1 % each in the scrambled order."""
+    runner = 1.1 * case.current
+    values = [runner] * INPUTS
+    values[case.loser] = case.current
+    if case.split:
+        others = sorted((leaf for leaf in range(INPUTS) if leaf not in (case.loser, before)),
+                        key=lambda leaf: SCRAMBLE[leaf])
+        first = 0 if before is None else 1
+        for rank, leaf in enumerate(others, first):
+            values[leaf] = runner * (1 + TIE_SPLIT * rank)
+    return values
 
 
 def currents(case, before, after):
     """Input currents of a case. The runner-up of each group is the leaf that won the comparison before, where the
     group holds it, and otherwise a leaf other than the next case's loser."""
+    check(case)
+    if case.family == "level":
+        return level(case, before)
     runner = 1.1 * case.current
     values = [background(position) for position in range(INPUTS)]
     if case.family == "ties":
@@ -103,33 +157,38 @@ def currents(case, before, after):
     return values
 
 
-def follows(first, second, third=None):
-    """Whether second can follow first in a chain (and third second): first's loser wins before second, so it must
-    be a runner-up of second, and second's loser must carry a background current in first."""
+def follows(first, second):
+    """Whether second can follow first in a chain: first's loser wins before second, so it must be a runner-up of
+    second, and second's loser must be rejected in first without being the runner-up that first needs."""
     if second.loser == first.loser:
         return False
     if not any(first.loser in group for group in runner_slots(second)):
         return False
-    taken = opposing(first.loser, 2) if first.family == "second" else opposing(first.loser, 1)
-    if second.loser in taken:
-        return False
-    return third is None or third.loser != first.loser
+    if first.family == "second":
+        return second.loser not in opposing(first.loser, 2)
+    if first.family in ("first", "ties"):
+        return second.loser not in opposing(first.loser, 1)
+    return True
 
 
-def chain(units):
-    """The cases of units, each a pair of a first-family or ties case and the second-family case that must follow
-    it, in an order that each case can follow the one before, by a depth-first search over the units."""
-    for first, second in units:
-        if not follows(first, second):
-            raise ValueError(f"{second.name} cannot follow {first.name}")
-    remaining = list(units)
+def chain(cases):
+    """The cases in an order in which each can follow the one before, by a depth-first search. A branch ends early
+    where a case left over can no longer find a case to follow."""
+    cases = [check(case) for case in cases]
+    names = [case.name for case in cases]
+    if len(set(names)) != len(names):
+        raise ValueError("a case stands twice in the list")
+    leaders = {index: {other for other in range(len(cases)) if other != index and follows(cases[other], cases[index])}
+               for index in range(len(cases))}
+    remaining = set(range(len(cases)))
     order = []
     steps = [0]
 
-    def fits(unit):
+    def stranded():
         if not order:
-            return True
-        return follows(order[-1], unit[0], unit[1]) and follows(order[-2], order[-1], unit[0])
+            return False
+        reachable = remaining | {order[-1]}
+        return any(not leaders[index] & reachable for index in remaining)
 
     def extend():
         if not remaining:
@@ -137,37 +196,51 @@ def chain(units):
         steps[0] += 1
         if steps[0] > 100000:
             raise ValueError("no chain of the cases found within the search budget")
-        for unit in [unit for unit in remaining if fits(unit)]:
-            remaining.remove(unit)
-            order.extend(unit)
+        if stranded():
+            return False
+        for index in sorted(remaining):
+            if order and order[-1] not in leaders[index]:
+                continue
+            remaining.discard(index)
+            order.append(index)
             if extend():
                 return True
-            del order[-2:]
-            remaining.append(unit)
+            order.pop()
+            remaining.add(index)
         return False
 
     if not extend():
         raise ValueError("the cases cannot be chained")
-    return order
+    return [cases[index] for index in order]
 
 
 def select_cases(values=SELECT_CURRENTS, positions=range(INPUTS)):
-    """Units of a first-family case at each position and current with the second-family case, split up, of the leaf
-    two places over, and of a ties case with the second-family case, split down, of the leaf three places over. The
-    ties cases take one current a position, in turn, because each needs the fine time step."""
-    units = []
-    for number, current in enumerate(values):
-        label = f"{current / MICRO:g}ua".replace(".", "p")
-        for position in positions:
-            kinds = [("first", 2, 1)]
-            if len(values) == 1 or position % len(values) == number:
-                kinds.append(("ties", 3, -1))
-            for family, offset, split in kinds:
-                sign = "up" if split > 0 else "down"
-                leader = Case(f"{family}_{position}_{label}", family, position, current)
-                loser = position ^ offset
-                units.append((leader, Case(f"second_{loser}_{label}_{sign}", "second", loser, current, split)))
-    return units
+    """The whole list: every loser position in every family, split order and current of the rotation."""
+    return [case(family, position, current, split) for position in positions
+            for family, current, split in ROTATION if current in values]
+
+
+def rotation_cases(turn):
+    """One case a loser position, position p taking entry p + turn of the rotation."""
+    found = []
+    for position in range(INPUTS):
+        family, current, split = ROTATION[(position + turn) % len(ROTATION)]
+        found.append(case(family, position, current, split))
+    return found
+
+
+def each_position_once(cases):
+    positions = sorted(case.loser for case in cases)
+    if positions != list(range(INPUTS)):
+        raise ValueError(f"loser positions {positions} are not each input once")
+    return cases
+
+
+def corner_order(corner):
+    """The select chain of a corner, every loser position once."""
+    if corner not in CORNER_ROTATIONS:
+        raise ValueError(f"no select rotation for corner {corner!r}")
+    return chain(each_position_once(rotation_cases(CORNER_ROTATIONS[corner])))
 
 
 def schedule(order):
@@ -195,7 +268,8 @@ def tree_instance():
 def timing_lines(read, lead, warm=None):
     """Comparison k: RESET falls from first + k*period, WIN is sampled read after its middle, the input currents
     switch just after the sample, and RESET rises lead later and stays high for the shortest RESET-high time. With
-    warm, the warm-up comparison reads for warm and takes warm_period, and comparison k starts a period less later."""
+    warm, the warm-up comparison reads for warm and lasts warm_period, so each later comparison starts warm_period,
+    not period, after the first."""
     lines = [f".param edge=0.1n first=1n read={{{read}*1n}} lead={lead} high={{reset_high_ns*1n}}",
              ".param period={read + lead + 2*edge + high}"]
     if warm:
@@ -392,13 +466,18 @@ def idle_deck():
 
 
 def low_cases():
-    """The first-family cases of select_cases at the low current, without the cases that follow them."""
-    return [leader for leader, _ in select_cases((LOW_CURRENT,), LOW_POSITIONS) if leader.family == "first"]
+    """The first-family case at the low current of each chosen position."""
+    return [case("first", position, LOW_CURRENT) for position in LOW_POSITIONS]
+
+
+def corner_select_deck(corner):
+    order = corner_order(corner)
+    return select_deck(f"tree16 selection at {corner}, every loser position once", order, "t_read_ns", SELECT_LEAD,
+                       SELECT_STEP)
 
 
 DECKS = {
-    "select.sp": lambda: select_deck("tree16 selection, chosen loser positions at 1 uA and 18 uA",
-                                     chain(select_cases(positions=SELECT_POSITIONS)), "t_read_ns", SELECT_LEAD, "0.5n"),
+    **{f"select_{corner}.sp": (lambda corner=corner: corner_select_deck(corner)) for corner in CORNER_ROTATIONS},
     "select_low.sp": lambda: select_deck("tree16 selection down to 0.1 uA, the first-family case, read at ten "
                                          "times t_read", low_cases(), "10*t_read_ns", LOW_LEAD, "1n", "t_read_ns"),
     "settle.sp": settle_deck,

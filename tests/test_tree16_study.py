@@ -56,7 +56,7 @@ def test_delay_that_stays_short_fails(monkeypatch):
 
 @pytest.mark.parametrize("times", [(300e-9, 410e-9), (410e-9, 300e-9)])
 def test_read_time_is_the_longest_valid_time_with_its_margin(monkeypatch, times):
-    values = iter(times * 4)
+    values = iter(times * len(tree16.read_cases()))
     monkeypatch.setattr(tree16, "valid_time", lambda sizes, corner, currents, step: next(values))
     found, table = tree16.read_time({}, CORNERS)
     assert found == pytest.approx(READ_GRID * -(-READ_MARGIN * 410e-9 // READ_GRID))
@@ -65,7 +65,8 @@ def test_read_time_is_the_longest_valid_time_with_its_margin(monkeypatch, times)
 
 def test_read_cases_are_the_slow_ones():
     names = [name for name, _ in tree16.read_cases()]
-    assert names == ["first_0_1ua", "second_2_1ua_up", "ties_0_1ua", "second_3_1ua_down"]
+    assert names == ["first_0_1ua", "second_0_1ua_up", "ties_0_1ua", "level_0_1ua_steps", "second_0_1ua_down",
+                     "level_0_1ua_tied"]
 
 
 def test_in_parallel_keeps_the_order():

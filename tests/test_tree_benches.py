@@ -4,62 +4,112 @@ from pathlib import Path
 import pytest
 
 from rodmin import benches, spice
-from rodmin.benches import BACKGROUND, Case, INPUTS, LAYERS, MICRO, chain, opposing, schedule, select_cases
+from rodmin.benches import (
+    BACKGROUND, CORNER_ROTATIONS, Case, INPUTS, LAYERS, MICRO, ROTATION, TIE_SPLIT, chain, check, corner_order,
+    each_position_once, opposing, rotation_cases, schedule, select_cases,
+)
 from rodmin.picker import least
 
 ROOT = Path(__file__).resolve().parents[1]
-ORDER = chain(select_cases())
-ROWS = schedule(ORDER)
+ORDERS = {corner: corner_order(corner) for corner in CORNER_ROTATIONS}
+ROWS = {corner: schedule(order) for corner, order in ORDERS.items()}
+ORDER = ORDERS["tt"]
+CHAINS = [(corner, case, previous, row, before) for corner, order in ORDERS.items()
+          for case, previous, row, before in zip(order, ROWS[corner], ROWS[corner][1:], [None, *order])]
 
 
-def test_every_position_family_current_and_split_is_there():
-    names = {case.name for case in ORDER}
-    assert len(names) == len(ORDER) == 6 * INPUTS
-    for position in range(INPUTS):
-        for label in ("1ua", "18ua"):
-            assert {f"first_{position}_{label}", f"second_{position}_{label}_up"} <= names
-        tied = "1ua" if position % 2 == 0 else "18ua"
-        assert f"ties_{position}_{tied}" in names
-        assert f"second_{position ^ 3}_{tied}_down" in names
-    for label in ("1ua", "18ua"):
-        assert sum(name.endswith(f"_{label}_down") for name in names) == INPUTS // 2
+def kind(case):
+    return case.family, case.current, case.split
 
 
-def test_each_case_picks_its_loser():
-    for case, row in zip(ORDER, ROWS[1:]):
-        assert least(row) == [case.loser], case.name
+def test_the_locked_corners_each_have_a_rotation():
+    locked = spice.corners(ROOT / "signoff" / "tree16.limits.toml")
+    assert set(locked) == set(CORNER_ROTATIONS)
 
 
-def test_chain_leaves_the_runner_up_selected_and_the_loser_at_twenty():
-    for previous, row, case in zip(ROWS, ROWS[1:], ORDER):
-        before = least(previous)[0]
-        assert row[before] == pytest.approx(1.1 * case.current, rel=2e-3), case.name
+@pytest.mark.parametrize("corner", CORNER_ROTATIONS)
+def test_each_corner_judges_every_loser_position_once(corner):
+    assert sorted(case.loser for case in ORDERS[corner]) == list(range(INPUTS))
+
+
+@pytest.mark.parametrize("corner", CORNER_ROTATIONS)
+def test_each_family_split_and_current_at_every_corner(corner):
+    assert {kind(case) for case in ORDERS[corner]} == set(ROTATION)
+    assert {case.current for case in ORDERS[corner]} == {1 * MICRO, 18 * MICRO}
+    assert {case.family for case in ORDERS[corner]} == {"first", "second", "ties", "level"}
+
+
+def test_every_corner_takes_its_own_rotation():
+    families = {corner: {case.loser: kind(case) for case in order} for corner, order in ORDERS.items()}
+    names = list(families)
+    for first in range(len(names)):
+        for second in range(first + 1, len(names)):
+            assert families[names[first]] != families[names[second]]
+
+
+def test_the_whole_list_is_every_position_in_every_family_and_each_turn_once():
+    whole = select_cases()
+    names = [case.name for case in whole]
+    assert len(set(names)) == len(names) == INPUTS * len(ROTATION) == 160
+    turns = [case.name for turn in range(len(ROTATION)) for case in rotation_cases(turn)]
+    assert sorted(turns) == sorted(names)
+    for turn in range(len(ROTATION)):
+        assert len(chain(each_position_once(rotation_cases(turn)))) == INPUTS
+
+
+@pytest.mark.parametrize("corner, case, previous, row, before", CHAINS)
+def test_each_case_picks_its_loser(corner, case, previous, row, before):
+    assert least(row) == [case.loser], case.name
+
+
+@pytest.mark.parametrize("corner, case, previous, row, before", CHAINS)
+def test_chain_leaves_the_runner_up_selected_and_the_loser_rejected(corner, case, previous, row, before):
+    winner = least(previous)[0]
+    assert row[winner] == pytest.approx(1.1 * case.current, rel=1e-9), case.name
+    assert previous[case.loser] >= 1.09 * previous[winner], case.name
+    if before is None or before.family != "level":
         assert previous[case.loser] >= 0.99 * BACKGROUND, case.name
 
 
-def test_first_family_meets_a_runner_up_at_every_layer():
-    for case, row in zip(ORDER, ROWS[1:]):
-        if case.family in ("first", "ties"):
-            for layer in range(1, LAYERS + 1):
-                assert min(row[leaf] for leaf in opposing(case.loser, layer)) == pytest.approx(1.1 * case.current)
+@pytest.mark.parametrize("corner, case, previous, row, before", CHAINS)
+def test_first_ties_and_level_meet_a_runner_up_at_every_layer(corner, case, previous, row, before):
+    # Level steps climb by 0.1 % for each of the 15 others, so a subtree's least lies within 1.5 % of 1.1 times.
+    spread = 0.015 if case.family == "level" else 1e-6
+    if case.family != "second":
+        for layer in range(1, LAYERS + 1):
+            least_of_subtree = min(row[leaf] for leaf in opposing(case.loser, layer))
+            assert 1.1 * case.current <= least_of_subtree * (1 + 1e-12) <= 1.1 * case.current * (1 + spread)
 
 
-def test_second_family_ties_the_runner_up_pair_beside_an_early_sibling():
-    for case, row in zip(ORDER, ROWS[1:]):
-        if case.family == "second":
-            pair = sorted(row[leaf] for leaf in opposing(case.loser, 2))
-            assert row[case.loser ^ 1] == BACKGROUND
-            assert pair[1] / pair[0] == pytest.approx(1.001, rel=2e-6)
-            assert min(pair) == pytest.approx(1.1 * case.current * (1 if case.split > 0 else 0.999))
+@pytest.mark.parametrize("corner, case, previous, row, before", CHAINS)
+def test_second_family_ties_the_runner_up_pair_beside_an_early_sibling(corner, case, previous, row, before):
+    if case.family == "second":
+        pair = sorted(row[leaf] for leaf in opposing(case.loser, 2))
+        assert row[case.loser ^ 1] == BACKGROUND
+        assert pair[1] / pair[0] == pytest.approx(1.001, rel=2e-6)
+        assert min(pair) == pytest.approx(1.1 * case.current * (1 if case.split > 0 else 0.999))
 
 
-def test_ties_hold_every_other_input_at_exactly_twenty():
-    for case, row in zip(ORDER, ROWS[1:]):
-        others = [value for leaf, value in enumerate(row) if value > 1.1 * case.current * 1.002]
-        if case.family == "ties":
-            assert set(others) == {BACKGROUND}
-        else:
-            assert len(set(others)) == len(others)
+@pytest.mark.parametrize("corner, case, previous, row, before", CHAINS)
+def test_ties_and_steps_of_the_others(corner, case, previous, row, before):
+    others = sorted(value for leaf, value in enumerate(row) if leaf != case.loser)
+    high = [value for value in others if value > 1.1 * case.current * (1 + 2 * TIE_SPLIT)]
+    if case.family == "ties":
+        assert set(high) == {BACKGROUND}
+    elif case.family == "level" and case.split == 0:
+        assert set(others) == {1.1 * case.current}
+    elif case.family == "level":
+        steps = [value / others[0] - 1 for value in others]
+        assert steps == pytest.approx([rank * TIE_SPLIT for rank in range(INPUTS - 1)], abs=1e-12)
+    else:
+        assert len(set(high)) == len(high) > 0
+
+
+def test_level_steps_put_the_last_winner_on_the_runner_up():
+    case = Case("level_4_1ua_steps", "level", 4, MICRO, 1)
+    row = benches.currents(case, 9, None)
+    assert row[9] == 1.1 * MICRO
+    assert all(value > row[9] for leaf, value in enumerate(row) if leaf not in (4, 9))
 
 
 def test_fine_steps_cover_each_ties_case_only():
@@ -70,10 +120,49 @@ def test_fine_steps_cover_each_ties_case_only():
     assert source.count("period + 150n}") == len(found)
 
 
-def test_a_second_case_that_cannot_follow_its_leader_fails():
-    leader = Case("first_0_1ua", "first", 0, MICRO)
-    with pytest.raises(ValueError, match="cannot follow"):
-        chain([(leader, Case("second_1_1ua_up", "second", 1, MICRO, 1))])
+def test_a_missing_or_doubled_position_fails():
+    cases = rotation_cases(0)
+    with pytest.raises(ValueError, match="each input once"):
+        each_position_once(cases[1:])
+    with pytest.raises(ValueError, match="each input once"):
+        each_position_once([cases[1], *cases[1:]])
+
+
+@pytest.mark.parametrize("garbled, reason", [
+    (Case("third_0_1ua", "third", 0, MICRO), "no family"),
+    (Case("second_0_1ua", "second", 0, MICRO, 0), "no split"),
+    (Case("level_0_1ua", "level", 0, MICRO, -1), "no split"),
+    (Case("first_16_1ua", "first", 16, MICRO), "no input"),
+    (Case("first_-1_1ua", "first", -1, MICRO), "no input"),
+    (Case("first_0_1ua", "first", 0, "1u"), "current"),
+    (Case("first_0_18p2ua", "first", 0, 18.2 * MICRO), "current"),
+    (Case("first_0_0ua", "first", 0, 0.0), "current"),
+    (("first", 0, MICRO), "not a select case"),
+])
+def test_a_garbled_case_fails(garbled, reason):
+    with pytest.raises(ValueError, match=reason):
+        check(garbled)
+    with pytest.raises(ValueError, match=reason):
+        chain([*rotation_cases(0)[1:], garbled])
+
+
+def test_the_highest_current_just_inside_the_background():
+    check(Case("first_0_18ua", "first", 0, 18 * MICRO))
+    lowest = min(benches.background(position) for position in range(INPUTS))
+    check(Case("first_0_edge", "first", 0, 0.999 * lowest / 1.1))
+    with pytest.raises(ValueError, match="current"):
+        check(Case("first_0_edge", "first", 0, 1.001 * lowest / 1.1))
+
+
+def test_an_unknown_corner_has_no_rotation():
+    with pytest.raises(ValueError, match="no select rotation"):
+        corner_order("nocorner")
+
+
+def test_second_cases_that_no_case_can_lead_fail():
+    # Each needs a case of its own runner-up pair before it, {2, 3} and {6, 7}.
+    with pytest.raises(ValueError, match="cannot be chained"):
+        chain([Case("second_1_1ua_up", "second", 1, MICRO, 1), Case("second_5_1ua_up", "second", 5, MICRO, 1)])
 
 
 def test_next_loser_as_the_only_runner_up_fails():

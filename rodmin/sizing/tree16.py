@@ -128,12 +128,9 @@ def valid_time(sizes, corner, currents, step, stop=READ_STOP):
 
 
 def read_cases():
-    """The slowest cases of the select bench at READ_CURRENT: a tied runner-up pair in both orders, and ties."""
-    found = []
-    for leader, second in benches.select_cases((READ_CURRENT,), (0,)):
-        found += [(leader.name, benches.currents(leader, None, None)),
-                  (second.name, benches.currents(second, None, None))]
-    return found
+    """The select cases at READ_CURRENT with the loser at input 0, every family and split order, the slowest of the
+    bench."""
+    return [(case.name, benches.currents(case, None, None)) for case in benches.select_cases((READ_CURRENT,), (0,))]
 
 
 def read_time(sizes, corners):
