@@ -1,5 +1,7 @@
 PYTHON ?= python3
 KLAYOUT ?= klayout
+# bash for its time keyword, which gives each sign-off's user and system time
+SHELL := /bin/bash
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export PDK := ihp-sg13g2
 
@@ -20,7 +22,8 @@ all: build/sizes.json $(NETLISTS:%=build/spice/%.spice) $(CELLS:%=build/gds/%.gd
 sizes: build/sizes.json
 
 build/sizes.json build/spice/study.spice: $(STUDY)
-	$(PYTHON) -m rodmin.sizing build/sizes.json build/spice/study.spice
+	TIMEFORMAT="thread time of the sizing study: %3U s user, %3S s system"; \
+	time $(PYTHON) -m rodmin.sizing build/sizes.json build/spice/study.spice
 
 build/spice/%.spice: build/sizes.json $(SOURCES)
 	$(PYTHON) -m rodmin.netlist build/spice $*
@@ -34,11 +37,13 @@ build/gds/%.gds: build/sizes.json $(SOURCES)
 	status=$$?; rm -rf $$scratch; exit $$status
 
 test: all
-	$(PYTHON) -m pytest -q tests
+	TIMEFORMAT="thread time of the unit tests: %3U s user, %3S s system"; time $(PYTHON) -m pytest -q tests
 	status=0; for cell in $(CELLS); do $(PYTHON) -m rodmin.checks.matching build/gds/$$cell.gds $$cell || status=1; done; exit $$status
 	@# tree16 runs beside the other blocks, in its own build folder, and its log is printed once it ends.
-	status=0; signoff run signoff/tree16.toml > build/tree16-signoff.log 2>&1 & tree=$$!; \
-	for block in $(filter-out tree16,$(BLOCKS)); do signoff run signoff/$$block.toml || status=1; done; \
+	status=0; (TIMEFORMAT="thread time of signoff run tree16: %3U s user, %3S s system"; \
+	time signoff run signoff/tree16.toml) > build/tree16-signoff.log 2>&1 & tree=$$!; \
+	for block in $(filter-out tree16,$(BLOCKS)); do TIMEFORMAT="thread time of signoff run $$block: %3U s user, %3S s system"; \
+	time signoff run signoff/$$block.toml || status=1; done; \
 	wait $$tree || status=1; cat build/tree16-signoff.log; exit $$status
 	$(PYTHON) -m rodmin.extracted build/signoff/lta/netlists/lta.spice build/sizes.json
 
@@ -47,6 +52,11 @@ test: all
 crossings: all
 	status=0; for block in $(CROSSINGS); do signoff run signoff/$$block-crossings.toml || status=1; done; exit $$status
 
+# Every case of the whole select list at every corner, on the schematic tree, outside CI. The decks run side by
+# side, one thread each, and the run fails on any wrong pick or any deck that does not run to the end.
+select-full: all
+	$(PYTHON) -m rodmin.selection full build/select-full
+
 # The tree16 decks are generated from their case lists and committed, and a unit test holds them equal.
 benches:
 	$(PYTHON) -m rodmin.benches benches/tree16
@@ -54,7 +64,7 @@ benches:
 clean:
 	rm -rf build
 
-.PHONY: all sizes test crossings benches clean
+.PHONY: all sizes test crossings select-full benches clean
 
 doc/lta_layout.png: build/gds/lta.gds rodmin/layout/picture.py
 	$(KLAYOUT) -zz -r rodmin/layout/picture.py -rd gds=$< -rd output=$@

@@ -52,6 +52,7 @@ def simulate(text, folder):
         raise RunError("ngspice is not on PATH")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spice.spiceinit())
     (folder / "deck.sp").write_text(text)
     done = subprocess.run([program, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
                           env=dict(os.environ, PDK=spice.KIT, OMP_NUM_THREADS="1"))
@@ -103,8 +104,6 @@ def full_run(folder, decks, includes, jobs=None):
     def one(key):
         name, turn = key
         place = Path(folder) / f"{name}_{turn}"
-        place.mkdir(parents=True, exist_ok=True)
-        (place / ".spiceinit").write_text(spice.spiceinit())
         try:
             return errors_of(simulate(with_includes(decks[key], includes), place))
         except RunError as failure:

@@ -67,6 +67,7 @@ RELEASE_ROUNDS = 6
 # t_read is READ_MARGIN times the longest time to a valid WIN of the slowest select cases at READ_CURRENT over the
 # corners, on READ_GRID. The margin covers the wiring and the mismatch that the schematic leaves out.
 READ_CURRENT = 1e-6
+READ_POSITION = 0
 READ_MARGIN = 1.5
 READ_GRID = 10e-9
 READ_STOP = 1.5e-6

@@ -9,8 +9,8 @@ from rodmin.benches import TREE_OPTIONS
 from rodmin.circuit import netlist
 from rodmin.picker import least
 from rodmin.sizing.conditions import (
-    LAYERS, READ_CURRENT, READ_GRID, READ_MARGIN, READ_STEP, READ_STOP, RELEASE_MARGIN, RELEASE_ROUNDS, RELEASE_TRIAL,
-    RESET_SETTLED,
+    LAYERS, READ_CURRENT, READ_GRID, READ_MARGIN, READ_POSITION, READ_STEP, READ_STOP,
+    RELEASE_MARGIN, RELEASE_ROUNDS, RELEASE_TRIAL, RESET_SETTLED,
 )
 from rodmin.sizing.decks import fixture
 
@@ -128,9 +128,9 @@ def valid_time(sizes, corner, currents, step, stop=READ_STOP):
 
 
 def read_cases():
-    """The select cases at READ_CURRENT with the loser at input 0, every family and split order, the slowest of the
-    bench."""
-    return [(case.name, benches.currents(case, None, None)) for case in benches.select_cases((READ_CURRENT,), (0,))]
+    """The select cases at READ_CURRENT with the loser at READ_POSITION, every family and split order."""
+    cases = benches.select_cases((READ_CURRENT,), (READ_POSITION,))
+    return [(case.name, benches.currents(case, None, None)) for case in cases]
 
 
 def read_time(sizes, corners):
