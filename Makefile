@@ -19,8 +19,11 @@ all: build/sizes.json $(NETLISTS:%=build/spice/%.spice) $(CELLS:%=build/gds/%.gd
 
 sizes: build/sizes.json
 
+# ngspice runs of the study at once, one thread each. Empty runs one on every core.
+JOBS =
+
 build/sizes.json build/spice/study.spice: $(STUDY)
-	$(PYTHON) -m rodmin.sizing build/sizes.json build/spice/study.spice
+	$(PYTHON) -m rodmin.sizing $(if $(JOBS),--jobs $(JOBS) )build/sizes.json build/spice/study.spice
 
 build/spice/%.spice: build/sizes.json $(SOURCES)
 	$(PYTHON) -m rodmin.netlist build/spice $*

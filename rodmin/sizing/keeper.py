@@ -2,6 +2,7 @@
 
 from rodmin import cells, spice
 from rodmin.circuit import netlist
+from rodmin.sizing import pool
 from rodmin.sizing.conditions import (
     BOUND_CURRENTS, INVERTER_NMOS, INVERTER_PMOS_LENGTH, INVERTER_WIDTH_STEP, INVERTER_WIDTHS, KEEPER_LENGTH,
     KEEPER_VARIANTS, KNEE_STEP, LAYERS, LEAK_FRACTION, MIRROR, RAIL_FRACTION,
@@ -97,7 +98,7 @@ def least_inverter(sizes, corners, selected, margin):
 
     def margins(width):
         trial = dict(sizes, **keeper_sizes(width, sizes["keeper_switch"]["w"]))
-        return {name: knee_margins(knee(trial, corner), selected[name]) for name, corner in corners.items()}
+        return pool.by_key(lambda name: knee_margins(knee(trial, corners[name]), selected[name]), corners)
 
     if min(margins(widths[-1]).values()) < margin:
         raise ValueError(f"no inverter PMOS up to {widths[-1]} um puts the knee {margin} V above the selected nodes")

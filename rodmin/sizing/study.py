@@ -1,13 +1,15 @@
 """The sizing study, step by step, and the sizes and figures that it writes."""
 
+import argparse
 import json
 import math
 import sys
 import time
+from functools import partial
 from pathlib import Path
 
 from rodmin import spice
-from rodmin.sizing import cell, keeper, kit, tree, tree16
+from rodmin.sizing import cell, keeper, kit, pool, tree, tree16
 from rodmin.sizing.conditions import (
     BOUND_CURRENTS, DECISION_CURRENT, DELAY_LOAD, DRIVER, DROP_CURRENTS, KEEPER_VARIANTS, KEEPER_WIDTHS, LAYERS,
     LOGIC, OFFSET_TARGET, PAIR_FINGERS, PAIR_SHARE, PROVISIONAL_KEEPER, RELEASE_PULLUP, RESET_MARGIN, SETTLE_CURRENT,
@@ -36,12 +38,12 @@ def size_pair(sizes, corners, mismatch, figures):
     """Pair from the offset budget at the lowest decision voltage of any corner."""
     sigma_area = mismatch["sg13g2_hv_nmos_delvto_mm"]
     drawn = dict(sizes["pair"])
-    least_decision = min(cell.decision(sizes, corner) for corner in corners.values())
+    least_decision = min(pool.in_parallel(partial(cell.decision, sizes), corners.values()))
     least_area = cell.pair_area_for_offset(sigma_area, PAIR_SHARE * OFFSET_TARGET, least_decision)
     sizes["pair"] = cell.pair_for_area(least_area)
     pair = sizes["pair"]
 
-    decisions = {name: cell.decision(sizes, corner) for name, corner in corners.items()}
+    decisions = pool.by_key(lambda name: cell.decision(sizes, corners[name]), corners)
     capacitance_sigma = math.sqrt(2) * cell.gate_capacitance_mismatch(mismatch, pair)
     vth_sigma = float(offset_vth.subs({vth_area: sigma_area, area: pair["w"] * pair["l"],
                                        vdec: min(decisions.values())}))
@@ -62,10 +64,15 @@ def size_pair(sizes, corners, mismatch, figures):
 
 def regeneration(sizes, corners, decisions, figures):
     """Equation 5 with the kit's slope factor and lambda, of the pair and of the bench mirror."""
+    runs = {}
+    for name, corner in corners.items():
+        runs[name, "pair"] = partial(kit.pair_operating_point, sizes, corner, 0.5 * decisions[name])
+        runs[name, "mirror"] = partial(kit.mirror_lambda, corner, DECISION_CURRENT, 0.5 * decisions[name])
+    found = pool.together(runs)
+
     rows = {}
     for name, corner in corners.items():
-        point = kit.pair_operating_point(sizes, corner, 0.5 * decisions[name])
-        source = kit.mirror_lambda(corner, DECISION_CURRENT, 0.5 * decisions[name])
+        point, source = found[name, "pair"], found[name, "mirror"]
         temperature = thermal_voltage(corner.temp)
         rows[name] = {
             "eta": point["eta"], "lambda_pair": point["lambda"], "lambda_mirror": source,
@@ -79,8 +86,10 @@ def regeneration(sizes, corners, decisions, figures):
 
 def conductances(sizes, corners, figures):
     """On-conductance of a conducting pair device and of a reset device, and the drop of a layer."""
-    found = {name: {"pair_s": kit.on_conductance(sizes["pair"], corner),
-                    "reset_s": kit.on_conductance(sizes["reset"], corner)} for name, corner in corners.items()}
+    runs = {(name, key): partial(kit.on_conductance, sizes[device], corner)
+            for name, corner in corners.items() for key, device in (("pair_s", "pair"), ("reset_s", "reset"))}
+    values = pool.together(runs)
+    found = {name: {key: values[name, key] for key in ("pair_s", "reset_s")} for name in corners}
     figures["drop_v"] = {name: {f"{round(value * 1e6)}ua": value / row["pair_s"] for value in DROP_CURRENTS}
                          for name, row in found.items()}
     figures["on_conductance_us"] = {name: {key: 1e6 * value for key, value in row.items()}
@@ -92,11 +101,18 @@ def conductances(sizes, corners, figures):
 def selected_nodes(sizes, corners, everywhere, figures):
     """Decision peak of every current, and the highest selected-node voltage of each layer for 1 uA and 20 uA,
     at every corner of the study."""
-    peaks, selected = {}, {}
+    runs = {}
     for name, corner in everywhere.items():
+        for value in TREE_CURRENTS if name in corners else BOUND_CURRENTS:
+            runs[name, value] = partial(cell.decision, sizes, corner, value)
+        runs[name, "conductance"] = partial(kit.on_conductance, sizes["pair"], corner)
+    found = pool.together(runs)
+
+    peaks, selected = {}, {}
+    for name in everywhere:
         currents = TREE_CURRENTS if name in corners else BOUND_CURRENTS
-        peaks[name] = {value: cell.decision(sizes, corner, value) for value in currents}
-        conductance = kit.on_conductance(sizes["pair"], corner)
+        peaks[name] = {value: found[name, value] for value in currents}
+        conductance = found[name, "conductance"]
         selected[name] = {}
         for layer_number in range(1, LAYERS + 1):
             rows = selected[name][f"layer{layer_number}"] = {}
@@ -123,11 +139,15 @@ def size_inverter(sizes, everywhere, selected, mismatch, figures):
 
 
 def knee_table(sizes, everywhere, selected, mismatch):
-    rows = {}
-    for name, corner in everywhere.items():
-        found = keeper.knee(sizes, corner)
+    def measure(name):
+        found = keeper.knee(sizes, everywhere[name])
         binding = BOUND_CURRENTS[-1]
-        point = keeper.knee_point(sizes, corner, found["knee"][binding])
+        return found, keeper.knee_point(sizes, everywhere[name], found["knee"][binding])
+
+    measured = pool.by_key(measure, everywhere)
+    rows = {}
+    for name in everywhere:
+        found, point = measured[name]
         rows[name] = {"knee_v": {keeper.current_name(value): level for value, level in found["knee"].items()},
                       "threshold_v": found["threshold"], "detection_v": found["detection"], "margin_v": keeper.knee_margins(found, selected[name]),
                       "sigma_v": keeper.knee_mismatch(mismatch, sizes, point), "gain": point["gain"]}
@@ -137,16 +157,25 @@ def knee_table(sizes, everywhere, selected, mismatch):
 def layers(sizes, corners, figures, currents=TREE_CURRENTS, tied=TIE_CURRENTS):
     """Path capacitance, rejected-path capacitance, tied regeneration and decision times of every layer at the
     locked corners, with a step for each of currents and with a tie for each of tied."""
-    capacitances, rejected, decisions, regenerations = {}, {}, {}, {}
+    runs = {}
     for name, corner in corners.items():
         knee_row = figures["knee"][name]
-        capacitances[name] = tree.layer_capacitances(sizes, corner, figures["decision_voltage_v"][name])
-        rejected[name] = tree.rejected_capacitances(sizes, corner, knee_row["detection_v"],
-                                                    figures["drop_v"][name][f"{round(DROP_CURRENTS[0] * 1e6)}ua"])
-        curve = keeper.keeper_curve(sizes, corner)
-        regenerations[name] = tree.measured_regeneration(sizes, corner, tied)
-        decisions[name] = tree.decision_table(capacitances[name], rejected[name], curve, knee_row["detection_v"],
-                                              currents, regenerations[name])
+        runs[name, "regeneration"] = partial(tree.measured_regeneration, sizes, corner, tied)
+        runs[name, "capacitances"] = partial(tree.layer_capacitances, sizes, corner,
+                                             figures["decision_voltage_v"][name])
+        runs[name, "rejected"] = partial(tree.rejected_capacitances, sizes, corner, knee_row["detection_v"],
+                                         figures["drop_v"][name][f"{round(DROP_CURRENTS[0] * 1e6)}ua"])
+        runs[name, "curve"] = partial(keeper.keeper_curve, sizes, corner)
+    found = pool.together(runs)
+
+    capacitances, rejected, decisions, regenerations = {}, {}, {}, {}
+    for name in corners:
+        knee_row = figures["knee"][name]
+        capacitances[name] = found[name, "capacitances"]
+        rejected[name] = found[name, "rejected"]
+        regenerations[name] = found[name, "regeneration"]
+        decisions[name] = tree.decision_table(capacitances[name], rejected[name], found[name, "curve"],
+                                              knee_row["detection_v"], currents, regenerations[name])
     figures["path_capacitance_ff"] = {name: {f"layer{k}": 1e15 * value for k, value in rows.items()}
                                       for name, rows in capacitances.items()}
     figures["rejected_capacitance_ff"] = {name: {f"layer{k}": 1e15 * value for k, value in rows.items()}
@@ -162,12 +191,14 @@ def layers(sizes, corners, figures, currents=TREE_CURRENTS, tied=TIE_CURRENTS):
 def drains(sizes, corners, capacitances, conductance, peaks, figures):
     """Charge that each layer's rejected input couples into its selected path, and its drain time."""
     least = BOUND_CURRENTS[0]
+    knees = {name: figures["knee"][name]["knee_v"][keeper.current_name(least)] for name in corners}
+    selected = {name: figures["drop_v"][name][f"{round(DROP_CURRENTS[0] * 1e6)}ua"] for name in corners}
+    coupling = pool.by_key(
+        lambda name: tree.coupling_capacitance(sizes, corners[name], knees[name], selected[name]), corners)
+
     rows = {}
     for name, corner in corners.items():
-        knee_level = figures["knee"][name]["knee_v"][keeper.current_name(least)]
-        selected = figures["drop_v"][name][f"{round(DROP_CURRENTS[0] * 1e6)}ua"]
-        coupled = {"capacitance": tree.coupling_capacitance(sizes, corner, knee_level, selected),
-                   "swing": corner.vdd - knee_level}
+        coupled = {"capacitance": coupling[name], "swing": corner.vdd - knees[name]}
         nodes = tree.node_capacitances_of_path(capacitances[name])
         allowed = tree.allowed_residual(peaks[name][least])
         rows[name] = {"coupling_ff": 1e15 * coupled["capacitance"], "allowed_mv": 1e3 * allowed}
@@ -182,11 +213,14 @@ def drains(sizes, corners, capacitances, conductance, peaks, figures):
 
 def climbs(sizes, corners):
     """Climb of each layer's rejected path at the least current, and of layer 4 at the settle current, in s."""
-    rows = {}
+    runs = {}
     for name, corner in corners.items():
-        rows[name] = {f"layer{k}": keeper.climb(sizes, corner, k, BOUND_CURRENTS[0])["climbed"] for k in range(1, LAYERS)}
-        rows[name]["last"] = keeper.climb(sizes, corner, LAYERS, SETTLE_CURRENT)["climbed"]
-    return rows
+        for k in range(1, LAYERS):
+            runs[name, f"layer{k}"] = partial(keeper.climb, sizes, corner, k, BOUND_CURRENTS[0])
+        runs[name, "last"] = partial(keeper.climb, sizes, corner, LAYERS, SETTLE_CURRENT)
+    found = pool.together(runs)
+    return {name: {key: found[name, key]["climbed"] for key in [*(f"layer{k}" for k in range(1, LAYERS)), "last"]}
+            for name in corners}
 
 
 def timing(climbed, drained, decisions):
@@ -256,28 +290,36 @@ def stagger(sizes, corners, peaks, conductance, figures):
 
 def faults(sizes, corners, everywhere, selected, figures):
     """What each planted fault of the cell and the booster does to its row."""
-    figures["booster_gate_tied_off"] = {
-        name: {"stall_v": cell.source_follower_stall(sizes, corner), "rail_v": 0.95 * corner.vdd}
-        for name, corner in corners.items()}
-    figures["keeper_variants"] = {
-        variant: {name: keeper.knee_margins(keeper.knee(sizes, corner, variant=variant), selected[name])
-                  for name, corner in everywhere.items()}
-        for variant in KEEPER_VARIANTS}
-
     tt = corners["tt"]
     decision_tt = figures["decision_voltage_v"]["tt"]
     voltages = [0.0, 0.5 * decision_tt, decision_tt]
-    clean = cell.effective_capacitance(cell.node_capacitances(sizes, tt, voltages))
-    faulty = cell.effective_capacitance(cell.node_capacitances(sizes, tt, voltages, "pair_double_width"))
+    runs = {("stall", name): partial(cell.source_follower_stall, sizes, corner) for name, corner in corners.items()}
+    for variant in KEEPER_VARIANTS:
+        for name, corner in everywhere.items():
+            runs[variant, name] = partial(keeper.knee, sizes, corner, variant=variant)
+    for fault in (None, "pair_double_width"):
+        runs["node", fault] = partial(cell.node_capacitances, sizes, tt, voltages, fault)
+        runs["slopes", fault] = partial(cell.charging_slopes, sizes, tt, fault)
+    runs["mirror"] = partial(cell.fixture_capacitance, tt, 0.5 * decision_tt)
+    found = pool.together(runs)
+
+    figures["booster_gate_tied_off"] = {
+        name: {"stall_v": found["stall", name], "rail_v": 0.95 * corner.vdd} for name, corner in corners.items()}
+    figures["keeper_variants"] = {
+        variant: {name: keeper.knee_margins(found[variant, name], selected[name]) for name in everywhere}
+        for variant in KEEPER_VARIANTS}
+
+    clean = cell.effective_capacitance(found["node", None])
+    faulty = cell.effective_capacitance(found["node", "pair_double_width"])
     figures["node_capacitance_operating_point_ff"] = {side: value * 1e15 for side, value in clean.items()}
     figures["pair_double_width_operating_point_change_ff"] = {side: (faulty[side] - clean[side]) * 1e15
                                                              for side in ("INA", "INB")}
 
     # The prediction takes the node capacitances from the charging slopes, which share the doubled gate between
     # the two inputs as the cell does. The operating point puts all of it on INB and overpredicted by 1.4 to 2.2.
-    slopes = {"clean": cell.charging_slopes(sizes, tt), "fault": cell.charging_slopes(sizes, tt, "pair_double_width")}
+    slopes = {"clean": found["slopes", None], "fault": found["slopes", "pair_double_width"]}
     clean, faulty = slopes["clean"], slopes["fault"]
-    mirror = cell.fixture_capacitance(tt, 0.5 * decision_tt)
+    mirror = found["mirror"]
     figures["pair_double_width_slopes_ff"] = {name: {side: value * 1e15 for side, value in rows.items()}
                                              for name, rows in slopes.items()}
     figures["node_capacitance_ff"] = {side: value * 1e15 for side, value in clean.items()}
@@ -329,13 +371,14 @@ def read(sizes, corners, figures):
 def reset(sizes, corners, figures):
     """Shortest RESET-high time, from the reset of a cell at the slow corner and of the whole tree at every
     corner."""
-    found = cell.reset_time(sizes, corners["ss_cold"])
+    runs = {name: partial(tree16.reset_time, sizes, corner) for name, corner in corners.items()}
+    runs["cell"] = partial(cell.reset_time, sizes, corners["ss_cold"])
+    times = pool.together(runs)
+    found = times.pop("cell")
     figures["reset_ns"] = 1e9 * found["settled"]
     figures["reset_floor_mv"] = 1e3 * max(found["floor_a"], found["floor_b"])
     figures["reset_keep_v"] = {"selected": found["keep_a"], "rejected": found["keep_b"]}
-    names = list(corners)
-    times = tree16.in_parallel(lambda name: tree16.reset_time(sizes, corners[name]), names)
-    figures["tree_reset_ns"] = {name: 1e9 * value for name, value in zip(names, times)}
+    figures["tree_reset_ns"] = {name: 1e9 * value for name, value in times.items()}
     longest = max(figures["reset_ns"], *figures["tree_reset_ns"].values())
     sizes["reset_high_ns"] = int(math.ceil(RESET_MARGIN * longest / 5) * 5)
 
@@ -393,3 +436,27 @@ def write(found, sizes_path, parameters_path):
     for path, text in ((sizes_path, json.dumps(found, indent=2) + "\n"), (parameters_path, spice_parameters(found))):
         Path(path).parent.mkdir(parents=True, exist_ok=True)
         Path(path).write_text(text)
+
+
+def job_count(text):
+    try:
+        return pool.job_count(text)
+    except ValueError as error:
+        raise argparse.ArgumentTypeError(str(error)) from None
+
+
+def arguments(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m rodmin.sizing", description="Run the sizing study.")
+    parser.add_argument("--jobs", type=job_count, default=None,
+                        help="ngspice runs at once, one thread each (default: every core)")
+    parser.add_argument("sizes", metavar="SIZES.json")
+    parser.add_argument("parameters", metavar="PARAMETERS.spice")
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    found = arguments(argv)
+    if found.jobs is not None:
+        pool.set_jobs(found.jobs)
+    print(f"sizing: {pool.jobs()} ngspice runs at once", file=sys.stderr, flush=True)
+    write(study(), found.sizes, found.parameters)

@@ -2,10 +2,12 @@
 the release delay of the stagger, the settle prediction, and tree runs with fixed release times."""
 
 import math
+from functools import partial
 
 import numpy as np
 
 from rodmin import spice
+from rodmin.sizing import pool
 from rodmin.sizing.conditions import LAYERS, RAIL_FRACTION, RESIDUAL_FRACTION, SETTLE_CURRENT, SPLITS
 from rodmin.sizing.decks import (
     capacitance_matrices, cell_under_test, fixture, flat_devices, lta_netlist, pair_fixture, path_netlist, tree_netlist,
@@ -44,15 +46,15 @@ def simpson(values):
 
 def layer_capacitances(sizes, corner, level):
     """Path capacitance of every layer in F, averaged from 0 V to level by Simpson's rule."""
-    return {layer: simpson(path_capacitance(sizes, corner, layer, [0.0, level / 2, level]))
-            for layer in range(1, LAYERS + 1)}
+    return pool.by_key(lambda layer: simpson(path_capacitance(sizes, corner, layer, [0.0, level / 2, level])),
+                        range(1, LAYERS + 1))
 
 
 def rejected_capacitances(sizes, corner, high, sibling):
     """Capacitance of every layer's rejected path in F, from VSS to high with the selected sibling at sibling. It
     holds the gate of the conducting pair device, whose channel the selected input has turned on."""
-    return {layer: simpson(path_capacitance(sizes, corner, layer, [0.0, high / 2, high], sibling))
-            for layer in range(1, LAYERS + 1)}
+    return pool.by_key(lambda layer: simpson(path_capacitance(sizes, corner, layer, [0.0, high / 2, high], sibling)),
+                        range(1, LAYERS + 1))
 
 
 def climb_time(curve, low, high, capacitance, value):
@@ -115,12 +117,19 @@ print decided"""
 def measured_regeneration(sizes, corner, currents):
     """Regeneration of a tied pair on layers 1 and 2 at each current, as the decision with a 0.1 % split less the
     one with a 10 % step, {A: {1: s, 2: s}}."""
+    runs = {}
+    for value in currents:
+        release = 60e-9 if value < 2e-6 else 20e-9
+        for name in ("step", "tie"):
+            runs[value, 2, name] = partial(layer_two, sizes, corner, value, SPLITS[name], release=release,
+                                           only_decision=True)
+            runs[value, 1, name] = partial(lone_decision, sizes, corner, value, SPLITS[name])
+    decided = pool.together(runs)
+
     found = {}
     for value in currents:
-        first = {name: lone_decision(sizes, corner, value, SPLITS[name]) for name in ("step", "tie")}
-        release = 60e-9 if value < 2e-6 else 20e-9
-        second = {name: layer_two(sizes, corner, value, SPLITS[name], release=release, only_decision=True)["decided"]
-                  for name in ("step", "tie")}
+        first = {name: decided[value, 1, name] for name in ("step", "tie")}
+        second = {name: decided[value, 2, name]["decided"] for name in ("step", "tie")}
         found[value] = {1: first["tie"] - first["step"], 2: second["tie"] - second["step"]}
     return found
 

@@ -1,8 +1,6 @@
 """The whole tree16 with its stagger: the release loads of each layer, the read time and the reset time."""
 
 import math
-import os
-from concurrent.futures import ThreadPoolExecutor
 
 from rodmin import benches, cells, spice
 from rodmin.benches import TREE_OPTIONS
@@ -13,16 +11,10 @@ from rodmin.sizing.conditions import (
     RESET_SETTLED,
 )
 from rodmin.sizing.decks import fixture
+from rodmin.sizing.pool import in_parallel
 
 EDGE = 0.1e-9
 FALL = 1e-9
-
-
-def in_parallel(work, items):
-    """work(item) for every item, on every core, in the order of items."""
-    items = list(items)
-    with ThreadPoolExecutor(max_workers=min(len(items), os.cpu_count() or 1)) as pool:
-        return list(pool.map(work, items))
 
 
 def tree_deck(sizes, corner, currents, reset, control, title):
