@@ -3,6 +3,7 @@
 import argparse
 import json
 import math
+import os
 import sys
 import time
 from functools import partial
@@ -458,5 +459,5 @@ def main(argv=None):
     found = arguments(argv)
     if found.jobs is not None:
         pool.set_jobs(found.jobs)
-    print(f"sizing: {pool.jobs()} ngspice runs at once", file=sys.stderr, flush=True)
+    print(f"sizing: --jobs {pool.jobs()} on {os.cpu_count()} cores", file=sys.stderr, flush=True)
     write(study(), found.sizes, found.parameters)
