@@ -99,7 +99,7 @@ def full_decks(corners):
 
 def full_run(folder, decks, includes, jobs=None):
     """Run every deck side by side. Returns {(corner, turn): (errors, wrong cases)} and the runs that failed."""
-    from rodmin.sizing.tree16 import in_parallel
+    from rodmin.sizing.pool import in_parallel
 
     def one(key):
         name, turn = key
