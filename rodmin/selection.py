@@ -12,6 +12,7 @@ import sys
 from pathlib import Path
 
 from rodmin import benches, spice
+from rodmin.sizing.pool import in_parallel
 
 ERRORS = re.compile(r"^\s*errors\s*=\s*(\S+)\s*$", re.MULTILINE)
 WRONG = re.compile(r"^wrong pick in (\S+)\s*$", re.MULTILINE)
@@ -99,8 +100,6 @@ def full_decks(corners):
 
 def full_run(folder, decks, includes, jobs=None):
     """Run every deck side by side. Returns {(corner, turn): (errors, wrong cases)} and the runs that failed."""
-    from rodmin.sizing.pool import in_parallel
-
     def one(key):
         name, turn = key
         place = Path(folder) / f"{name}_{turn}"

@@ -71,3 +71,9 @@ def test_read_cases_are_the_slow_ones():
 
 def test_in_parallel_keeps_the_order():
     assert tree16.in_parallel(lambda value: value * value, [3, 1, 2]) == [9, 1, 4]
+
+
+def test_read_cases_run_at_the_select_bench_step():
+    from rodmin import benches
+    from rodmin.sizing.conditions import READ_STEP
+    assert READ_STEP == pytest.approx(float(benches.SELECT_STEP.removesuffix("n")) * 1e-9)

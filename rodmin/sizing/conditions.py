@@ -70,10 +70,12 @@ READ_CURRENT = 1e-6
 READ_POSITION = 0
 READ_MARGIN = 1.5
 READ_GRID = 10e-9
-READ_STOP = 1.5e-6
+READ_STOP = 1.0e-6
 
-# Exact ties decide through rounding, and ngspice stops on a longer step across such a decision.
-READ_STEP = 0.2e-9
+# The read cases run at the select bench's options and maximum step, so that t_read is measured as the bench sees
+# the tree. On the sizes of b30257c they gave valid times within 5 ns of the study's earlier 0.2 ns runs, at half
+# the thread time (doc/tree16.md, Read time and reset).
+READ_STEP = 0.5e-9
 
 # planted fault of the knee row, and the device that it widens
 KEEPER_VARIANTS = {"inverter_double_width": ("MN", 2.0)}

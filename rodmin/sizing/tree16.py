@@ -3,7 +3,7 @@
 import math
 
 from rodmin import benches, cells, spice
-from rodmin.benches import TREE_OPTIONS
+from rodmin.benches import BENCH_OPTIONS, TREE_OPTIONS
 from rodmin.circuit import netlist
 from rodmin.picker import least
 from rodmin.sizing.conditions import (
@@ -17,12 +17,12 @@ EDGE = 0.1e-9
 FALL = 1e-9
 
 
-def tree_deck(sizes, corner, currents, reset, control, title):
+def tree_deck(sizes, corner, currents, reset, control, title, options=TREE_OPTIONS):
     """tree16 on the bench's mirrors, RESET a PWL of (time, high) points, with the study's tree options."""
     tree = cells.build("tree16", sizes)
     ports = " ".join(port if port != "VSS" else "0" for port in tree.ports)
     points = " ".join(f"{time:.6g} {'{vdd}' if high else 0}" for time, high in reset)
-    body = "\n".join([f".option {TREE_OPTIONS}", netlist(tree), f"XDUT {ports} tree16", "VSUPPLY VDD 0 {vdd}",
+    body = "\n".join([f".option {options}", netlist(tree), f"XDUT {ports} tree16", "VSUPPLY VDD 0 {vdd}",
                       f"VRESET RESET 0 PWL({points})",
                       fixture({f"IN{index}": f"{value:.9g}" for index, value in enumerate(currents)})])
     return spice.deck(title, corner, body, control)
@@ -112,7 +112,7 @@ def valid_time(sizes, corner, currents, step, stop=READ_STOP):
     control += ["let last = length(time) - 1", "let wrong = outside[last]", "print wrong",
                 f"let valid = vecmax(time * (outside gt 0)) - {start:.6g}", "print valid"]
     deck = tree_deck(sizes, corner, currents, [(0, True), (FALL, True), (FALL + EDGE, False)], "\n".join(control),
-                     "* read time of tree16")
+                     "* read time of tree16", BENCH_OPTIONS)
     found = spice.run(deck, ["wrong", "valid"])
     if found["wrong"] != 0:
         raise spice.SpiceError(f"{corner.name}: WIN is not one-hot on {expected} at {stop * 1e9:g} ns")

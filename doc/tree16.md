@@ -62,9 +62,20 @@ The decks in benches/tree16 are written by rodmin/benches.py from its case lists
 | drop | layer_drop_v | the largest drop of one layer on the selected path at 10 µA against 11 µA |
 | idle | idd_ua | supply current at the VDD pin with RESET high, which includes up to about 20 nA of the simulator's shunt (Simulation) |
 
-Each select case belongs to a family. In the first family an input of 1.1 times the loser sits in each opposing subtree. In the second the loser's sibling carries 20 µA and the runner-up's sibling is 0.1 % above or below it. The ties family is the first family with every other input at exactly 20 µA. Other inputs carry 20 µA in fixed 0.05 % steps. The chain puts the winner of each comparison among the runner-ups of the next, and the next case's loser at about 20 µA, so a tree that keeps its last decision gives the wrong answer. The expected winner of each case comes from rodmin.picker, which returns every input within 0.1 % of the least. A case counts as an error unless WIN is one-hot on that set when sampled, so a frozen tree counts every case.
+Each select case belongs to a family.
 
-The full case list of rodmin.benches.select_cases() has 96 cases, every loser position in both families at 1 µA and 18 µA, the ties family at one current a position and the second family split both ways. It does not fit the 20 minute budget (Budget). The select bench therefore runs loser positions 5 and 10, one in each half of the tree, which gives 12 chained cases a corner, every family at both currents and both orders of the split. select_low runs the first-family case at position 5 alone, after the warm-up comparison that every chain starts with. Its warm-up is at 1 µA, so it reads for t_read only and takes t_read, the 500 ns lead and RESET high. The whole list has not been run, and this is an open gap of the selection row (doc/design_review.rst, D4).
+| family | loser | other inputs |
+|---|---|---|
+| first | 1 µA or 18 µA | 1.1 times the loser in each opposing subtree, so the loser meets a runner-up at all four layers, and about 20 µA elsewhere |
+| second | 1 µA or 18 µA | the loser's sibling at 20 µA (an early decision), the two leaves of the opposing pair at 1.1 times the loser, 0.1 % apart with the split up or down (the latest decision), about 20 µA elsewhere |
+| ties | 1 µA or 18 µA | as the first family, with every input other than the loser and its runner-ups at exactly 20 µA |
+| level | 1 µA | every other input at the runner-up level, 1.1 µA, in 0.1 % steps or exactly tied, so every cell off the loser's path decides a near tie at the lowest current |
+
+Inputs "about 20 µA" lie in fixed 0.05 % steps below 20 µA, in a scrambled order, so that they stay above the 19.8 µA runner-up of an 18 µA loser. The whole list of rodmin.benches.select_cases() holds every loser position in each of the ten entries of rodmin.benches.ROTATION, the first, second (split up and down) and ties families at both currents and the level family with steps and exactly tied, 160 cases in all.
+
+Each corner runs its own deck, benches/tree16/select_<corner>.sp, which judges every loser position once. Position p takes entry p + r of the rotation, with r = 0, 2, 4, 6 and 8 at tt, ss_cold, ss_hot, ff_cold and ff_hot, so every family, split order and current appears at every corner and every corner judges each position in another family. The signoff bench is a command (`python3 -m rodmin.selection corner benches/tree16/select`), which reads SIGNOFF_CORNER, puts signoff's header and netlist in front of that corner's deck and runs it in signoff's folder. It fails when ngspice stops, reports an error, or prints no count of errors, and also when the count differs from the cases that the deck names as wrong.
+
+The sixteen cases of a deck follow a warm-up comparison whose least input is the first case's runner-up. They are chained by a depth-first search (rodmin.benches.chain) so that the winner of each comparison is a runner-up of the next and the next case's loser was rejected, at about 20 µA except after a level case, where every input but the winner sat at 1.1 µA. A tree that keeps any memory of its last decision therefore picks wrong. A second-family case must follow a case of its own runner-up pair, which is why the rotation keeps its second-family entries apart. The expected winner of each case comes from rodmin.picker, which returns every input within 0.1 % of the least. A case counts as an error unless WIN is one-hot on that set when sampled at t_read, so a frozen tree counts every case. select_low runs the first-family case at 0.1 µA and position 5 alone, after the warm-up comparison that every chain starts with. Its warm-up is at 1 µA, so it reads for t_read only and takes t_read, the 500 ns lead and RESET high.
 
 The bench's mirror takes about 30 ns at 1 µA and 300 ns at 0.1 µA to settle from 20 µA, since the reference current alone charges its gates. In a first chained run with the currents switched as RESET rose and 5 ns of RESET high, the 1 µA loser of the first case still drew the previous 20 µA at release and was rejected at layer 1 at every corner. The currents now switch just after each sample, 60 ns (select), 500 ns (select_low) or 20 ns (settle) before RESET rises, while the tree still holds the comparison before.
 
