@@ -443,7 +443,9 @@ def drop_deck():
     lines = ["tree16 ohmic drop of each layer at 10 uA", "* written by rodmin.benches, do not edit", "",
              f".option {BENCH_OPTIONS}", ".param edge=0.1n first=1n", ".csparam stop=150n", "", "* tree", "VSUPPLY VDD 0 {vdd}",
              tree_instance(), "VRESET RESET 0 PWL(0 {vdd} {first} {vdd} {first + edge} 0)", "",
-             "* input mirrors", *fixture(rows), "", ".control", "tran 0.2n $&stop",
+             "* input mirrors", *fixture(rows), "", ".control",
+             "* The drop is read at the end of the run, where a 1 ns step gave the 0.1 ns figure to 0.01 mV.",
+             "tran 1n $&stop",
              "let last = length(time) - 1"]
     probes = [f"{probe(node)}[last]" for node in selected] + ["0"]
     lines.append(f"let drops = vector({LAYERS})")

@@ -62,7 +62,8 @@ XPR15 R15 R15 VBUS VBUS sg13_hv_pmos w=2u l=2u mm_ok=0
 XPO15 IN15 R15 VBUS VBUS sg13_hv_pmos w=2u l=2u mm_ok=0
 
 .control
-tran 0.2n $&stop
+* The drop is read at the end of the run, where a 1 ns step gave the 0.1 ns figure to 0.01 mV.
+tran 1n $&stop
 let last = length(time) - 1
 let drops = vector(4)
 let drops[0] = v(in5)[last] - v(xdut.n2_2)[last]
