@@ -270,7 +270,9 @@ def timing_lines(read, lead, warm=None):
     switch just after the sample, and RESET rises lead later and stays high for the shortest RESET-high time. With
     warm, the warm-up comparison reads for warm and lasts warm_period, so each later comparison starts warm_period,
     not period, after the first."""
-    lines = [f".param edge=0.1n first=1n read={{{read}*1n}} lead={lead} high={{reset_high_ns*1n}}",
+    # The input currents change over 1 ns. With a 0.1 ns edge the frozen tree of the reversed-stagger fault stopped
+    # with a time step too small at tt and ss_cold, and with 1 ns it ran to the end (P20).
+    lines = [f".param edge=0.1n slew=1n first=1n read={{{read}*1n}} lead={lead} high={{reset_high_ns*1n}}",
              ".param period={read + lead + 2*edge + high}"]
     if warm:
         lines.append(f".param warm={{{warm}*1n}} warm_period={{warm + lead + 2*edge + high}}")
@@ -288,12 +290,13 @@ def reading(index, warm=False):
 
 
 def pwl(levels, name, warm=False):
-    """PWL of a value that takes levels[k] in comparison k and changes while RESET rises before comparison k."""
+    """PWL of a value that takes levels[k] in comparison k and changes over slew just after the sample of
+    comparison k - 1."""
     points = [f"0 {levels[0]:.6g}"]
     for index in range(1, len(levels)):
         if levels[index] != levels[index - 1]:
             rise = f"{start(index - 1, warm)} + edge + {reading(index - 1, warm)}"
-            points.append(f"{{{rise}}} {levels[index - 1]:.6g} {{{rise} + edge}} {levels[index]:.6g}")
+            points.append(f"{{{rise}}} {levels[index - 1]:.6g} {{{rise} + slew}} {levels[index]:.6g}")
     return f"{name} PWL({' '.join(points)})"
 
 

@@ -2,7 +2,7 @@ tree16 selection down to 0.1 uA, the first-family case, read at ten times t_read
 * written by rodmin.benches from its 1 chained case, do not edit
 
 .option reltol=1e-4 method=gear rshunt=1e11 trtol=1 klu
-.param edge=0.1n first=1n read={10*t_read_ns*1n} lead=500n high={reset_high_ns*1n}
+.param edge=0.1n slew=1n first=1n read={10*t_read_ns*1n} lead=500n high={reset_high_ns*1n}
 .param period={read + lead + 2*edge + high}
 .param warm={t_read_ns*1n} warm_period={warm + lead + 2*edge + high}
 .csparam stop={first + warm_period + 1*period} supply={vdd}
@@ -17,7 +17,7 @@ VRESET RESET 0 PWL(0 {vdd}
 
 * input mirrors, switched while RESET rises
 VBUS VBUS 0 {vdd}
-IR0 R0 0 PWL(0 1.992e-05 {first + 0*period + edge + warm} 1.992e-05 {first + 0*period + edge + warm + edge} 1.1e-07)
+IR0 R0 0 PWL(0 1.992e-05 {first + 0*period + edge + warm} 1.992e-05 {first + 0*period + edge + warm + slew} 1.1e-07)
 XPR0 R0 R0 VBUS VBUS sg13_hv_pmos w=2u l=2u mm_ok=0
 XPO0 IN0 R0 VBUS VBUS sg13_hv_pmos w=2u l=2u mm_ok=0
 IR1 R1 0 PWL(0 1.987e-05)
@@ -29,19 +29,19 @@ XPO2 IN2 R2 VBUS VBUS sg13_hv_pmos w=2u l=2u mm_ok=0
 IR3 R3 0 PWL(0 1.99e-05)
 XPR3 R3 R3 VBUS VBUS sg13_hv_pmos w=2u l=2u mm_ok=0
 XPO3 IN3 R3 VBUS VBUS sg13_hv_pmos w=2u l=2u mm_ok=0
-IR4 R4 0 PWL(0 1e-06 {first + 0*period + edge + warm} 1e-06 {first + 0*period + edge + warm + edge} 1.1e-07)
+IR4 R4 0 PWL(0 1e-06 {first + 0*period + edge + warm} 1e-06 {first + 0*period + edge + warm + slew} 1.1e-07)
 XPR4 R4 R4 VBUS VBUS sg13_hv_pmos w=2u l=2u mm_ok=0
 XPO4 IN4 R4 VBUS VBUS sg13_hv_pmos w=2u l=2u mm_ok=0
-IR5 R5 0 PWL(0 1.999e-05 {first + 0*period + edge + warm} 1.999e-05 {first + 0*period + edge + warm + edge} 1e-07)
+IR5 R5 0 PWL(0 1.999e-05 {first + 0*period + edge + warm} 1.999e-05 {first + 0*period + edge + warm + slew} 1e-07)
 XPR5 R5 R5 VBUS VBUS sg13_hv_pmos w=2u l=2u mm_ok=0
 XPO5 IN5 R5 VBUS VBUS sg13_hv_pmos w=2u l=2u mm_ok=0
-IR6 R6 0 PWL(0 1.994e-05 {first + 0*period + edge + warm} 1.994e-05 {first + 0*period + edge + warm + edge} 1.1e-07)
+IR6 R6 0 PWL(0 1.994e-05 {first + 0*period + edge + warm} 1.994e-05 {first + 0*period + edge + warm + slew} 1.1e-07)
 XPR6 R6 R6 VBUS VBUS sg13_hv_pmos w=2u l=2u mm_ok=0
 XPO6 IN6 R6 VBUS VBUS sg13_hv_pmos w=2u l=2u mm_ok=0
 IR7 R7 0 PWL(0 1.988e-05)
 XPR7 R7 R7 VBUS VBUS sg13_hv_pmos w=2u l=2u mm_ok=0
 XPO7 IN7 R7 VBUS VBUS sg13_hv_pmos w=2u l=2u mm_ok=0
-IR8 R8 0 PWL(0 1.996e-05 {first + 0*period + edge + warm} 1.996e-05 {first + 0*period + edge + warm + edge} 1.1e-07)
+IR8 R8 0 PWL(0 1.996e-05 {first + 0*period + edge + warm} 1.996e-05 {first + 0*period + edge + warm + slew} 1.1e-07)
 XPR8 R8 R8 VBUS VBUS sg13_hv_pmos w=2u l=2u mm_ok=0
 XPO8 IN8 R8 VBUS VBUS sg13_hv_pmos w=2u l=2u mm_ok=0
 IR9 R9 0 PWL(0 1.985e-05)

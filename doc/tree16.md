@@ -46,7 +46,19 @@ The last column is 1.2 times the study's delay of layer 3. The delay follows the
 
 ## Read time and reset
 
-The study publishes t_read as 1.5 times the longest time from the falling RESET to a valid one-hot WIN over the slowest select cases at 1 µA (the first family, the second split both ways and the ties family at loser position 0) at the five corners, on a 10 ns grid. The longest was 440.9 ns at ff_hot, so t_read is 670 ns. The margin covers the wiring and the mismatch that the schematic leaves out. The shortest RESET-high time stays 5 ns, twice the longest reset of the whole tree, 2.26 ns at ss_hot, rounded up to 5 ns. Both are .param lines of build/spice/study.spice, which every bench reads.
+The study publishes t_read as 1.5 times the longest time from the falling RESET to a valid one-hot WIN over the slowest select cases at 1 µA at the five corners, on a 10 ns grid. The cases are every family and split order of the select bench with the loser at input 0 (rodmin.sizing.tree16.read_cases), and the slowest of them is the level family, in which every other input sits at the runner-up level (the review's H1). The margin covers the wiring and the mismatch that the schematic leaves out. The read cases run at the select bench's options and 0.5 ns step and stop at 1 µs. The table is from the study at commit c389dce.
+
+| corner | first (ns) | second, up and down (ns) | ties (ns) | level, 0.1 % steps (ns) | level, exact ties (ns) | t_read over the longest |
+|---|---|---|---|---|---|---|
+| tt | 412.6 | 145.2, 145.4 | 412.6 | 447.6 | 474.2 | 1.67 |
+| ss_cold | 372.9 | 128.3, 128.4 | 372.9 | 404.7 | 410.7 | 1.92 |
+| ss_hot | 403.7 | 146.9, 147.0 | 403.7 | 453.9 | 482.8 | 1.64 |
+| ff_cold | 430.4 | 146.9, 147.0 | 430.4 | 455.8 | 471.5 | 1.68 |
+| ff_hot | 440.9 | 162.7, 162.8 | 440.9 | 491.5 | 526.2 | 1.50 |
+
+The longest was 526.2 ns at ff_hot, so t_read is 790 ns, up from 670 ns, and the margin is least at ff_hot, 264 ns. Before the level family joined, the longest was the first family's 440.9 ns, and 670 ns would have left the level family only 1.27 times its valid time at ff_hot. The review saw up to 548 ns in this family at ff_hot with the loser at inputs 5 and 10 and 0.05 % steps. On the sizes of b30257c, the study's valid_time gave 523.8 ns at ff_hot for the exact ties with the loser at 0, 5 and 10 alike, and 495.2 ns at most with 0.1 % steps, so the study reads position 0 only. The same cases at the study's earlier 0.2 ns step and 1.5 µs stop, without trtol=1, gave valid times within 4.7 ns of those at the bench's options (level, exact ties, at tt), within 2.4 ns for the other exact ties and within 1.5 ns in the other 27 cases, at 62 against 30 thread-seconds a run on average. These comparisons were run outside the study with rodmin.sizing.tree16.valid_time on the sizes of b30257c.
+
+The shortest RESET-high time stays 5 ns, twice the longest reset of the whole tree, 2.26 ns at ss_hot, rounded up to 5 ns. Both are .param lines of build/spice/study.spice, which every bench reads.
 
 A node in the NAND stacks and the release stacks floats between off devices while RESET is high. That is normal for static CMOS, but see Simulation below.
 
@@ -81,28 +93,89 @@ The bench's mirror takes about 30 ns at 1 µA and 300 ns at 0.1 µA to settle fr
 
 ## Simulation
 
-The study's tree runs use `.option reltol=1e-4 method=gear rshunt=1e11` (rodmin.benches.TREE_OPTIONS) at a maximum step of 0.2 ns. The benches add `trtol=1` and the KLU solver (rodmin.benches.BENCH_OPTIONS), and take a maximum step of 0.5 ns in select, 1 ns in select_low and 0.2 ns in settle and drop.
+The study's tree runs use `.option reltol=1e-4 method=gear rshunt=1e11` (rodmin.benches.TREE_OPTIONS) at a maximum step of 0.2 ns, apart from the read cases. The benches and the read cases add `trtol=1` and the KLU solver (rodmin.benches.BENCH_OPTIONS), and take a maximum step of 0.5 ns in select and in the read cases, 1 ns in select_low and drop, and 0.2 ns in settle.
 
 - With the default options the operating point at ss_cold failed with every node at NaN, because of the floating stack nodes. A shunt of 10 pS from every node to ground (33 pA at 3.3 V, about 20 nA over the tree) lets it converge.
 - With the trapezoidal rule a selected path rang from step to step.
-- Chained select runs stopped with "time step too small" at places that moved with every change of option or corner (P20). With `set ngdebug` ngspice reported every node at NaN at the failing time point, and `show all` gave NaN for every device. The trouble node that ngspice names, in0 or vbus#branch, is only the first unknown that it tests. In the three runs that we probed with every node saved, the failure came as the keepers of a rejected runner-up path fired, with the inverters along that path in their transition at once and steps of 0.1 ns to 0.9 ns just before. Two other runs stopped at a falling RESET edge.
-- We read the OSDI load and the transient loop in the ngspice sources (a stored copy, not necessarily version 45). An OSDI device is evaluated at the previous Newton iterate, and a rejected step does not restore the last accepted solution. A single iterate at which the PSP model returns NaN therefore ends the run, however short the retries are. We expect such an iterate where the step is near the time constant of a regenerating keeper loop, a few hundred picoseconds, because the Newton matrix of the implicit step is nearly singular there. We did not trace the iterate itself.
-- `trtol=1` makes the truncation-error control seven times stricter than the default, so the step shrinks as a loop starts to regenerate. The table gives the runs of the twelve-case select deck that decided the options. Each run is one corner.
+- With looser truncation control, chained select runs stop with "time step too small" at places that move with every change of option or corner (P20). The trace below gives the cause.
+- KLU and the default solver gave the same 5,957 time points over the first 1.5 µs of the twelve-case select deck at ss_cold, and the same IN5 voltage at 1.5 µs to six digits, and KLU took 8 % less time.
 
-| options beyond TREE_OPTIONS | maximum step | runs to the end | where |
+### Trace of P20
+
+The review's case is the twelve-case select deck of b30257c at tt with the default truncation tolerance and a 5 ns maximum step. Here it stopped at 1,575.63 ns, 104 ns into its second case, in three runs alike, and not at the review's 1.61 µs. Without KLU the same deck stopped at 44 ns. We traced the stop with a pass-through library in place of the kit's psp103.osdi, which loads the kit's own binary, hands every call on unchanged and reports every evaluation whose residuals or Jacobian are not finite, with the terminal potentials that the device was given. The run under it stopped at the same point after the same 2,061 time points. A copy of PSP103 compiled with $strobe lines moved the stop to 25 ns, so it was not used.
+
+The steps were 5 ns up to 1,573.76 ns. The next 5 ns step did not converge within 101 iterations but stayed inside the rails, and 0.625 ns and 1.25 ns were then accepted. At that point the keepers of the rejected runner-up path were starting to fire (IN5 and N2_2 at 1.32 V rising at 17 mV/ns, their booster outputs at 2.74 V falling at 47 mV/ns). The truncation control, judging from points where the loops had barely moved, doubled the step to 2.5 ns, longer than the time constant of the firing loops.
+
+| Newton iteration of the 2.5 ns step | what happened |
+|---|---|
+| 1 to 22 | iterates between −1.8 V and 3.5 V, cycling across the switching of the two loops |
+| 23 to 31 | iterates leave the rails first at the WIN5 buffer (5.1 V), the stack node of the NAND4 H2_0 (−21.9 V) and the input of the release gate E2 (10.6 V) |
+| 40 to 68 | 88.8 V at a keeper node of C3_0, −2,600 V at C4_0, then 1.3·10^4 V, 2·10^6 V and 2.8·10^8 V |
+| 71 | 5.2·10^10 V on the gate of the input mirror XPO13, and the first NaN of the run, from xc2_0.xba.xmk and xc1_0.xba.xmp |
+
+The NaN came from the residuals of the JUNCAP200 drain junction (DI and BD), at about 5·10^6 V and 3·10^7 V of forward bias, from finite potentials. A lone device at a 6·10^6 V drain gave NaN the same way. Every retry started from that iterate, so the step fell by eights to 6·10^-21 s and the run stopped. Three things let the iterate get there. PSP103 has no $limit, and ngspice damps the Newton update only in the operating point, so every transient update is taken whole. The runaway began at the stack nodes of the NAND4 and release gates, which float between off devices with little more than the 10 pS shunt. And ngspice raises any iteration limit below 100 to 100, so itl4 = 10 and itl4 = 100 gave the same trace. These runs and the scripts that made them were kept outside the project. We did not isolate the expression inside JUNCAP200 that gives NaN.
+
+trtol=1 keeps the step short as a loop starts to fire, which is why it carries the benches. The floating stack nodes are also hazard H5 of the review, which the drawing of the stagger cells must answer, and a stagger without floating nodes may allow a looser control.
+
+### Cost of a comparison
+
+A chained comparison at today's options takes about 2,760 accepted time points. The table splits the first two cases of the tt select deck (commit bd774c1) into the decisions (from the falling RESET until WIN stays one-hot), the quiet read up to the sample, and the switch of the inputs with RESET high. Thread-seconds are Newton iterations times the run's 3.04 ms an iteration (tt) and 3.62 ms (ff_hot), since runs stopped at the phase boundaries gave differences below the machine's scatter.
+
+| corner | case | phase | ns | accepted points | rejected points | Newton iterations | thread-s |
+|---|---|---|---|---|---|---|---|
+| tt | first_0_1ua | decisions | 413 | 1,865 | 515 | 7,772 | 23.6 |
+| tt | first_0_1ua | quiet read | 257 | 558 | 7 | 1,205 | 3.7 |
+| tt | first_0_1ua | switch and reset | 65 | 380 | 85 | 1,442 | 4.4 |
+| tt | second_3_18ua_down | decisions | 45 | 1,060 | 462 | 5,298 | 16.1 |
+| tt | second_3_18ua_down | quiet read | 625 | 1,301 | 12 | 2,729 | 8.3 |
+| tt | second_3_18ua_down | switch and reset | 65 | 357 | 81 | 1,351 | 4.1 |
+| ff_hot | first_0_1ua | decisions | 443 | 1,895 | 513 | 7,698 | 27.9 |
+| ff_hot | first_0_1ua | quiet read | 227 | 497 | 10 | 1,091 | 4.0 |
+| ff_hot | first_0_1ua | switch and reset | 65 | 368 | 71 | 1,357 | 4.9 |
+| ff_hot | second_3_18ua_down | decisions | 54 | 1,094 | 491 | 5,444 | 19.7 |
+| ff_hot | second_3_18ua_down | quiet read | 616 | 1,281 | 14 | 2,693 | 9.8 |
+| ff_hot | second_3_18ua_down | switch and reset | 65 | 351 | 73 | 1,318 | 4.8 |
+
+The decisions take 56 % (18 µA) to 75 % (1 µA) of the iterations, and the quiet read 12 % to 29 %. Even a free quiet read would leave 70 % to 88 % of the cost, so a cheaper comparison needs cheaper decisions.
+
+### Options tried
+
+Every set below keeps `reltol=1e-4 method=gear rshunt=1e11 klu` unless it says otherwise. The decks were the 17-comparison select decks and the settle and drop decks of commit bd774c1, on the build of b30257c (t_read 670 ns). The reference ran trtol=1 at a 0.1 ns step. A set keeps the picks when every case is right and all 256 WIN samples fall on the same side of VDD/2 as the reference, and keeps settle when both settle figures lie within 0.2 ns of the reference at every corner. Thread-seconds a comparison are for select at tt, from runs with 5 to 20 ngspice processes on the eight cores, which scatter by about 30 %.
+
+| set | maximum step, select / settle | runs to the end | where they stopped | select at tt, thread-s a comparison | settle within 0.2 ns | same picks |
+|---|---|---|---|---|---|---|
+| reference, trtol=1 | 0.1 / 0.1 ns | 15 of 15 | | 62.2 | yes, itself | yes, itself |
+| today, trtol=1 | 0.5 / 0.2 ns | 15 of 15 | | 26.9 | yes at all 5, 0.17 ns at most | yes at all 5 |
+| trtol=1 | 1 / 0.5 ns | 14 of 15 | select at ff_cold | 21.9 | no at ff_hot and ss_hot | yes where it ended |
+| trtol=1 | 2 / 1 ns | 14 of 15 | select at ff_cold | 20.3 | no at ff_hot, ss_hot and tt | yes where it ended |
+| trtol=1 | 5 / 2 ns | 6 of 7 | select at tt | stopped | no at ff_hot, ss_hot and tt | yes at ff_hot |
+| trtol=1 | 10 ns, select only | 1 of 2 | select at tt | stopped | not run | yes at ff_hot |
+| trtol=1 | settle at 0.3 ns | 10 of 10 | | not run | no, 0.26 ns at ff_hot, 0.37 ns at ss_hot | not run |
+| trtol=1, maxord=3 | 2 / 0.3 ns | 7 of 7 | | 20.3, the same points as without | as at 0.3 ns | yes at tt and ff_hot |
+| trtol=1, vntol=1e-4 | 0.5 ns, select only | 3 of 3 | | 27.6 | not run | yes at tt, ff_hot and ff_cold |
+| trtol=2 | 2 / 0.3 ns | 5 of 7 | select at tt and ff_hot | stopped | no at all 5 | |
+| trtol=3 | 2 / 1 ns | 3 of 7 | select at tt and ff_hot, settle at ff_cold and ff_hot | stopped | no | |
+| default trtol | 0.5 / 0.2 ns | 5 of 7 | select at tt and ff_hot | stopped | no at all 5, up to 1.73 ns | |
+| default trtol | 2 / 1 ns | 2 of 7 | select at tt and ff_hot, settle at ff_hot, ss_cold and tt | stopped | no | |
+| default trtol, rshunt=1e9 | 2 ns, select only | 0 of 2 | select at tt and ff_hot | stopped | not run | |
+| default trtol, maxord=1 | 2 ns, select only | 1 of 1 | | 48.9 | not run | yes at tt |
+| reltol=1e-3, trtol=1 | 0.5 / 0.2 ns | 5 of 7 | select at tt and ff_hot | stopped | no at all 5 | |
+| default trtol, breakpoints every 1 ns over each decision window | 5 / 2 ns | 6 of 7 | settle at ff_cold | 22.7 | no | yes at tt and ff_hot |
+| the same, every 0.5 ns | 5 ns, select only | 1 of 1 | | 34.2 | not run | yes at tt |
+| the same, every 2 ns | 5 ns, select only | 0 of 1 | select at tt | stopped | not run | |
+| trtol=1, breakpoints every 1 ns | 5 ns, select only | 1 of 1 | | 30.5 | not run | yes at tt |
+
+Each breakpoint costs two points, because ngspice restarts at the first order with a step of a tenth of the gap after it, so the grids saved little. The drop deck gave the reference's layer_drop_v to 0.01 mV at a 1 ns step at all five corners, 15 of 15 runs to the end, with 9 % to 12 % fewer iterations, and now runs at 1 ns. select_low was not tried. The select decks of tt and ff_cold without the ties cases' breakpoint source (build of b30257c) took 6 % fewer points and 5 % to 7 % fewer thread-seconds and gave the same picks, which is too small a saving to give up a guard against P20.
+
+Side by side, six runs of the tt select deck started together on an otherwise idle machine gave these figures.
+
+| set | maximum step | thread-s a comparison, two runs | against today |
 |---|---|---|---|
-| none | 0.2 ns | 0 of 5 | clean-clone run at 261922a |
-| vntol=1e-5 | 1 ns | 0 of 3 | local, tt, ss_hot, ff_hot |
-| vntol=1e-5 abstol=1e-10 | 1 ns | 1 of 5 | local |
-| trtol=1 | 1 ns | 6 of 7 | local, tt and ss_hot twice, stopped at ss_cold |
-| trtol=1 | 5 ns | 2 of 2 | local, tt, ss_hot |
-| trtol=1, reltol=1e-3 | 0.5 ns | 3 of 5 | local, stopped at ff_cold and ff_hot |
-| trtol=0.5 | 1 ns | 5 of 5 | local |
-| trtol=1 | 0.5 ns | 5 of 5 | local |
+| today, trtol=1 | 0.5 ns | 26.4, 26.7 | 99 %, 101 % |
+| trtol=1 | 1 ns | 25.6, 24.0 | 96 %, 91 % |
+| trtol=1 | 2 ns | 22.4, 23.5 | 84 %, 88 % |
 
-Mirrors on VDD in place of VBUS did not help either. All four runs at 1 ns and 5 ns, at tt and ss_cold, stopped. We took trtol=1 at 0.5 ns, which cost the same as trtol=0.5 at 1 ns. KLU and the default solver gave the same 5,957 time points over the first 1.5 µs of the select deck at ss_cold with these options, and the same IN5 voltage at 1.5 µs to six digits, and KLU took 8 % less time. The study's runs are single comparisons, and none of them has stopped, so they keep TREE_OPTIONS and the study's figures stand.
-
-The step of the settle bench went from 0.1 ns to 0.2 ns to fit the budget. The settle time is read from the time points, so it is resolved to 0.2 ns.
+The goal of 60 % of today's thread-seconds a comparison was not reached. No set that ran every select deck to the end came under 60 % of today's Newton iterations. The only sets under it on any deck were the default trtol at 2 ns (57 %) and reltol=1e-3 (58 %), both on settle, and both stopped on every select deck that they ran and moved settle by more than 0.2 ns. Both cheaper trtol=1 sets stopped the select deck at ff_cold. select, select_low and settle therefore keep their options and steps. The scripts and logs of these runs were kept outside the project.
 
 ## Budget
 
