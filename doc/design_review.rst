@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This is the project's review table. It has one row for each hazard of the design review of the architecture (R1 to R9), each later case (C1 to C4), each case of the review of the changed plan (D1 to D8), the survivors of the random fault draw (S1), the cases of the review of the sharp booster in a tree (E1 to E4), the findings of the review of the keeper plan (F1 to F10), and each hazard that the project found itself (P1 onwards). Every row gives the failing case, its severity, the fix or the reason for none, the test or run that covers it, and its state.
+This is the project's review table. It has one row for each hazard of the design review of the architecture (R1 to R9), each later case (C1 to C4), each case of the review of the changed plan (D1 to D8), the survivors of the random fault draw (S1), the cases of the review of the sharp booster in a tree (E1 to E4), the findings of the review of the keeper plan (F1 to F10), the cases of the review of the keeper and the schematic tree (G1 to G4, H1 to H5), and each hazard that the project found itself (P1 onwards). Every row gives the failing case, its severity, the fix or the reason for none, the test or run that covers it, and its state.
 
 A state of open means that the covering part is not built yet, and the part stands in signoff/pending under the name given. The lta figures of the keeper booster come from two runs. The specification run is ``bash .ci/run`` on a clean clone of commit 1a4fa65, as doc/lta.md gives it, and the crossing run is ``make crossings`` at commit 888c35a, as doc/lta.md gives it under Corner crossings. Both used the same sizes and layout. The sizing figures are those of the study at commit 624c660 (doc/sizing.md), which the CI run repeats. Rows that the keeper did not touch keep the runs that they name.
 
@@ -93,7 +93,7 @@ Design review of the architecture
      - medium
      - Budgets derived from runs × cases × measured time per case, one thread for every ngspice run, chained select cases.
      - bench times in doc/lta.md, one thread in rodmin.spice and in signoff
-     - lta timed. tree16 timed on the schematic, 117 thread-minutes and 19.0 minutes alone in the local tree16 run at 6041ee3, and 20.2 minutes beside lta and primitives in the clean-clone CI run at 412ddec, before the shorter warm-up of select_low (doc/tree16.md, Budget). The tcam16x8 budget is open.
+     - lta and tree16 timed in thread-minutes. In the clean-clone CI run at b494f2a the whole CI took 117.6 thread-minutes of its 180, lta 4.5 and tree16 77.2 on the schematic (README, Set-up, and G1, H2). The tcam16x8 budget is open.
 
 Later cases
 -----------
@@ -135,7 +135,7 @@ Later cases
      - Without one published read time, a bench can wait as long as it likes.
      - medium
      - One t_read for 1 µA to 20 µA with ties, a shortest RESET-high time and a shortest SEARCH-to-RESET time, used by every bench, model and view.
-     - The shortest RESET-high time of the lta cell is reset_high_ns of the study (5 ns). The study publishes t_read (670 ns) and reset_high_ns in build/spice/study.spice, and every tree16 bench reads them.
+     - The shortest RESET-high time of the lta cell is reset_high_ns of the study (5 ns). The study publishes t_read (790 ns since the level family joined its cases, H1) and reset_high_ns in build/spice/study.spice, and every tree16 bench reads them.
      - fixed for the tree on the schematic. The SEARCH-to-RESET time belongs to tcam16x8 (tcam16x8:\*).
 
 Review of the changed plan
@@ -179,7 +179,7 @@ Review of the changed plan
      - medium
      - Budgets in thread-minutes over the cores, chained cases, a time step tied to the slew, fewer chosen select_low positions.
      - select bench of tree16 and its timing in doc/tree16.md
-     - open. The select bench runs 12 chained cases a corner, loser positions 5 and 10, in 52 of the run's 117 thread-minutes (doc/tree16.md, Budget). The whole list of 96 cases would take about 400 thread-minutes and has not been run.
+     - met on the schematic. The select bench runs 16 chained cases and a warm-up a corner, every loser position once, in 41 of the run's 77 thread-minutes in the clean-clone CI run at b494f2a (doc/tree16.md, Budget). The whole list runs outside CI (G2).
    * - D5
      - own checks that fail when they find nothing
      - A check that demands an N+ area outside NWell or a pair would fail the booster, and every cell would fail the TopMetal2 clause.
@@ -340,6 +340,86 @@ Before the keeper was designed, one reviewer who had no part in the change read 
      - WIN gets its own inverter on every leaf in tree16, so that the port load stays off the keeper's gate.
      - the tree16 netlist
      - fixed in the tree16 netlist (W<i>_1, W<i>_2). Open on the extracted tree.
+
+Review of the keeper and the schematic tree
+-------------------------------------------
+
+These rows are the cases of the review after the keeper and the schematic tree landed (b30257c) and of the second reading of the changed plan that followed it. The figures in the failing cases are the reviewers'.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 24 7 20 18 12
+
+   * - id
+     - hazard
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+     - state
+   * - G1
+     - CI time given in wall minutes on eight cores
+     - The clean-clone run at b30257c took 111 thread-minutes, 34 minutes on eight cores and about an hour on the two cores that a CI machine may have, and each extracted block costs more.
+     - medium
+     - Budgets in thread-minutes, 180 for the whole ``bash .ci/run``. The Makefile prints the user and system time of the study, the unit tests and each signoff run, and .ci/run prints its own. The study runs its independent ngspice runs side by side, which cut its wall time from 31.6 to 9.7 minutes with byte-identical results (doc/sizing.md), and leaves its thread time as it was.
+     - the clean-clone CI run at b494f2a (README, Set-up), doc/lta.md, doc/primitives.md and doc/tree16.md (Budget)
+     - Met. 117.6 thread-minutes of 180 at b494f2a, 25.2 minutes of wall time on eight cores. The study took 30.7 thread-minutes against its 15 and stays over its row (H2).
+   * - G2
+     - the select bench judges two of the sixteen loser positions
+     - The bench ran loser positions 5 and 10 only, 12 of the 96 cases of the project's own list, so 14 loser positions that the selection row names were judged at no corner.
+     - high
+     - Each corner runs its own deck of 16 chained cases and a warm-up, one case a loser position, with the families, split orders and currents of rodmin.benches.ROTATION rotated over the positions and another rotation at each corner. The signoff bench is a command that runs the deck of SIGNOFF_CORNER. The whole list of 160 cases runs outside CI with ``make select-full``.
+     - tests/test_tree_benches.py (every position once a corner, every family, split and current at every corner, another rotation at each corner, a missing position and a garbled case fail), tests/test_selection.py, the select bench, the select-full run
+     - Met on the schematic at every corner in the clean-clone CI run at b494f2a. The whole list, 160 cases at each of the five corners, gave no wrong pick in the select-full run on the build of b494f2a (doc/tree16.md, Whole list), so rodmin:gap:tree16_select_positions left signoff/pending.
+   * - G3
+     - survivors of the fault draw with seed 241224
+     - Booster MN at 1.5 times its L raised the knee (margin 0.196 V at ss_hot) and passed every lta row. Pair dummy MD2 at 1.5 times the pair's L passed every row and the matching check. MS at twice its W passed every row.
+     - high
+     - Still to be built: a row that holds the knee at each corner near the study's knee, the matching check comparing each dummy with the pair's unit, and a row or a reason for the switch width.
+     - rodmin:survivor:keeper_knee_up, rodmin:survivor:dummy_length and rodmin:survivor:switch_width in signoff/pending
+     - open
+   * - G4
+     - the cost of a comparison
+     - A chained comparison took about 2,760 time points, half of them at the 0.5 ns maximum step while nothing moved. A 5 ns step saved 17 % of the time, and the default truncation tolerance halved the points again but stopped 140 ns into the second comparison at tt (P20).
+     - medium
+     - The cost was measured by phase, P20 was traced to its Newton iterate, and twenty option sets were tried against a 0.1 ns reference (doc/tree16.md, Simulation). The decisions take 56 % to 75 % of the Newton iterations and the quiet read 12 % to 29 %, so a longer step in the quiet read cannot reach 60 %. Every looser truncation control stopped a select deck somewhere or moved settle by more than 0.2 ns.
+     - doc/tree16.md (Simulation), the runs it names
+     - Goal missed. The cheapest trtol=1 set, at a 2 ns step, cost 84 % to 88 % of today's thread-seconds side by side, but stopped the select deck at ff_cold and moved settle by up to 0.42 ns, so select, select_low and settle keep their options. The drop bench runs at 1 ns.
+   * - H1
+     - the slowest legal input set is missing from t_read
+     - With every input but the 1 µA loser at 1.1 µA, in 0.1 % steps or exactly tied, every cell off the loser's path decides a near tie at the lowest current. The review saw WIN one-hot for good 484 ns to 548 ns after RESET fell at ff_hot, against the 441 ns that set t_read at 670 ns.
+     - high
+     - The level family joins rodmin.benches.select_cases(), the study's read cases and the select bench at 1 µA, with steps and exactly tied. The read cases run at the select bench's options.
+     - the study's read time (doc/tree16.md, Read time and reset), the select bench at every corner, tests/test_tree_benches.py
+     - Fixed on the schematic. The longest valid time is 526.2 ns at ff_hot (level, exact ties), so t_read is 790 ns, 1.50 times it at ff_hot and 1.64 to 1.92 times at the other corners (study at c389dce). To be derived again on the extracted tree.
+   * - H2
+     - the thread-minute table does not hold by the plan's own costs
+     - 85 tree comparisons at 25 to 48 thread-seconds are 35 to 68 thread-minutes before settle, select_low and the faults, the CAM's pattern is about 17 minutes a corner, and the own Monte Carlo rows are in no budget.
+     - medium
+     - Each block's thread-minutes are measured in the clean-clone CI run and given in its report, with a split by bench for tree16. The tree16 row is to be derived again from one timed extracted case with a tenth in reserve once the tree is drawn, and the CAM's from one timed schematic search. The own Monte Carlo rows run outside CI.
+     - README (Set-up), doc/tree16.md (Budget)
+     - Open. At b494f2a tree16 took 77.2 thread-minutes on the schematic against 80 on extraction, and the study 30.7 against 15. The extracted tree and the CAM have no timed case yet.
+   * - H3
+     - one upper limit on the knee margin cannot catch a raised knee
+     - The clean margin runs from 64 mV at ss_hot to over 0.4 V at ff_cold, so the mutant's 0.196 V at ss_hot lies inside that span.
+     - high
+     - Still to be built: the knee at each corner held within four knee sigmas plus the study's error of the study's knee for that corner.
+     - rodmin:survivor:keeper_knee_up in signoff/pending
+     - open
+   * - H4
+     - the plan switched the bench currents as RESET rose
+     - With 5 ns of RESET high the fixture's mirror takes about 30 ns to fall from 20 µA to 1 µA, so the loser is rejected at layer 1.
+     - high
+     - The currents switch just after each sample, at least the mirrors' settling time before RESET rises (P21). They now change over 1 ns (P20).
+     - select, select_low and settle of tree16
+     - fixed in the benches (P21)
+   * - H5
+     - nodes of the stagger logic float in reset
+     - The nodes inside the release stacks float while RESET is high, drift by leakage during a long reset and shorten the first release after idle. No bench judges a first comparison after a long reset.
+     - high
+     - Still to be built with the stagger cells: a defined level for every node in reset, and one 1 µA select case after a long RESET-high time at the hot corners. The trace of P20 found that the Newton runaway that ends a run also starts at these floating stack nodes.
+     - the drawing of the stagger cells and the select bench on the extracted tree
+     - open
 
 Random fault draw
 -----------------
@@ -512,11 +592,11 @@ Found in the project
      - listed miss
    * - P20
      - the tree's transients stop on longer time steps
-     - Chained select decks of tree16 stopped with "time step too small" at every corner, with the trapezoidal rule or gear, KLU, a larger gmin, looser or tighter tolerances, mirrors on VDD, and also on the bare tree without stagger logic, and the clean-clone run at 261922a stopped the twelve-case deck at all five corners even at a 0.2 ns step. The operating point at ss_cold failed with every node at NaN until a 10 pS shunt was put on every node. At the failing point every node and device is NaN. ngspice evaluates an OSDI device at the previous Newton iterate and does not restore the accepted solution after a rejected step, so one iterate at which the PSP model gives NaN ends the run. The probed failures came as the keepers of a rejected path fired.
+     - Chained select decks of tree16 stopped with "time step too small" with the default truncation control, and the clean-clone run at 261922a stopped the twelve-case deck at all five corners even at a 0.2 ns step. In the clean-clone run at c389dce the frozen tree of reset_stagger_reversed stopped at tt and ss_cold. The trace of the review's case (twelve-case deck of b30257c, tt, default trtol, 5 ns step): a 2.5 ns step at the onset of firing keeper loops did not converge, the Newton iterates left the rails from the floating stack nodes of the NAND4 and release gates, and at the 71st iterate, near 5·10^10 V, PSP's drain junction model returned NaN. ngspice takes every transient Newton update whole, raises any iteration limit below 100 to 100, and starts each retry from the last iterate, so the NaN ends the run.
      - medium
-     - The benches add trtol=1 to the study's options and take a 0.5 ns step in select, which ran the twelve-case deck to the end at all five corners, where trtol=1 at 1 ns stopped once in seven runs (doc/tree16.md, Simulation). The study keeps its options, since none of its single comparisons has stopped.
-     - select, select_low, settle, drop and idle of tree16
-     - fixed in the benches. No rule shows that a run cannot stop this way, so a stopped run in CI is read as this hazard first.
+     - The benches add trtol=1 to the study's options and take a 0.5 ns step in select, and the input currents change over 1 ns, with which the reversed-stagger fault ran to the end at every corner (doc/tree16.md, Simulation). Stagger cells without floating nodes (H5) may let a looser control run.
+     - select, select_low, settle, drop and idle of tree16, the clean-clone CI run at b494f2a
+     - fixed in the benches. The stop moves with any change of option, edge or corner, so nothing shows that a run cannot stop this way again, and a stopped run in CI is read as this hazard first.
    * - P21
      - the bench's mirrors carry the last comparison's current into the next
      - With the input currents switched as RESET rose and 5 ns of RESET high, the 1 µA loser of the first chained case drew the previous 20 µA at release, because the reference current alone charges the mirror's gates (about 30 ns at 1 µA), and the loser was rejected at layer 1 at all five corners.

@@ -144,6 +144,8 @@ The crossing run took 2 min 30 s of wall time on 8 cores.
 
 ## Run times
 
+In the clean-clone CI run at commit b494f2a on eight cores, `signoff run signoff/lta.toml` took 4.5 thread-minutes (254 s user and 13 s system), against its 15 in the budget of the architecture, and ended SIGNOFF PASS. The figures below are from the earlier run at 1a4fa65.
+
 The lta run (`signoff run signoff/lta.toml`) took 184 s in its checks on this machine's 8 cores in the clean-clone run of commit 1a4fa65. lock took 0 s, drc 30 s, lvs 1 s, pex 3 s, spec 73 s and the four faults 76 s, inside the 10 minute budget. The whole `bash .ci/run` took 23 min 54 s with the package installation, the sizing study (15 min 45 s, against 10 min 25 s when run alone), the drawing, the unit tests (248 passed and two listed misses, 4 min 6 s) and the primitives run included. Each ngspice run took the wall times below in that run, read to the second from its log files, with signoff's runs side by side on the 8 cores.
 
 | bench | runs in the lta run | time per run (s) |

@@ -4,7 +4,7 @@ The LTA cell is a cross-coupled pair of sg13_hv_nmos devices (M1, M2) with two r
 
 Every figure below was made by the run `python3 -m rodmin.sizing build/sizes.json build/spice/study.spice` (`make sizes`) at commit 624c660, on schematic netlists without extracted wiring, in 10 min 25 s on one thread. The run is deterministic, so the study inside `bash .ci/run` repeats it. The inputs are fed through the same 2/2 µm PMOS mirrors as the benches. The knee figures cover the five locked corners and the ten corner crossings of the lta block that differ from them in process, supply or temperature (signoff/lta-crossings.toml), and the tree figures the five locked corners. The comparisons with ngspice are the tests of tests/test_sizing.py (Comparisons with ngspice).
 
-The study runs its independent ngspice runs side by side, each on one thread, from one pool that the corners, layers and splits of every step and the tree16 runs share (rodmin/sizing/pool.py), so that no more runs are active at once than the pool has workers. The searches over the inverter and keeper widths and the rounds of the release loads keep their order, and only the runs of each trial are spread over the workers. The pool has one worker for each core by default, and `python3 -m rodmin.sizing --jobs N SIZES PARAMETERS` or `make sizes JOBS=N` sets another count. At commit 1cba847 on 8 cores, the run with `--jobs 1` took 31 min 35 s of wall time and 31 min 34 s of user and system time, and the run on all cores 9 min 43 s of wall time and 37 min 18 s of user and system time. cmp found their build/sizes.json and build/spice/study.spice byte for byte the same, and the same as those of the study before the pool (b30257c). Note that other ngspice runs loaded the machine during both runs, so the times are only a guide.
+The study runs its independent ngspice runs side by side, each on one thread, from one pool that the corners, layers and splits of every step and the tree16 runs share (rodmin/sizing/pool.py), so that no more runs are active at once than the pool has workers. The searches over the inverter and keeper widths and the rounds of the release loads keep their order, and only the runs of each trial are spread over the workers. The pool has one worker for each core by default, and `python3 -m rodmin.sizing --jobs N SIZES PARAMETERS` or `make sizes JOBS=N` sets another count. At commit 1cba847 on 8 cores, the run with `--jobs 1` took 31 min 35 s of wall time and 31 min 34 s of user and system time, and the run on all cores 9 min 43 s of wall time and 37 min 18 s of user and system time. cmp found their build/sizes.json and build/spice/study.spice byte for byte the same, and the same as those of the study before the pool (b30257c). Note that other ngspice runs loaded the machine during both runs, so the times are only a guide. The study at commit b494f2a, whose read cases run at the select bench's options, was run once more with `--jobs 1` (30 min 56 s of wall time, 27.0 thread-minutes), and its output matched that of the parallel study in the clean-clone CI run at the same commit (30.7 thread-minutes) byte for byte.
 
 ## Sizes
 

@@ -56,7 +56,7 @@ The study publishes t_read as 1.5 times the longest time from the falling RESET 
 | ff_cold | 430.4 | 146.9, 147.0 | 430.4 | 455.8 | 471.5 | 1.68 |
 | ff_hot | 440.9 | 162.7, 162.8 | 440.9 | 491.5 | 526.2 | 1.50 |
 
-The longest was 526.2 ns at ff_hot, so t_read is 790 ns, up from 670 ns, and the margin is least at ff_hot, 264 ns. Before the level family joined, the longest was the first family's 440.9 ns, and 670 ns would have left the level family only 1.27 times its valid time at ff_hot. The review saw up to 548 ns in this family at ff_hot with the loser at inputs 5 and 10 and 0.05 % steps. On the sizes of b30257c, the study's valid_time gave 523.8 ns at ff_hot for the exact ties with the loser at 0, 5 and 10 alike, and 495.2 ns at most with 0.1 % steps, so the study reads position 0 only. The same cases at the study's earlier 0.2 ns step and 1.5 µs stop, without trtol=1, gave valid times within 4.7 ns of those at the bench's options (level, exact ties, at tt), within 2.4 ns for the other exact ties and within 1.5 ns in the other 27 cases, at 62 against 30 thread-seconds a run on average. These comparisons were run outside the study with rodmin.sizing.tree16.valid_time on the sizes of b30257c.
+The longest was 526.2 ns at ff_hot, so t_read is 790 ns, up from 670 ns, and the margin is least at ff_hot, 264 ns. Before the level family joined, the longest was the first family's 440.9 ns, and 670 ns would have left the level family only 1.27 times its valid time at ff_hot. The review saw 484 ns to 502 ns in this family at ff_hot with the loser at inputs 5 and 10 and 0.05 % steps, and 548 ns with exact ties. On the sizes of b30257c, the study's valid_time gave 523.8 ns, 523.8 ns and 521.2 ns at ff_hot for the exact ties with the loser at 0, 5 and 10, and 495.2 ns at most with 0.1 % steps, so the study reads position 0 only. The same cases at the study's earlier 0.2 ns step and 1.5 µs stop, without trtol=1, gave valid times within 4.7 ns of those at the bench's options (level, exact ties, at tt), within 2.4 ns for the other exact ties and within 1.5 ns in the other 27 cases, at 62 against 30 thread-seconds a run on average. These comparisons were run outside the study with rodmin.sizing.tree16.valid_time on the sizes of b30257c.
 
 The shortest RESET-high time stays 5 ns, twice the longest reset of the whole tree, 2.26 ns at ss_hot, rounded up to 5 ns. Both are .param lines of build/spice/study.spice, which every bench reads.
 
@@ -68,7 +68,7 @@ The decks in benches/tree16 are written by rodmin/benches.py from its case lists
 
 | bench | prints | how |
 |---|---|---|
-| select | errors | chained comparisons at the published read time t_read, WIN sampled t_read after each falling RESET |
+| select | errors | a deck a corner, 16 chained comparisons and a warm-up, WIN sampled t_read after each falling RESET |
 | select_low | errors | the first-family case at 0.1 µA, read at ten times t_read |
 | settle | settle_ns, twice | four comparisons at 10 µA, the second with the others at 11 µA in 0.1 % steps, the fourth with them exactly at 11 µA |
 | drop | layer_drop_v | the largest drop of one layer on the selected path at 10 µA against 11 µA |
@@ -89,7 +89,21 @@ Each corner runs its own deck, benches/tree16/select_<corner>.sp, which judges e
 
 The sixteen cases of a deck follow a warm-up comparison whose least input is the first case's runner-up. They are chained by a depth-first search (rodmin.benches.chain) so that the winner of each comparison is a runner-up of the next and the next case's loser was rejected, at about 20 µA except after a level case, where every input but the winner sat at 1.1 µA. A tree that keeps any memory of its last decision therefore picks wrong. A second-family case must follow a case of its own runner-up pair, which is why the rotation keeps its second-family entries apart. The expected winner of each case comes from rodmin.picker, which returns every input within 0.1 % of the least. A case counts as an error unless WIN is one-hot on that set when sampled at t_read, so a frozen tree counts every case. select_low runs the first-family case at 0.1 µA and position 5 alone, after the warm-up comparison that every chain starts with. Its warm-up is at 1 µA, so it reads for t_read only and takes t_read, the 500 ns lead and RESET high.
 
-The bench's mirror takes about 30 ns at 1 µA and 300 ns at 0.1 µA to settle from 20 µA, since the reference current alone charges its gates. In a first chained run with the currents switched as RESET rose and 5 ns of RESET high, the 1 µA loser of the first case still drew the previous 20 µA at release and was rejected at layer 1 at every corner. The currents now switch just after each sample, 60 ns (select), 500 ns (select_low) or 20 ns (settle) before RESET rises, while the tree still holds the comparison before.
+The bench's mirror takes about 30 ns at 1 µA and 300 ns at 0.1 µA to settle from 20 µA, since the reference current alone charges its gates. In a first chained run with the currents switched as RESET rose and 5 ns of RESET high, the 1 µA loser of the first case still drew the previous 20 µA at release and was rejected at layer 1 at every corner. The currents now switch just after each sample, 60 ns (select), 500 ns (select_low) or 20 ns (settle) before RESET rises, while the tree still holds the comparison before. They change over 1 ns, because with a 0.1 ns edge the frozen tree of the reversed-stagger fault stopped with a time step too small at tt and ss_cold in the clean-clone run at c389dce (Simulation).
+
+## Whole list
+
+`make select-full` runs every case of rodmin.benches.select_cases() at all five corners on the schematic tree, as ten decks a corner, one for each turn of the rotation, each with 16 chained cases after its warm-up. The decks run side by side, one thread each, and the target fails on any wrong pick and on any deck that does not run to the end. Its last run was `python3 -m rodmin.selection full build/select-full` on the build of commit b494f2a, the same decks, sizes and netlist as the clean-clone CI run at that commit.
+
+| corner | decks | cases | wrong picks |
+|---|---|---|---|
+| tt | 10 | 160 | 0 |
+| ss_cold | 10 | 160 | 0 |
+| ss_hot | 10 | 160 | 0 |
+| ff_cold | 10 | 160 | 0 |
+| ff_hot | 10 | 160 | 0 |
+
+All 50 decks ran to the end. The run took 376 thread-minutes and 55.6 minutes of wall time on eight cores, with a serial run of the study beside it for its first half. It is to be run again at each change of the tree and before a release.
 
 ## Simulation
 
@@ -179,54 +193,45 @@ The goal of 60 % of today's thread-seconds a comparison was not reached. No set 
 
 ## Budget
 
-The times below are wall seconds of each ngspice run in the local `signoff run signoff/tree16.toml` at commit 6041ee3, with tree16 alone on the eight cores. Every run takes one thread, and signoff ran up to eight at once.
+The budgets are in thread-minutes, the user plus system time that `time` gives, because a CI machine may have only two cores. The architecture gives tree16 80 thread-minutes on the extracted tree, out of 180 for the whole CI. In the clean-clone CI run at commit b494f2a on eight cores, `signoff run signoff/tree16.toml` took 77.2 thread-minutes (4,618 s user and 13 s system) on the schematic, and 15.6 minutes of wall time beside lta and primitives. The extracted tree will cost more for each comparison, so the tree on extraction must win time back before it fits its 80.
 
-| run | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|
-| select | 632 | 599 | 622 | 657 | 637 |
-| select_low | 228 | 221 | 210 | 157 | 154 |
-| settle | 185 | 168 | 153 | 185 | 170 |
-| drop | 31 | 39 | 36 | 41 | 39 |
-| idle | 3 | 3 | 3 | 3 | 3 |
-| settle with booster_gate_tied_off | 130 | 137 | 156 | 152 | 122 |
-| select with reset_stagger_reversed | 226 | 245 | 257 | 245 | 188 |
+The table splits that run by bench, from the wall seconds of each ngspice run, one thread each and at most eight at once. The split adds up to 82 minutes, a little over the measured 77.2, because a run's wall time also holds the waits of a busy machine.
 
-| run | corners | comparisons | thread-s a comparison | thread-minutes |
-|---|---|---|---|---|
-| select | 5 | 13 | 48 | 52 |
-| select_low | 5 | 2 | 97 | 16 |
-| settle | 5 | 4 | 43 | 14 |
-| drop and idle | 5 | 1 | 40 | 3 |
-| faults, settle and select | 5 and 5 | 4 and 13 | 35 and 18 | 31 |
+| run | tt (s) | ss_cold (s) | ss_hot (s) | ff_cold (s) | ff_hot (s) | comparisons a run | thread-s a comparison | thread-minutes |
+|---|---|---|---|---|---|---|---|---|
+| select | 480 | 489 | 482 | 539 | 484 | 17 | 29 | 41.2 |
+| select_low | 87 | 94 | 94 | 103 | 93 | 2 | 47 | 7.9 |
+| settle | 128 | 126 | 129 | 91 | 86 | 4 | 28 | 9.3 |
+| drop and idle | 17 | 17 | 17 | 19 | 15 | 1 | 17 | 1.4 |
+| settle with booster_gate_tied_off | 74 | 72 | 66 | 75 | 74 | 4 | 18 | 6.0 |
+| select with reset_stagger_reversed | 209 | 202 | 193 | 193 | 203 | 17 | 12 | 16.7 |
 
-The sum is 117 thread-minutes, 15 minutes over eight cores. The run took 19.0 minutes (726 s for the specification and 415 s for the faults), because the five select runs are the longest and the faults start only after them. It fits the 20 minute budget with little room, so another select case costs about 4 thread-minutes and one more minute of the run.
-
-In the clean-clone CI run at 412ddec, beside lta and primitives, the tree16 run took 746 s for the specification and 466 s for the faults, 20.2 minutes, 12 s over its budget. signoff starts the benches in the order of the specification's rows, so select_low, the last row, started after settle, drop and idle and ended last. Its warm-up comparison then read for ten times t_read like its case. It now reads for t_read, and select_low took 144 s to 183 s a corner in a local run of the five corners at once, against 154 s to 228 s before, with the same picks. A comparison costs the same at a 1 ns step as at 0.5 ns (619 s to 678 s for select in a local run at 1 ns), because trtol=1 rather than the maximum step sets most steps. The full list of 96 cases would take about 400 thread-minutes.
+The select bench runs 17 comparisons a corner, each 855 ns long with t_read at 790 ns. The whole list of 160 cases at all five corners (Whole list) took 376 thread-minutes and runs outside CI.
 
 ## Faults
 
-The measured column is from the local signoff run at commit 6041ee3 (Results).
+The measured column is from the clean-clone CI run at commit b494f2a (Results).
 
 | fault | patch | aimed at | predicted | measured |
 |---|---|---|---|---|
-| booster_gate_tied_off | MK's gate on VDD in the booster cell | settle/schematic | every keeper is off, so an inner rejected node stops where its source follower leaves it, 2.17 V to 3.04 V (doc/sizing.md), below 0.95·VDD, and settle_ns reports the 150 ns window | settle_ns of 149.8 ns to 150.0 ns at every corner |
-| reset_stagger_reversed | layer k gets RST[5-k] | selection/schematic | layer 4 is released first and layer 1 last, after layer 3 is done, which waits on layer 1, so the tree never decides and every WIN stays high, and every case is an error | 12 errors of 12 cases at every corner |
+| booster_gate_tied_off | MK's gate on VDD in the booster cell | settle/schematic | every keeper is off, so an inner rejected node stops where its source follower leaves it, 2.17 V to 3.04 V (doc/sizing.md), below 0.95·VDD, and settle_ns reports the 150 ns window | settle_ns of 149.8 ns to 150.0 ns at every corner, both settle cases |
+| reset_stagger_reversed | layer k gets RST[5-k] | selection/schematic | layer 4 is released first and layer 1 last, after layer 3 is done, which waits on layer 1, so the tree never decides and every WIN stays high, and every case is an error | 16 errors of 16 cases at every corner |
 
 ## Results
 
-The table is from the local `signoff run signoff/tree16.toml` at commit 6041ee3, on the schematic netlist and the sizes of the study cited above. The run ended SIGNOFF FAIL only because signoff/pending still held the rows of selection/schematic and of the reversed-stagger fault, which it now met and caught.
+The table is from `signoff run signoff/tree16.toml` in the clean-clone CI run at commit b494f2a, on the schematic netlist and the sizes of the study at c389dce, which that run repeated byte for byte. The run ended SIGNOFF OPEN, with only the four rows that wait for the layout open.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| selection (wrong picks) | 0 | 0 | 0 | 0 | 0 | 0 |
+| selection (wrong picks of 16) | 0 | 0 | 0 | 0 | 0 | 0 |
 | settle, 0.1 % steps (ns) | 100 | 66.7 | 59.2 | 75.6 | 63.6 | 77.4 |
-| settle, exact ties (ns) | 100 | 78.5 | 66.9 | 93.5 | 70.9 | 92.5 |
+| settle, exact ties (ns) | 100 | 78.5 | 66.8 | 93.4 | 70.9 | 92.5 |
 | layer_drop (mV) | 100 | 17.4 | 14.4 | 30.0 | 11.0 | 22.1 |
 | idle (µA) | 1 | 0.033 | 0.030 | 0.032 | 0.036 | 0.059 |
 | selection_low, stretch (wrong picks) | 0 | 1 | 0 | 1 | 1 | 1 |
 
 Both faults were caught in that run, as the Faults table gives.
 
-The settle figures at the 0.2 ns step are within 0.2 ns of those of a local run at 0.1 ns with trtol=1 and the default solver (ss_hot 93.63 ns and ff_hot 92.43 ns with exact ties). The study predicted 67.4 ns at ss_cold and 93.4 ns at ff_hot with 0.1 % steps, 8 ns and 16 ns above the bench, so its prediction is conservative there. The layer drop at tt agrees with the 17.1 mV of the study's on-conductance.
+The settle figures at the 0.2 ns step are within 0.17 ns of a 0.1 ns run at every corner (Simulation). The study predicted 67.4 ns at ss_cold and 93.4 ns at ff_hot with 0.1 % steps, 8 ns and 16 ns above the bench, so its prediction is conservative there. The layer drop at tt agrees with the 17.1 mV of the study's on-conductance. The 1 ns input edge moved no settle figure by more than 0.06 ns against the CI run at c389dce.
 
 selection_low is a stretch row. The first-family case at 0.1 µA picked input 8, the runner-up at 0.11 µA in the other half of the tree, at tt, ss_hot, ff_cold and ff_hot, so layer 4 chose wrongly between its two paths. The bench's mirrors settle within about 300 ns at 0.1 µA, inside the 500 ns lead, so we do not expect the bench to cause it. The cause has not been traced (doc/design_review.rst, P22).
