@@ -107,6 +107,92 @@ def test_knee_script_fails_without_its_inputs(tmp_path):
         knee.knee_margin({"knee_1ua_v": 1.0, "knee_20ua_v": 1.2}, {})
 
 
+# The study's window at tt is 4 x 10 mV of sigma plus 5 mV of error.
+KNEES = {"tt": {"knee_v": {"1ua": 1.20, "20ua": 1.30}, "sigma_v": 0.010, "error_v": 0.005, "window_v": 0.045}}
+
+
+def write_knees(path, rows=KNEES, aliases=None):
+    import json
+    path.write_text(json.dumps({"study": {"knee": rows, "corner_aliases": aliases or {}}}))
+    return path
+
+
+@pytest.mark.parametrize("knee_1ua, knee_20ua, passes", [
+    (1.2449, 1.30, True), (1.2451, 1.30, False), (1.1551, 1.30, True), (1.1549, 1.30, False),
+    (1.20, 1.3449, True), (1.20, 1.3451, False), (1.20, 1.2551, True), (1.20, 1.2549, False),
+])
+def test_knee_window_limit_on_each_side(tmp_path, knee_1ua, knee_20ua, passes):
+    knee = knee_script()
+    study = knee.study_knee(write_knees(tmp_path / "sizes.json"), "tt")
+    _, ratio = knee.knee_shift({"knee_1ua_v": knee_1ua, "knee_20ua_v": knee_20ua}, study)
+    assert (ratio <= 1) == passes
+
+
+@pytest.mark.parametrize("knee_1ua, knee_20ua, shift", [
+    (1.23, 1.29, 0.03), (1.21, 1.27, -0.03), (1.17, 1.31, -0.03), (1.19, 1.33, 0.03),
+])
+def test_knee_shift_takes_the_current_furthest_off_in_either_order(tmp_path, knee_1ua, knee_20ua, shift):
+    knee = knee_script()
+    study = knee.study_knee(write_knees(tmp_path / "sizes.json"), "tt")
+    found, ratio = knee.knee_shift({"knee_1ua_v": knee_1ua, "knee_20ua_v": knee_20ua}, study)
+    assert found == pytest.approx(shift)
+    assert ratio == pytest.approx(0.03 / 0.045)
+
+
+def test_knee_window_of_an_aliased_crossing(tmp_path):
+    knee = knee_script()
+    path = write_knees(tmp_path / "sizes.json", aliases={"tt_rc_bcs": "tt"})
+    assert knee.study_knee(path, "tt_rc_bcs") == knee.study_knee(path, "tt")
+
+
+def test_knee_window_without_its_corner_fails(tmp_path):
+    with pytest.raises(ValueError, match="ss_hot"):
+        knee_script().study_knee(write_knees(tmp_path / "sizes.json"), "ss_hot")
+
+
+@pytest.mark.parametrize("row", [
+    {"knee_v": {"1ua": 1.2}, "window_v": 0.045},
+    {"knee_v": {"1ua": 1.2, "20ua": 1.3}},
+    {"knee_v": {"1ua": 1.2, "20ua": 1.3}, "window_v": "wide"},
+    {"knee_v": {"1ua": 1.2, "20ua": 1.3}, "window_v": 0.0},
+    {"knee_v": {"1ua": 1.2, "20ua": 1.3}, "window_v": -0.045},
+])
+def test_garbled_knee_row_fails(tmp_path, row):
+    with pytest.raises((KeyError, ValueError)):
+        knee_script().study_knee(write_knees(tmp_path / "sizes.json", {"tt": row}), "tt")
+
+
+@pytest.mark.parametrize("text", ["", "{\"study\": ", "[1, 2]", "{\"study\": {\"knee\": [1]}}"])
+def test_garbled_sizes_file_stops_the_script(tmp_path, monkeypatch, capsys, text):
+    knee = knee_script()
+    sizes = tmp_path / "sizes.json"
+    sizes.write_text(text)
+    log = tmp_path / "run.log"
+    log.write_text("knee_1ua_v = 1.2\nknee_20ua_v = 1.3\n")
+    monkeypatch.setattr(knee, "SIZES", sizes)
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    with pytest.raises(SystemExit) as stop:
+        knee.main([str(log)])
+    assert str(stop.value).startswith("knee.py:")
+    assert "knee_window_ratio" not in capsys.readouterr().out
+
+
+def test_knee_script_prints_the_three_figures(tmp_path, monkeypatch, capsys):
+    import json
+    knee = knee_script()
+    sizes = tmp_path / "sizes.json"
+    sizes.write_text(json.dumps({"study": {"knee": KNEES, "selected_node_v": PEAKS}}))
+    log = tmp_path / "run.log"
+    log.write_text("knee_1ua_v = 1.209\nknee_20ua_v = 1.30\n")
+    monkeypatch.setattr(knee, "SIZES", sizes)
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    knee.main([str(log)])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["knee_margin_v"]) == pytest.approx(0.20)
+    assert float(printed["knee_shift_v"]) == pytest.approx(0.009)
+    assert float(printed["knee_window_ratio"]) == pytest.approx(0.2)
+
+
 def test_knee_script_exits_non_zero_on_a_bad_log(tmp_path):
     import subprocess
     import sys

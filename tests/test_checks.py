@@ -105,6 +105,36 @@ def test_dummies_on_their_own_diffusion_pass(tmp_path, small):
     assert passed, text
 
 
+def lta_with_dummy(sizes, name, **size):
+    cell = cells.lta(sizes)
+    dummy = cell.device(name)
+    for key, value in size.items():
+        setattr(dummy, key, value)
+    return cell
+
+
+@pytest.mark.parametrize("length, passes", [(0.5, True), (0.501, True), (0.502, False), (0.505, False), (0.75, False)])
+def test_dummy_length_against_the_pair_unit(tmp_path, small, monkeypatch, length, passes):
+    monkeypatch.setitem(cells.CELLS, "lta", lambda sizes: lta_with_dummy(sizes, "MD2", l=length))
+    passed, text = run(drawn(tmp_path, ends={"right": length}), sizes=small)
+    assert passed == passes, text
+    if not passes:
+        assert f"dummy MD2 has 1 gate of {length:.4g} um by 0.3 um, where the pair's unit is one gate of 0.5 um " \
+               "by 0.3 um" in text
+        assert "dummy MD1 has" not in text
+
+
+@pytest.mark.parametrize("name, size, says", [
+    ("MD1", {"w": 0.35}, "dummy MD1 has 1 gate of 0.5 um by 0.35 um"),
+    ("MD2", {"w": 0.6, "fingers": 2}, "dummy MD2 has 2 gates of 0.5 um by 0.3 um"),
+    ("MD1", {"l": 0.45}, "dummy MD1 has 1 gate of 0.45 um by 0.3 um"),
+])
+def test_dummy_width_fingers_and_shorter_length_fail(small, name, size, says):
+    description = lta_with_dummy(cells.load_sizes(small), name, **size)
+    problems = matching.unlike_dummies(description, description.matched[0], 0.001)
+    assert len(problems) == 1 and says in problems[0]
+
+
 # Ring
 
 def test_small_clean_row_passes(tmp_path, small):

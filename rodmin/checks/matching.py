@@ -313,6 +313,21 @@ def check_row(geometry, description, group, row, pitch):
     return found, [f"row {title}: {problem}" for problem in problems]
 
 
+def unlike_dummies(description, group, dbu):
+    """Each end dummy must be one gate of the pair's unit, so that both ends of the row see the same neighbour."""
+    first = description.device(group.devices[0])
+    unit = gate_shape(first, dbu)
+    problems = []
+    for name in group.dummies:
+        dummy = description.device(name)
+        if dummy.fingers != 1 or not close(gate_shape(dummy, dbu), unit):
+            gates = f"{dummy.fingers} gate{'s' if dummy.fingers > 1 else ''}"
+            problems.append(f"row {'/'.join(group.devices)}: dummy {name} has {gates} of {dummy.l:.4g} um by "
+                            f"{dummy.w / dummy.fingers:.4g} um, where the pair's unit is one gate of {first.l:.4g} um "
+                            f"by {first.w / first.fingers:.4g} um")
+    return problems
+
+
 def ring_net_ids(geometry, ring):
     nets = {geometry.net(geometry.diffusion, inside_point(piece)) for piece in ring.pieces}
     if ring.inner != ring.outer:
@@ -360,6 +375,7 @@ def check(gds, name, sizes=None):
         found, failed = check_row(geometry, description, group, rows[0], pitch)
         lines.append(f"{name}: {found}")
         problems += failed
+        problems += unlike_dummies(description, group, geometry.dbu)
 
     lines += [f"{name}: FAIL {problem}" for problem in problems]
     lines.append(f"{name}: matching {verdict(problems)}")

@@ -32,8 +32,9 @@ def lta_cell(sizes, fault=None):
     elif fault == "booster_gate_tied_off":
         keeper.device("MK").gate = "VDD"
     elif fault in KEEPER_VARIANTS:
-        name, factor = KEEPER_VARIANTS[fault]
-        keeper.device(name).w *= factor
+        name, dimension, factor = KEEPER_VARIANTS[fault]
+        device = keeper.device(name)
+        setattr(device, dimension, getattr(device, dimension) * factor)
     elif fault is not None:
         raise KeyError(f"no fault {fault!r}")
     return cell

@@ -5,7 +5,8 @@ from rodmin.circuit import netlist
 from rodmin.sizing import pool
 from rodmin.sizing.conditions import (
     BOUND_CURRENTS, INVERTER_NMOS, INVERTER_PMOS_LENGTH, INVERTER_WIDTH_STEP, INVERTER_WIDTHS, KEEPER_LENGTH,
-    KEEPER_VARIANTS, KNEE_STEP, LAYERS, LEAK_FRACTION, MIRROR, RAIL_FRACTION,
+    KEEPER_VARIANTS, KNEE_STEP, LAYERS, LEAK_FRACTION, MIRROR, RAIL_FRACTION, RAIL_RESISTANCE,
+    SIGMA_COUNT,
 )
 from rodmin.sizing.decks import path_netlist
 from rodmin.sizing.equations import (
@@ -20,11 +21,12 @@ def keeper_sizes(inverter_pmos, width):
 
 
 def booster_cell(sizes, variant=None):
-    """The booster, or one of KEEPER_VARIANTS with one device at another width."""
+    """The booster, or one of KEEPER_VARIANTS with one device at another width or length."""
     cell = cells.build("booster", sizes)
     if variant is not None:
-        name, factor = KEEPER_VARIANTS[variant]
-        cell.device(name).w *= factor
+        name, dimension, factor = KEEPER_VARIANTS[variant]
+        device = cell.device(name)
+        setattr(device, dimension, getattr(device, dimension) * factor)
     return cell
 
 
@@ -32,18 +34,28 @@ def current_name(value):
     return f"{value * 1e6:g}ua"
 
 
-def knee(sizes, corner, currents=BOUND_CURRENTS, variant=None, shift=0.0):
+def knee(sizes, corner, currents=BOUND_CURRENTS, variant=None, shift=0.0, rail=None):
     """IN voltage at which the keeper's current into IN reaches LEAK_FRACTION of each input current, by a DC sweep
     with RST low, the inverter's switching threshold and the detection level, where its output S crosses VDD/2.
-    shift raises the threshold of MN by that many volts."""
+    shift raises the threshold of MN by that many volts, and rail ("VDD" or "VSS") feeds that rail of the booster
+    through RAIL_RESISTANCE."""
     cell = booster_cell(sizes, variant)
     lines = ["VDUT VDD 0 {vdd}", "VRST RST 0 0", "VIN IN 0 0", "VSENSE INTO IN 0"]
+    supply, ground = "VDD", "0"
+    if rail == "VDD":
+        supply = "VDDB"
+        lines.append(f"RRAIL VDD VDDB {RAIL_RESISTANCE:g}")
+    elif rail == "VSS":
+        ground = "VSSB"
+        lines.append(f"RRAIL VSSB 0 {RAIL_RESISTANCE:g}")
+    elif rail is not None:
+        raise ValueError(f"no rail {rail!r}")
     if shift:
         cell.device("MN").gate = "GN"
         cell.ports.append("GN")
-        lines += ["XB INTO RST S VDD 0 GN booster", f"BGN GN 0 V=v(in)-({shift:.6g})"]
+        lines += [f"XB INTO RST S {supply} {ground} GN booster", f"BGN GN 0 V=v(in)-({shift:.6g})"]
     else:
-        lines.append("XB INTO RST S VDD 0 booster")
+        lines.append(f"XB INTO RST S {supply} {ground} booster")
     control = [f"dc VIN 0 {corner.vdd:g} {KNEE_STEP:g}", "let boost = i(vsense)",
                "meas dc threshold when v(s)=v(in) cross=1", "print threshold",
                f"meas dc detection when v(s)={corner.vdd / 2:.6g} cross=1", "print detection"]
@@ -81,6 +93,20 @@ def knee_mismatch(mismatch, sizes, point):
               sigma_p: sigma_vth(mismatch, "pmos", inverter["pmos"]),
               sigma_k: sigma_vth(mismatch, "pmos", sizes["keeper_pullup"])}
     return float(knee_sigma_total.subs(values))
+
+
+def knee_error(found, railed):
+    """The study's error of its knee: the larger move of either knee with each rail through RAIL_RESISTANCE in turn,
+    added over the two rails, plus one sweep step."""
+    moves = [sum(abs(run["knee"][value] - found["knee"][value]) for run in railed) for value in found["knee"]]
+    return max(moves) + KNEE_STEP
+
+
+def knee_window_ratio(knees, row):
+    """The largest distance of a knee from the study's knee at the corner, as a fraction of SIGMA_COUNT sigma of
+    the knee plus the study's error."""
+    window = SIGMA_COUNT * row["sigma_v"] + row["error_v"]
+    return max(abs(knees[value] - row["knee_v"][current_name(value)]) for value in BOUND_CURRENTS) / window
 
 
 def knee_margins(found, selected):

@@ -143,15 +143,18 @@ def knee_table(sizes, everywhere, selected, mismatch):
     def measure(name):
         found = keeper.knee(sizes, everywhere[name])
         binding = BOUND_CURRENTS[-1]
-        return found, keeper.knee_point(sizes, everywhere[name], found["knee"][binding])
+        railed = [keeper.knee(sizes, everywhere[name], rail=rail) for rail in ("VDD", "VSS")]
+        return found, railed, keeper.knee_point(sizes, everywhere[name], found["knee"][binding])
 
     measured = pool.by_key(measure, everywhere)
     rows = {}
     for name in everywhere:
-        found, point = measured[name]
+        found, railed, point = measured[name]
+        sigma, error = keeper.knee_mismatch(mismatch, sizes, point), keeper.knee_error(found, railed)
         rows[name] = {"knee_v": {keeper.current_name(value): level for value, level in found["knee"].items()},
-                      "threshold_v": found["threshold"], "detection_v": found["detection"], "margin_v": keeper.knee_margins(found, selected[name]),
-                      "sigma_v": keeper.knee_mismatch(mismatch, sizes, point), "gain": point["gain"]}
+                      "threshold_v": found["threshold"], "detection_v": found["detection"],
+                      "margin_v": keeper.knee_margins(found, selected[name]), "sigma_v": sigma, "gain": point["gain"],
+                      "error_v": error, "window_v": SIGMA_COUNT * sigma + error}
     return rows
 
 
@@ -308,6 +311,10 @@ def faults(sizes, corners, everywhere, selected, figures):
         name: {"stall_v": found["stall", name], "rail_v": 0.95 * corner.vdd} for name, corner in corners.items()}
     figures["keeper_variants"] = {
         variant: {name: keeper.knee_margins(found[variant, name], selected[name]) for name in everywhere}
+        for variant in KEEPER_VARIANTS}
+    figures["keeper_variant_knee_ratio"] = {
+        variant: {name: keeper.knee_window_ratio(found[variant, name]["knee"], figures["knee"][name])
+                  for name in everywhere}
         for variant in KEEPER_VARIANTS}
 
     clean = cell.effective_capacitance(found["node", None])

@@ -154,20 +154,21 @@ def ring_shapes(grow=0, pitch=CONTACT_PITCH, shift=None, omit=(), tap="ptap", ga
     return shapes, inner
 
 
-def row_shapes(order, tie_bottom, tied=True, apart=()):
+def row_shapes(order, tie_bottom, tied=True, apart=(), ends=None):
     """Gates in the order given (D dummy, A and B the two devices) on one diffusion. A and D gates are contacted
     below the row and B gates above it, A and B gates are joined in Metal1, and each D gate is tied down to
     tie_bottom when tied. An end dummy named in apart ("left", "right") stands on its own diffusion, one diffusion
-    space (0.21 um) beyond the row's."""
+    space (0.21 um) beyond the row's. ends gives the gate length of an end dummy by side, LENGTH unless given."""
     shapes = {name: db.Region() for name in DRAWN}
     away = {0: -(0.21 + STRIP), len(order) - 1: 0.21 + STRIP}
     sides = {0: "left", len(order) - 1: "right"}
     contacted = []
     for index, kind in enumerate(order):
         x = index * PITCH + STRIP + (away[index] if sides.get(index) in apart else 0.0)
-        centre = x + LENGTH / 2
+        length = (ends or {}).get(sides.get(index), LENGTH) if kind == "D" else LENGTH
+        centre = x + length / 2
         below = kind in "AD"
-        shapes["GatPoly"].insert(um((x, -0.75 if below else -0.18, x + LENGTH, 0.48 if below else 1.05)))
+        shapes["GatPoly"].insert(um((x, -0.75 if below else -0.18, x + length, 0.48 if below else 1.05)))
         y = -0.6 if below else 0.9
         shapes["Cont"].insert(um((centre - CONTACT / 2, y - CONTACT / 2, centre + CONTACT / 2, y + CONTACT / 2)))
         shapes["Metal1"].insert(um((centre - 0.1, y - 0.1, centre + 0.1, y + 0.1)))
@@ -187,7 +188,8 @@ def row_shapes(order, tie_bottom, tied=True, apart=()):
     return shapes
 
 
-def draw_small(target, order="DAABBBBAAD", rings=({},), tied=True, rotate=False, cell="lta", apart=(), well=False):
+def draw_small(target, order="DAABBBBAAD", rings=({},), tied=True, rotate=False, cell="lta", apart=(), well=False,
+               ends=None):
     """A small matched row in a cell of the name given, inside the rings given (each a dict of ring_shapes
     options), written to target. Rings are drawn in the order of the list. With well, the row is PMOS, under
     pSD inside one NWell that also holds the rings."""
@@ -196,7 +198,7 @@ def draw_small(target, order="DAABBBBAAD", rings=({},), tied=True, rotate=False,
     top = layout.create_cell(cell)
     innermost = min(rings, key=lambda ring: ring.get("grow", 0)) if rings else None
     tie_bottom = ring_shapes(**innermost)[1][1] if innermost is not None else -0.7
-    parts = [row_shapes(order, tie_bottom, tied, apart)] if order else []
+    parts = [row_shapes(order, tie_bottom, tied, apart, ends)] if order else []
     parts += [ring_shapes(**ring)[0] for ring in rings]
     if well and order:
         row = parts[0]["Activ"].bbox()
