@@ -3,6 +3,7 @@ import math
 import pytest
 
 from rodmin import cells, spice
+from rodmin.circuit import netlist
 from rodmin.sizing import cell, conditions, corners as study_corners, decks, equations, keeper, kit, study, tree
 
 
@@ -103,6 +104,28 @@ def test_knee_sigma_by_hand():
               equations.sigma_p: 0.020, equations.sigma_k: 0.040}
     inverter = math.hypot(0.75 * 0.010, 0.25 * 0.020)
     assert float(equations.knee_sigma_total.subs(values)) == pytest.approx(math.hypot(inverter, 0.002), rel=1e-9)
+
+
+@pytest.mark.parametrize("low, high, error", [((1.001, 1.003), (1.1985, 1.2045), 0.007),
+                                              ((1.0035, 0.9975), (1.201, 1.199), 0.0070)])
+def test_knee_error_by_hand(low, high, error):
+    # Each current's moves over the two rails add, the larger current's sum counts, and one 1 mV step is added.
+    found = {"knee": {1e-6: 1.0, 20e-6: 1.2}}
+    railed = [{"knee": {1e-6: low[index], 20e-6: high[index]}} for index in range(2)]
+    assert keeper.knee_error(found, railed) == pytest.approx(error, abs=1e-12)
+
+
+@pytest.mark.parametrize("knees, ratio", [({1e-6: 1.009, 20e-6: 1.2}, 0.2), ({1e-6: 1.0, 20e-6: 1.1775}, 0.5),
+                                          ({1e-6: 0.9775, 20e-6: 1.209}, 0.5)])
+def test_knee_window_ratio_by_hand(knees, ratio):
+    # 4 x 10 mV of sigma and 5 mV of error make a 45 mV window
+    row = {"knee_v": {"1ua": 1.0, "20ua": 1.2}, "sigma_v": 0.010, "error_v": 0.005}
+    assert keeper.knee_window_ratio(knees, row) == pytest.approx(ratio, rel=1e-9)
+
+
+def test_knee_with_an_unknown_rail_fails(sizes, corners):
+    with pytest.raises(ValueError, match="nokit"):
+        keeper.knee(sizes, corners["tt"], rail="nokit")
 
 
 def test_elmore_delay_by_hand():
@@ -331,6 +354,19 @@ def test_inverter_double_width_fails_the_knee_row(sizes):
         assert margin < figures["knee"][name]["margin_v"]
 
 
+def test_inverter_long_nmos_leaves_the_knee_window(sizes):
+    figures = sizes["study"]
+    for name, ratio in figures["keeper_variant_knee_ratio"]["inverter_long_nmos"].items():
+        assert ratio > 1, name
+        assert figures["keeper_variants"]["inverter_long_nmos"][name] > figures["knee"][name]["margin_v"]
+
+
+def test_knee_window_covers_four_sigma_and_the_error(sizes):
+    for name, row in sizes["study"]["knee"].items():
+        assert row["error_v"] >= conditions.KNEE_STEP
+        assert row["window_v"] == pytest.approx(conditions.SIGMA_COUNT * row["sigma_v"] + row["error_v"]), name
+
+
 def test_fault_slopes_share_the_gate_capacitance(sizes):
     slopes = sizes["study"]["pair_double_width_slopes_ff"]
     change = {side: slopes["fault"][side] - slopes["clean"][side] for side in ("INA", "INB")}
@@ -416,6 +452,21 @@ def test_knee_sigma_against_a_shifted_threshold(sizes, corners):
     point = keeper.knee_point(sizes, corner, level)
     moved = keeper.knee(sizes, corner, shift=0.02)["knee"][20e-6] - level
     assert moved == pytest.approx(0.02 * point["gmn"] / (point["gmn"] + point["gmp"]), rel=0.25)
+
+
+def test_knee_error_against_the_crossing_current(sizes, corners):
+    # The inverter's crossing current through the VSS rail lifts MN's source, and the knee follows by MN's share
+    # gmn / (gmn + gmp) of that drop.
+    corner = corners["tt"]
+    level = sizes["study"]["knee"]["tt"]["knee_v"]["20ua"]
+    point = keeper.knee_point(sizes, corner, level)
+    body = "\n".join([netlist(keeper.booster_cell(sizes)), "XB IN RST S VDD VSSB booster", "VDUT VDD 0 {vdd}",
+                      "VRST RST 0 0", f"VIN IN 0 {level:.6g}", "VGROUND VSSB 0 0"])
+    current = abs(spice.run(spice.deck("* crossing current", corner, body, "op\nlet id = i(vground)\nprint id"),
+                            ["id"])["id"])
+    moved = keeper.knee(sizes, corner, rail="VSS")["knee"][20e-6] - level
+    drop = current * conditions.RAIL_RESISTANCE
+    assert moved == pytest.approx(drop * point["gmn"] / (point["gmn"] + point["gmp"]), rel=0.25)
 
 
 def test_climb_against_the_keeper_current(sizes, corners):

@@ -80,9 +80,9 @@ READ_STEP = 0.5e-9
 # Planted faults of the knee rows, each as the device, the dimension and the factor
 KEEPER_VARIANTS = {"inverter_double_width": ("MN", "w", 2.0), "inverter_long_nmos": ("MN", "l", 1.5)}
 
-# The study's knee leaves out the drawn booster's wiring, where the inverter's crossing current drops some volts on
-# each rail. Its error is bounded by the knee's move with RAIL_RESISTANCE in one rail at a time, more than twice
-# the resistance that Magic extracts from the drawn booster's rails to its inverter, plus one sweep step.
+# The study's knee leaves out the drawn booster's wiring, where the inverter's crossing current drops some
+# millivolts on each rail. Its error is bounded by the knee's move with RAIL_RESISTANCE in one rail at a time, over
+# three times the 29.7 ohm that Magic extracts from the drawn booster's VSS to MN, plus one sweep step.
 RAIL_RESISTANCE = 100.0
 
 ROOT = Path(__file__).resolve().parents[2]
