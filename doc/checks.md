@@ -9,6 +9,7 @@ The LTA pair is drawn as a common-centroid row of two-finger units in the order 
 The matching check confirms for each declared row that
 
 - the row has a dummy at its left end and at its right end, each with its gate on the ring's net,
+- each dummy is declared as one gate of the pair's unit, the same L and the same finger W as the devices' gates,
 - the gates between the dummies are as many as the declared devices' fingers together,
 - the row lies inside a closed ring of the declared tap, in diffusion and in Metal1,
 - the largest spacing between neighbouring ring contacts, all the way round, is at most the contact pitch.
@@ -27,6 +28,8 @@ The nets of the flattened cell are traced through poly, diffusion (Activ outside
 
 A ptap is Activ under pSD outside NWell, and an ntap is Activ inside NWell without pSD. The ring is the innermost closed tap diffusion whose hole holds the row's diffusion. Its band runs from the outer edge to the edge of the hole, and Metal1 must cover the whole band. The contacts that lie inside the band are placed on its centre line and taken in order round it. The largest step between neighbours, including the step that closes the loop, is the worst spacing. Note that a missing corner contact therefore shows as a step of two pitches.
 
+An end gate is found by the size that its dummy is declared with, so the check compares each declared dummy with the pair's unit on its own. A dummy declared longer than the unit would otherwise be drawn longer and found at its declared size, and the row would pass (G3 in doc/design_review.rst). Sizes are compared in database units with one unit of tolerance, as the gates are.
+
 When no closed ring holds the row, the smallest piece of tap diffusion whose extent holds it is judged as an open ring. Its width is measured where a line through the middle of the row crosses its first whole side, and every part of the band that the tap diffusion leaves uncovered is reported as a gap.
 
 ### Messages
@@ -40,6 +43,7 @@ Each line begins with the cell's name. The found line is printed for every row t
 | `left dummy MD1 missing: the end gate at (x, y) shares its net with the row's own gates` | no dummy at that end (right, bottom and top likewise) |
 | `left dummy MD1 has its gate off the ptap ring` | the dummy is there but its gate is not tied to the ring |
 | `the row has 9 gates between its ends, where M1 and M2 have 8` | a gate too many or too few between the dummies |
+| `dummy MD2 has 1 gate of 0.75 um by 0.3 um, where the pair's unit is one gate of 0.5 um by 0.3 um` | the dummy's declared L, finger W or finger count differs from the pair's unit |
 | `no ptap ring around the row` | no tap diffusion of the declared kind surrounds the row |
 | `no ptap ring around the row (the closed diffusion ring around it is not ptap)` | a closed ring is there, but of the other tap or without its implant |
 | `the ptap ring diffusion has a gap of W x H um at (x, y)` | the ring is open there |
@@ -56,26 +60,27 @@ Each line begins with the cell's name. The found line is printed for every row t
 
 ### Tests
 
-The tests build their layouts at test time with the code in tests/cases, either as edited copies of build/gds/lta.gds or as a small row of 0.5 µm by 0.3 µm gates drawn for the test. They cover the clean lta and booster cells, each dummy removed on its own and both removed, a row along y, untied dummies, an extra gate, and a PMOS row inside an ntap ring under a test cell that declares it. On the ring they cover a gap of one contact pitch, a Metal1 gap, one contact left out on a side and in a corner, a ring without its implant, an ntap ring and no ring at all. The worst spacing is tried at 0.355, 0.359 and 0.360 µm, which pass, and at 0.361 and 0.365 µm, which fail. Two unequal wide steps are tried in both orders, as are nested rings with the fault on the inner or the outer one. Missing, empty, garbled and truncated files, an absent top cell, a layout without the pair, an unknown cell and a missing sizes file all fail.
+The tests build their layouts at test time with the code in tests/cases, either as edited copies of build/gds/lta.gds or as a small row of 0.5 µm by 0.3 µm gates drawn for the test. They cover the clean lta and booster cells, each dummy removed on its own and both removed, a row along y, untied dummies, an extra gate, and a PMOS row inside an ntap ring under a test cell that declares it. On the ring they cover a gap of one contact pitch, a Metal1 gap, one contact left out on a side and in a corner, a ring without its implant, an ntap ring and no ring at all. The worst spacing is tried at 0.355, 0.359 and 0.360 µm, which pass, and at 0.361 and 0.365 µm, which fail. Two unequal wide steps are tried in both orders, as are nested rings with the fault on the inner or the outer one. Missing, empty, garbled and truncated files, an absent top cell, a layout without the pair, an unknown cell and a missing sizes file all fail. A right dummy declared and drawn at 0.500 and 0.501 µm passes, and at 0.502, 0.505 and 0.75 µm fails with only MD2 named. A dummy of another finger W, of two fingers or shorter than the unit fails too.
 
 One case stands as a listed miss. A dummy on its own diffusion one diffusion space beyond the row, as the pair row primitive draws it when the dummy's finger width differs from the units', is reported missing. lta's dummies share the end strip, so the lta cell is not affected.
 
 ### Planted faults
 
-Two faults of the lta configuration are caught by this check. Each is a patch of the drawing code, after which the fault's build redraws build/gds/lta.gds in signoff's copy without rerunning the sizing study.
+Three faults of the lta configuration are caught by this check. Each is a patch of the drawing code or the cell description, after which the fault's build redraws build/gds/lta.gds in signoff's copy without rerunning the sizing study.
 
 | fault | what the patch does | what the check prints |
 |---|---|---|
 | pair_dummies_removed | draws the pair row without MD1 and MD2 | `left dummy MD1 missing` and `right dummy MD2 missing`, 8 gates |
 | guard_ring_removed | draws the ptap ring into a cell that the drawing script drops | `no ptap ring around the row` |
+| dummy_longer | declares MD2 at 1.5 times the pair's L, so it is drawn so | `dummy MD2 has 1 gate of 2.25 um by 0.75 um, where the pair's unit is one gate of 1.5 um by 0.75 um` |
 
-In the `signoff run signoff/lta.toml` of `make test` at commit 19bd066 the faults check passed 3 of 3 items, with both faults above and pair_double_width caught, and the run ended SIGNOFF PASS.
+In `signoff run signoff/lta.toml` of the clean-clone CI run at commit CICOMMIT the faults check passed 6 of 6 items, and the run ended SIGNOFF PASS. The three faults of this check were found as below.
 
 | fault | signoff's finding |
 |---|---|
 | pair_dummies_removed | the command exited with 1 and printed 'left dummy MD1 missing' |
 | guard_ring_removed | the command exited with 1 and printed 'no ptap ring around the row' |
-| pair_double_width | caught by spec:offset_nominal, 21.6 % at ff_cold |
+| dummy_longer | the command exited with 1 and printed 'dummy MD2 has 1 gate of' |
 
 Note that the fault builds draw side by side. The kit's PCell library writes each preprocessed module under a fixed name in the temporary folder and deletes it once loaded, so two drawings that start together can break each other. One such run failed the pair_double_width build before each drawing was given a temporary folder of its own in the Makefile.
 

@@ -94,6 +94,19 @@ At the crossings the margin is 80.5 mV (fs_hot_3v0) to 451 mV (sf_cold_3v6). The
 
 The knee moves with the thresholds of MN and MP as (gm_n·ΔVtn − gm_p·ΔVtp)/(gm_n + gm_p) and with MK's threshold divided by the inverter's gain. The study takes gm and gds of MN and MP from an operating point at the 20 µA knee and σ(Vth) of each device from the kit's mismatch library. The sigma is 8.9 mV to 12.2 mV over the locked corners and 8.9 mV to 11.4 mV over the crossings, largest at ff_hot, where the inverter's gain at the knee is lowest (1.5). Any of the tree's 30 keepers can sit on a selected path, so the knee row asks for four sigma, 50 mV (the review's F1). The study refuses a row minimum below four times its largest sigma.
 
+### Knee window
+
+The knee margin bounds the knee from below only, and its clean value spans 64 mV to 437 mV over the locked corners, so a fault that raises the knee stays inside it (the review's H3). The project's knee_window row therefore holds the knee itself. At each corner the booster bench's knee for 1 µA and for 20 µA must lie within a window of four knee sigmas plus the study's error of its own knee at that corner.
+
+The study's knee is a DC sweep of the schematic booster, the same sweep as the bench's, so its error comes from what the schematic leaves out. The DC knee only sees the wiring's resistance, and the inverter's crossing current, about 50 µA at the tt knee, drops some millivolts on the rails. The study sweeps the knee twice more, once with 100 Ω in the booster's VDD and once with 100 Ω in its VSS, adds the two moves of each knee, takes the larger current and adds one 1 mV sweep step. Magic extracts 10.3 Ω from the drawn booster's VDD to MP and 29.7 Ω from its VSS to MN, so 100 Ω covers the larger by over three times. The VSS move at tt is 3.57 mV at 20 µA, against 3.46 mV from the crossing current times 100 Ω times gm_n/(gm_n + gm_p) (test_knee_error_against_the_crossing_current).
+
+| corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| study's error of the knee (mV) | 6.0 | 4.8 | 3.8 | 9.4 | 6.0 |
+| window, four sigma plus the error (mV) | 45.0 | 40.3 | 41.8 | 50.1 | 54.8 |
+
+Over the crossings the error is 4.2 mV to 8.3 mV and the window 41.3 mV to 51.3 mV. The figures of this section and the next are from the study at commit 8b4c80f, and the two moves at tt from the test's deck, run outside the test runner to print them. The extracted booster's knees lie 0.15 mV below to 0.88 mV above the study's in the clean-clone CI run at 3503b74, which had the same sizes. A sweep of the study's deck with both extracted resistances in place at once, run outside the project and not committed, moved the knees by 0.49 mV to 1.58 mV, so the lumped rails overstate the drawn cell's move by up to 2.5 times and the error is conservative.
+
 ### Inverter NMOS at twice its W
 
 The planted fault inverter_double_width widens MN in the booster cell, which lowers the knee. The study measures the variant at every corner.
@@ -103,7 +116,18 @@ The planted fault inverter_double_width widens MN in the booster cell, which low
 | design | 0.269 | 0.193 | 0.064 | 0.437 | 0.259 |
 | MN at twice its W | 0.068 | 0.039 | −0.105 | 0.189 | 0.024 |
 
-The fault fails the 50 mV row at ss_cold, ss_hot and ff_hot, and at the crossings ff_hot_3v0 (−76 mV), sf_hot_3v0 (−80 mV), fs_hot_3v0 (−94 mV), sf_hot_3v6 (33 mV), fs_cold_3v0 (41 mV) and fs_hot_3v6 (11 mV). The row has no upper limit, so a fault that raises the knee is seen by no lta row (F3).
+The fault fails the 50 mV row at ss_cold, ss_hot and ff_hot, and at the crossings ff_hot_3v0 (−76 mV), sf_hot_3v0 (−80 mV), fs_hot_3v0 (−94 mV), sf_hot_3v6 (33 mV), fs_cold_3v0 (41 mV) and fs_hot_3v6 (11 mV). Its knee also leaves the window, by 3.8 to 5.3 times the window's half-width over every corner and crossing.
+
+### Inverter NMOS at 1.5 times its L
+
+The planted fault inverter_long_nmos gives MN 1.5 times its L, which weakens the inverter's pull-down and raises the knee by 89 mV to 237 mV. The margin grows, so the knee margin row passes, and the fault is aimed at the knee window. The study measures the variant at every corner. The ratio is the knee's larger distance from the study's knee over the window, and the row fails above 1.
+
+| corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| knee margin with MN at 1.5 times its L (V) | 0.424 | 0.279 | 0.196 | 0.603 | 0.495 |
+| knee window ratio with MN at 1.5 times its L | 3.60 | 2.21 | 3.32 | 3.46 | 4.32 |
+
+The study predicts the fault caught at every locked corner and at every crossing, least at ss_cold and sf_cold_3v0 (2.53), where the inverter's gain is highest and the knee moves least. The 0.196 V margin at ss_hot is the review's figure for the same mutant (G3).
 
 ## Tree layers
 
@@ -241,12 +265,13 @@ Each kind of prediction is compared once with a second simulation or a hand calc
 | decision voltage | the layer-2 peak in the three-cell tree | tt, 5 µA | 0.1 V | 0.762 V against 0.772 V |
 | inverter threshold | the square law fitted through two operating points of each device | tt | 0.1 V | 1.420 V against 1.436 V |
 | knee sigma | the knee's move with MN's threshold raised by 20 mV, against gm_n/(gm_n + gm_p) of it | tt | 25 % | 13.7 mV against 13.7 mV |
+| study's error of the knee | the crossing current at the 20 µA knee times 100 Ω times gm_n/(gm_n + gm_p), against the knee's move with 100 Ω in VSS | tt | 25 % | 3.46 mV against 3.57 mV |
 | climb | the path capacitance times the swing over two keepers' mean current and the input | tt, layer 2 | 50 % | 1.86 ns against 1.37 ns |
 | coupled step and drain | a layer-2 cell whose INB climbs at 20 µA, OUT held by a reset device | tt | step below its bound, drain within 1.5 | 76 mV against the 484 mV bound, 1.69 ns against 1.36 ns |
 | settle at 10 µA | a 16-input tree with each layer released at the study's time | tt | 25 % | 84.7 ns against 76.0 ns, right pick |
 | stop of an inner rejected node | the three-cell tree with MK's gate on VDD, 150 ns | tt, 10 µA | 0.3 V | 2.58 V against 2.35 V |
 | pair_double_width shift | a bisection of INB | tt | factor 2 | +29.4 % against +28.4 % |
-| decision time, tie regeneration, Elmore delay, drain, climb over a keeper curve, knee sigma, settle | hand calculations | | exact | pass |
+| decision time, tie regeneration, Elmore delay, drain, climb over a keeper curve, knee sigma, knee error, knee window ratio, settle | hand calculations | | exact | pass |
 
 The climb's hand estimate uses the keeper's mean DC current from the knee to 0.95·VDD and one keeper per node, and it is 26 % short, since the keeper near the knee carries much less than its mean. The coupled step's bound assumes no drain during the climb, and the measured step is six times smaller, so the bound is loose and the delay conservative. The drain after the climb is 24 % longer than predicted.
 
