@@ -375,9 +375,9 @@ These rows are the cases of the review after the keeper and the schematic tree l
      - survivors of the fault draw with seed 241224
      - Booster MN at 1.5 times its L raised the knee (margin 0.196 V at ss_hot) and passed every lta row. Pair dummy MD2 at 1.5 times the pair's L passed every row and the matching check. MS at twice its W passed every row.
      - high
-     - MN at 1.5 times its L is caught by the project's knee_window row (H3). The study predicted the fault's window ratio at 2.21 to 4.32 over the locked corners and at least 2.53 at every crossing (doc/sizing.md, Inverter NMOS at 1.5 times its L), and the planted fault inverter_long_nmos measured 2.22 to 4.32 on extraction. MD2 at 1.5 times the pair's L is caught by the matching check, which now compares each declared dummy with one gate of the pair's unit, in L, finger W and finger count (doc/checks.md). MS at twice its W is explained and not caught. MS only closes the keeper's path to VDD while RST is low, and MK sets the keeper's current, so a wider MS meets every row. Its costs are the RST load and the area. One lta run with the mutant, outside CI on the build of 8b4c80f, measured settle 0.20 ns to 0.40 ns shorter, the knee margin 0.4 mV lower and the idle current 2.6 % higher at ff_hot. The area stretch row sees it, at 253.60 µm² against 250 µm² and 246.21 µm² for the clean cell, but signoff does not judge a stretch row as a fault's catch. A trial fault switch_double_width aimed at spec:area, run outside CI, ended with "no item of spec:area went from pass to fail (error run: the check judged nothing)", so it was not planted. The offset sigma came out at 0.572 % against 0.502 %, because Magic lists the redrawn cell's devices in another order and the 40 fixed-seed samples fall on other devices. That move lies inside the 11 % standard error of a 40-sample sigma. The RST charge of one lta cell rose from 5.30 fF to 7.23 fF at tt, which the tree's stagger drivers carry. The study's whole-tree reset takes 1.13 ns to 2.26 ns, and even slowed by the same 1.36 times it would take 3.1 ns at ss_hot, inside the 5 ns RESET-high time. No binding row should fail for a switch that is wider than needed. Its area shows in the stretch row, and its RST load is for the drawn tree's benches to judge.
+     - MN at 1.5 times its L is caught by the project's knee_window row (H3). The study predicted the fault's window ratio at 2.21 to 4.32 over the locked corners and at least 2.53 at every crossing (doc/sizing.md, Inverter NMOS at 1.5 times its L), and the planted fault inverter_long_nmos measured 2.22 to 4.32 on extraction in the clean-clone CI run at 6d633c1. MD2 at 1.5 times the pair's L is caught by the matching check, which now compares each declared dummy with one gate of the pair's unit, in L, finger W and finger count (doc/checks.md). MS at twice its W is explained and not caught. MS only closes the keeper's path to VDD while RST is low, and MK sets the keeper's current, so a wider MS meets every row. Its costs are the RST load and the area. One lta run with the mutant, outside CI on the build of 8b4c80f, measured settle 0.20 ns to 0.40 ns shorter, the knee margin 0.4 mV lower and the idle current 2.6 % higher at ff_hot. The area stretch row sees it, at 253.60 µm² against 250 µm² and 246.21 µm² for the clean cell, but signoff does not judge a stretch row as a fault's catch. A trial fault switch_double_width aimed at spec:area, run outside CI, ended with "no item of spec:area went from pass to fail (error run: the check judged nothing)", so it was not planted. The offset sigma came out at 0.572 % against 0.502 %, because Magic lists the redrawn cell's devices in another order and the 40 fixed-seed samples fall on other devices. That move lies inside the 11 % standard error of a 40-sample sigma. The RST charge of one lta cell rose from 5.30 fF to 7.23 fF at tt, which the tree's stagger drivers carry. The study's whole-tree reset takes 1.13 ns to 2.26 ns, and even slowed by the same 1.36 times it would take 3.1 ns at ss_hot, inside the 5 ns RESET-high time. No binding row should fail for a switch that is wider than needed. Its area shows in the stretch row, and its RST load is for the drawn tree's benches to judge.
      - knee_window and inverter_long_nmos, dummy_longer and the dummy tests of tests/test_checks.py, the run with MS at twice its W
-     - Fixed for MN and MD2 in the clean-clone CI run at the final commit of this issue, and rodmin:survivor:keeper_knee_up and rodmin:survivor:dummy_length left signoff/pending. rodmin:survivor:switch_width stays listed with this reason.
+     - Fixed for MN and MD2 in the clean-clone CI run at 6d633c1, and rodmin:survivor:keeper_knee_up and rodmin:survivor:dummy_length left signoff/pending. rodmin:survivor:switch_width stays listed with this reason.
    * - G4
      - the cost of a comparison
      - A chained comparison took about 2,760 time points, half of them at the 0.5 ns maximum step while nothing moved. A 5 ns step saved 17 % of the time, and the default truncation tolerance halved the points again but stopped 140 ns into the second comparison at tt (P20).
@@ -405,7 +405,7 @@ These rows are the cases of the review after the keeper and the schematic tree l
      - high
      - The booster bench's post script reads SIGNOFF_CORNER and build/sizes.json and prints knee_window_ratio, the larger distance of the 1 µA and 20 µA knees from the study's knees over four knee sigmas plus the study's error at that corner. The study's error is the knee's move with 100 Ω in one rail at a time, added over the rails, plus one sweep step. It is 3.8 mV to 9.4 mV, and the window 40.3 mV to 54.8 mV (doc/sizing.md, Knee window). The knee_window row holds the ratio at 1 or less.
      - knee_window in signoff/lta.toml, the knee tests of tests/test_benches.py (a knee just past each side of the window at both currents, the worst current in both orders, an aliased crossing, a missing corner, garbled rows and sizes files), test_knee_error_against_the_crossing_current in tests/test_sizing.py
-     - Fixed. The clean cell's ratio is 0.006 to 0.018 on extraction, and inverter_long_nmos fails the row at every locked corner.
+     - Fixed. In the clean-clone CI run at 6d633c1 the clean cell's ratio is 0.006 to 0.018 on extraction, and inverter_long_nmos fails the row at every locked corner. The crossing run at dac7a7c caught it at all 19 corners.
    * - H4
      - the plan switched the bench currents as RESET rose
      - With 5 ns of RESET high the fixture's mirror takes about 30 ns to fall from 20 µA to 1 µA, so the loser is rejected at layer 1.

@@ -35,17 +35,17 @@ On a fresh machine with the tools above, from the repository's root:
 
 The first command runs the sizing study and builds every layout and netlist from source into build/. The second runs the unit tests, the project's own layout checks on every drawn cell and `signoff run` whole on every block. `bash .ci/run` does both after installing what it needs, and prints signoff/pending and its own user and system time at the end. The study runs its independent ngspice runs side by side on every core, and `make sizes JOBS=N` holds it to N at once.
 
-CI may run on two cores, so its budget is given in thread-minutes, the user plus system time of the whole `bash .ci/run`, 180 in all. The Makefile prints the thread time of the study, the unit tests and each signoff run. The clean-clone run at commit b494f2a, on eight cores with an empty HOME, took 117.6 thread-minutes and 25.2 minutes of wall time.
+CI may run on two cores, so its budget is given in thread-minutes, the user plus system time of the whole `bash .ci/run`, 180 in all. The Makefile prints the thread time of the study, the unit tests and each signoff run. The clean-clone run at commit 6d633c1, on eight cores with an empty HOME, took 114.4 thread-minutes and 23.2 minutes of wall time.
 
-| part | thread-minutes at b494f2a | budget of the architecture |
+| part | thread-minutes at 6d633c1 | budget of the architecture |
 |---|---|---|
-| sizing study | 30.7 | 15 |
-| unit tests | 4.0 | 10, with the own checks |
+| sizing study | 29.5 | 15 |
+| unit tests | 3.3 | 10, with the own checks |
 | signoff run of lta, with faults | 4.5 | 15 |
-| signoff run of primitives | 0.9 | 2 |
-| signoff run of tree16, on the schematic, with faults | 77.2 | 80, extracted |
-| the rest (installs, netlists, drawings, own checks) | 0.3 | |
-| whole CI | 117.6 | 180 |
+| signoff run of primitives | 1.2 | 2 |
+| signoff run of tree16, on the schematic, with faults | 75.4 | 80, extracted |
+| the rest (installs, netlists, drawings, own checks) | 0.5 | |
+| whole CI | 114.4 | 180 |
 
 The study is twice its row. About half of it is the 30 whole-tree runs that set t_read (doc/tree16.md, Read time and reset). The tree16 run is on the schematic, and the extracted tree will cost more (doc/tree16.md, Budget).
 

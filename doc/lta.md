@@ -79,7 +79,7 @@ The same script reads the study's knees for the corner and prints the larger dis
 
 ## Specification
 
-The table below is signoff's spec/table.md from `bash .ci/run` on a clean clone of commit CICOMMIT, with a copy of the lock beside it. Its rows before the knee window came out as in the run at 1a4fa65. All rows are measured on the netlist that Magic extracted with wiring capacitance and resistance. The rows without a sample count are judged at all five corners, and the Monte Carlo rows on 40 fixed-seed samples at tt. drc, lvs and pex passed for both cells in the same run.
+The table below is signoff's spec/table.md from `bash .ci/run` on a clean clone of commit 6d633c1, with a copy of the lock beside it. Its rows before the knee window came out as in the run at 1a4fa65. All rows are measured on the netlist that Magic extracted with wiring capacitance and resistance. The rows without a sample count are judged at all five corners, and the Monte Carlo rows on 40 fixed-seed samples at tt. drc, lvs and pex passed for both cells in the same run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -150,7 +150,7 @@ The crossing run at dac7a7c took 2 min 1 s in its checks on 8 cores, and about 8
 
 ## Run times
 
-In the clean-clone CI run at commit b494f2a on eight cores, `signoff run signoff/lta.toml` took 4.5 thread-minutes (254 s user and 13 s system), against its 15 in the budget of the architecture, and ended SIGNOFF PASS. The figures below are from the earlier run at 1a4fa65.
+In the clean-clone CI run at commit 6d633c1 on eight cores, `signoff run signoff/lta.toml` took 4.5 thread-minutes (256 s user and 15 s system) with its six faults, against its 15 in the budget of the architecture, and ended SIGNOFF PASS. The figures below are from the earlier run at 1a4fa65.
 
 The lta run (`signoff run signoff/lta.toml`) took 184 s in its checks on this machine's 8 cores in the clean-clone run of commit 1a4fa65. lock took 0 s, drc 30 s, lvs 1 s, pex 3 s, spec 73 s and the four faults 76 s, inside the 10 minute budget. The whole `bash .ci/run` took 23 min 54 s with the package installation, the sizing study (15 min 45 s, against 10 min 25 s when run alone), the drawing, the unit tests (248 passed and two listed misses, 4 min 6 s) and the primitives run included. Each ngspice run took the wall times below in that run, read to the second from its log files, with signoff's runs side by side on the 8 cores.
 

@@ -96,7 +96,7 @@ The extracted wiring moved no ratio by more than 0.04 % against the schematic (`
 
 The mismatch figures of the Sizes section are from `signoff sim signoff/primitives.toml mirror --corner tt --samples 300` at the same commit, on the extracted netlists. It gave ratio sigmas of 0.856 % and 0.298 % for the row mirror and 2.23 % and 0.873 % for the bias mirror at 2 µA and 20 µA. One unit's sigma is the bias mirror's 2.23 % divided by √2, since the bias mirror's devices are the unit device. The first 100 of those samples give the 0.901 % of the table, so the row has 10 % of margin to its bound.
 
-In the clean-clone CI run at commit b494f2a on eight cores, `signoff run signoff/primitives.toml` took 0.9 thread-minutes (51 s user and 4 s system), against its 2 in the budget of the architecture, and ended SIGNOFF PASS. In the earlier run the block took 14 s of wall time on 8 cores. drc took 12.4 s and spec 12.3 s side by side, lvs 1.1 s and pex 2.3 s. `make test` at the same commit, which draws every cell, runs the 93 unit tests and runs the lta and primitives blocks, took 1 min 9 s and ended SIGNOFF PASS for both blocks.
+In the clean-clone CI run at commit 6d633c1 on eight cores, `signoff run signoff/primitives.toml` took 1.2 thread-minutes (66 s user and 5 s system), against its 2 in the budget of the architecture, and ended SIGNOFF PASS. In the earlier run the block took 14 s of wall time on 8 cores. drc took 12.4 s and spec 12.3 s side by side, lvs 1.1 s and pex 2.3 s. `make test` at the same commit, which draws every cell, runs the 93 unit tests and runs the lta and primitives blocks, took 1 min 9 s and ended SIGNOFF PASS for both blocks.
 
 ## Open points
 
