@@ -127,7 +127,7 @@ The planted fault inverter_long_nmos gives MN 1.5 times its L, which weakens the
 | knee margin with MN at 1.5 times its L (V) | 0.424 | 0.279 | 0.196 | 0.603 | 0.495 |
 | knee window ratio with MN at 1.5 times its L | 3.60 | 2.21 | 3.32 | 3.46 | 4.32 |
 
-The study predicts the fault caught at every locked corner and at every crossing, least at ss_cold and sf_cold_3v0 (2.53), where the inverter's gain is highest and the knee moves least. The 0.196 V margin at ss_hot is the review's figure for the same mutant (G3).
+The study predicts the fault caught at every locked corner and at every crossing. The ratio is least at the cold corners with the low supply, ss_cold (2.21) and sf_cold_3v0 (2.53), where the knee moves least. The 0.196 V margin at ss_hot is the review's figure for the same mutant (G3).
 
 ## Tree layers
 
