@@ -375,7 +375,7 @@ These rows are the cases of the review after the keeper and the schematic tree l
      - survivors of the fault draw with seed 241224
      - Booster MN at 1.5 times its L raised the knee (margin 0.196 V at ss_hot) and passed every lta row. Pair dummy MD2 at 1.5 times the pair's L passed every row and the matching check. MS at twice its W passed every row.
      - high
-     - MN at 1.5 times its L is caught by the project's knee_window row (H3). The study predicted the fault's window ratio at 2.21 to 4.32 over the locked corners and at least 2.53 at every crossing (doc/sizing.md, Inverter NMOS at 1.5 times its L), and the planted fault inverter_long_nmos measured 2.22 to 4.32 on extraction in the clean-clone CI run at 6d633c1. MD2 at 1.5 times the pair's L is caught by the matching check, which now compares each declared dummy with one gate of the pair's unit, in L, finger W and finger count (doc/checks.md). MS at twice its W is explained and not caught. MS only closes the keeper's path to VDD while RST is low, and MK sets the keeper's current, so a wider MS meets every row. Its costs are the RST load and the area. One lta run with the mutant, outside CI on the build of 8b4c80f, measured settle 0.20 ns to 0.40 ns shorter, the knee margin 0.4 mV lower and the idle current 2.6 % higher at ff_hot. The area stretch row sees it, at 253.60 µm² against 250 µm² and 246.21 µm² for the clean cell, but signoff does not judge a stretch row as a fault's catch. A trial fault switch_double_width aimed at spec:area, run outside CI, ended with "no item of spec:area went from pass to fail (error run: the check judged nothing)", so it was not planted. The offset sigma came out at 0.572 % against 0.502 %, because Magic lists the redrawn cell's devices in another order and the 40 fixed-seed samples fall on other devices. That move lies inside the 11 % standard error of a 40-sample sigma. The RST charge of one lta cell rose from 5.30 fF to 7.23 fF at tt, which the tree's stagger drivers carry. The study's whole-tree reset takes 1.13 ns to 2.26 ns, and even slowed by the same 1.36 times it would take 3.1 ns at ss_hot, inside the 5 ns RESET-high time. No binding row should fail for a switch that is wider than needed. Its area shows in the stretch row, and its RST load is for the drawn tree's benches to judge.
+     - MN at 1.5 times its L is caught by the project's knee_window row (H3). The study predicted the fault's window ratio at 2.21 to 4.32 over the locked corners and at least 2.53 at every crossing (doc/sizing.md, Inverter NMOS at 1.5 times its L), and the planted fault inverter_long_nmos measured 2.22 to 4.32 on extraction in the clean-clone CI run at 6d633c1. MD2 at 1.5 times the pair's L is caught by the matching check, which now compares each declared dummy with one gate of the pair's unit, in L, finger W and finger count (doc/checks.md). MS at twice its W is explained and not caught. MS only closes the keeper's path to VDD while RST is low, and MK sets the keeper's current, so a wider MS meets every row. Its costs are the RST load and the area. One lta run with the mutant, outside CI on the build of 8b4c80f, measured settle 0.20 ns to 0.40 ns shorter, the knee margin 0.4 mV lower and the idle current 2.6 % higher at ff_hot. The area stretch row sees it, at 253.60 µm² against 250 µm² and 246.21 µm² for the clean cell, but signoff does not judge a stretch row as a fault's catch. A trial fault switch_double_width aimed at spec:area, run outside CI, ended with "no item of spec:area went from pass to fail (error run: the check judged nothing)", so it was not planted. The offset sigma came out at 0.572 % against 0.502 %, because Magic lists the redrawn cell's devices in another order and the 40 fixed-seed samples fall on other devices. That move lies inside the 11 % standard error of a 40-sample sigma. In a transient of the schematic lta cell on the same sizes, run outside the project, the RST charge of one cell rose from 5.30 fF to 7.23 fF at tt, which the tree's stagger drivers carry. The study's whole-tree reset takes 1.13 ns to 2.26 ns, and even slowed by the same 1.36 times it would take 3.1 ns at ss_hot, inside the 5 ns RESET-high time. No binding row should fail for a switch that is wider than needed. Its area shows in the stretch row, and its RST load is for the drawn tree's benches to judge.
      - knee_window and inverter_long_nmos, dummy_longer and the dummy tests of tests/test_checks.py, the run with MS at twice its W
      - Fixed for MN and MD2 in the clean-clone CI run at 6d633c1, and rodmin:survivor:keeper_knee_up and rodmin:survivor:dummy_length left signoff/pending. rodmin:survivor:switch_width stays listed with this reason.
    * - G4

@@ -118,8 +118,7 @@ def test_knee_error_by_hand(low, high, error):
 @pytest.mark.parametrize("knees, ratio", [({1e-6: 1.009, 20e-6: 1.2}, 0.2), ({1e-6: 1.0, 20e-6: 1.1775}, 0.5),
                                           ({1e-6: 0.9775, 20e-6: 1.209}, 0.5)])
 def test_knee_window_ratio_by_hand(knees, ratio):
-    # 4 x 10 mV of sigma and 5 mV of error make a 45 mV window
-    row = {"knee_v": {"1ua": 1.0, "20ua": 1.2}, "sigma_v": 0.010, "error_v": 0.005}
+    row = {"knee_v": {"1ua": 1.0, "20ua": 1.2}, "window_v": 0.045}
     assert keeper.knee_window_ratio(knees, row) == pytest.approx(ratio, rel=1e-9)
 
 

@@ -6,7 +6,6 @@ from rodmin.sizing import pool
 from rodmin.sizing.conditions import (
     BOUND_CURRENTS, INVERTER_NMOS, INVERTER_PMOS_LENGTH, INVERTER_WIDTH_STEP, INVERTER_WIDTHS, KEEPER_LENGTH,
     KEEPER_VARIANTS, KNEE_STEP, LAYERS, LEAK_FRACTION, MIRROR, RAIL_FRACTION, RAIL_RESISTANCE,
-    SIGMA_COUNT,
 )
 from rodmin.sizing.decks import path_netlist
 from rodmin.sizing.equations import (
@@ -103,10 +102,8 @@ def knee_error(found, railed):
 
 
 def knee_window_ratio(knees, row):
-    """The largest distance of a knee from the study's knee at the corner, as a fraction of SIGMA_COUNT sigma of
-    the knee plus the study's error."""
-    window = SIGMA_COUNT * row["sigma_v"] + row["error_v"]
-    return max(abs(knees[value] - row["knee_v"][current_name(value)]) for value in BOUND_CURRENTS) / window
+    """The largest distance of a knee from the study's knee at the corner, as a fraction of the corner's window."""
+    return max(abs(knees[value] - row["knee_v"][current_name(value)]) for value in BOUND_CURRENTS) / row["window_v"]
 
 
 def knee_margins(found, selected):

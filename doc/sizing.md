@@ -98,7 +98,7 @@ The knee moves with the thresholds of MN and MP as (gm_n·ΔVtn − gm_p·ΔVtp)
 
 The knee margin bounds the knee from below only, and its clean value spans 64 mV to 437 mV over the locked corners, so a fault that raises the knee stays inside it (the review's H3). The project's knee_window row therefore holds the knee itself. At each corner the booster bench's knee for 1 µA and for 20 µA must lie within a window of four knee sigmas plus the study's error of its own knee at that corner.
 
-The study's knee is a DC sweep of the schematic booster, the same sweep as the bench's, so its error comes from what the schematic leaves out. The DC knee only sees the wiring's resistance, and the inverter's crossing current, about 50 µA at the tt knee, drops some millivolts on the rails. The study sweeps the knee twice more, once with 100 Ω in the booster's VDD and once with 100 Ω in its VSS, adds the two moves of each knee, takes the larger current and adds one 1 mV sweep step. Magic extracts 10.3 Ω from the drawn booster's VDD to MP and 29.7 Ω from its VSS to MN, so 100 Ω covers the larger by over three times. The VSS move at tt is 3.57 mV at 20 µA, against 3.46 mV from the crossing current times 100 Ω times gm_n/(gm_n + gm_p) (test_knee_error_against_the_crossing_current).
+The study's knee is a DC sweep of the schematic booster, the same sweep as the bench's, so its error comes from what the schematic leaves out. The DC knee only sees the wiring's resistance, and the inverter's crossing current, about 50 µA at the tt knee, drops some millivolts on the rails. The study sweeps the knee twice more, once with 100 Ω in the booster's VDD and once with 100 Ω in its VSS, adds the two moves of each knee, takes the larger current and adds one 1 mV sweep step. In the clean-clone CI run at 3503b74 Magic extracted 10.3 Ω from the drawn booster's VDD to MP and 29.7 Ω from its VSS to MN, so 100 Ω covers the larger by over three times. The VSS move at tt is 3.57 mV at 20 µA, against 3.46 mV from the crossing current times 100 Ω times gm_n/(gm_n + gm_p) (test_knee_error_against_the_crossing_current).
 
 | corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
