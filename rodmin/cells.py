@@ -98,26 +98,32 @@ def inverter(name, size):
     ])
 
 
-def nand(name, size, inputs):
-    """NAND of inputs A, B, ... with the series NMOS widened by their count."""
+def nand(name, size, inputs, reset=False):
+    """NAND of inputs A, B, ... with the series NMOS widened by their count. With reset, an NMOS on RESET holds each
+    node of the series stack at VSS while RESET is high, when every input of a collecting NAND is low and the
+    stack would float (H5 of the review)."""
     low, high = size["nmos"], size["pmos"]
     names = "ABCD"[:inputs]
     chain = ["Y"] + [f"N{index}" for index in range(1, inputs)] + ["VSS"]
     devices = [Device(f"MN{pin}", "nmos", chain[index], pin, chain[index + 1], "VSS", inputs * low["w"], low["l"])
                for index, pin in enumerate(names)]
     devices += [Device(f"MP{pin}", "pmos", "Y", pin, "VDD", "VDD", high["w"], high["l"]) for pin in names]
-    return Cell(name, [*names, "Y", "VDD", "VSS"], devices=devices)
+    if reset:
+        devices += [Device(f"MR{node}", "nmos", node, "RESET", "VSS", "VSS", low["w"], low["l"]) for node in chain[1:-1]]
+    return Cell(name, [*names, *(["RESET"] if reset else []), "Y", "VDD", "VSS"], devices=devices)
 
 
 def release(sizes):
     """X rises once A, B and RESET are all low, through a weak PMOS stack, and falls at once through any NMOS. The
-    load devices on X set the stagger's release delay."""
+    load devices on X set the stagger's release delay. While RESET is high an NMOS holds each inner node of the
+    stack at VSS, so that no node of the stagger floats in reset (H5 of the review)."""
     low, weak = sizes["logic"]["nmos"], sizes["release_pullup"]
     chain = ["VDD", "P1", "P2", "X"]
     pins = ["RESET", "A", "B"]
     devices = [Device(f"MP{pin}", "pmos", chain[index + 1], pin, chain[index], "VDD", weak["w"], weak["l"])
                for index, pin in enumerate(pins)]
     devices += [Device(f"MN{pin}", "nmos", "X", pin, "VSS", "VSS", low["w"], low["l"]) for pin in pins]
+    devices += [Device(f"MR{node}", "nmos", node, "RESET", "VSS", "VSS", low["w"], low["l"]) for node in chain[1:-1]]
     return Cell("release", ["A", "B", "RESET", "X", "VDD", "VSS"], devices=devices)
 
 
@@ -140,9 +146,8 @@ def tree16(sizes):
     """Four layers of lta cells with the self-timed reset stagger and the WIN buffers. RST1 follows RESET, and
     RST<k+1> falls a release delay after every cell of layer k has one booster output low."""
     cell = lta(sizes)
-    gate, driver = sizes["logic"], sizes["driver"]
-    small, strong = inverter("logic_inverter", gate), inverter("driver_inverter", driver)
-    both, four = nand("logic_nand2", gate, 2), nand("logic_nand4", gate, 4)
+    small, strong = logic_inverter(sizes), driver_inverter(sizes)
+    both, four, last = logic_nand2(sizes), logic_nand4(sizes), reset_nand2(sizes)
     stage, load = release(sizes), delay_load(sizes)
     power = {"VDD": "VDD", "VSS": "VSS"}
     ports = [f"IN{index}" for index in range(INPUTS)] + [f"WIN{index}" for index in range(INPUTS)]
@@ -173,10 +178,10 @@ def tree16(sizes):
 
     # every cell of a layer decided, low
     done = {layer: [f"DONE{layer}_{index}" for index in range(2 ** (LAYERS - layer))] for layer in range(1, LAYERS)}
-    place("H1_0", four, **dict(zip("ABCD", done[1][:4])), Y="ALL1_0")
-    place("H1_1", four, **dict(zip("ABCD", done[1][4:])), Y="ALL1_1")
-    place("H2_0", four, **dict(zip("ABCD", done[2])), Y="ALL2_0")
-    place("H3_0", both, A=done[3][0], B=done[3][1], Y="ALL3_0")
+    place("H1_0", four, **dict(zip("ABCD", done[1][:4])), RESET="RESET", Y="ALL1_0")
+    place("H1_1", four, **dict(zip("ABCD", done[1][4:])), RESET="RESET", Y="ALL1_1")
+    place("H2_0", four, **dict(zip("ABCD", done[2])), RESET="RESET", Y="ALL2_0")
+    place("H3_0", last, A=done[3][0], B=done[3][1], RESET="RESET", Y="ALL3_0")
     waiting = {1: ("ALL1_0", "ALL1_1"), 2: ("ALL2_0", "VSS"), 3: ("ALL3_0", "VSS")}
 
     # release delay and RST2 to RST4
@@ -198,8 +203,32 @@ def tree16(sizes):
     return Cell("tree16", ports + ["RESET", "VDD", "VSS"], instances=instances)
 
 
+def logic_inverter(sizes):
+    return inverter("logic_inverter", sizes["logic"])
+
+
+def driver_inverter(sizes):
+    return inverter("driver_inverter", sizes["driver"])
+
+
+def logic_nand2(sizes):
+    return nand("logic_nand2", sizes["logic"], 2)
+
+
+def logic_nand4(sizes):
+    return nand("logic_nand4", sizes["logic"], 4, reset=True)
+
+
+def reset_nand2(sizes):
+    return nand("reset_nand2", sizes["logic"], 2, reset=True)
+
+
+# Cells of the stagger and the WIN buffers, which the tiler places in rows
+LOGIC = {"logic_inverter": logic_inverter, "driver_inverter": driver_inverter, "logic_nand2": logic_nand2,
+         "logic_nand4": logic_nand4, "reset_nand2": reset_nand2, "release": release, "delay_load": delay_load}
+
 CELLS = {"booster": booster, "lta": lta, "mirror_pmos": mirror_pmos, "mirror_nmos": mirror_nmos,
-         "unit_array": unit_array, "guard_rings": guard_rings, "tree16": tree16}
+         "unit_array": unit_array, "guard_rings": guard_rings, **LOGIC, "tree16": tree16}
 
 
 def build(name, sizes=None):
