@@ -230,7 +230,29 @@ def free_level(drawn, y, x):
     raise ValueError(f"{drawn.cell.name}: no free level on the ring wall at {x} um for a via stack")
 
 
+@dataclass
+class LtaAccess:
+    """Where the tiler reaches a drawn lta cell, in the cell's own um. Each input is reached from below on its own
+    gate track, and its Metal4 runs on up to the higher of the two gate tracks, so that both inputs cross RST and
+    each other's track once. OUT rises through the gap in the VDD line, RST is reached from below at the middle,
+    VDD on the booster walls between the two Metal3 lines and VSS on the ring's bottom side."""
+    cell: db.Cell
+    inputs: dict
+    stub: float
+    out: tuple
+    reset: tuple
+    walls: list
+    supply: tuple
+    ground: tuple
+    boosters: dict
+    outline: db.DBox
+
+
 def draw_lta(layout, description):
+    return draw_lta_access(layout, description).cell
+
+
+def draw_lta_access(layout, description):
     sheet = Sheet(layout.create_cell(description.name))
     first, second, left_reset, right_reset = (description.device(name) for name in ("M1", "M2", "M3", "M4"))
     dummies = [device for device in description.devices if device.name in DUMMIES]
@@ -359,13 +381,18 @@ def draw_lta(layout, description):
         sheet.via2(x, level)
         sheet.wire("Metal3", x, min(level, *crossings), x, max(level, *crossings), TRACK)
         ends.append(x)
-    for y in crossings:
-        sheet.wire("Metal3", min(ends), y, max(ends), y, TRACK)
+    # The line over OUT parts at the middle, where OUT rises through a via stack to the tiler's Metal4. The gap
+    # sits on the cell's axis, so both inputs keep the same crossings.
+    middle = snap((row.left + row.right) / 2)
+    gap = snap(PAD / 2 + METAL2_SPACE + TRACK / 2)
+    sheet.wire("Metal3", min(ends), over_out, middle - gap, over_out, TRACK)
+    sheet.wire("Metal3", middle + gap, over_out, max(ends), over_out, TRACK)
+    sheet.wire("Metal3", min(ends), entry, max(ends), entry, TRACK)
+    sheet.via2(middle, over_out)
 
     # Ports
     # SA and SB leave at the two outer edges, as far from the other input as the cell allows.
     booster_nets = description.instances[0].nets
-    middle = snap((row.left + row.right) / 2)
     labels = {
         first.drain: ("Metal2", joins[first.drain], row.track(first.drain, "above").y),
         second.drain: ("Metal2", joins[second.drain], row.track(second.drain, "above").y),
@@ -381,7 +408,12 @@ def draw_lta(layout, description):
     for port in description.ports:
         layer, x, y = labels[port]
         sheet.label(layer, port, x, y)
-    return sheet.cell
+    inputs = {net: (joins[net], row.track(net, "below").y) for net in joins}
+    walls = sorted(ends)
+    return LtaAccess(sheet.cell, inputs, max(y for _, y in inputs.values()), (middle, over_out), (middle, reset_y),
+                     walls, (entry, over_out), (ring.outer.left, ring.outer.right, ring.centre.bottom),
+                     {instance.nets["S"]: labels[instance.nets["S"]][1:] for instance, *_ in placements},
+                     sheet.cell.dbbox())
 
 
 def label_pins(sheet, description, pins, outline):
@@ -573,6 +605,15 @@ DRAWERS = {"lta": draw_lta, "mirror_pmos": draw_mirror, "mirror_nmos": draw_mirr
            "unit_array": draw_unit_array, "guard_rings": draw_guard_rings}
 
 
+def draw_tree(layout, description):
+    from rodmin.layout import logic, tree
+
+    kinds = {instance.cell.name: instance.cell for instance in description.instances}
+    lta = draw_lta_access(layout, kinds.pop("lta"))
+    drawn = {name: logic.draw_logic(layout, cell) for name, cell in kinds.items()}
+    return tree.draw_tree16(layout, description, lta, drawn)
+
+
 def main(name, output):
     layout = db.Layout()
     layout.technology_name = "sg13g2"
@@ -580,6 +621,8 @@ def main(name, output):
     description = cells.build(name)
     if name == "booster":
         top = draw_booster(layout, description).cell
+    elif name == "tree16":
+        top = draw_tree(layout, description)
     elif name in DRAWERS:
         top = DRAWERS[name](layout, description)
     else:

@@ -12,6 +12,7 @@ PCELLS = {"nmos": "nmosHV", "pmos": "pmosHV"}
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0), "pSD": (14, 0),
     "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
+    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
 }
 LABEL = 25
 GRID = 0.005
@@ -92,6 +93,16 @@ class Sheet:
         self.square("Via2", x, y, VIA)
         self.square("Metal2", x, y, PAD)
         return self.square("Metal3", x, y, PAD)
+
+    def via3(self, x, y):
+        self.square("Via3", x, y, VIA)
+        self.square("Metal3", x, y, PAD)
+        return self.square("Metal4", x, y, PAD)
+
+    def via4(self, x, y):
+        self.square("Via4", x, y, VIA)
+        self.square("Metal4", x, y, PAD)
+        return self.square("Metal5", x, y, PAD)
 
     def label(self, name, text, x, y):
         number, _ = LAYERS[name]
