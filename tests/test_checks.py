@@ -7,7 +7,7 @@ import pytest
 
 from rodmin import cells
 from rodmin.checks import matching
-from rodmin.circuit import Cell, Device, Matched
+from rodmin.circuit import Cell, Device, Instance, Matched
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tests" / "cases"))
@@ -260,6 +260,111 @@ def test_nmos_declaration_does_not_take_a_pmos_row(tmp_path, small):
     passed, text = run(drawn(tmp_path, rings=({"tap": "ntap"},), well=True), sizes=small)
     assert not passed
     assert "no matched row M1/M2 found: no nmos diffusion" in text
+
+
+# Rows in instances
+
+def lta_instances(sizes, count, name="pair_top"):
+    cell = cells.lta(sizes)
+    nets = {port: port for port in cell.ports}
+    return Cell(name, cell.ports, instances=[Instance(f"A{index}", cell, dict(nets)) for index in range(1, count + 1)])
+
+
+def declare(monkeypatch, count):
+    monkeypatch.setitem(cells.CELLS, "pair_top", lambda sizes: lta_instances(sizes, count))
+    monkeypatch.setitem(cells.CELLS, "chip", lambda sizes: Cell("chip", ["VSS"], instances=[
+        Instance("T", lta_instances(sizes, count), {port: "VSS" for port in cells.lta(sizes).ports})]))
+
+
+def test_tree16_declares_a_row_in_each_lta_instance(sizes):
+    paths = [item.where for item in matching.declared(cells.tree16(sizes))]
+    assert paths == [f"C{layer}_{index}" for layer in range(1, 5) for index in range(2 ** (4 - layer))]
+
+
+def test_two_instances_pass(tmp_path, small, monkeypatch):
+    declare(monkeypatch, 2)
+    passed, text = run(cases.draw_instances(tmp_path / "two.gds"), "pair_top", small)
+    assert passed, text
+    assert "pair_top: A1: row M1/M2 at (0.000, 0.000) to (8.300, 0.300): 10 gates, dummies MD1 and MD2" in text
+    assert "pair_top: A2: row M1/M2 at (20.000, 0.000) to (28.300, 0.300): 10 gates, dummies MD1 and MD2" in text
+    assert text.endswith("pair_top: 2 of 2 matched rows found\npair_top: matching PASS")
+
+
+def test_two_drawn_lta_instances_pass(tmp_path, built, monkeypatch):
+    declare(monkeypatch, 2)
+    passed, text = run(cases.place_lta(BUILD / "gds" / "lta.gds", tmp_path / "two_lta.gds", 2), "pair_top")
+    assert passed, text
+    assert text.count("10 gates, dummies MD1 and MD2, ptap ring closed, 156 ring contacts") == 2
+    assert "pair_top: A2: row M1/M2 at (49.850, 0.000)" in text
+    assert "2 of 2 matched rows found" in text
+
+
+@pytest.mark.parametrize("index, name, other", [(0, "A1", "A2"), (1, "A2", "A1")])
+def test_instance_without_a_dummy_is_named(tmp_path, small, monkeypatch, index, name, other):
+    declare(monkeypatch, 2)
+    gds = cases.draw_instances(tmp_path / "dummy.gds", changes={index: {"order": "DAABBBBAA"}})
+    passed, text = run(gds, "pair_top", small)
+    assert not passed
+    assert f"pair_top: FAIL {name}: row M1/M2: right dummy MD2 missing" in text
+    assert f"FAIL {other}" not in text
+    assert "2 of 2 matched rows found" in text
+
+
+def test_instance_declared_but_not_drawn_fails(tmp_path, small, monkeypatch):
+    declare(monkeypatch, 3)
+    passed, text = run(cases.draw_instances(tmp_path / "short.gds"), "pair_top", small)
+    assert not passed
+    assert "pair_top: 2 of 3 matched rows found" in text
+    assert "FAIL pair_top has 2 drawn instances of lta, where the description has 3" in text
+    assert "FAIL A3: no matched row M1/M2 found" in text
+    assert text.endswith("matching FAIL, 2 problems")
+
+
+def test_instance_drawn_without_its_row_is_named(tmp_path, small, monkeypatch):
+    declare(monkeypatch, 2)
+    passed, text = run(cases.draw_instances(tmp_path / "bare.gds", changes={0: {"order": ""}}), "pair_top", small)
+    assert not passed
+    assert "FAIL A1: no matched row M1/M2 found: no nmos diffusion inside its lta instance" in text
+    assert "pair_top: A2: row M1/M2 at (20.000, 0.000)" in text
+    assert "1 of 2 matched rows found" in text
+
+
+def test_two_instances_on_one_row_count_it_once(tmp_path, small, monkeypatch):
+    declare(monkeypatch, 2)
+    passed, text = run(cases.draw_instances(tmp_path / "stacked.gds", spacing=0.0), "pair_top", small)
+    assert not passed
+    assert "1 of 2 matched rows found" in text
+    assert text.count("no matched row M1/M2 found") == 1
+
+
+def test_rows_in_a_deeper_instance_are_named_by_path(tmp_path, small, monkeypatch):
+    declare(monkeypatch, 2)
+    passed, text = run(cases.draw_instances(tmp_path / "deep.gds", parent="chip"), "chip", small)
+    assert passed, text
+    assert "chip: T.A1: row M1/M2 at (5.000, 3.000)" in text
+    assert "chip: T.A2: row M1/M2 at (25.000, 3.000)" in text
+    assert "chip: 2 of 2 matched rows found" in text
+
+
+def test_instances_drawn_flat_are_taken_in_order(tmp_path, small, monkeypatch):
+    declare(monkeypatch, 2)
+    gds = cases.draw_instances(tmp_path / "flat.gds", changes={1: {"order": "DAABBBBAA"}}, flat=True)
+    passed, text = run(gds, "pair_top", small)
+    assert not passed
+    assert "FAIL A2: row M1/M2: right dummy MD2 missing" in text
+    assert "FAIL A1" not in text and "drawn instances" not in text
+
+
+@pytest.mark.parametrize("content, says", [(None, "the file is missing"), (b"", "unreadable"),
+                                           (b"\x00\x06\x00\x02\x02\x58garbled" * 40, "unreadable")])
+def test_instances_in_a_garbled_or_missing_file_fail(tmp_path, small, monkeypatch, content, says):
+    declare(monkeypatch, 2)
+    path = tmp_path / "instances.gds"
+    if content is not None:
+        path.write_bytes(content)
+    passed, text = run(path, "pair_top", small)
+    assert not passed
+    assert says in text and "matched rows found" not in text
 
 
 # Inputs that cannot be checked

@@ -101,6 +101,7 @@ class Geometry:
 
 
 def read(gds, name):
+    """The layout and its top cell of the name, not yet flattened."""
     path = Path(gds)
     if not path.is_file():
         raise CheckError(f"{gds}: the file is missing")
@@ -112,7 +113,7 @@ def read(gds, name):
     tops = [cell.name for cell in layout.top_cells()]
     if name not in tops:
         raise CheckError(f"{gds}: top cell {name} absent (top cells: {', '.join(tops) or 'none'})")
-    return Geometry(layout, layout.cell(name))
+    return layout, layout.cell(name)
 
 
 # Rows
@@ -344,39 +345,131 @@ def other_ring(geometry, around, tap):
     return ""
 
 
+# Declared rows through the hierarchy
+
+@dataclass
+class Expected:
+    path: tuple
+    cell: object
+    group: object
+
+    @property
+    def where(self):
+        return ".".join(self.path)
+
+
+def declared(cell, path=()):
+    """Every matched row of the cell and of the instances below it, at any depth, in the order of the description."""
+    cell.check()
+    found = [Expected(path, cell, group) for group in cell.matched]
+    for instance in cell.instances:
+        found += declared(instance.cell, (*path, instance.name))
+    return found
+
+
+def placements(layout, top, description, expected):
+    """Box in the top cell of each instance path that holds a declared row, where the GDS draws it as an instance of
+    a cell of the described cell's name or a variant of it (lta$1), and the problems of the pairing.
+
+    The instances of one cell are paired in the order of the description with its drawn instances from the bottom
+    left, as the tiler places them."""
+    holding = {item.path[:depth] for item in expected for depth in range(1, len(item.path) + 1)}
+    boxes, problems = {}, []
+
+    def walk(cell, drawn, trans, path):
+        kinds = dict.fromkeys(instance.cell.name for instance in cell.instances if (*path, instance.name) in holding)
+        for kind in kinds:
+            placed = []
+            for instance in drawn.each_inst():
+                child = layout.cell(instance.cell_index)
+                if child.name.split("$")[0] != kind:
+                    continue
+                for each in instance.cell_inst.each_cplx_trans():
+                    whole = trans * each
+                    placed.append((child.bbox().transformed(whole), whole, child))
+            placed.sort(key=lambda item: (item[0].bottom, item[0].left))
+            named = [instance for instance in cell.instances if instance.cell.name == kind]
+
+            # No drawn instance at all is a cell drawn flat, whose rows are then taken in order.
+            if placed and len(placed) != len(named):
+                where = f"{'.'.join(path)}: " if path else ""
+                problems.append(f"{where}{cell.name} has {len(placed)} drawn {instances(len(placed), kind)}, "
+                                f"where the description has {len(named)}")
+            for instance, (box, whole, child) in zip(named, placed):
+                boxes[(*path, instance.name)] = box
+                walk(instance.cell, child, whole, (*path, instance.name))
+
+    walk(description, top, db.ICplxTrans(), ())
+    return boxes, problems
+
+
+def instances(count, kind):
+    return f"instance{'s' if count != 1 else ''} of {kind}"
+
+
+def missing(geometry, expected, box, count):
+    first = expected.cell.device(expected.group.devices[0])
+    gates = f"{count} gates of {first.l} um by {first.w / first.fingers} um"
+    title = "/".join(expected.group.devices)
+    if box is not None:
+        return (f"no matched row {title} found: no {first.kind} diffusion inside its {expected.cell.name} instance "
+                f"at {geometry.at(box.p1)} to {geometry.at(box.p2)} carries {gates}")
+    if expected.path:
+        return f"no matched row {title} found: no {first.kind} diffusion carries {gates} apart from the other rows"
+    return f"no matched row {title} found: no {first.kind} diffusion carries {gates}"
+
+
 # Whole cell
 
 def check(gds, name, sizes=None):
     """(passed, lines) for one cell of one GDS file."""
     try:
         description = cells.build(name, cells.load_sizes(sizes) if sizes else None)
-        description.check()
-        geometry = read(gds, name)
+        expected = declared(description)
+        layout, top = read(gds, name)
     except (CheckError, KeyError, FileNotFoundError, ValueError) as error:
         return False, [f"{name}: FAIL {error.args[0] if error.args else error}"]
 
-    if not description.matched:
+    if not expected:
         return True, [f"{name}: no matched row declared, nothing to check", f"{name}: matching PASS"]
 
-    lines, problems, taken = [], [], []
+    boxes, paired = placements(layout, top, description, expected)
+    geometry = Geometry(layout, top)
     pitch = CONTACT_PITCH / geometry.dbu
-    for group in description.matched:
-        devices = [description.device(device) for device in group.devices]
-        first = devices[0]
-        ends = [gate_shape(description.device(dummy), geometry.dbu) for dummy in group.dummies]
-        count = sum(device.fingers for device in devices)
-        rows = [row for row in find_rows(geometry, first.kind, gate_shape(first, geometry.dbu), ends, count)
-                if row.diffusion not in taken]
-        if not rows:
-            problems.append(f"no matched row {'/'.join(group.devices)} found: no {first.kind} diffusion carries "
-                            f"{count} gates of {first.l} um by {first.w / first.fingers} um")
-            continue
-        taken.append(rows[0].diffusion)
-        found, failed = check_row(geometry, description, group, rows[0], pitch)
-        lines.append(f"{name}: {found}")
-        problems += failed
-        problems += unlike_dummies(description, group, geometry.dbu)
+    searched, taken, results = {}, set(), {}
 
+    # Placed instances take their rows first, so that a row taken in order is never one inside a placed instance.
+    order = sorted(range(len(expected)), key=lambda index: expected[index].path not in boxes)
+    for index in order:
+        item = expected[index]
+        devices = [item.cell.device(device) for device in item.group.devices]
+        first = devices[0]
+        unit = gate_shape(first, geometry.dbu)
+        ends = tuple(gate_shape(item.cell.device(dummy), geometry.dbu) for dummy in item.group.dummies)
+        count = sum(device.fingers for device in devices)
+        key = (first.kind, unit, ends, count)
+        if key not in searched:
+            searched[key] = find_rows(geometry, first.kind, unit, list(ends), count)
+        box = boxes.get(item.path)
+        rows = [row for row in searched[key]
+                if row.diffusion not in taken and (box is None or row.box.inside(box))]
+        if not rows:
+            results[index] = (None, [missing(geometry, item, box, count)])
+            continue
+        taken.add(rows[0].diffusion)
+        found, failed = check_row(geometry, item.cell, item.group, rows[0], pitch)
+        results[index] = (found, failed + unlike_dummies(item.cell, item.group, geometry.dbu))
+
+    lines, problems = [], list(paired)
+    for index, item in enumerate(expected):
+        found, failed = results[index]
+        where = f"{item.where}: " if item.path else ""
+        if found is not None:
+            lines.append(f"{name}: {where}{found}")
+        problems += [f"{where}{problem}" for problem in failed]
+    if any(item.path for item in expected):
+        rows = sum(found is not None for found, _ in results.values())
+        lines.append(f"{name}: {rows} of {len(expected)} matched rows found")
     lines += [f"{name}: FAIL {problem}" for problem in problems]
     lines.append(f"{name}: matching {verdict(problems)}")
     return not problems, lines

@@ -1,6 +1,7 @@
 """Layouts for the matching check's tests, written at test time because GDS is never committed.
 
-Edited copies of the drawn lta cell, and small rows drawn here with the sizes of SMALL_SIZES.
+Edited copies of the drawn lta cell, and small rows drawn here with the sizes of SMALL_SIZES, on their own or as
+instances in a top cell.
 """
 
 import json
@@ -188,14 +189,10 @@ def row_shapes(order, tie_bottom, tied=True, apart=(), ends=None):
     return shapes
 
 
-def draw_small(target, order="DAABBBBAAD", rings=({},), tied=True, rotate=False, cell="lta", apart=(), well=False,
-               ends=None):
-    """A small matched row in a cell of the name given, inside the rings given (each a dict of ring_shapes
-    options), written to target. Rings are drawn in the order of the list. With well, the row is PMOS, under
-    pSD inside one NWell that also holds the rings."""
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell(cell)
+def small_parts(order="DAABBBBAAD", rings=({},), tied=True, apart=(), well=False, ends=None):
+    """Shapes of a small matched row inside the rings given (each a dict of ring_shapes options), as a list of
+    {layer: Region}. Rings are drawn in the order of the list. With well, the row is PMOS, under pSD inside one
+    NWell that also holds the rings."""
     innermost = min(rings, key=lambda ring: ring.get("grow", 0)) if rings else None
     tie_bottom = ring_shapes(**innermost)[1][1] if innermost is not None else -0.7
     parts = [row_shapes(order, tie_bottom, tied, apart, ends)] if order else []
@@ -204,9 +201,73 @@ def draw_small(target, order="DAABBBBAAD", rings=({},), tied=True, rotate=False,
         row = parts[0]["Activ"].bbox()
         reach = max([ring_shapes(**ring)[0]["Activ"].bbox() for ring in rings], key=db.Box.area, default=row)
         parts.append({"pSD": db.Region(row.enlarged(100, 100)), "NWell": db.Region(reach.enlarged(620, 620))})
+    return parts
+
+
+def insert(cell, parts, rotate=False):
+    layout = cell.layout()
     for shapes in parts:
         for name, found in shapes.items():
             index = layout.layer(*LAYERS[name])
-            top.shapes(index).insert(found.transformed(db.Trans(db.Trans.R90)) if rotate else found)
+            cell.shapes(index).insert(found.transformed(db.Trans(db.Trans.R90)) if rotate else found)
+
+
+def draw_small(target, order="DAABBBBAAD", rings=({},), tied=True, rotate=False, cell="lta", apart=(), well=False,
+               ends=None):
+    """A small matched row in a cell of the name given, written to target (options as small_parts)."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    insert(layout.create_cell(cell), small_parts(order, rings, tied, apart, well, ends), rotate)
+    layout.write(str(target))
+    return target
+
+
+# Small rows in sub-cell instances
+
+# Instances of the small row cell stand this far apart along x, clear of each other's ring
+SPACING = 20.0
+
+
+def draw_instances(target, count=2, changes=None, cell="pair_top", child="lta", parent=None, spacing=SPACING,
+                   flat=False):
+    """count instances of the small row cell child, side by side along x in a top cell of the name given, written to
+    target. changes gives small_parts options by instance index, and each changed instance gets a variant of the
+    child cell of its own, named as KLayout names variants (lta$1). With parent, the top cell is placed once in a
+    cell of that name, which becomes the top. With flat, the rows are drawn straight into the top cell."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(cell)
+    plain = None
+    for index in range(count):
+        options = (changes or {}).get(index)
+        shift = db.Trans(db.DTrans(spacing * index, 0.0).to_itype(layout.dbu))
+        if flat:
+            parts = small_parts(**(options or {}))
+            insert(top, [{name: found.transformed(shift) for name, found in shapes.items()} for shapes in parts])
+            continue
+        if options is None:
+            if plain is None:
+                plain = layout.create_cell(child)
+                insert(plain, small_parts())
+            drawn = plain
+        else:
+            drawn = layout.create_cell(f"{child}${index + 1}")
+            insert(drawn, small_parts(**options))
+        top.insert(db.CellInstArray(drawn.cell_index(), shift))
+    if parent is not None:
+        outer = layout.create_cell(parent)
+        outer.insert(db.CellInstArray(top.cell_index(), db.Trans(db.Point(5000, 3000))))
+    layout.write(str(target))
+    return target
+
+
+def place_lta(source, target, count, cell="pair_top", pitch=50.0):
+    """count instances of the drawn lta cell along x in a top cell of the name given."""
+    layout = db.Layout()
+    layout.read(str(source))
+    lta = layout.cell("lta")
+    top = layout.create_cell(cell)
+    for index in range(count):
+        top.insert(db.CellInstArray(lta.cell_index(), db.Trans(db.DTrans(pitch * index, 0.0).to_itype(layout.dbu))))
     layout.write(str(target))
     return target

@@ -4,7 +4,7 @@ The project's layout checks read a drawn cell from its GDS and judge it from the
 
 ## Matching
 
-The LTA pair is drawn as a common-centroid row of two-finger units in the order MD1, M1, M2, M2, M1, MD2. The end dummies have their gates tied to a closed ptap guard ring, and the ring carries contacts on a fixed pitch of CONTACT_PITCH (0.36 µm) with one in every corner (the lta report, section Layout). Each cell declares its matched rows in rodmin.cells, and lta declares M1 and M2 with the dummies MD1 and MD2 inside a ptap ring.
+The LTA pair is drawn as a common-centroid row of two-finger units in the order MD1, M1, M2, M2, M1, MD2. The end dummies have their gates tied to a closed ptap guard ring, and the ring carries contacts on a fixed pitch of CONTACT_PITCH (0.36 µm) with one in every corner (the lta report, section Layout). Each cell declares its matched rows in rodmin.cells, and lta declares M1 and M2 with the dummies MD1 and MD2 inside a ptap ring. tree16 declares no row of its own, and its rows are those of its 15 lta instances.
 
 The matching check confirms for each declared row that
 
@@ -18,7 +18,7 @@ It is run as
 
     python3 -m rodmin.checks.matching build/gds/lta.gds lta
 
-and reads the declaration with the sizes of build/sizes.json (another sizes file is given with `--sizes`). It takes nothing else from the drawing code and reads no labels. A cell that declares no matched row, such as booster, passes with a line that says so, once its GDS has been read.
+and reads the declaration with the sizes of build/sizes.json (another sizes file is given with `--sizes`). It takes nothing else from the drawing code and reads no labels. A cell that declares no matched row, neither itself nor in its instances, such as booster, passes with a line that says so, once its GDS has been read.
 
 ### Finding a row
 
@@ -32,6 +32,14 @@ An end gate is found by the size that its dummy is declared with, so the check c
 
 When no closed ring holds the row, the smallest piece of tap diffusion whose extent holds it is judged as an open ring. Its width is measured where a line through the middle of the row crosses its first whole side, and every part of the band that the tap diffusion leaves uncovered is reported as a gap.
 
+### Rows in instances
+
+The declared rows are gathered through the instances of the description at any depth, and each instance of a cell that declares a row must have a row of its own. An instance is found in the GDS as an instance of the cell of the same name, or of a variant of it such as lta$1. The instances of one cell are paired in the order of the description with the drawn instances from the bottom left, which is the order in which the tiler places C1_0 to C4_0. The row of an instance is then looked for only inside that instance's extent, and is judged as above. Note that the layout is flattened before the rows are found, so the 15 rows of tree16 stand side by side in one geometry. A row once taken is not taken again, and two instances drawn on the same spot therefore find one row between them and fail.
+
+A cell that the layout draws with no instance at all is taken as drawn flat. Its rows are then matched in order from the bottom left, as the rows of one cell are. A layout that draws more or fewer instances of a cell than the description has fails.
+
+Each found line and each problem of a row in an instance begins with the instance path, for example `C2_1: row M1/M2` in tree16, with a dot between the levels of a deeper path. A line before the verdict gives the rows found against the rows expected. A cell that declares its rows itself prints its lines without a path and without that count.
+
 ### Messages
 
 Each line begins with the cell's name. The found line is printed for every row that was found, whether it passes or not, and each problem follows on a line of its own after `FAIL`. The last line is `matching PASS` or `matching FAIL, N problems`, and the exit status is 1 on any failure (2 for a wrong command line).
@@ -39,6 +47,8 @@ Each line begins with the cell's name. The found line is printed for every row t
 | message | meaning |
 |---|---|
 | `row M1/M2 at (x, y) to (x, y): 10 gates, dummies MD1 and MD2, ptap ring closed, 156 ring contacts, worst contact spacing 0.360 um` | what was found for the row |
+| `C2_1: row M1/M2 at (x, y) to (x, y): 10 gates, ...` | what was found for the row of instance C2_1, whose problems begin with `C2_1:` too |
+| `15 of 15 matched rows found` | the rows found against the rows expected, for a cell whose rows sit in instances |
 | `no matched row declared, nothing to check` | the cell declares no matched row, and it passes |
 | `left dummy MD1 missing: the end gate at (x, y) shares its net with the row's own gates` | no dummy at that end (right, bottom and top likewise) |
 | `left dummy MD1 has its gate off the ptap ring` | the dummy is there but its gate is not tied to the ring |
@@ -52,6 +62,9 @@ Each line begins with the cell's name. The found line is printed for every row t
 | `the ptap ring has no contacts` | no contact inside the band |
 | `the ptap ring contacts are S um apart at (x, y), more than the pitch of 0.36 um` | a contact is missing or off the pitch, at the middle of the largest step |
 | `no matched row M1/M2 found: no nmos diffusion carries 8 gates of 1.5 um by 0.75 um` | the declared row is not in the layout |
+| `C1_3: no matched row M1/M2 found: no nmos diffusion inside its lta instance at (x, y) to (x, y) carries ...` | the instance is drawn but holds no row |
+| `C4_0: no matched row M1/M2 found: no nmos diffusion carries ... apart from the other rows` | an instance paired with no drawn instance finds no row left over |
+| `tree16 has 14 drawn instances of lta, where the description has 15` | the layout draws more or fewer instances of the cell than the description has |
 | `GDS: the file is missing` | |
 | `GDS: unreadable (reason)` | the reader refused the file, for example an empty, garbled or truncated file |
 | `GDS: top cell lta absent (top cells: ...)` | |
@@ -61,6 +74,8 @@ Each line begins with the cell's name. The found line is printed for every row t
 ### Tests
 
 The tests build their layouts at test time with the code in tests/cases, either as edited copies of build/gds/lta.gds or as a small row of 0.5 µm by 0.3 µm gates drawn for the test. They cover the clean lta and booster cells, each dummy removed on its own and both removed, a row along y, untied dummies, an extra gate, and a PMOS row inside an ntap ring under a test cell that declares it. On the ring they cover a gap of one contact pitch, a Metal1 gap, one contact left out on a side and in a corner, a ring without its implant, an ntap ring and no ring at all. The worst spacing is tried at 0.355, 0.359 and 0.360 µm, which pass, and at 0.361 and 0.365 µm, which fail. Two unequal wide steps are tried in both orders, as are nested rings with the fault on the inner or the outer one. Missing, empty, garbled and truncated files, an absent top cell, a layout without the pair, an unknown cell and a missing sizes file all fail. A right dummy declared and drawn at 0.500 and 0.501 µm passes, and at 0.502, 0.505 and 0.75 µm fails with only MD2 named. A dummy of another finger W, of two fingers or shorter than the unit fails too.
+
+For rows in instances, a top cell with two instances of the small row passes with 2 of 2 rows found, as do two instances of the drawn lta cell and the same two instances one level deeper. With the right dummy left out of either instance, the check fails and names that instance only. A third instance declared but not drawn, an instance drawn without its row and two instances drawn on the same spot all fail, and in the second case the other instance keeps its own row. Rows drawn flat are matched in order, and a missing or garbled file fails. The tree16 description is checked to declare one row in each of its 15 lta instances.
 
 One case stands as a listed miss. A dummy on its own diffusion one diffusion space beyond the row, as the pair row primitive draws it when the dummy's finger width differs from the units', is reported missing. lta's dummies share the end strip, so the lta cell is not affected.
 
@@ -86,4 +101,4 @@ Note that the fault builds draw side by side. The kit's PCell library writes eac
 
 ### Limits of the check
 
-The ring's centre line is taken as the rectangle halfway between the outer edge and the hole, so a ring that is not rectangular is judged on that rectangle. Contacts that stick out of the band are not counted, which can only make the check fail. An open ring's width is measured on one side only, so on an uneven ring a reported gap may be placed inexactly, although the ring still fails. Dummies on their own diffusion are not recognised, as the listed miss shows.
+The ring's centre line is taken as the rectangle halfway between the outer edge and the hole, so a ring that is not rectangular is judged on that rectangle. Contacts that stick out of the band are not counted, which can only make the check fail. An open ring's width is measured on one side only, so on an uneven ring a reported gap may be placed inexactly, although the ring still fails. Dummies on their own diffusion are not recognised, as the listed miss shows. Instances are paired with their drawn instances by order alone, because the GDS carries no instance names. When an instance is left out of the drawing, each drawn instance after the gap is therefore named as the one before it, and the last is reported missing. The failure stands, but the named instance may be the wrong one.
