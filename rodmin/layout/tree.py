@@ -264,11 +264,29 @@ def draw_tree16(layout, description, lta, logic_cells):
                 side = -1 if lta.boosters[port][0] < middle else 1
                 terminals.setdefault((net, layer), []).append(
                     ("s", snap(x + side * (half + S_OUT)), lta.boosters[port][1], name))
+    reset_nets = {}
     for layer in range(1, layers + 1):
-        terminals.setdefault((f"RST{layer}", layer), []).append(("root", 0.0, None, None))
-    for net, x in SPINES.items():
-        for channel in spans[net]:
-            terminals.setdefault((net, channel), []).append(("spine", x, None, None))
+        found = {instances[name].nets["RST"] for name, (level, _) in tree.items() if level == layer}
+        if len(found) != 1:
+            raise ValueError(f"tree16: the cells of layer {layer} are on {sorted(found)}, not on one reset")
+        reset_nets[layer] = found.pop()
+        terminals.setdefault((reset_nets[layer], layer), []).append(("root", 0.0, None, None))
+
+    # Nets in more than one channel cross the rows on a spine in the middle gap, or on a corridor left of the
+    # tree where the description joins channels that the floor plan keeps apart (as a planted fault can).
+    channels_of = {}
+    for net, channel in terminals:
+        channels_of.setdefault(net, set()).add(channel)
+    spines = {}
+    for net, found in sorted(channels_of.items()):
+        if net in SPINES:
+            spines[net] = SPINES[net]
+        elif len(found) > 1:
+            spines[net] = snap(centre(1, 0) - half - S_OUT - 2.0 - len(spines) * TRACK_PITCH)
+        else:
+            continue
+        for channel in found:
+            terminals[(net, channel)].append(("spine", spines[net], None, None))
     edge = {}
     for (net, channel), points in list(terminals.items()):
         if net.startswith("WIN"):
@@ -365,7 +383,7 @@ def draw_tree16(layout, description, lta, logic_cells):
                 split(net, layer, group, level + 1)
 
     for layer in range(1, layers + 1):
-        net = f"RST{layer}"
+        net = reset_nets[layer]
         xs = sorted(x for level, x in tree.values() if level == layer)
         start = track_of[(net, layer)]
         if len(xs) == 1:
@@ -411,8 +429,8 @@ def draw_tree16(layout, description, lta, logic_cells):
         sheet.via1(x, rail_y)
 
     # Spines
-    for name, x in SPINES.items():
-        ys = [track_of[(name, channel)] for channel in spans[name]]
+    for name, x in spines.items():
+        ys = [track_of[(name, channel)] for channel in channels_of[name]]
         low = 0.0 if name == "RESET" else min(ys)
         wiring.vertical(name, x, low, max(ys))
         if name == "RESET":
