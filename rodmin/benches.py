@@ -41,6 +41,11 @@ TREE_OPTIONS = "reltol=1e-4 method=gear rshunt=1e11"
 # (doc/tree16.md, Simulation). KLU gave the same waveform as the default solver at one point and is faster.
 BENCH_OPTIONS = f"{TREE_OPTIONS} trtol=1 klu"
 
+# RESET edge of the benches. With 0.1 ns every extracted settle run stopped with a time step too small at a VSS node
+# 75 ps into the first rising RESET, with every option set tried. With 1 ns, or with 0.1 fF added on each node of the
+# extracted netlist that carries no capacitance, the same deck ran to the end (doc/tree16.md, Simulation).
+RESET_EDGE = "1n"
+
 # Background inputs sit in fixed steps below 20 uA in this scrambled order. The steps are 0.05 %, so that all of
 # them stay above the 19.8 uA runner-up of an 18 uA loser.
 BACKGROUND_STEP = 5e-4
@@ -271,8 +276,9 @@ def timing_lines(read, lead, warm=None):
     warm, the warm-up comparison reads for warm and lasts warm_period, so each later comparison starts warm_period,
     not period, after the first."""
     # The input currents change over 1 ns. With a 0.1 ns edge the frozen tree of the reversed-stagger fault stopped
-    # with a time step too small at tt and ss_cold, and with 1 ns it ran to the end (P20).
-    lines = [f".param edge=0.1n slew=1n first=1n read={{{read}*1n}} lead={lead} high={{reset_high_ns*1n}}",
+    # with a time step too small at tt and ss_cold, and with 1 ns it ran to the end (P20). RESET takes RESET_EDGE for
+    # the same reason on the extracted tree.
+    lines = [f".param edge={RESET_EDGE} slew=1n first=1n read={{{read}*1n}} lead={lead} high={{reset_high_ns*1n}}",
              ".param period={read + lead + 2*edge + high}"]
     if warm:
         lines.append(f".param warm={{{warm}*1n}} warm_period={{warm + lead + 2*edge + high}}")
@@ -444,7 +450,7 @@ def drop_deck():
     rows = settle_rows()[1:2]
     selected = path(SETTLE_LOSER)
     lines = ["tree16 ohmic drop of each layer at 10 uA", "* written by rodmin.benches, do not edit", "",
-             f".option {BENCH_OPTIONS}", ".param edge=0.1n first=1n", ".csparam stop=150n", "", "* tree", "VSUPPLY VDD 0 {vdd}",
+             f".option {BENCH_OPTIONS}", f".param edge={RESET_EDGE} first=1n", ".csparam stop=150n", "", "* tree", "VSUPPLY VDD 0 {vdd}",
              tree_instance(), "VRESET RESET 0 PWL(0 {vdd} {first} {vdd} {first + edge} 0)", "",
              "* input mirrors", *fixture(rows), "", ".control",
              "* The drop is read at the end of the run, where a 1 ns step gave the 0.1 ns figure to 0.01 mV.",

@@ -2,7 +2,7 @@ tree16 ohmic drop of each layer at 10 uA
 * written by rodmin.benches, do not edit
 
 .option reltol=1e-4 method=gear rshunt=1e11 trtol=1 klu
-.param edge=0.1n first=1n
+.param edge=1n first=1n
 .csparam stop=150n
 
 * tree

@@ -2,7 +2,7 @@ tree16 selection down to 0.1 uA, the first-family case, read at ten times t_read
 * written by rodmin.benches from its 1 chained case, do not edit
 
 .option reltol=1e-4 method=gear rshunt=1e11 trtol=1 klu
-.param edge=0.1n slew=1n first=1n read={10*t_read_ns*1n} lead=500n high={reset_high_ns*1n}
+.param edge=1n slew=1n first=1n read={10*t_read_ns*1n} lead=500n high={reset_high_ns*1n}
 .param period={read + lead + 2*edge + high}
 .param warm={t_read_ns*1n} warm_period={warm + lead + 2*edge + high}
 .csparam stop={first + warm_period + 1*period} supply={vdd}

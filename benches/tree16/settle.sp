@@ -2,7 +2,7 @@ tree16 settling at 10 uA, second and fourth of four comparisons
 * written by rodmin.benches, do not edit
 
 .option reltol=1e-4 method=gear rshunt=1e11 trtol=1 klu
-.param edge=0.1n slew=1n first=1n read={150*1n} lead=20n high={reset_high_ns*1n}
+.param edge=1n slew=1n first=1n read={150*1n} lead=20n high={reset_high_ns*1n}
 .param period={read + lead + 2*edge + high}
 .csparam stop={first + 4*period} supply={vdd} window=150
 .csparam start0={first + 0*period + edge/2}

@@ -32,6 +32,9 @@ STACK_PAD = 0.6
 # height of the lta's pair ring without folding MP.
 BOOSTER_FINGER = 1.2
 
+# OUT's Metal3 pad in the gap of the VDD line runs this long along y, for the Metal3 minimum area
+OUT_LANDING = 0.47
+
 # Metal1 of a strip that no track takes runs at least this far up, for the Metal1 minimum area of 0.09 um2
 LONE_STRIP = 0.5
 
@@ -389,6 +392,7 @@ def draw_lta_access(layout, description):
     sheet.wire("Metal3", middle + gap, over_out, max(ends), over_out, TRACK)
     sheet.wire("Metal3", min(ends), entry, max(ends), entry, TRACK)
     sheet.via2(middle, over_out)
+    sheet.box("Metal3", middle - PAD / 2, over_out - OUT_LANDING / 2, middle + PAD / 2, over_out + OUT_LANDING / 2)
 
     # Ports
     # SA and SB leave at the two outer edges, as far from the other input as the cell allows.

@@ -31,8 +31,15 @@ EDGE_GAP = 3.0
 # Metal4 lines that cross the rows in the middle gap, one x each
 SPINES = {"ALL1_0": -1.75, "ALL1_1": -0.9, "RESET": 0.9, "ALL2_0": 1.75, "ALL3_0": -0.9}
 
+# A via pad that no wire meets is drawn this long, for the minimum area of 0.144 um2 on Metal2 to Metal4
+LANDING = 0.47
+
 # Logic cells keep each pin stack this far from a Metal4 line that passes through their row
 PIN_CLEAR = TRACK_PITCH + 0.05
+
+
+def landing(sheet, layer, x, y):
+    sheet.box(layer, x - LANDING / 2, y - PAD / 2, x + LANDING / 2, y + PAD / 2)
 
 
 def centre(layer, index):
@@ -165,6 +172,18 @@ def wanted_x(name):
     raise ValueError(f"tree16: no place for instance {name}")
 
 
+def columns(drawn):
+    """The x of the Metal4 line that leaves each Metal2 pin of a logic cell: the pin's own x, or as little to the
+    right of it as keeps one line pitch from the column before, with a Metal3 jog on the pin's level."""
+    found, last = {}, -math.inf
+    for port, (layer, x, y) in sorted(drawn.pins.items(), key=lambda item: item[1][1]):
+        if layer != "Metal2":
+            continue
+        found[port] = snap(max(x, last + TRACK_PITCH))
+        last = found[port]
+    return found
+
+
 def place_row(requests, forbidden, pins_of, width_of, gap=1.0):
     """Left edges for one logic row: each instance as near its wanted x as the one before it allows, then moved right
     on the grid until none of its pins lies within PIN_CLEAR of a forbidden x."""
@@ -243,13 +262,14 @@ def draw_tree16(layout, description, lta, logic_cells):
     for channel in range(1, layers + 1):
         names = [name for name in drawn if channel_of(name) == channel]
         left = place_row({name: wanted_x(name) for name in names}, forbidden[channel],
-                         lambda name: [pin[1] for net, pin in drawn[name].pins.items() if pin[0] == "Metal2"],
+                         lambda name: list(columns(drawn[name]).values()),
                          lambda name: drawn[name].outline.width())
         origin.update({name: (x, channel) for name, x in left.items()})
 
     # Terminals of each net in each channel
     terminals, ties = {}, []
     for name, (x, channel) in origin.items():
+        column = columns(drawn[name])
         for port, net in instances[name].nets.items():
             layer, px, py = drawn[name].pins[port]
             if layer != "Metal2":
@@ -257,7 +277,7 @@ def draw_tree16(layout, description, lta, logic_cells):
             if net in ("VDD", "VSS"):
                 ties.append((net, snap(x + px), py, channel))
                 continue
-            terminals.setdefault((net, channel), []).append(("pin", snap(x + px), py, name))
+            terminals.setdefault((net, channel), []).append(("pin", snap(x + column[port]), py, snap(x + px)))
     for name, (layer, x) in tree.items():
         for port, net in instances[name].nets.items():
             if port in lta.boosters:
@@ -349,6 +369,7 @@ def draw_tree16(layout, description, lta, logic_cells):
             wiring.vertical(net, px, start, y + lta.stub)
             sheet.via2(px, py)
             sheet.via3(px, py)
+            landing(sheet, "Metal3", px, py)
 
     # Root OUT to VSS above the top row
     top = rows[layers] + outline.top + STRAP_OUT + 3 * STRAP
@@ -396,6 +417,14 @@ def draw_tree16(layout, description, lta, logic_cells):
         sheet.label("Metal4", net, 0.0, root)
         split(net, layer, xs, 0)
 
+    def jog(net, pin_x, column, y):
+        sheet.via2(pin_x, y)
+        landing(sheet, "Metal2", pin_x, y)
+        landing(sheet, "Metal3", pin_x, y)
+        if not math.isclose(pin_x, column):
+            wiring.horizontal(net, y, pin_x, column)
+        sheet.via3(column, y)
+
     # Nets of the channels
     for channel, found in nets.items():
         for net in found:
@@ -405,8 +434,7 @@ def draw_tree16(layout, description, lta, logic_cells):
                 sheet.via3(x, y)
                 if kind == "pin":
                     pin_y = levels[channel]["row"] + py
-                    sheet.via2(x, pin_y)
-                    sheet.via3(x, pin_y)
+                    jog(net.name, owner, x, pin_y)
                     wiring.vertical(net.name, x, pin_y, y)
                 elif kind == "s":
                     layer, cell_x = tree[owner]
@@ -415,6 +443,7 @@ def draw_tree16(layout, description, lta, logic_cells):
                     sheet.wire("Metal2", pin_x, pin_y, x, pin_y, TRACK)
                     sheet.via2(x, pin_y)
                     sheet.via3(x, pin_y)
+                    landing(sheet, "Metal3", x, pin_y)
                     wiring.vertical(net.name, x, pin_y, y)
             if net.name.startswith("X"):
                 sheet.label("Metal3", net.name, net.extent[0], y)
@@ -424,9 +453,11 @@ def draw_tree16(layout, description, lta, logic_cells):
         row_y = levels[channel]["row"]
         pin_y, rail_y = row_y + py, row_y + (logic.ROW_HEIGHT if net == "VDD" else 0.0)
         sheet.via2(x, pin_y)
+        landing(sheet, "Metal2", x, pin_y)
         wiring.run("Metal3", net, x, pin_y, x, rail_y)
         sheet.via2(x, rail_y)
-        sheet.via1(x, rail_y)
+        sheet.via1(x, rail_y, lower=False)
+        landing(sheet, "Metal2", x, rail_y)
 
     # Spines
     for name, x in spines.items():
@@ -439,8 +470,7 @@ def draw_tree16(layout, description, lta, logic_cells):
     # WIN outputs to the bottom edge
     for net, (kind, x, py, owner) in edge.items():
         pin_y = levels[1]["row"] + py
-        sheet.via2(x, pin_y)
-        sheet.via3(x, pin_y)
+        jog(net, owner, x, pin_y)
         wiring.vertical(net, x, 0.0, pin_y)
         sheet.label("Metal4", net, x, 0.0)
 
@@ -469,6 +499,8 @@ def draw_tree16(layout, description, lta, logic_cells):
             ring_y = y + lta.ground[2]
             sheet.via1(x, ring_y, lower=False)
             sheet.via2(x, ring_y)
+            landing(sheet, "Metal2", x, ring_y)
+            landing(sheet, "Metal3", x, ring_y)
             sheet.via3(x, ring_y)
             wiring.vertical("VSS", x, ground_y, ring_y)
             sheet.via4(x, ground_y)
@@ -488,11 +520,13 @@ def draw_tree16(layout, description, lta, logic_cells):
         for layer_name, (low, high) in bands.items():
             sheet.box(layer_name, left, row_y + low, right, row_y + high)
         half_rail = logic.RAIL_WIDTH / 2
-        sheet.box("Metal1", west, row_y + height - half_rail, right, row_y + height + half_rail)
-        sheet.box("Metal1", left, row_y - half_rail, east, row_y + half_rail)
+        sheet.box("Metal1", west - PAD, row_y + height - half_rail, right, row_y + height + half_rail)
+        sheet.box("Metal1", left, row_y - half_rail, east + PAD, row_y + half_rail)
         for x, y in ((west, row_y + height), (east, row_y)):
-            sheet.via1(x, y)
+            sheet.via1(x, y, lower=False)
             sheet.via2(x, y)
+            for layer_name in ("Metal2", "Metal3", "Metal4"):
+                landing(sheet, layer_name, x, y)
             sheet.via3(x, y)
             sheet.via4(x, y)
     return sheet.cell
