@@ -2,7 +2,6 @@
 
 import math
 import sys
-from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -14,9 +13,11 @@ import klayout.db as db  # noqa: E402
 from rodmin import cells  # noqa: E402
 from rodmin.layout.primitives import (  # noqa: E402
     BAR_TO_ACTIV, CLEARANCE, CONTACT, CONTACT_PITCH, GATE_CONTACT_DROP, GATE_OVERLAP, GRID, LAYERS, METAL2_SPACE,
-    NWELL_OVER_TAP, PAD, POLY_OVER_CONTACT, TAP, TAPS, THICK_OXIDE_OVER, TRACK, TRACK_PITCH, TRACK_RISE, WIRE, Sheet,
-    Track, fold, folded_row, guard_ring, mirror, pair_row, place_device, snap, unit_array,
+    NWELL_OVER_TAP, PAD, POLY_OVER_CONTACT, TAP, TAPS, THICK_OXIDE_OVER, TRACK, TRACK_PITCH, TRACK_RISE, WIRE, Drawn,
+    Sheet, Track, fold, folded_row, guard_ring, label_pins, mirror, pair_row, place_device, snap,
+    unit_array,
 )
+from rodmin.layout.logic import draw_logic  # noqa: E402
 
 
 DUMMIES = ("MD1", "MD2")
@@ -34,16 +35,6 @@ BOOSTER_FINGER = 1.2
 
 # Metal1 of a strip that no track takes runs at least this far up, for the Metal1 minimum area of 0.09 um2
 LONE_STRIP = 0.5
-
-
-@dataclass
-class Drawn:
-    """A drawn cell, its pins (net: (layer, x, y)), its outline, its ring and its placed devices by name."""
-    cell: db.Cell
-    pins: dict
-    outline: db.DBox
-    ring: object
-    devices: dict
 
 
 def other_side(device, net):
@@ -384,17 +375,6 @@ def draw_lta(layout, description):
     return sheet.cell
 
 
-def label_pins(sheet, description, pins, outline):
-    """Label each port on its pin, moved half a track inside where the pin sits on the outline."""
-    for port in description.ports:
-        layer, x, y = pins[port]
-        if math.isclose(x, outline.left):
-            x += TRACK / 2
-        elif math.isclose(x, outline.right):
-            x -= TRACK / 2
-        sheet.label(layer, port, x, y)
-
-
 def draw_mirror(layout, description):
     sheet = Sheet(layout.create_cell(description.name))
     group = description.matched[0]
@@ -569,8 +549,12 @@ def draw_guard_rings(layout, description):
     return sheet.cell
 
 
+def draw_row_cell(layout, description):
+    return draw_logic(layout, description).cell
+
+
 DRAWERS = {"lta": draw_lta, "mirror_pmos": draw_mirror, "mirror_nmos": draw_mirror,
-           "unit_array": draw_unit_array, "guard_rings": draw_guard_rings}
+           "unit_array": draw_unit_array, "guard_rings": draw_guard_rings, **dict.fromkeys(cells.LOGIC, draw_row_cell)}
 
 
 def main(name, output):

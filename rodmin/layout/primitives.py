@@ -118,6 +118,29 @@ def _edges(box):
     return box.left, box.bottom, box.right, box.top
 
 
+# Drawn cells
+
+@dataclass
+class Drawn:
+    """A drawn cell, its pins (net: (layer, x, y)), its outline, its ring and its placed devices by name."""
+    cell: db.Cell
+    pins: dict
+    outline: db.DBox
+    ring: object
+    devices: dict
+
+
+def label_pins(sheet, description, pins, outline):
+    """Label each port on its pin, moved half a track inside where the pin sits on the outline."""
+    for port in description.ports:
+        layer, x, y = pins[port]
+        if math.isclose(x, outline.left):
+            x += TRACK / 2
+        elif math.isclose(x, outline.right):
+            x -= TRACK / 2
+        sheet.label(layer, port, x, y)
+
+
 # Kit devices
 
 @dataclass

@@ -1,0 +1,861 @@
+"""Row cells of the reset stagger and the WIN buffers, drawn from their descriptions in rodmin.cells.
+
+One function draws every cell of cells.LOGIC. The NMOS devices stand in a row over the VSS rail and the PMOS
+devices in a row under the VDD rail, each device one kit PCell, folded into fingers no wider than FINGER. The wider
+row is packed to share the most diffusion strips, and the other row is placed under or over it so that gates of
+one net line up and join in poly across the channel between the rows. The remaining nets are joined by Metal1
+risers at the strips and gate contacts and by short Metal2 jumpers, and each signal port gets a Metal2 pin pad.
+
+Row interface
+-------------
+The cells form rows like a standard-cell library. The outline has its lower left corner at (0, 0), the height
+ROW_HEIGHT and a width that is a whole number of SITE. VSS is a Metal1 rail along the bottom edge and VDD one along
+the top edge, RAIL_WIDTH wide, centred on the edge and as long as the cell. Each cell ties itself: a ptap lies under
+the VSS rail and an ntap under the VDD rail, both as long as the cell, with contacts at the middle of every site.
+
+Cells abut left to right with touching outlines, in any order and beside themselves, and share their rails, ties,
+NWell and ThickGateOx. Some layers reach past the outline so that a single cell passes the kit's rules and abutted
+cells merge without an edge between them. Rows may also be stacked mirrored, sharing a rail.
+
+| layer | past each side edge | past the top edge | past the bottom edge |
+|---|---|---|---|
+| NWell | BAND_PAST_SIDE | RAIL_WIDTH / 2 + NWELL_OVER_TAP | none |
+| ThickGateOx | BAND_PAST_SIDE | RAIL_WIDTH / 2 + OXIDE_OVER_TAP | RAIL_WIDTH / 2 + OXIDE_OVER_TAP |
+| pSD of the ptap | PSD_OVER_TAP | none | RAIL_WIDTH / 2 + PSD_OVER_TAP |
+| Activ and Metal1 of the ties and rails | none | RAIL_WIDTH / 2 | RAIL_WIDTH / 2 |
+
+Each signal port is a Metal2 pad PAD wide and PIN_LENGTH tall over a Via1, centred on the point that Drawn.pins
+gives as net: ("Metal2", x, y), and inside the outline. The tiler lands a Via2 and a Metal3 pad on it. The pins of
+one cell stand on distinct x where the cell allows, at least PIN_PITCH apart if it can, so that a vertical Metal4
+line reaches each from above or below. VDD and VSS are ("Metal1", x, y) on their rails. The cells draw no Metal3 or
+higher layer, and no Metal2 but the pin pads and jumpers that keep METAL2_SPACE from every pin pad. Every port is
+labelled on its pin.
+"""
+
+import itertools
+import math
+from dataclasses import dataclass, field
+from functools import lru_cache
+
+import klayout.db as db
+
+from rodmin.layout.primitives import (
+    ACTIV_SPACE, BAR_TO_ACTIV, CONTACT, CONTACT_PITCH, GRID, METAL1_SPACE, METAL2_SPACE, NWELL_OVER_TAP, PAD,
+    POLY_OVER_CONTACT, POLY_SPACE, PSD_OVER_TAP, TAP, VIA, Drawn, Sheet, _pcell_geometry, device_cell, fold,
+    label_pins, place_device, snap,
+)
+
+GROUND, SUPPLY = "VSS", "VDD"
+
+# Row
+SITE = CONTACT_PITCH
+RAIL_WIDTH = TAP
+FINGER = 1.2
+# A rail's centre to the nearest device diffusion. The ptap's pSD keeps 0.4 um from an NMOS gate, and a PMOS's
+# own pSD, 0.4 um past its diffusion, keeps 0.03 um from the ntap. Both come to the same distance.
+DIFFUSION_FROM_RAIL = 0.58
+# Diffusion of either row to the NWell edge between them, inside ThickGateOx
+WELL_TO_DIFFUSION = 0.62
+CHANNEL = 2 * WELL_TO_DIFFUSION
+ROW_HEIGHT = snap(2 * DIFFUSION_FROM_RAIL + 2 * FINGER + CHANNEL)
+NMOS_BOTTOM = DIFFUSION_FROM_RAIL
+PMOS_BOTTOM = snap(ROW_HEIGHT - DIFFUSION_FROM_RAIL - FINGER)
+
+# Layers past the outline
+BAND_PAST_SIDE = NWELL_OVER_TAP
+OXIDE_OVER_TAP = 0.27
+PMOS_PSD_OVER_GATE = 0.4
+PSD_TO_NTAP = 0.03
+
+# Pins
+PIN_LENGTH = 0.47
+PIN_PITCH = PAD + METAL2_SPACE
+
+# Wiring in um: Via1 landings, risers and jumpers, and gate contacts
+LANDING = snap(VIA + 0.02)
+LANDING_LENGTH = PAD
+JUMPER = snap(VIA + 0.01)
+METAL1_AREA = 0.09
+METAL2_AREA = 0.144
+GATE_CONTACT = snap(CONTACT / 2 + 0.14)
+CONTACT_PAD = (LANDING, 0.43)
+POLY_PAD = CONTACT + 2 * POLY_OVER_CONTACT
+STEP = 0.05
+
+# Spaces that the planning keeps, the side edges taking half of each so that any two cells abut
+SPACES = {"Metal1": METAL1_SPACE, "Metal2": METAL2_SPACE, "GatPoly": POLY_SPACE, "Via1": 0.22, "Cont": 0.18}
+POLY_TO_ACTIV = 0.07
+CONTACT_TO_ACTIV = 0.14
+ACTIV_TO_EDGE = ACTIV_SPACE / 2
+
+
+def nm(value):
+    return round(value * 1000)
+
+
+def rect(left, bottom, right, top):
+    """A box in nm on the 5 nm grid."""
+    return tuple(nm(snap(value)) for value in (min(left, right), min(bottom, top), max(left, right), max(bottom, top)))
+
+
+def gap(first, second):
+    dx = max(0, second[0] - first[2], first[0] - second[2])
+    dy = max(0, second[1] - first[3], first[1] - second[3])
+    return dx, dy
+
+
+def corner_only(first, second):
+    return (first[2] == second[0] or second[2] == first[0]) and (first[3] == second[1] or second[3] == first[1])
+
+
+class Room:
+    """Shapes of a cell being planned, by layer with the net of each, checked for spacing before anything is drawn.
+    The shapes placed before any wiring are fixed, and the wiring that is tried against them is checked against
+    them once."""
+
+    def __init__(self, width):
+        self.width = width
+        self.shapes = {}
+        self.fixed = {}
+
+    def add(self, layer, box, net):
+        self.shapes.setdefault(layer, []).append((box, net))
+
+    def freeze(self):
+        self.fixed = {layer: len(shapes) for layer, shapes in self.shapes.items()}
+
+    def reset(self):
+        for layer, shapes in self.shapes.items():
+            del shapes[self.fixed.get(layer, 0):]
+
+    def clear(self, layer, box, net, strict=False, wiring=False):
+        """Whether box keeps the layer's space from every shape of another net, and from its own net's shapes unless
+        it overlaps them or shares an edge with them. strict holds the space to the own net too, and wiring checks
+        against the wiring alone."""
+        space = nm(SPACES[layer])
+        keep = space // 2
+        if box[0] < keep or box[2] > nm(self.width) - keep:
+            return False
+        if layer == "Metal2" and (box[1] < keep or box[3] > nm(ROW_HEIGHT) - keep):
+            return False
+        shapes = self.shapes.get(layer, [])
+        return apart(box, net, shapes[self.fixed.get(layer, 0) if wiring else 0:], space, strict)
+
+    def away(self, layer, box, space):
+        """Whether box keeps space from every shape on layer, whatever its net."""
+        return apart(box, None, self.shapes.get(layer, []), nm(space), True)
+
+
+def apart(box, net, shapes, space, strict):
+    for other, owner in shapes:
+        dx, dy = gap(box, other)
+        if dx * dx + dy * dy >= space * space:
+            continue
+        if owner == net and not strict and dx == 0 and dy == 0 and not corner_only(box, other):
+            continue
+        return False
+    return True
+
+
+# Via1 and Cont keep their space to vias and contacts of their own net too
+STRICT = ("Via1", "Cont")
+
+
+@dataclass
+class Plan:
+    """New shapes of one attempt, (layer, box, net) each."""
+    shapes: list = field(default_factory=list)
+
+    def take(self, room, shapes, strict=(), wiring=False):
+        """Add shapes if each fits the room and this plan."""
+        for layer, box, net in shapes:
+            firm = layer in strict or layer in STRICT
+            if not room.clear(layer, box, net, firm, wiring):
+                return False
+            if not apart(box, net, [(other, owner) for other_layer, other, owner in self.shapes if other_layer == layer],
+                         nm(SPACES[layer]), firm):
+                return False
+        self.shapes = self.shapes + list(shapes)
+        return True
+
+
+# Devices and rows
+
+@dataclass
+class Part:
+    """One device as one PCell of fingers, with its strips and gates measured from its first strip, and the
+    bottom and top of each gate's poly measured from the bottom of its diffusion."""
+    device: object
+    fingers: int
+    strips: list
+    gates: list
+    ends: list
+
+    @property
+    def finger(self):
+        return snap(self.device.w / self.fingers)
+
+    def sides(self):
+        device = self.device
+        return [device.drain] if device.drain == device.source else [device.drain, device.source]
+
+    def nets(self, left):
+        device = self.device
+        right = device.source if left == device.drain else device.drain
+        return [left if index % 2 == 0 else right for index in range(self.fingers + 1)]
+
+
+@dataclass
+class Spot:
+    """A part in its row: its first strip at x and the net of that strip."""
+    part: Part
+    left: str
+    x: float
+
+    @property
+    def strips(self):
+        return [(snap(self.x + offset), net) for offset, net in zip(self.part.strips, self.part.nets(self.left))]
+
+    @property
+    def gates(self):
+        return [(snap(self.x + left), snap(self.x + right)) for left, right in self.part.gates]
+
+    @property
+    def last(self):
+        return snap(self.x + self.part.strips[-1])
+
+    @property
+    def low(self):
+        return snap(self.x - TAP / 2)
+
+    @property
+    def high(self):
+        return snap(self.last + TAP / 2)
+
+
+def parts_of(layout, devices):
+    parts = []
+    for device in devices:
+        fingers = fold(device.w, FINGER)
+        cell = device_cell(layout, device.kind, snap(device.w / fingers), device.l, fingers)
+        strips, gates = _pcell_geometry(cell)
+        first = strips[0]
+        parts.append(Part(device, fingers, [snap(strip - first) for strip in strips],
+                          [(snap(box.left - first), snap(box.right - first)) for box in gates],
+                          [(snap(box.bottom), snap(box.top)) for box in gates]))
+    return parts
+
+
+def shareable(before, part, left):
+    return before is not None and math.isclose(before.part.finger, part.finger) and before.part.nets(before.left)[-1] == left
+
+
+def packed(sequence):
+    """Spots of (part, left) left to right, each sharing its first strip with the part before where it can."""
+    spots = []
+    for part, left in sequence:
+        before = spots[-1] if spots else None
+        if before is None:
+            x = 0.0
+        elif shareable(before, part, left):
+            x = before.last
+        else:
+            x = snap(before.last + TAP + ACTIV_SPACE)
+        spots.append(Spot(part, left, x))
+    return spots
+
+
+def tightest(parts, limit=4):
+    """Up to limit orders of the parts, each part with the net of its first strip, that share the most strips."""
+    count, full = len(parts), (1 << len(parts)) - 1
+
+    def shares(last, right, index, left):
+        return int(last is not None and math.isclose(parts[last].finger, parts[index].finger) and right == left)
+
+    @lru_cache(maxsize=None)
+    def most(used, last, right):
+        if used == full:
+            return 0
+        return max(shares(last, right, index, left) + most(used | 1 << index, index, parts[index].nets(left)[-1])
+                   for index in range(count) if not used >> index & 1 for left in parts[index].sides())
+
+    found = []
+
+    def walk(used, last, right, sequence):
+        if len(found) >= limit:
+            return
+        if used == full:
+            found.append(list(sequence))
+            return
+        aim = most(used, last, right)
+        for index in range(count):
+            if used >> index & 1:
+                continue
+            for left in parts[index].sides():
+                step = shares(last, right, index, left)
+                following = parts[index].nets(left)[-1]
+                if step + most(used | 1 << index, index, following) == aim:
+                    walk(used | 1 << index, index, following, sequence + [(parts[index], left)])
+
+    walk(0, None, None, [])
+    return [packed(sequence) for sequence in found]
+
+
+def inside(inner, outer):
+    return outer[0] - 1e-6 <= inner[0] and inner[1] <= outer[1] + 1e-6
+
+
+@dataclass
+class Reference:
+    """The packed row that the other row lines up with."""
+    spots: list
+
+    def __post_init__(self):
+        self.gates, self.strips = {}, {}
+        for spot in self.spots:
+            for span in spot.gates:
+                self.gates.setdefault(spot.part.device.gate, []).append(span)
+            for x, net in spot.strips:
+                self.strips.setdefault(net, set()).add(x)
+        self.low = min(spot.low for spot in self.spots)
+        self.high = max(spot.high for spot in self.spots)
+        self.signal_strips = [(x, net) for net, xs in self.strips.items() if net not in (GROUND, SUPPLY) for x in xs]
+
+    def offsets(self, part, left):
+        """First-strip positions that line a gate of the part up with one of its net, or a strip with one of its."""
+        found = set()
+        for low, high in part.gates:
+            for other_low, other_high in self.gates.get(part.device.gate, ()):
+                if math.isclose(high - low, other_high - other_low):
+                    found.add(snap(other_low - low))
+                    continue
+                ends = sorted((other_low - low, other_high - high))
+                found.update({snap(ends[0]), snap(ends[1]), snap((ends[0] + ends[1]) / 2)})
+        for offset, net in zip(part.strips, part.nets(left)):
+            if net not in (GROUND, SUPPLY):
+                found.update(snap(x - offset) for x in self.strips.get(net, ()))
+        return found
+
+    def score(self, spot):
+        gain = 0.0
+        gate = spot.part.device.gate
+        for span in spot.gates:
+            if any(inside(span, other) or inside(other, span) for other in self.gates.get(gate, ())):
+                gain += 4
+        for x, net in spot.strips:
+            if net in (GROUND, SUPPLY):
+                continue
+            if x in self.strips.get(net, ()):
+                gain += 1
+            gain -= sum(1 for other, owner in self.signal_strips if owner != net and abs(other - x) < 0.5)
+        gain -= 8 * (max(0.0, self.low - spot.low) + max(0.0, spot.high - self.high))
+        return gain
+
+
+def following(parts, reference, limit=5000):
+    """The other row's parts placed one by one where they best line up with the reference, over every order and
+    orientation up to limit of them."""
+    best, tried = None, 0
+    for order in itertools.permutations(parts):
+        for lefts in itertools.product(*(part.sides() for part in order)):
+            tried += 1
+            if tried > limit:
+                return best[2]
+            spots, total = [], 0.0
+            for part, left in zip(order, lefts):
+                before = spots[-1] if spots else None
+                if before is None:
+                    start, share = None, None
+                    choices = reference.offsets(part, left) | {reference.spots[0].x}
+                else:
+                    start = snap(before.last + TAP + ACTIV_SPACE)
+                    share = before.last if shareable(before, part, left) else None
+                    choices = {x for x in reference.offsets(part, left) if x >= start - 1e-6} | {start}
+                    if share is not None:
+                        choices.add(share)
+                ranked = sorted(choices, key=lambda x: (-reference.score(Spot(part, left, x)), x != share, x))
+                spot = Spot(part, left, ranked[0])
+                spots.append(spot)
+                total += reference.score(spot)
+            span = spots[-1].high - spots[0].low
+            if best is None or (total, -span) > (best[0], best[1]):
+                best = (total, -span, spots)
+    return best[2]
+
+
+def arrange(layout, description):
+    """The spots of the NMOS row and of the PMOS row, in the cell's own x."""
+    rows = {kind: parts_of(layout, [device for device in description.devices if device.kind == kind])
+            for kind in ("nmos", "pmos")}
+    widths = {kind: (tightest(parts, 1)[0][-1].high - tightest(parts, 1)[0][0].low) if parts else 0.0
+              for kind, parts in rows.items()}
+    lead = "nmos" if widths["nmos"] >= widths["pmos"] else "pmos"
+    other = "pmos" if lead == "nmos" else "nmos"
+    best = None
+    for packing in tightest(rows[lead], 2):
+        reference = Reference(packing)
+        placed = following(rows[other], reference) if rows[other] else []
+        total = sum(reference.score(spot) for spot in placed)
+        if best is None or total > best[0]:
+            best = (total, packing, placed)
+    return {lead: best[1], other: best[2]}
+
+
+# Description checks
+
+def check(description):
+    """Refuse what the row cannot draw, and a net that no device closes."""
+    name = description.name
+    terminals = {}
+    for device in description.devices:
+        if device.kind not in ("nmos", "pmos"):
+            raise ValueError(f"{name}.{device.name}: a row cell holds nmos and pmos devices, not {device.kind}")
+        bulk = GROUND if device.kind == "nmos" else SUPPLY
+        if device.bulk != bulk:
+            raise ValueError(f"{name}.{device.name}: the bulk of an {device.kind} in a row is {bulk}, not {device.bulk}")
+        if device.gate in (GROUND, SUPPLY):
+            raise ValueError(f"{name}.{device.name}: a gate on the rail {device.gate} is not drawn")
+        wrong = SUPPLY if device.kind == "nmos" else GROUND
+        if wrong in (device.drain, device.source):
+            raise ValueError(f"{name}.{device.name}: an {device.kind} in its row does not reach the {wrong} rail")
+        for role in ("drain", "gate", "source"):
+            terminals.setdefault(getattr(device, role), []).append(f"{device.name}'s {role}")
+    for port in description.ports:
+        if port not in terminals and port not in (GROUND, SUPPLY):
+            raise ValueError(f"{name}: port {port} is on no device")
+    for net, ends in terminals.items():
+        if net in (GROUND, SUPPLY) or net in description.ports:
+            continue
+        if len(ends) < 2:
+            raise ValueError(f"{name}: net {net} ends at {ends[0]} alone, but an inner node must join two devices")
+        if all(end.endswith("gate") for end in ends):
+            raise ValueError(f"{name}: net {net} drives the gates of {', '.join(ends)}, and no device drives it")
+
+
+# Wiring
+
+class Unroutable(ValueError):
+    pass
+
+
+@dataclass
+class Column:
+    """Metal1 of a net at x from low to high."""
+    x: float
+    low: float
+    high: float
+
+
+@dataclass
+class Strip:
+    net: str
+    x: float
+    low: float
+    high: float
+
+
+@dataclass
+class Option:
+    """A gate contact at (x, y) and the shapes that make it, or a pin's place and its own Metal1."""
+    cost: float
+    x: float
+    y: float
+    shapes: list
+
+
+@dataclass
+class Gate:
+    """Gates joined in poly. Each span is (left, right, end, direction, far): the gate's x, the end of its poly,
+    the way out of the diffusion (+1 up) and the farthest contact level."""
+    net: str
+    spans: list
+    options: list = field(default_factory=list)
+    contact: Option = None
+
+
+@dataclass
+class Reach:
+    x: float
+    cost: float
+    column: Column
+    gate: Gate = None
+    option: Option = None
+
+
+def landing(x, y, net):
+    return ("Metal1", rect(x - LANDING / 2, y - LANDING_LENGTH / 2, x + LANDING / 2, y + LANDING_LENGTH / 2), net)
+
+
+def riser(x, start, end, net):
+    """Metal1 at x from start to half a landing past end."""
+    if end >= start:
+        return ("Metal1", rect(x - LANDING / 2, start, x + LANDING / 2, end + LANDING_LENGTH / 2), net)
+    return ("Metal1", rect(x - LANDING / 2, end - LANDING_LENGTH / 2, x + LANDING / 2, start), net)
+
+
+def square(layer, x, y, size, net):
+    return (layer, rect(x - size / 2, y - size / 2, x + size / 2, y + size / 2), net)
+
+
+def pin_pad(x, y, net):
+    return ("Metal2", rect(x - PAD / 2, y - PIN_LENGTH / 2, x + PAD / 2, y + PIN_LENGTH / 2), net)
+
+
+def contact_options(room, gate):
+    """Every contact place on the gate's poly that the fixed shapes leave free, cheapest first. A contact sits on
+    a stub of poly from the gate's end, GATE_CONTACT clear of the diffusion or further out."""
+    found = []
+    for left, right, end, direction, far in gate.spans:
+        if right - left >= 2 * POLY_PAD:
+            count = int((right - left - POLY_PAD) / (2 * STEP) + 1e-6)
+            xs = [snap(left + POLY_PAD / 2 + index * 2 * STEP) for index in range(count + 1)]
+        else:
+            xs = [snap((left + right) / 2)]
+        level = snap(end - direction * (0.18 - GATE_CONTACT))
+        while (far - level) * direction >= -1e-6:
+            for x in xs:
+                shapes = [("GatPoly", rect(x - POLY_PAD / 2, end, x + POLY_PAD / 2, level), gate.net),
+                          square("GatPoly", x, level, POLY_PAD, gate.net),
+                          square("Cont", x, level, CONTACT, gate.net),
+                          ("Metal1", rect(x - CONTACT_PAD[0] / 2, level - CONTACT_PAD[1] / 2, x + CONTACT_PAD[0] / 2,
+                                          level + CONTACT_PAD[1] / 2), gate.net)]
+                if not room.away("Activ", shapes[1][1], POLY_TO_ACTIV) or not room.away("Activ", shapes[2][1],
+                                                                                        CONTACT_TO_ACTIV):
+                    continue
+                if all(room.clear(layer, box, net, layer in STRICT) for layer, box, net in shapes):
+                    found.append(Option(0.3 * abs(level - end), x, level, shapes))
+            level = snap(level + direction * STEP)
+    found.sort(key=lambda option: option.cost)
+    return found
+
+
+class Router:
+    """Joins each net's strips and gates with Metal1 risers and one Metal2 jumper, and places the pins."""
+
+    def __init__(self, room, strips, gates):
+        self.room, self.strips, self.gates = room, strips, gates
+        self.added = []
+        self.columns = {net: [Column(strip.x, strip.low, strip.high) for strip in items] for net, items in strips.items()}
+        low, high = NMOS_BOTTOM, ROW_HEIGHT - DIFFUSION_FROM_RAIL
+        count = int(round((high - low) / STEP))
+        middle = ROW_HEIGHT / 2
+        # Jumpers go as far from the channel as they can, which keeps it for the gate contacts and the pins.
+        self.levels = sorted((snap(low + index * STEP) for index in range(count + 1)), key=lambda y: -abs(y - middle))
+
+    def commit(self, shapes):
+        for layer, box, net in shapes:
+            self.room.add(layer, box, net)
+        self.added += shapes
+
+    def reach_strip(self, strip, level, plan):
+        if strip.low - 1e-6 <= level <= strip.high + 1e-6:
+            shapes, cost = [landing(strip.x, level, strip.net)], 0.0
+        elif level > strip.high:
+            shapes, cost = [riser(strip.x, strip.high - STEP, level, strip.net)], level - strip.high
+        else:
+            shapes, cost = [riser(strip.x, strip.low + STEP, level, strip.net)], strip.low - level
+        if not plan.take(self.room, shapes):
+            return None
+        return Reach(strip.x, cost, Column(strip.x, min(level, strip.low), max(level, strip.high)))
+
+    def reach_gate(self, gate, level, plan):
+        options = [gate.contact] if gate.contact is not None else gate.options
+        slack = (CONTACT_PAD[1] - LANDING_LENGTH) / 2 + 1e-6
+        for option in sorted(options, key=lambda option: option.cost + abs(option.y - level)):
+            trial = Plan(plan.shapes)
+            if gate.contact is None and not trial.take(self.room, option.shapes, wiring=True):
+                continue
+            if abs(level - option.y) > slack and not trial.take(self.room, [riser(option.x, option.y, level, gate.net)]):
+                continue
+            plan.shapes = trial.shapes
+            column = Column(option.x, min(level, option.y - CONTACT_PAD[1] / 2), max(level, option.y + CONTACT_PAD[1] / 2))
+            return Reach(option.x, option.cost + abs(level - option.y), column, gate, option)
+        return None
+
+    def route(self, net):
+        strips, gates = self.strips.get(net, []), self.gates.get(net, [])
+        best = None
+        for level in self.levels:
+            plan, reaches = Plan(), []
+            for strip in strips:
+                reach = self.reach_strip(strip, level, plan)
+                if reach is None:
+                    break
+                reaches.append(reach)
+            if len(reaches) < len(strips):
+                continue
+            for gate in gates:
+                reach = self.reach_gate(gate, level, plan)
+                if reach is None:
+                    break
+                reaches.append(reach)
+            if len(reaches) < len(strips) + len(gates):
+                continue
+            cost = sum(reach.cost for reach in reaches)
+            xs = sorted({reach.x for reach in reaches})
+            if len(xs) > 1:
+                left, right = xs[0] - LANDING_LENGTH / 2, xs[-1] + LANDING_LENGTH / 2
+                short = METAL2_AREA / JUMPER - (right - left)
+                if short > 0:
+                    left, right = left - short / 2, right + short / 2
+                jumper = ("Metal2", rect(left, level - JUMPER / 2, right, level + JUMPER / 2), net)
+                if not plan.take(self.room, [jumper] + [square("Via1", x, level, VIA, net) for x in xs]):
+                    continue
+                cost += 0.1 * (right - left)
+            if best is None or cost < best[0] - 1e-9:
+                best = (cost, plan, reaches)
+        if best is None:
+            return False
+        _, plan, reaches = best
+        self.commit(plan.shapes)
+        for reach in reaches:
+            self.columns.setdefault(net, []).append(reach.column)
+            if reach.gate is not None:
+                reach.gate.contact = reach.option
+        return True
+
+    def pin_options(self, net):
+        found = []
+        for column in self.columns.get(net, []):
+            low, high = snap(column.low - 2 * TAP), snap(column.high + 2 * TAP)
+            for index in range(int(round((high - low) / STEP)) + 1):
+                y = snap(low + index * STEP)
+                shapes, cost = [landing(column.x, y, net)], 0.0
+                if y > column.high:
+                    shapes.append(riser(column.x, column.high - STEP, y, net))
+                    cost = y - column.high
+                elif y < column.low:
+                    shapes.append(riser(column.x, column.low + STEP, y, net))
+                    cost = column.low - y
+                found.append((None, Option(cost, column.x, y, shapes)))
+        for gate in self.gates.get(net, []):
+            if gate.contact is None:
+                found += [(gate, option) for option in gate.options]
+        return found
+
+    def pins(self, ports):
+        """A pin for each signal port, on distinct x where it can, or None where one finds no place."""
+        nets = [port for port in ports if port not in (GROUND, SUPPLY)]
+        options = {net: self.pin_options(net) for net in nets}
+        placed = {}
+        middle = ROW_HEIGHT / 2
+        for net in sorted(nets, key=lambda net: len(options[net])):
+            def rank(item):
+                option = item[1]
+                apart = min([PIN_PITCH] + [abs(option.x - x) for x, _ in placed.values()])
+                return (-round(apart, 2), option.cost, abs(option.y - middle), option.x)
+
+            for gate, option in sorted(options[net], key=rank):
+                plan = Plan()
+                if gate is not None and not plan.take(self.room, option.shapes, wiring=True):
+                    continue
+                own = [] if gate is not None else option.shapes
+                if not plan.take(self.room, own + [square("Via1", option.x, option.y, VIA, net)]):
+                    continue
+                if not plan.take(self.room, [pin_pad(option.x, option.y, net)], strict=("Metal2",)):
+                    continue
+                self.commit(plan.shapes)
+                if gate is not None:
+                    gate.contact = option
+                placed[net] = (option.x, option.y)
+                break
+            else:
+                return None
+        return placed
+
+
+# Cells
+
+def fit(rows, extra):
+    """The cell's width and the shift of the rows into it, the rows centred."""
+    spots = rows["nmos"] + rows["pmos"]
+    low, high = min(spot.low for spot in spots), max(spot.high for spot in spots)
+    span = high - low
+    sites = math.ceil((span + 2 * ACTIV_TO_EDGE) / SITE - 1e-6) + extra
+    width = snap(sites * SITE)
+    margin = math.floor((width - span) / 2 / GRID + 1e-6) * GRID
+    return width, snap(margin - low)
+
+
+def plan_cell(description, rows, width, shift):
+    """Everything the cell draws beyond its PCells, as (layer, box, net), and its pins."""
+    room = Room(width)
+    rails = [("Metal1", rect(0, -RAIL_WIDTH / 2, width, RAIL_WIDTH / 2), GROUND),
+             ("Metal1", rect(0, ROW_HEIGHT - RAIL_WIDTH / 2, width, ROW_HEIGHT + RAIL_WIDTH / 2), SUPPLY)]
+    for layer, box, net in rails:
+        room.add(layer, box, net)
+    room.add("Activ", rect(0, -TAP / 2, width, TAP / 2), GROUND)
+    room.add("Activ", rect(0, ROW_HEIGHT - TAP / 2, width, ROW_HEIGHT + TAP / 2), SUPPLY)
+    drawn = []
+
+    # PCells
+    strips, spans = {}, []
+    for kind, bottom in (("nmos", NMOS_BOTTOM), ("pmos", PMOS_BOTTOM)):
+        for spot in rows[kind]:
+            part, x0 = spot.part, snap(spot.x + shift)
+            top = snap(bottom + part.finger)
+            room.add("Activ", rect(x0 - TAP / 2, bottom, x0 + part.strips[-1] + TAP / 2, top), None)
+            for offset, net in zip(part.strips, part.nets(spot.left)):
+                x = snap(x0 + offset)
+                room.add("Metal1", rect(x - CONTACT / 2, bottom, x + CONTACT / 2, top), net)
+                strip = strips.setdefault((kind, x), Strip(net, x, bottom, top))
+                strip.high = max(strip.high, top)
+            gates = []
+            for (left, right), (low, high) in zip(part.gates, part.ends):
+                box = rect(x0 + left, bottom + low, x0 + right, bottom + high)
+                room.add("GatPoly", box, part.device.gate)
+                gates.append((snap(x0 + left), snap(x0 + right), snap(bottom + low), snap(bottom + high)))
+            spans.append((kind, spot, gates, bottom, top))
+
+    # Rail taps of the strips
+    for (kind, x), strip in strips.items():
+        if kind == "nmos" and strip.net == GROUND:
+            drawn.append(("Metal1", rect(x - CONTACT / 2, 0, x + CONTACT / 2, strip.low + STEP), GROUND))
+        elif kind == "pmos" and strip.net == SUPPLY:
+            drawn.append(("Metal1", rect(x - CONTACT / 2, strip.high - STEP, x + CONTACT / 2, ROW_HEIGHT), SUPPLY))
+
+    # Gate bars of folded devices, and gates joined in poly across the channel
+    groups = {}
+    owner = {}
+
+    def root(key):
+        while owner[key] != key:
+            key = owner[key]
+        return key
+
+    for index, (kind, spot, gates, bottom, top) in enumerate(spans):
+        owner[(index, 0)] = (index, 0)
+        for number in range(1, len(gates)):
+            owner[(index, number)] = (index, 0)
+        if len(gates) > 1:
+            if kind == "nmos":
+                bar = rect(gates[0][0], top + BAR_TO_ACTIV, gates[-1][1], top + GATE_CONTACT + POLY_PAD / 2)
+            else:
+                bar = rect(gates[0][0], bottom - GATE_CONTACT - POLY_PAD / 2, gates[-1][1], bottom - BAR_TO_ACTIV)
+            drawn.append(("GatPoly", bar, spot.part.device.gate))
+    for index, (kind, spot, gates, bottom, top) in enumerate(spans):
+        if kind != "nmos":
+            continue
+        net = spot.part.device.gate
+        for number, (left, right, _, end) in enumerate(gates):
+            for other, (other_kind, other_spot, other_gates, _, _) in enumerate(spans):
+                if other_kind != "pmos" or other_spot.part.device.gate != net:
+                    continue
+                for other_number, (other_left, other_right, start, _) in enumerate(other_gates):
+                    if not (inside((left, right), (other_left, other_right)) or
+                            inside((other_left, other_right), (left, right))):
+                        continue
+                    join = rect(max(left, other_left), end, min(right, other_right), start)
+                    if not room.clear("GatPoly", join, net):
+                        continue
+                    drawn.append(("GatPoly", join, net))
+                    owner[root((other, other_number))] = root((index, number))
+    for layer, box, net in drawn:
+        room.add(layer, box, net)
+    for index, (kind, spot, gates, bottom, top) in enumerate(spans):
+        for number, (left, right, low, high) in enumerate(gates):
+            if kind == "nmos":
+                span = (left, right, high, 1, PMOS_BOTTOM - GATE_CONTACT)
+            else:
+                span = (left, right, low, -1, NMOS_BOTTOM + FINGER + GATE_CONTACT)
+            net = spot.part.device.gate
+            groups.setdefault(root((index, number)), Gate(net, [])).spans.append(span)
+    room.freeze()
+
+    # Nets
+    signal = {}
+    for strip in strips.values():
+        if strip.net not in (GROUND, SUPPLY):
+            signal.setdefault(strip.net, []).append(strip)
+    gates = {}
+    for gate in groups.values():
+        gate.options = contact_options(room, gate)
+        gates.setdefault(gate.net, []).append(gate)
+    nets = sorted(set(signal) | set(gates), key=lambda net: (-len(signal.get(net, [])) - len(gates.get(net, [])), net))
+    wired = [net for net in nets if len(signal.get(net, [])) + len(gates.get(net, [])) > 1]
+
+    # Wiring, in a few orders
+    for attempt, order in enumerate(itertools.islice(itertools.permutations(wired), 24)):
+        room.reset()
+        for gate in groups.values():
+            gate.contact = None
+        router = Router(room, signal, gates)
+        failed = next((net for net in order if not router.route(net)), None)
+        if failed is not None:
+            continue
+        pins = router.pins(description.ports)
+        if pins is None:
+            continue
+        lonely = lone_strips(router, signal, pins, room)
+        if lonely is None:
+            continue
+        return drawn + rails + router.added + lonely, pins, groups
+    raise Unroutable(f"{description.name}: no wiring found at a width of {width} um")
+
+
+def lone_strips(router, signal, pins, room):
+    """Metal1 up to the minimum area on a strip that nothing else joins."""
+    added = []
+    for net, strips in signal.items():
+        if len(strips) + len(router.gates.get(net, [])) > 1 or net in pins:
+            continue
+        for strip in strips:
+            length = strip.high - strip.low
+            if CONTACT * length >= METAL1_AREA:
+                continue
+            grown = snap(strip.low + METAL1_AREA / CONTACT + STEP)
+            shape = ("Metal1", rect(strip.x - CONTACT / 2, strip.low, strip.x + CONTACT / 2, grown), net)
+            if not room.clear(*shape):
+                return None
+            room.add(*shape)
+            added.append(shape)
+    return added
+
+
+def draw_logic(layout, description):
+    """Draw one row cell of cells.LOGIC from its description."""
+    check(description)
+    rows = arrange(layout, description)
+    for extra in range(3):
+        width, shift = fit(rows, extra)
+        try:
+            shapes, pins, _ = plan_cell(description, rows, width, shift)
+        except Unroutable as error:
+            refusal = error
+            continue
+        break
+    else:
+        raise refusal
+
+    sheet = Sheet(layout.create_cell(description.name))
+    devices = {}
+    for kind, bottom in (("nmos", NMOS_BOTTOM), ("pmos", PMOS_BOTTOM)):
+        for spot in rows[kind]:
+            part = spot.part
+            devices[part.device.name] = place_device(sheet, part.device.name, part.device.kind, part.finger,
+                                                     part.device.l, part.fingers, snap(spot.x + shift), bottom)
+    for layer, box, _ in shapes:
+        sheet.box(layer, *(value / 1000 for value in box))
+
+    # Ties, wells and oxide
+    for index in range(round(width / SITE)):
+        x = snap((index + 0.5) * SITE)
+        sheet.square("Cont", x, 0, CONTACT)
+        sheet.square("Cont", x, ROW_HEIGHT, CONTACT)
+    sheet.box("Activ", 0, -TAP / 2, width, TAP / 2)
+    sheet.box("Activ", 0, ROW_HEIGHT - TAP / 2, width, ROW_HEIGHT + TAP / 2)
+    sheet.box("pSD", -PSD_OVER_TAP, -TAP / 2 - PSD_OVER_TAP, width + PSD_OVER_TAP, TAP / 2 + PSD_OVER_TAP)
+    sheet.box("pSD", 0, PMOS_BOTTOM - PMOS_PSD_OVER_GATE, width, ROW_HEIGHT - TAP / 2 - PSD_TO_NTAP)
+    sheet.box("NWell", -BAND_PAST_SIDE, PMOS_BOTTOM - WELL_TO_DIFFUSION, width + BAND_PAST_SIDE,
+              ROW_HEIGHT + TAP / 2 + NWELL_OVER_TAP)
+    sheet.box("ThickGateOx", -BAND_PAST_SIDE, -TAP / 2 - OXIDE_OVER_TAP, width + BAND_PAST_SIDE,
+              ROW_HEIGHT + TAP / 2 + OXIDE_OVER_TAP)
+
+    # Pins
+    outline = db.DBox(0, 0, width, ROW_HEIGHT)
+    found = {net: ("Metal2", x, y) for net, (x, y) in pins.items()}
+    for net, y in ((GROUND, 0.0), (SUPPLY, ROW_HEIGHT)):
+        if net in description.ports:
+            found[net] = ("Metal1", snap(width / 2), y)
+    label_pins(sheet, description, found, outline)
+    return Drawn(sheet.cell, found, outline, None, devices)
