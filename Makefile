@@ -5,7 +5,8 @@ SHELL := /bin/bash
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export PDK := ihp-sg13g2
 
-CELLS := booster lta mirror_pmos mirror_nmos unit_array guard_rings
+LOGIC := logic_inverter driver_inverter logic_nand2 logic_nand4 reset_nand2 release delay_load
+CELLS := booster lta mirror_pmos mirror_nmos unit_array guard_rings $(LOGIC)
 NETLISTS := $(CELLS) tree16
 BLOCKS := lta primitives tree16
 CROSSINGS := lta

@@ -6,6 +6,8 @@ from pathlib import Path
 
 import pytest
 
+from rodmin import cells
+from rodmin.layout.logic import ROW_HEIGHT, SITE
 from rodmin.layout.primitives import ACTIV_SPACE, TAP, fold
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -23,6 +25,10 @@ SIZES = {
     "row_mirror": {"w": 8.0, "l": 4.0, "fingers": 4},
     "bias_mirror": {"w": 2.0, "l": 4.0, "fingers": 4},
     "unit_device": {"w": 2.0, "l": 4.0, "fingers": 4},
+    "logic": {"nmos": {"w": 0.6, "l": 0.45}, "pmos": {"w": 1.2, "l": 0.45}},
+    "driver": {"nmos": {"w": 2.0, "l": 0.45}, "pmos": {"w": 4.0, "l": 0.45}},
+    "release_pullup": {"w": 0.5, "l": 2.0},
+    "delay_load": {"w": 2.0, "l": 2.0},
 }
 
 # Runs inside klayout, where the kit's PCells are, and prints what the tests compare.
@@ -34,6 +40,7 @@ from rodmin import cells
 from rodmin.layout import primitives as p
 from rodmin.circuit import Device
 from rodmin.layout.draw import BOOSTER_FINGER, DRAWERS, DUMMIES, draw_booster, draw_lta, draw_unit
+from rodmin.layout import logic as row
 
 def fresh():
     layout = db.Layout()
@@ -269,6 +276,49 @@ def guard_facts(sizes):
             "implant_rings": [polygon.holes() for polygon in region(cell, "pSD").each() if polygon.holes()],
             "labels": labels_of(cell)}
 
+# Via2 and every layer above it
+UPPER = {29, 30, 49, 50, 66, 67, 125, 126, 133, 134}
+
+# each row cell's outline, pins, upper layers and labels, and how each Metal2 pin pad stands among the Metal2
+def logic_facts(sizes):
+    found = {}
+    for name in cells.LOGIC:
+        layout = fresh()
+        description = cells.build(name, sizes)
+        drawn = row.draw_logic(layout, description)
+        cell, outline = drawn.cell, drawn.outline
+        upper = [layout.get_info(index).layer for index in layout.layer_indexes()
+                 if layout.get_info(index).layer in UPPER and not cell.bbox_per_layer(index).empty()]
+        metal2 = region(cell, "Metal2")
+        pads = {}
+        for net, (layer, x, y) in drawn.pins.items():
+            if layer != "Metal2":
+                continue
+            square = whole(db.DBox(x - p.PAD / 2, y - p.PAD / 2, x + p.PAD / 2, y + p.PAD / 2))
+            pad = metal2.interacting(db.Region(square))
+            pads[net] = {"pieces": pad.count(), "covered": (db.Region(square) - pad).is_empty(),
+                         "clear": pad.separation_check(metal2 - pad, 210).is_empty()}
+        width, top, half = outline.width(), outline.top, row.RAIL_WIDTH / 2
+        spans = {"rails": [(0, -half, width, half), (0, top - half, width, top + half)],
+                 "well": [(0, row.PMOS_BOTTOM, width, top)], "oxide": [(0, 0, width, top)]}
+        layers = {"rails": "Metal1", "well": "NWell", "oxide": "ThickGateOx"}
+        texts = {shape.text.string: [layout.get_info(index).layer, round(shape.text.x * 0.001, 3),
+                                     round(shape.text.y * 0.001, 3)]
+                 for index in layout.layer_indexes() for shape in cell.shapes(index).each()
+                 if shape.is_text() and layout.get_info(index).datatype == p.LABEL}
+        found[name] = {"outline": [outline.left, outline.bottom, outline.right, outline.top],
+                       "pins": {net: list(pin) for net, pin in drawn.pins.items()}, "ports": description.ports,
+                       "upper": upper, "pads": pads, "labels": texts,
+                       "spans": {key: all((db.Region(whole(db.DBox(*box))) - region(cell, layers[key])).is_empty()
+                                          for box in boxes) for key, boxes in spans.items()}}
+    return found
+
+# a NAND4 whose series node between MNB and MNC is broken
+def logic_refusal(sizes):
+    description = cells.build("logic_nand4", sizes)
+    description.device("MNB").source = "N5"
+    return refused(lambda: row.draw_logic(fresh(), description))
+
 print("FACTS " + json.dumps({"ptap": ring_facts("ptap"), "ntap": ring_facts("ntap"),
                              "row": row_facts(SIZES, False), "wide": row_facts(SIZES, True), "lta": lta_facts(SIZES),
                              "mirror_pmos": mirror_facts(SIZES, "mirror_pmos"),
@@ -276,7 +326,8 @@ print("FACTS " + json.dumps({"ptap": ring_facts("ptap"), "ntap": ring_facts("nta
                              "array": array_facts(SIZES), "refused": refusals(SIZES), "guard_rings": guard_facts(SIZES),
                              "boosters": {case: booster_facts(SIZES, widths) for case, widths in BOOSTER_CASES.items()},
                              "booster_limit": BOOSTER_FINGER,
-                             "booster_refused": booster_refusal(SIZES), "folding": folding_facts()}))
+                             "booster_refused": booster_refusal(SIZES), "folding": folding_facts(),
+                             "logic": logic_facts(SIZES), "logic_refused": logic_refusal(SIZES)}))
 """
 
 
@@ -585,3 +636,65 @@ def test_guard_rings_cell(facts):
     assert guard["wells"] == [0]
     assert guard["implant_rings"] == [1]
     assert guard["labels"] == sorted(["NDRAIN", "NGATE", "PDRAIN", "PGATE", "VDD", "VSS"])
+
+
+# Row cells
+
+RAILS = ("VDD", "VSS")
+
+
+@pytest.mark.parametrize("name", cells.LOGIC)
+def test_row_cell_is_one_row_high_and_whole_sites_wide(facts, name):
+    left, bottom, right, top = facts["logic"][name]["outline"]
+    assert (left, bottom) == (0, 0)
+    assert top == pytest.approx(ROW_HEIGHT)
+    assert right / SITE == pytest.approx(round(right / SITE), abs=1e-6) and right > 0
+
+
+@pytest.mark.parametrize("name", cells.LOGIC)
+def test_row_cell_has_a_pin_inside_its_outline_for_each_port(facts, name):
+    cell = facts["logic"][name]
+    _, _, right, top = cell["outline"]
+    assert sorted(cell["pins"]) == sorted(cell["ports"])
+    for net, (layer, x, y) in cell["pins"].items():
+        assert layer == ("Metal1" if net in RAILS else "Metal2")
+        assert 0 < x < right and 0 <= y <= top
+        if net in RAILS:
+            assert y == pytest.approx(0 if net == "VSS" else top)
+
+
+@pytest.mark.parametrize("name", cells.LOGIC)
+def test_row_cell_draws_nothing_from_via2_up(facts, name):
+    assert facts["logic"][name]["upper"] == []
+
+
+@pytest.mark.parametrize("name", cells.LOGIC)
+def test_row_cell_pin_pads_stand_apart_from_other_metal2(facts, name):
+    for net, pad in facts["logic"][name]["pads"].items():
+        assert pad == {"pieces": 1, "covered": True, "clear": True}, net
+
+
+@pytest.mark.parametrize("name", cells.LOGIC)
+def test_row_cell_pins_stand_on_distinct_x(facts, name):
+    xs = [x for net, (_, x, _) in facts["logic"][name]["pins"].items() if net not in RAILS]
+    assert len(set(xs)) == len(xs)
+
+
+@pytest.mark.parametrize("name", cells.LOGIC)
+def test_row_cell_labels_each_port_on_its_pin(facts, name):
+    cell = facts["logic"][name]
+    numbers = {"Metal1": 8, "Metal2": 10}
+    assert sorted(cell["labels"]) == sorted(cell["ports"])
+    for net, (layer, x, y) in cell["pins"].items():
+        number, label_x, label_y = cell["labels"][net]
+        assert number == numbers[layer]
+        assert (label_x, label_y) == (pytest.approx(x), pytest.approx(y))
+
+
+@pytest.mark.parametrize("name", cells.LOGIC)
+def test_row_cell_rails_well_and_oxide_span_its_width(facts, name):
+    assert facts["logic"][name]["spans"] == {"rails": True, "well": True, "oxide": True}
+
+
+def test_row_cell_with_a_broken_stack_is_refused(facts):
+    assert "net N5 ends at MNB's source alone" in facts["logic_refused"]

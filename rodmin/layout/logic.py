@@ -22,6 +22,7 @@ cells merge without an edge between them. Rows may also be stacked mirrored, sha
 | NWell | BAND_PAST_SIDE | RAIL_WIDTH / 2 + NWELL_OVER_TAP | none |
 | ThickGateOx | BAND_PAST_SIDE | RAIL_WIDTH / 2 + OXIDE_OVER_TAP | RAIL_WIDTH / 2 + OXIDE_OVER_TAP |
 | pSD of the ptap | PSD_OVER_TAP | none | RAIL_WIDTH / 2 + PSD_OVER_TAP |
+| pSD of a PMOS PCell | 0.075 at most, where the PMOS stands ACTIV_TO_EDGE from the edge | none | none |
 | Activ and Metal1 of the ties and rails | none | RAIL_WIDTH / 2 | RAIL_WIDTH / 2 |
 
 Each signal port is a Metal2 pad PAD wide and PIN_LENGTH tall over a Via1, centred on the point that Drawn.pins
@@ -35,7 +36,7 @@ labelled on its pin.
 import itertools
 import math
 from dataclasses import dataclass, field
-from functools import lru_cache
+from functools import cached_property, lru_cache
 
 import klayout.db as db
 
@@ -49,7 +50,7 @@ GROUND, SUPPLY = "VSS", "VDD"
 
 # Row
 SITE = CONTACT_PITCH
-RAIL_WIDTH = TAP
+RAIL_WIDTH = snap(TAP)
 FINGER = 1.2
 # A rail's centre to the nearest device diffusion. The ptap's pSD keeps 0.4 um from an NMOS gate, and a PMOS's
 # own pSD, 0.4 um past its diffusion, keeps 0.03 um from the ntap. Both come to the same distance.
@@ -61,7 +62,8 @@ ROW_HEIGHT = snap(2 * DIFFUSION_FROM_RAIL + 2 * FINGER + CHANNEL)
 NMOS_BOTTOM = DIFFUSION_FROM_RAIL
 PMOS_BOTTOM = snap(ROW_HEIGHT - DIFFUSION_FROM_RAIL - FINGER)
 
-# Layers past the outline
+# Layers past the outline. The ntap runs to the side edges and the NWell must enclose it by NWELL_OVER_TAP, and the
+# oxide goes as far, past a PMOS PCell's own oxide.
 BAND_PAST_SIDE = NWELL_OVER_TAP
 OXIDE_OVER_TAP = 0.27
 PMOS_PSD_OVER_GATE = 0.4
@@ -81,6 +83,16 @@ GATE_CONTACT = snap(CONTACT / 2 + 0.14)
 CONTACT_PAD = (LANDING, 0.43)
 POLY_PAD = CONTACT + 2 * POLY_OVER_CONTACT
 STEP = 0.05
+# A poly stub counts this share of its length against a Metal1 riser's
+POLY_COST = 0.3
+
+# Weights of the other row's placement. A gate joined in poly across the channel saves a contact and a jumper, a
+# strip over one of its own net saves a jumper, and a strip near one of another net crowds the risers.
+JOINED_GATE = 4
+FACING_STRIP = 1
+CROWDED_STRIP = 1
+CROWDING = 0.5
+OVERHANG = 8
 
 # Spaces that the planning keeps, the side edges taking half of each so that any two cells abut
 SPACES = {"Metal1": METAL1_SPACE, "Metal2": METAL2_SPACE, "GatPoly": POLY_SPACE, "Via1": 0.22, "Cont": 0.18}
@@ -212,23 +224,23 @@ class Spot:
     left: str
     x: float
 
-    @property
+    @cached_property
     def strips(self):
         return [(snap(self.x + offset), net) for offset, net in zip(self.part.strips, self.part.nets(self.left))]
 
-    @property
+    @cached_property
     def gates(self):
         return [(snap(self.x + left), snap(self.x + right)) for left, right in self.part.gates]
 
-    @property
+    @cached_property
     def last(self):
         return snap(self.x + self.part.strips[-1])
 
-    @property
+    @cached_property
     def low(self):
         return snap(self.x - TAP / 2)
 
-    @property
+    @cached_property
     def high(self):
         return snap(self.last + TAP / 2)
 
@@ -320,9 +332,24 @@ class Reference:
         self.low = min(spot.low for spot in self.spots)
         self.high = max(spot.high for spot in self.spots)
         self.signal_strips = [(x, net) for net, xs in self.strips.items() if net not in (GROUND, SUPPLY) for x in xs]
+        self.known = {}
+
+    def placed(self, part, left, x):
+        """The spot and its score, each worked out once."""
+        key = (id(part), left, x)
+        if key not in self.known:
+            spot = Spot(part, left, x)
+            self.known[key] = (spot, self.score(spot))
+        return self.known[key]
 
     def offsets(self, part, left):
         """First-strip positions that line a gate of the part up with one of its net, or a strip with one of its."""
+        key = (id(part), left)
+        if key not in self.known:
+            self.known[key] = self.lined_up(part, left)
+        return self.known[key]
+
+    def lined_up(self, part, left):
         found = set()
         for low, high in part.gates:
             for other_low, other_high in self.gates.get(part.device.gate, ()):
@@ -341,15 +368,15 @@ class Reference:
         gate = spot.part.device.gate
         for span in spot.gates:
             if any(inside(span, other) or inside(other, span) for other in self.gates.get(gate, ())):
-                gain += 4
+                gain += JOINED_GATE
         for x, net in spot.strips:
             if net in (GROUND, SUPPLY):
                 continue
             if x in self.strips.get(net, ()):
-                gain += 1
-            gain -= sum(1 for other, owner in self.signal_strips if owner != net and abs(other - x) < 0.5)
-        gain -= 8 * (max(0.0, self.low - spot.low) + max(0.0, spot.high - self.high))
-        return gain
+                gain += FACING_STRIP
+            gain -= CROWDED_STRIP * sum(1 for other, owner in self.signal_strips
+                                        if owner != net and abs(other - x) < CROWDING)
+        return gain - OVERHANG * (max(0.0, self.low - spot.low) + max(0.0, spot.high - self.high))
 
 
 def following(parts, reference, limit=5000):
@@ -373,10 +400,10 @@ def following(parts, reference, limit=5000):
                     choices = {x for x in reference.offsets(part, left) if x >= start - 1e-6} | {start}
                     if share is not None:
                         choices.add(share)
-                ranked = sorted(choices, key=lambda x: (-reference.score(Spot(part, left, x)), x != share, x))
-                spot = Spot(part, left, ranked[0])
+                x = min(choices, key=lambda x: (-reference.placed(part, left, x)[1], x != share, x))
+                spot, score = reference.placed(part, left, x)
                 spots.append(spot)
-                total += reference.score(spot)
+                total += score
             span = spots[-1].high - spots[0].low
             if best is None or (total, -span) > (best[0], best[1]):
                 best = (total, -span, spots)
@@ -387,15 +414,17 @@ def arrange(layout, description):
     """The spots of the NMOS row and of the PMOS row, in the cell's own x."""
     rows = {kind: parts_of(layout, [device for device in description.devices if device.kind == kind])
             for kind in ("nmos", "pmos")}
-    widths = {kind: (tightest(parts, 1)[0][-1].high - tightest(parts, 1)[0][0].low) if parts else 0.0
-              for kind, parts in rows.items()}
+    widths = {}
+    for kind, parts in rows.items():
+        spots = tightest(parts, 1)[0] if parts else []
+        widths[kind] = spots[-1].high - spots[0].low if spots else 0.0
     lead = "nmos" if widths["nmos"] >= widths["pmos"] else "pmos"
     other = "pmos" if lead == "nmos" else "nmos"
     best = None
     for packing in tightest(rows[lead], 2):
         reference = Reference(packing)
         placed = following(rows[other], reference) if rows[other] else []
-        total = sum(reference.score(spot) for spot in placed)
+        total = sum(reference.placed(spot.part, spot.left, spot.x)[1] for spot in placed)
         if best is None or total > best[0]:
             best = (total, packing, placed)
     return {lead: best[1], other: best[2]}
@@ -406,18 +435,20 @@ def arrange(layout, description):
 def check(description):
     """Refuse what the row cannot draw, and a net that no device closes."""
     name = description.name
+    if not description.devices:
+        raise ValueError(f"{name}: a row cell needs devices")
     terminals = {}
     for device in description.devices:
         if device.kind not in ("nmos", "pmos"):
             raise ValueError(f"{name}.{device.name}: a row cell holds nmos and pmos devices, not {device.kind}")
         bulk = GROUND if device.kind == "nmos" else SUPPLY
         if device.bulk != bulk:
-            raise ValueError(f"{name}.{device.name}: the bulk of an {device.kind} in a row is {bulk}, not {device.bulk}")
+            raise ValueError(f"{name}.{device.name}: the bulk of every {device.kind} in a row is {bulk}, not {device.bulk}")
         if device.gate in (GROUND, SUPPLY):
             raise ValueError(f"{name}.{device.name}: a gate on the rail {device.gate} is not drawn")
         wrong = SUPPLY if device.kind == "nmos" else GROUND
         if wrong in (device.drain, device.source):
-            raise ValueError(f"{name}.{device.name}: an {device.kind} in its row does not reach the {wrong} rail")
+            raise ValueError(f"{name}.{device.name}: the {device.kind} row does not reach the {wrong} rail")
         for role in ("drain", "gate", "source"):
             terminals.setdefault(getattr(device, role), []).append(f"{device.name}'s {role}")
     for port in description.ports:
@@ -465,8 +496,8 @@ class Option:
 
 @dataclass
 class Gate:
-    """Gates joined in poly. Each span is (left, right, end, direction, far): the gate's x, the end of its poly,
-    the way out of the diffusion (+1 up) and the farthest contact level."""
+    """Gates joined in poly. Each span is (left, right, edge, end, direction, far): the gate's x, the edge of its
+    diffusion and the end of its poly there, the way out of the diffusion (+1 up) and the farthest contact level."""
     net: str
     spans: list
     options: list = field(default_factory=list)
@@ -505,13 +536,13 @@ def contact_options(room, gate):
     """Every contact place on the gate's poly that the fixed shapes leave free, cheapest first. A contact sits on
     a stub of poly from the gate's end, GATE_CONTACT clear of the diffusion or further out."""
     found = []
-    for left, right, end, direction, far in gate.spans:
+    for left, right, edge, end, direction, far in gate.spans:
         if right - left >= 2 * POLY_PAD:
             count = int((right - left - POLY_PAD) / (2 * STEP) + 1e-6)
             xs = [snap(left + POLY_PAD / 2 + index * 2 * STEP) for index in range(count + 1)]
         else:
             xs = [snap((left + right) / 2)]
-        level = snap(end - direction * (0.18 - GATE_CONTACT))
+        level = snap(edge + direction * GATE_CONTACT)
         while (far - level) * direction >= -1e-6:
             for x in xs:
                 shapes = [("GatPoly", rect(x - POLY_PAD / 2, end, x + POLY_PAD / 2, level), gate.net),
@@ -523,7 +554,7 @@ def contact_options(room, gate):
                                                                                         CONTACT_TO_ACTIV):
                     continue
                 if all(room.clear(layer, box, net, layer in STRICT) for layer, box, net in shapes):
-                    found.append(Option(0.3 * abs(level - end), x, level, shapes))
+                    found.append(Option(POLY_COST * abs(level - end), x, level, shapes))
             level = snap(level + direction * STEP)
     found.sort(key=lambda option: option.cost)
     return found
@@ -677,111 +708,151 @@ def fit(rows, extra):
     return width, snap(margin - low)
 
 
-def plan_cell(description, rows, width, shift):
-    """Everything the cell draws beyond its PCells, as (layer, box, net), and its pins."""
-    room = Room(width)
-    rails = [("Metal1", rect(0, -RAIL_WIDTH / 2, width, RAIL_WIDTH / 2), GROUND),
-             ("Metal1", rect(0, ROW_HEIGHT - RAIL_WIDTH / 2, width, ROW_HEIGHT + RAIL_WIDTH / 2), SUPPLY)]
-    for layer, box, net in rails:
+def rails(width):
+    return [("Metal1", rect(0, -RAIL_WIDTH / 2, width, RAIL_WIDTH / 2), GROUND),
+            ("Metal1", rect(0, ROW_HEIGHT - RAIL_WIDTH / 2, width, ROW_HEIGHT + RAIL_WIDTH / 2), SUPPLY)]
+
+
+@dataclass
+class Placing:
+    """One spot in the cell's own x: its row, the strip and gate positions, and its diffusion's bottom and top."""
+    kind: str
+    spot: Spot
+    x: float
+    bottom: float
+    top: float
+
+    @property
+    def device(self):
+        return self.spot.part.device
+
+    def strips(self):
+        return [(snap(self.x + offset), net) for offset, net in zip(self.spot.part.strips, self.spot.part.nets(self.spot.left))]
+
+    def gates(self):
+        """Each gate as (left, right, poly bottom, poly top)."""
+        part = self.spot.part
+        return [(snap(self.x + left), snap(self.x + right), snap(self.bottom + low), snap(self.bottom + high))
+                for (left, right), (low, high) in zip(part.gates, part.ends)]
+
+    def span(self, gate):
+        """A contact span of the gate: out of the top of an NMOS, out of the bottom of a PMOS."""
+        left, right, low, high = gate
+        if self.kind == "nmos":
+            return (left, right, self.top, high, 1, PMOS_BOTTOM - GATE_CONTACT)
+        return (left, right, self.bottom, low, -1, NMOS_BOTTOM + FINGER + GATE_CONTACT)
+
+
+def placings(rows, shift):
+    found = []
+    for kind, bottom in (("nmos", NMOS_BOTTOM), ("pmos", PMOS_BOTTOM)):
+        for spot in rows[kind]:
+            found.append(Placing(kind, spot, snap(spot.x + shift), bottom, snap(bottom + spot.part.finger)))
+    return found
+
+
+def fixed_shapes(room, places, width):
+    """Put the rails, ties and PCells in the room, and give the strips by (row, x) and the rail taps of strips."""
+    for layer, box, net in rails(width):
         room.add(layer, box, net)
     room.add("Activ", rect(0, -TAP / 2, width, TAP / 2), GROUND)
     room.add("Activ", rect(0, ROW_HEIGHT - TAP / 2, width, ROW_HEIGHT + TAP / 2), SUPPLY)
-    drawn = []
+    strips = {}
+    for place in places:
+        room.add("Activ", rect(place.x - TAP / 2, place.bottom, place.x + place.spot.part.strips[-1] + TAP / 2, place.top),
+                 None)
+        for x, net in place.strips():
+            room.add("Metal1", rect(x - CONTACT / 2, place.bottom, x + CONTACT / 2, place.top), net)
+            strip = strips.setdefault((place.kind, x), Strip(net, x, place.bottom, place.top))
+            strip.high = max(strip.high, place.top)
+        for left, right, low, high in place.gates():
+            room.add("GatPoly", rect(left, low, right, high), place.device.gate)
 
-    # PCells
-    strips, spans = {}, []
-    for kind, bottom in (("nmos", NMOS_BOTTOM), ("pmos", PMOS_BOTTOM)):
-        for spot in rows[kind]:
-            part, x0 = spot.part, snap(spot.x + shift)
-            top = snap(bottom + part.finger)
-            room.add("Activ", rect(x0 - TAP / 2, bottom, x0 + part.strips[-1] + TAP / 2, top), None)
-            for offset, net in zip(part.strips, part.nets(spot.left)):
-                x = snap(x0 + offset)
-                room.add("Metal1", rect(x - CONTACT / 2, bottom, x + CONTACT / 2, top), net)
-                strip = strips.setdefault((kind, x), Strip(net, x, bottom, top))
-                strip.high = max(strip.high, top)
-            gates = []
-            for (left, right), (low, high) in zip(part.gates, part.ends):
-                box = rect(x0 + left, bottom + low, x0 + right, bottom + high)
-                room.add("GatPoly", box, part.device.gate)
-                gates.append((snap(x0 + left), snap(x0 + right), snap(bottom + low), snap(bottom + high)))
-            spans.append((kind, spot, gates, bottom, top))
-
-    # Rail taps of the strips
+    taps = []
     for (kind, x), strip in strips.items():
         if kind == "nmos" and strip.net == GROUND:
-            drawn.append(("Metal1", rect(x - CONTACT / 2, 0, x + CONTACT / 2, strip.low + STEP), GROUND))
+            taps.append(("Metal1", rect(x - CONTACT / 2, 0, x + CONTACT / 2, strip.low + STEP), GROUND))
         elif kind == "pmos" and strip.net == SUPPLY:
-            drawn.append(("Metal1", rect(x - CONTACT / 2, strip.high - STEP, x + CONTACT / 2, ROW_HEIGHT), SUPPLY))
+            taps.append(("Metal1", rect(x - CONTACT / 2, strip.high - STEP, x + CONTACT / 2, ROW_HEIGHT), SUPPLY))
+    return strips, taps
 
-    # Gate bars of folded devices, and gates joined in poly across the channel
-    groups = {}
-    owner = {}
 
-    def root(key):
-        while owner[key] != key:
-            key = owner[key]
-        return key
-
-    for index, (kind, spot, gates, bottom, top) in enumerate(spans):
-        owner[(index, 0)] = (index, 0)
-        for number in range(1, len(gates)):
-            owner[(index, number)] = (index, 0)
+def poly(room, places):
+    """Bars that join a folded device's gates, and poly that joins an NMOS gate to a PMOS gate of its net straight
+    across the channel. Returns the shapes and the gates, each group of joined gates once."""
+    shapes, group = [], {}
+    for index, place in enumerate(places):
+        gates = place.gates()
+        joined = Gate(place.device.gate, [place.span(gate) for gate in gates])
+        for number in range(len(gates)):
+            group[(index, number)] = joined
         if len(gates) > 1:
-            if kind == "nmos":
-                bar = rect(gates[0][0], top + BAR_TO_ACTIV, gates[-1][1], top + GATE_CONTACT + POLY_PAD / 2)
+            if place.kind == "nmos":
+                bar = rect(gates[0][0], place.top + BAR_TO_ACTIV, gates[-1][1], place.top + GATE_CONTACT + POLY_PAD / 2)
             else:
-                bar = rect(gates[0][0], bottom - GATE_CONTACT - POLY_PAD / 2, gates[-1][1], bottom - BAR_TO_ACTIV)
-            drawn.append(("GatPoly", bar, spot.part.device.gate))
-    for index, (kind, spot, gates, bottom, top) in enumerate(spans):
-        if kind != "nmos":
-            continue
-        net = spot.part.device.gate
-        for number, (left, right, _, end) in enumerate(gates):
-            for other, (other_kind, other_spot, other_gates, _, _) in enumerate(spans):
-                if other_kind != "pmos" or other_spot.part.device.gate != net:
-                    continue
-                for other_number, (other_left, other_right, start, _) in enumerate(other_gates):
-                    if not (inside((left, right), (other_left, other_right)) or
-                            inside((other_left, other_right), (left, right))):
-                        continue
-                    join = rect(max(left, other_left), end, min(right, other_right), start)
-                    if not room.clear("GatPoly", join, net):
-                        continue
-                    drawn.append(("GatPoly", join, net))
-                    owner[root((other, other_number))] = root((index, number))
-    for layer, box, net in drawn:
-        room.add(layer, box, net)
-    for index, (kind, spot, gates, bottom, top) in enumerate(spans):
-        for number, (left, right, low, high) in enumerate(gates):
-            if kind == "nmos":
-                span = (left, right, high, 1, PMOS_BOTTOM - GATE_CONTACT)
-            else:
-                span = (left, right, low, -1, NMOS_BOTTOM + FINGER + GATE_CONTACT)
-            net = spot.part.device.gate
-            groups.setdefault(root((index, number)), Gate(net, [])).spans.append(span)
+                bar = rect(gates[0][0], place.bottom - GATE_CONTACT - POLY_PAD / 2, gates[-1][1],
+                           place.bottom - BAR_TO_ACTIV)
+            shapes.append(("GatPoly", bar, place.device.gate))
+
+    lower = [(index, number, gate) for index, place in enumerate(places) if place.kind == "nmos"
+             for number, gate in enumerate(place.gates())]
+    upper = [(index, number, gate) for index, place in enumerate(places) if place.kind == "pmos"
+             for number, gate in enumerate(place.gates())]
+    for index, number, (left, right, _, end) in lower:
+        net = places[index].device.gate
+        for other, other_number, (other_left, other_right, start, _) in upper:
+            if places[other].device.gate != net:
+                continue
+            if not (inside((left, right), (other_left, other_right)) or inside((other_left, other_right), (left, right))):
+                continue
+            join = ("GatPoly", rect(max(left, other_left), end, min(right, other_right), start), net)
+            if not room.clear(*join):
+                continue
+            shapes.append(join)
+            first, second = group[(index, number)], group[(other, other_number)]
+            if first is not second:
+                first.spans += second.spans
+                for key, value in group.items():
+                    if value is second:
+                        group[key] = first
+    for shape in shapes:
+        room.add(*shape)
+    unique = []
+    for gate in group.values():
+        if all(gate is not other for other in unique):
+            unique.append(gate)
+    return shapes, unique
+
+
+# Wiring is tried in up to this many orders of the nets
+ORDERS = 24
+
+
+def plan_cell(description, places, width):
+    """Everything the cell draws but its PCells and ties, as (layer, box, net), and its pins."""
+    room = Room(width)
+    strips, taps = fixed_shapes(room, places, width)
+    bars, groups = poly(room, places)
     room.freeze()
 
-    # Nets
-    signal = {}
+    signal, gates = {}, {}
     for strip in strips.values():
         if strip.net not in (GROUND, SUPPLY):
             signal.setdefault(strip.net, []).append(strip)
-    gates = {}
-    for gate in groups.values():
+    for gate in groups:
         gate.options = contact_options(room, gate)
         gates.setdefault(gate.net, []).append(gate)
-    nets = sorted(set(signal) | set(gates), key=lambda net: (-len(signal.get(net, [])) - len(gates.get(net, [])), net))
-    wired = [net for net in nets if len(signal.get(net, [])) + len(gates.get(net, [])) > 1]
 
-    # Wiring, in a few orders
-    for attempt, order in enumerate(itertools.islice(itertools.permutations(wired), 24)):
+    def parts(net):
+        return len(signal.get(net, [])) + len(gates.get(net, []))
+
+    wired = sorted((net for net in set(signal) | set(gates) if parts(net) > 1), key=lambda net: (-parts(net), net))
+    for order in itertools.islice(itertools.permutations(wired), ORDERS):
         room.reset()
-        for gate in groups.values():
+        for gate in groups:
             gate.contact = None
         router = Router(room, signal, gates)
-        failed = next((net for net in order if not router.route(net)), None)
-        if failed is not None:
+        if not all(router.route(net) for net in order):
             continue
         pins = router.pins(description.ports)
         if pins is None:
@@ -789,7 +860,7 @@ def plan_cell(description, rows, width, shift):
         lonely = lone_strips(router, signal, pins, room)
         if lonely is None:
             continue
-        return drawn + rails + router.added + lonely, pins, groups
+        return taps + bars + router.added + lonely, pins
     raise Unroutable(f"{description.name}: no wiring found at a width of {width} um")
 
 
@@ -813,13 +884,14 @@ def lone_strips(router, signal, pins, room):
 
 
 def draw_logic(layout, description):
-    """Draw one row cell of cells.LOGIC from its description."""
+    """Draw one row cell of cells.LOGIC from its description, and return it as a Drawn."""
     check(description)
     rows = arrange(layout, description)
     for extra in range(3):
         width, shift = fit(rows, extra)
+        places = placings(rows, shift)
         try:
-            shapes, pins, _ = plan_cell(description, rows, width, shift)
+            shapes, pins = plan_cell(description, places, width)
         except Unroutable as error:
             refusal = error
             continue
@@ -829,12 +901,11 @@ def draw_logic(layout, description):
 
     sheet = Sheet(layout.create_cell(description.name))
     devices = {}
-    for kind, bottom in (("nmos", NMOS_BOTTOM), ("pmos", PMOS_BOTTOM)):
-        for spot in rows[kind]:
-            part = spot.part
-            devices[part.device.name] = place_device(sheet, part.device.name, part.device.kind, part.finger,
-                                                     part.device.l, part.fingers, snap(spot.x + shift), bottom)
-    for layer, box, _ in shapes:
+    for place in places:
+        part = place.spot.part
+        devices[part.device.name] = place_device(sheet, part.device.name, part.device.kind, part.finger, part.device.l,
+                                                 part.fingers, place.x, place.bottom)
+    for layer, box, _ in shapes + rails(width):
         sheet.box(layer, *(value / 1000 for value in box))
 
     # Ties, wells and oxide
@@ -852,10 +923,14 @@ def draw_logic(layout, description):
               ROW_HEIGHT + TAP / 2 + OXIDE_OVER_TAP)
 
     # Pins
+    # The rail pins take the site middle farthest from the signal pins, which leaves those x to the Metal4 lines.
     outline = db.DBox(0, 0, width, ROW_HEIGHT)
     found = {net: ("Metal2", x, y) for net, (x, y) in pins.items()}
+    middles = [snap((index + 0.5) * SITE) for index in range(round(width / SITE))]
+    rail_x = max(middles, key=lambda x: (round(min([width] + [abs(x - other) for other, _ in pins.values()]), 3),
+                                         -abs(x - width / 2)))
     for net, y in ((GROUND, 0.0), (SUPPLY, ROW_HEIGHT)):
         if net in description.ports:
-            found[net] = ("Metal1", snap(width / 2), y)
+            found[net] = ("Metal1", rail_x, y)
     label_pins(sheet, description, found, outline)
     return Drawn(sheet.cell, found, outline, None, devices)
