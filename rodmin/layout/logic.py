@@ -69,17 +69,25 @@ OXIDE_OVER_TAP = 0.27
 PMOS_PSD_OVER_GATE = 0.4
 PSD_TO_NTAP = 0.03
 
-# Pins
+# Kit rules that the planning keeps
+SPACES = {"Metal1": METAL1_SPACE, "Metal2": METAL2_SPACE, "GatPoly": POLY_SPACE, "Via1": 0.22, "Cont": 0.18}
+POLY_TO_ACTIV = 0.07
+CONTACT_TO_ACTIV = 0.14
+ACTIV_TO_EDGE = ACTIV_SPACE / 2
+METAL1_AREA = 0.09
+METAL2_AREA = 0.144
+
+# Pins. A pad PAD wide is made this long for the Metal2 minimum area.
 PIN_LENGTH = 0.47
 PIN_PITCH = PAD + METAL2_SPACE
 
-# Wiring in um: Via1 landings, risers and jumpers, and gate contacts
+# Via1 landings, risers and jumpers
 LANDING = snap(VIA + 0.02)
 LANDING_LENGTH = PAD
 JUMPER = snap(VIA + 0.01)
-METAL1_AREA = 0.09
-METAL2_AREA = 0.144
-GATE_CONTACT = snap(CONTACT / 2 + 0.14)
+
+# Gate contacts, the Metal1 pad long enough for the minimum area on its own
+GATE_CONTACT = snap(CONTACT / 2 + CONTACT_TO_ACTIV)
 CONTACT_PAD = (LANDING, 0.43)
 POLY_PAD = CONTACT + 2 * POLY_OVER_CONTACT
 STEP = 0.05
@@ -93,12 +101,6 @@ FACING_STRIP = 1
 CROWDED_STRIP = 1
 CROWDING = 0.5
 OVERHANG = 8
-
-# Spaces that the planning keeps, the side edges taking half of each so that any two cells abut
-SPACES = {"Metal1": METAL1_SPACE, "Metal2": METAL2_SPACE, "GatPoly": POLY_SPACE, "Via1": 0.22, "Cont": 0.18}
-POLY_TO_ACTIV = 0.07
-CONTACT_TO_ACTIV = 0.14
-ACTIV_TO_EDGE = ACTIV_SPACE / 2
 
 
 def nm(value):
@@ -122,8 +124,8 @@ def corner_only(first, second):
 
 class Room:
     """Shapes of a cell being planned, by layer with the net of each, checked for spacing before anything is drawn.
-    The shapes placed before any wiring are fixed, and the wiring that is tried against them is checked against
-    them once."""
+    Shapes placed before any wiring are fixed. A gate contact is checked against them once, and against the wiring
+    at each try."""
 
     def __init__(self, width):
         self.width = width
@@ -145,6 +147,8 @@ class Room:
         it overlaps them or shares an edge with them. strict holds the space to the own net too, and wiring checks
         against the wiring alone."""
         space = nm(SPACES[layer])
+        # The side edges keep half of each space, so that any two cells abut. Metal2 keeps it from the top and
+        # bottom edges too, for rows stacked on a shared rail.
         keep = space // 2
         if box[0] < keep or box[2] > nm(self.width) - keep:
             return False
@@ -184,8 +188,8 @@ class Plan:
             firm = layer in strict or layer in STRICT
             if not room.clear(layer, box, net, firm, wiring):
                 return False
-            if not apart(box, net, [(other, owner) for other_layer, other, owner in self.shapes if other_layer == layer],
-                         nm(SPACES[layer]), firm):
+            own = [(other, owner) for other_layer, other, owner in self.shapes if other_layer == layer]
+            if not apart(box, net, own, nm(SPACES[layer]), firm):
                 return False
         self.shapes = self.shapes + list(shapes)
         return True
@@ -259,7 +263,9 @@ def parts_of(layout, devices):
 
 
 def shareable(before, part, left):
-    return before is not None and math.isclose(before.part.finger, part.finger) and before.part.nets(before.left)[-1] == left
+    if before is None or not math.isclose(before.part.finger, part.finger):
+        return False
+    return before.part.nets(before.left)[-1] == left
 
 
 def packed(sequence):
@@ -332,22 +338,22 @@ class Reference:
         self.low = min(spot.low for spot in self.spots)
         self.high = max(spot.high for spot in self.spots)
         self.signal_strips = [(x, net) for net, xs in self.strips.items() if net not in (GROUND, SUPPLY) for x in xs]
-        self.known = {}
+        self.scored, self.lines = {}, {}
 
     def placed(self, part, left, x):
         """The spot and its score, each worked out once."""
         key = (id(part), left, x)
-        if key not in self.known:
+        if key not in self.scored:
             spot = Spot(part, left, x)
-            self.known[key] = (spot, self.score(spot))
-        return self.known[key]
+            self.scored[key] = (spot, self.score(spot))
+        return self.scored[key]
 
     def offsets(self, part, left):
         """First-strip positions that line a gate of the part up with one of its net, or a strip with one of its."""
         key = (id(part), left)
-        if key not in self.known:
-            self.known[key] = self.lined_up(part, left)
-        return self.known[key]
+        if key not in self.lines:
+            self.lines[key] = self.lined_up(part, left)
+        return self.lines[key]
 
     def lined_up(self, part, left):
         found = set()
@@ -364,6 +370,7 @@ class Reference:
         return found
 
     def score(self, spot):
+        """The placement weights that a spot of the other row earns against this row."""
         gain = 0.0
         gate = spot.part.device.gate
         for span in spot.gates:
@@ -443,7 +450,8 @@ def check(description):
             raise ValueError(f"{name}.{device.name}: a row cell holds nmos and pmos devices, not {device.kind}")
         bulk = GROUND if device.kind == "nmos" else SUPPLY
         if device.bulk != bulk:
-            raise ValueError(f"{name}.{device.name}: the bulk of every {device.kind} in a row is {bulk}, not {device.bulk}")
+            raise ValueError(f"{name}.{device.name}: the bulk of every {device.kind} in a row is {bulk}, "
+                             f"not {device.bulk}")
         if device.gate in (GROUND, SUPPLY):
             raise ValueError(f"{name}.{device.name}: a gate on the rail {device.gate} is not drawn")
         wrong = SUPPLY if device.kind == "nmos" else GROUND
@@ -566,7 +574,8 @@ class Router:
     def __init__(self, room, strips, gates):
         self.room, self.strips, self.gates = room, strips, gates
         self.added = []
-        self.columns = {net: [Column(strip.x, strip.low, strip.high) for strip in items] for net, items in strips.items()}
+        self.columns = {net: [Column(strip.x, strip.low, strip.high) for strip in items]
+                        for net, items in strips.items()}
         low, high = NMOS_BOTTOM, ROW_HEIGHT - DIFFUSION_FROM_RAIL
         count = int(round((high - low) / STEP))
         middle = ROW_HEIGHT / 2
@@ -596,10 +605,12 @@ class Router:
             trial = Plan(plan.shapes)
             if gate.contact is None and not trial.take(self.room, option.shapes, wiring=True):
                 continue
-            if abs(level - option.y) > slack and not trial.take(self.room, [riser(option.x, option.y, level, gate.net)]):
+            wire = riser(option.x, option.y, level, gate.net)
+            if abs(level - option.y) > slack and not trial.take(self.room, [wire]):
                 continue
             plan.shapes = trial.shapes
-            column = Column(option.x, min(level, option.y - CONTACT_PAD[1] / 2), max(level, option.y + CONTACT_PAD[1] / 2))
+            half = CONTACT_PAD[1] / 2
+            column = Column(option.x, min(level, option.y - half), max(level, option.y + half))
             return Reach(option.x, option.cost + abs(level - option.y), column, gate, option)
         return None
 
@@ -673,8 +684,8 @@ class Router:
         for net in sorted(nets, key=lambda net: len(options[net])):
             def rank(item):
                 option = item[1]
-                apart = min([PIN_PITCH] + [abs(option.x - x) for x, _ in placed.values()])
-                return (-round(apart, 2), option.cost, abs(option.y - middle), option.x)
+                spread = min([PIN_PITCH] + [abs(option.x - x) for x, _ in placed.values()])
+                return (-round(spread, 2), option.cost, abs(option.y - middle), option.x)
 
             for gate, option in sorted(options[net], key=rank):
                 plan = Plan()
@@ -727,7 +738,8 @@ class Placing:
         return self.spot.part.device
 
     def strips(self):
-        return [(snap(self.x + offset), net) for offset, net in zip(self.spot.part.strips, self.spot.part.nets(self.spot.left))]
+        part = self.spot.part
+        return [(snap(self.x + offset), net) for offset, net in zip(part.strips, part.nets(self.spot.left))]
 
     def gates(self):
         """Each gate as (left, right, poly bottom, poly top)."""
@@ -759,8 +771,8 @@ def fixed_shapes(room, places, width):
     room.add("Activ", rect(0, ROW_HEIGHT - TAP / 2, width, ROW_HEIGHT + TAP / 2), SUPPLY)
     strips = {}
     for place in places:
-        room.add("Activ", rect(place.x - TAP / 2, place.bottom, place.x + place.spot.part.strips[-1] + TAP / 2, place.top),
-                 None)
+        last = place.x + place.spot.part.strips[-1]
+        room.add("Activ", rect(place.x - TAP / 2, place.bottom, last + TAP / 2, place.top), None)
         for x, net in place.strips():
             room.add("Metal1", rect(x - CONTACT / 2, place.bottom, x + CONTACT / 2, place.top), net)
             strip = strips.setdefault((place.kind, x), Strip(net, x, place.bottom, place.top))
@@ -803,7 +815,8 @@ def poly(room, places):
         for other, other_number, (other_left, other_right, start, _) in upper:
             if places[other].device.gate != net:
                 continue
-            if not (inside((left, right), (other_left, other_right)) or inside((other_left, other_right), (left, right))):
+            lower_span, upper_span = (left, right), (other_left, other_right)
+            if not (inside(lower_span, upper_span) or inside(upper_span, lower_span)):
                 continue
             join = ("GatPoly", rect(max(left, other_left), end, min(right, other_right), start), net)
             if not room.clear(*join):
