@@ -71,3 +71,36 @@ def test_every_logic_instance_has_a_channel():
     assert channel_of("V4_1") == 4 and channel_of("D4") == 4
     with pytest.raises(ValueError, match="no channel"):
         channel_of("Q1")
+
+
+def test_columns_keep_a_line_pitch():
+    from types import SimpleNamespace
+
+    from rodmin.layout.primitives import TRACK_PITCH
+    from rodmin.layout.tree import columns
+
+    close = SimpleNamespace(pins={"A": ("Metal2", 0.72, 1.4), "Y": ("Metal2", 0.305, 2.38),
+                                  "VSS": ("Metal1", 0.72, 0.0)})
+    assert columns(close) == {"Y": 0.305, "A": pytest.approx(0.305 + TRACK_PITCH)}
+    swapped = SimpleNamespace(pins={"A": ("Metal2", 0.305, 1.4), "Y": ("Metal2", 0.72, 2.38)})
+    assert columns(swapped) == {"A": 0.305, "Y": pytest.approx(0.305 + TRACK_PITCH)}
+    apart = SimpleNamespace(pins={"A": ("Metal2", 0.2, 1.4), "Y": ("Metal2", 0.2 + TRACK_PITCH + 0.1, 2.38)})
+    assert columns(apart) == {"A": 0.2, "Y": pytest.approx(0.2 + TRACK_PITCH + 0.1)}
+
+
+def test_drawn_tree_labels_every_probed_net():
+    from pathlib import Path
+
+    import klayout.db as db
+
+    gds = Path(__file__).resolve().parents[1] / "build" / "gds" / "tree16.gds"
+    assert gds.is_file(), "build/gds/tree16.gds is missing: run make first"
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.cell("tree16")
+    texts = {shape.text_string for index in layout.layer_indexes() for shape in top.shapes(index).each()
+             if shape.is_text()}
+    wanted = {f"IN{index}" for index in range(16)} | {f"WIN{index}" for index in range(16)}
+    wanted |= {"RESET", "VDD", "VSS", "X1", "X2", "X3"} | {f"RST{layer}" for layer in range(1, 5)}
+    wanted |= {f"N{layer}_{index}" for layer in range(2, 5) for index in range(2 ** (5 - layer))}
+    assert wanted <= texts, sorted(wanted - texts)

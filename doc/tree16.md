@@ -2,7 +2,7 @@
 
 tree16 picks the least of 16 input currents. Fifteen lta cells sit in four layers of 8, 4, 2 and 1 cells. Each OUT of layer k is an input of layer k+1, and OUT of the layer-4 cell is VSS, so the selected current flows through four conducting pair devices to ground. Every other input is pulled to VDD by its keeper. WIN[i] is high only for the selected input once the tree has settled.
 
-The tree is described once in rodmin/cells.py (`tree16`) and written by rodmin/netlist.py to build/spice/tree16.spice with every subcircuit that it uses. It has no layout yet, so signoff/tree16.toml judges every row on the schematic (`layout = ""`), and the next issue draws it.
+The tree is described once in rodmin/cells.py (`tree16`) and written by rodmin/netlist.py to build/spice/tree16.spice with every subcircuit that it uses. The tiler (rodmin/layout/tree.py) draws it from the same description into build/gds/tree16.gds, and signoff/tree16.toml judges every row on the netlist that Magic extracts from that layout with R and C.
 
 ## Ports
 
@@ -20,13 +20,46 @@ The tree is described once in rodmin/cells.py (`tree16`) and written by rodmin/n
 | C1_0 to C4_0 | lta | the tree, C<layer>_<index>, inputs IN<i> on layer 1 and N<layer>_<index> above |
 | U1 to U3, D1 | logic_inverter, driver_inverter | RST1 from RESET |
 | G1_0 to G3_1 | logic_nand2 | DONE of a cell, high once one of its booster outputs SA, SB is low |
-| H1_0, H1_1, H2_0, H3_0 | logic_nand4, logic_nand2 | low once every cell of a layer is done |
+| H1_0, H1_1, H2_0, H3_0 | logic_nand4, reset_nand2 | low once every cell of a layer is done |
 | E1 to E3 | release | release node X<k>, rises through a weak PMOS stack once layer k is done and RESET is low |
 | L<k>_<n> | delay_load | NMOS gate loads on X<k>, their count set by the study |
 | V<k>_1, V<k>_2, D<k> | logic_inverter, driver_inverter | RST<k> from X<k-1>, k = 2 to 4 |
 | W<i>_1, W<i>_2 | logic_inverter | WIN<i> buffered from the leaf's booster output S_IN<i> |
 
-All devices are sg13_hv_nmos and sg13_hv_pmos. The logic gates use 0.6/0.45 µm NMOS and 1.2/0.45 µm PMOS devices, with a NAND's series NMOS widened by its number of inputs. The drivers use 2/0.45 µm and 4/0.45 µm devices. Each release gate's stack has three PMOS devices of 0.5/2 µm, and each delay load is a 2/2 µm NMOS gate. These sizes are the study's conditions (rodmin/sizing/conditions.py).
+All devices are sg13_hv_nmos and sg13_hv_pmos. The collecting NANDs (logic_nand4 and reset_nand2) and the release gates carry one 0.6/0.45 µm NMOS on RESET for each inner node of their series stack, which holds that node at VSS while RESET is high (Reset levels). The logic gates use 0.6/0.45 µm NMOS and 1.2/0.45 µm PMOS devices, with a NAND's series NMOS widened by its number of inputs. The drivers use 2/0.45 µm and 4/0.45 µm devices. Each release gate's stack has three PMOS devices of 0.5/2 µm, and each delay load is a 2/2 µm NMOS gate. These sizes are the study's conditions (rodmin/sizing/conditions.py).
+
+## Layout
+
+![tree16 layout](tree16_layout.png)
+
+The block is 403.2 µm by 72.8 µm. The fifteen lta cells stand in four rows, one a layer, with layer 1 at the bottom. The layer-1 cells sit on a 50 µm pitch, and every cell above sits midway between its two children, so the two inputs of a cell are mirror images of each other about its axis. Below each row lies a channel: a row of logic cells on shared VSS and VDD rails, the horizontal tracks of the channel's nets, the tracks of the layer's reset tree and, above layer 1, the track on which the children's OUT lines turn towards the parent. The stagger cells of layer k sit in the channel of layer k, the release chain that makes RST[k+1] in the channel of layer k+1, and the WIN buffers and the RST1 chain in the channel of layer 1.
+
+The logic cells are drawn by rodmin/layout/logic.py as row cells 4.8 µm high on a 0.36 µm site, each with its own ptap under the VSS rail and ntap under the VDD rail.
+
+| cell | width (µm) | use |
+|---|---|---|
+| logic_inverter | 1.44 | U1 to U3, V<k>_1, V<k>_2, the WIN buffers |
+| driver_inverter | 3.96 | D1 to D4 |
+| logic_nand2 | 2.52 | G<k>_<j> |
+| logic_nand4 | 11.52 | H1_0, H1_1, H2_0 |
+| reset_nand2 | 3.60 | H3_0 |
+| release | 7.92 | E1 to E3 |
+| delay_load | 5.40 | L<k>_<n> |
+
+The tiler keeps to these rules.
+
+| rule | how |
+|---|---|
+| layers | the cells use Metal1 to Metal3, the tiler adds Metal3 along x, Metal4 along y and Metal5 for the supplies |
+| inputs | each input is reached from below on its own gate track inside the lta cell, and its Metal4 runs on to the higher of the two gate tracks, so both inputs cross RST and each other's track once |
+| children | a child's OUT rises in Metal4 through a gap in the lta's VDD line at the cell's axis, turns on the parent's entry track and rises to the parent's input, so both inputs of a cell have the same length, width and crossings |
+| crossings | a channel track that crosses one of a cell's input lines is widened until it crosses the other too |
+| reset trees | RST[k] runs from its driver to the middle of the block and then through a binary tree whose branches at each level have equal length, to every cell of layer k at its axis |
+| supplies | each row has a Metal5 VSS strap below its cells and a VDD strap above them, tied to the lta's ring and booster walls, and the logic rails run out to a Metal5 VDD strap at the left edge and a VSS strap at the right edge |
+| crossing nets | RESET and the ALL nets cross the rows on Metal4 spines in the gap at the middle of the block; a net that the description places in channels the floor plan keeps apart (the reversed-stagger fault) takes a corridor left of the tree |
+| pins | IN, WIN and RESET are labelled on Metal4 at the bottom edge, VDD and VSS on the Metal5 edge straps, and every inner node N<k>_<j>, every RST[k] and every release node X<k> carries a text label in the top cell |
+
+Note that the OUT line of a cell rises over the top half of that cell and so passes over its INB drain track and not over its INA track. This adds a coupling from OUT to one input only. It sits inside the cell that owns both nets, and the Input balance section gives its size.
 
 ## Stagger
 
@@ -46,21 +79,23 @@ The last column is 1.2 times the study's delay of layer 3. The delay follows the
 
 ## Read time and reset
 
-The study publishes t_read as 1.5 times the longest time from the falling RESET to a valid one-hot WIN over the slowest select cases at 1 µA at the five corners, on a 10 ns grid. The cases are every family and split order of the select bench with the loser at input 0 (rodmin.sizing.tree16.read_cases), and the slowest of them is the level family, in which every other input sits at the runner-up level (the review's H1). The margin covers the wiring and the mismatch that the schematic leaves out. The read cases run at the select bench's options and 0.5 ns step and stop at 1 µs. The table is from the study at commit c389dce.
+The study publishes t_read as 1.5 times the longest time from the falling RESET to a valid one-hot WIN over the slowest select cases at 1 µA at the five corners, on a 10 ns grid. The cases are every family and split order of the select bench with the loser at input 0 (rodmin.sizing.tree16.read_cases), and the slowest of them is the level family, in which every other input sits at the runner-up level (the review's H1). The margin covers the wiring and the mismatch that the schematic leaves out. The read cases run at the select bench's options and 0.5 ns step and stop at 1 µs. The table is from the study on the code of d1523e0, with the stagger's reset pull-downs (Reset levels).
 
 | corner | first (ns) | second, up and down (ns) | ties (ns) | level, 0.1 % steps (ns) | level, exact ties (ns) | t_read over the longest |
 |---|---|---|---|---|---|---|
-| tt | 412.6 | 145.2, 145.4 | 412.6 | 447.6 | 474.2 | 1.67 |
-| ss_cold | 372.9 | 128.3, 128.4 | 372.9 | 404.7 | 410.7 | 1.92 |
-| ss_hot | 403.7 | 146.9, 147.0 | 403.7 | 453.9 | 482.8 | 1.64 |
-| ff_cold | 430.4 | 146.9, 147.0 | 430.4 | 455.8 | 471.5 | 1.68 |
-| ff_hot | 440.9 | 162.7, 162.8 | 440.9 | 491.5 | 526.2 | 1.50 |
+| tt | 412.6 | 145.2, 145.4 | 412.6 | 447.6 | 469.6 | 1.66 |
+| ss_cold | 372.9 | 128.4, 128.5 | 372.9 | 403.0 | 408.9 | 1.91 |
+| ss_hot | 403.8 | 147.1, 147.2 | 403.9 | 454.2 | 498.0 | 1.57 |
+| ff_cold | 430.4 | 146.9, 147.0 | 430.4 | 455.8 | 470.4 | 1.66 |
+| ff_hot | 440.9 | 162.7, 162.8 | 440.9 | 491.7 | 519.2 | 1.50 |
 
-The longest was 526.2 ns at ff_hot, so t_read is 790 ns, up from 670 ns, and the margin is least at ff_hot, 264 ns. Before the level family joined, the longest was the first family's 440.9 ns, and 670 ns would have left the level family only 1.27 times its valid time at ff_hot. The review saw 484 ns to 502 ns in this family at ff_hot with the loser at inputs 5 and 10 and 0.05 % steps, and 548 ns with exact ties. On the sizes of b30257c, the study's valid_time gave 523.8 ns, 523.8 ns and 521.2 ns at ff_hot for the exact ties with the loser at 0, 5 and 10, and 495.2 ns at most with 0.1 % steps, so the study reads position 0 only. The same cases at the study's earlier 0.2 ns step and 1.5 µs stop, without trtol=1, gave valid times within 4.7 ns of those at the bench's options (level, exact ties, at tt), within 2.4 ns for the other exact ties and within 1.5 ns in the other 27 cases, at 62 against 30 thread-seconds a run on average. These comparisons were run outside the study with rodmin.sizing.tree16.valid_time on the sizes of b30257c.
+The longest was 519.2 ns at ff_hot, so t_read is 780 ns, and the margin is least at ff_hot, 261 ns. The study at c389dce, before the reset pull-downs, gave 526.2 ns there and 790 ns. Before the level family joined, the longest was the first family's 440.9 ns, and 670 ns would have left the level family only 1.27 times its valid time at ff_hot. The review saw 484 ns to 502 ns in this family at ff_hot with the loser at inputs 5 and 10 and 0.05 % steps, and 548 ns with exact ties. On the sizes of b30257c, the study's valid_time gave 523.8 ns, 523.8 ns and 521.2 ns at ff_hot for the exact ties with the loser at 0, 5 and 10, and 495.2 ns at most with 0.1 % steps, so the study reads position 0 only. The same cases at the study's earlier 0.2 ns step and 1.5 µs stop, without trtol=1, gave valid times within 4.7 ns of those at the bench's options (level, exact ties, at tt), within 2.4 ns for the other exact ties and within 1.5 ns in the other 27 cases, at 62 against 30 thread-seconds a run on average. These comparisons were run outside the study with rodmin.sizing.tree16.valid_time on the sizes of b30257c.
 
 The shortest RESET-high time stays 5 ns, twice the longest reset of the whole tree, 2.26 ns at ss_hot, rounded up to 5 ns. Both are .param lines of build/spice/study.spice, which every bench reads.
 
-A node in the NAND stacks and the release stacks floats between off devices while RESET is high. That is normal for static CMOS, but see Simulation below.
+### Reset levels
+
+Every node of the stagger logic has a defined level while RESET is high (H5 of the review). The G NANDs see both booster outputs high in reset, so their stack node is pulled down through both NMOS. The collecting NANDs see every DONE low, and the release gates see RESET high on their top PMOS, so their inner stack nodes would float between off devices and drift by leakage during a long reset. An NMOS on RESET now holds each of them at VSS. That is also the level that a chained comparison leaves there, since every DONE was high when RESET rose, so a first comparison after idle starts from the same state as any other. The release delays that the study measures on the whole tree moved by 0.1 ns at most (study at d1523e0 against ed85da2), and the loads stayed at 0, 1 and 1.
 
 ## Benches
 
