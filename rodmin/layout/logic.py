@@ -22,7 +22,7 @@ cells merge without an edge between them. Rows may also be stacked mirrored, sha
 | NWell | BAND_PAST_SIDE | RAIL_WIDTH / 2 + NWELL_OVER_TAP | none |
 | ThickGateOx | BAND_PAST_SIDE | RAIL_WIDTH / 2 + OXIDE_OVER_TAP | RAIL_WIDTH / 2 + OXIDE_OVER_TAP |
 | pSD of the ptap | PSD_OVER_TAP | none | RAIL_WIDTH / 2 + PSD_OVER_TAP |
-| pSD of a PMOS PCell | 0.075 at most, where the PMOS stands ACTIV_TO_EDGE from the edge | none | none |
+| pSD of a PMOS PCell | 0.07 at most, where the PMOS stands MARGIN from the edge | none | none |
 | Activ and Metal1 of the ties and rails | none | RAIL_WIDTH / 2 | RAIL_WIDTH / 2 |
 
 Each signal port is a Metal2 pad PAD wide and PIN_LENGTH tall over a Via1, centred on the point that Drawn.pins
@@ -80,11 +80,14 @@ METAL2_AREA = 0.144
 # Pins. A pad PAD wide is made this long for the Metal2 minimum area.
 PIN_LENGTH = 0.47
 PIN_PITCH = PAD + METAL2_SPACE
+# Diffusion to the side edges, so that a pin can stand on the outermost strip
+MARGIN = max(ACTIV_TO_EDGE, snap(PAD / 2 + METAL2_SPACE / 2 - TAP / 2))
 
 # Via1 landings, risers and jumpers
 LANDING = snap(VIA + 0.02)
 LANDING_LENGTH = PAD
 JUMPER = snap(VIA + 0.01)
+JUMPER_END = snap(VIA / 2 + 0.05)
 
 # Gate contacts, the Metal1 pad long enough for the minimum area on its own
 GATE_CONTACT = snap(CONTACT / 2 + CONTACT_TO_ACTIV)
@@ -95,7 +98,8 @@ STEP = 0.05
 POLY_COST = 0.3
 
 # Weights of the other row's placement. A gate joined in poly across the channel saves a contact and a jumper, a
-# strip over one of its own net saves a jumper, and a strip near one of another net crowds the risers.
+# strip over one of its own net saves a jumper, and a strip near another one crowds the risers. Risers of one net
+# less than a landing apart merge, and further apart they need the Metal1 space like any two.
 JOINED_GATE = 4
 FACING_STRIP = 1
 CROWDED_STRIP = 1
@@ -142,10 +146,11 @@ class Room:
         for layer, shapes in self.shapes.items():
             del shapes[self.fixed.get(layer, 0):]
 
-    def clear(self, layer, box, net, strict=False, wiring=False):
+    def clear(self, layer, box, net, strict=False, wiring=False, more=()):
         """Whether box keeps the layer's space from every shape of another net, and from its own net's shapes unless
-        it overlaps them or shares an edge with them. strict holds the space to the own net too, and wiring checks
-        against the wiring alone."""
+        it overlaps them, shares an edge with them or a shape of its net fills the gap. strict holds the space to
+        the own net too, wiring checks against the wiring alone, and more are shapes of the layer not yet in the
+        room."""
         space = nm(SPACES[layer])
         # The side edges keep half of each space, so that any two cells abut. Metal2 keeps it from the top and
         # bottom edges too, for rows stacked on a shared rail.
@@ -155,7 +160,7 @@ class Room:
         if layer == "Metal2" and (box[1] < keep or box[3] > nm(ROW_HEIGHT) - keep):
             return False
         shapes = self.shapes.get(layer, [])
-        return apart(box, net, shapes[self.fixed.get(layer, 0) if wiring else 0:], space, strict)
+        return apart(box, net, shapes[self.fixed.get(layer, 0) if wiring else 0:] + list(more), space, strict)
 
     def away(self, layer, box, space):
         """Whether box keeps space from every shape on layer, whatever its net."""
@@ -167,10 +172,29 @@ def apart(box, net, shapes, space, strict):
         dx, dy = gap(box, other)
         if dx * dx + dy * dy >= space * space:
             continue
-        if owner == net and not strict and dx == 0 and dy == 0 and not corner_only(box, other):
-            continue
+        if owner == net and not strict:
+            if dx == 0 and dy == 0 and not corner_only(box, other):
+                continue
+            between = filling(box, other, dx, dy)
+            if between is not None and any(other_net == net and covers(shape, between) for shape, other_net in shapes):
+                continue
         return False
     return True
+
+
+def filling(first, second, dx, dy):
+    """The gap between two boxes that face each other across it, or None where they only meet at a corner."""
+    if dx == 0 and dy > 0:
+        low, high = sorted((first, second), key=lambda box: box[1])
+        return (max(first[0], second[0]), low[3], min(first[2], second[2]), high[1])
+    if dy == 0 and dx > 0:
+        low, high = sorted((first, second), key=lambda box: box[0])
+        return (low[2], max(first[1], second[1]), high[0], min(first[3], second[3]))
+    return None
+
+
+def covers(shape, box):
+    return shape[0] <= box[0] and shape[1] <= box[1] and shape[2] >= box[2] and shape[3] >= box[3]
 
 
 # Via1 and Cont keep their space to vias and contacts of their own net too
@@ -183,15 +207,15 @@ class Plan:
     shapes: list = field(default_factory=list)
 
     def take(self, room, shapes, strict=(), wiring=False):
-        """Add shapes if each fits the room and this plan."""
+        """Add shapes if each fits the room, this plan and the shapes before it."""
+        taken = list(self.shapes)
         for layer, box, net in shapes:
             firm = layer in strict or layer in STRICT
-            if not room.clear(layer, box, net, firm, wiring):
+            own = [(other, owner) for other_layer, other, owner in taken if other_layer == layer]
+            if not room.clear(layer, box, net, firm, wiring, own):
                 return False
-            own = [(other, owner) for other_layer, other, owner in self.shapes if other_layer == layer]
-            if not apart(box, net, own, nm(SPACES[layer]), firm):
-                return False
-        self.shapes = self.shapes + list(shapes)
+            taken.append((layer, box, net))
+        self.shapes = taken
         return True
 
 
@@ -319,8 +343,9 @@ def tightest(parts, limit=4):
     return [packed(sequence) for sequence in found]
 
 
-def inside(inner, outer):
-    return outer[0] - 1e-6 <= inner[0] and inner[1] <= outer[1] + 1e-6
+def joinable(first, second):
+    """Whether two gate spans overlap by a contact's width, enough to join them in poly straight across."""
+    return min(first[1], second[1]) - max(first[0], second[0]) >= POLY_PAD - 1e-6
 
 
 @dataclass
@@ -374,15 +399,15 @@ class Reference:
         gain = 0.0
         gate = spot.part.device.gate
         for span in spot.gates:
-            if any(inside(span, other) or inside(other, span) for other in self.gates.get(gate, ())):
+            if any(joinable(span, other) for other in self.gates.get(gate, ())):
                 gain += JOINED_GATE
         for x, net in spot.strips:
             if net in (GROUND, SUPPLY):
                 continue
             if x in self.strips.get(net, ()):
                 gain += FACING_STRIP
-            gain -= CROWDED_STRIP * sum(1 for other, owner in self.signal_strips
-                                        if owner != net and abs(other - x) < CROWDING)
+            gain -= CROWDED_STRIP * sum(1 for other, owner in self.signal_strips if abs(other - x) < CROWDING
+                                        and not (owner == net and abs(other - x) < LANDING))
         return gain - OVERHANG * (max(0.0, self.low - spot.low) + max(0.0, spot.high - self.high))
 
 
@@ -418,23 +443,22 @@ def following(parts, reference, limit=5000):
 
 
 def arrange(layout, description):
-    """The spots of the NMOS row and of the PMOS row, in the cell's own x."""
+    """Arrangements of the NMOS and the PMOS row as spots in the cell's own x, best first: the other row lined up
+    with each packing of the wider row, and last both rows packed on their own."""
     rows = {kind: parts_of(layout, [device for device in description.devices if device.kind == kind])
             for kind in ("nmos", "pmos")}
-    widths = {}
-    for kind, parts in rows.items():
-        spots = tightest(parts, 1)[0] if parts else []
-        widths[kind] = spots[-1].high - spots[0].low if spots else 0.0
+    alone = {kind: tightest(parts, 1)[0] if parts else [] for kind, parts in rows.items()}
+    widths = {kind: spots[-1].high - spots[0].low if spots else 0.0 for kind, spots in alone.items()}
     lead = "nmos" if widths["nmos"] >= widths["pmos"] else "pmos"
     other = "pmos" if lead == "nmos" else "nmos"
-    best = None
+    found = []
     for packing in tightest(rows[lead], 2):
         reference = Reference(packing)
         placed = following(rows[other], reference) if rows[other] else []
         total = sum(reference.placed(spot.part, spot.left, spot.x)[1] for spot in placed)
-        if best is None or total > best[0]:
-            best = (total, packing, placed)
-    return {lead: best[1], other: best[2]}
+        found.append((total, {lead: packing, other: placed}))
+    found.sort(key=lambda item: -item[0])
+    return [arrangement for _, arrangement in found] + [alone]
 
 
 # Description checks
@@ -474,7 +498,7 @@ def check(description):
 # Wiring
 
 class Unroutable(ValueError):
-    pass
+    """No wiring found for a cell at the width tried."""
 
 
 @dataclass
@@ -526,10 +550,9 @@ def landing(x, y, net):
 
 
 def riser(x, start, end, net):
-    """Metal1 at x from start to half a landing past end."""
-    if end >= start:
-        return ("Metal1", rect(x - LANDING / 2, start, x + LANDING / 2, end + LANDING_LENGTH / 2), net)
-    return ("Metal1", rect(x - LANDING / 2, end - LANDING_LENGTH / 2, x + LANDING / 2, start), net)
+    """Metal1 at x from start to end, with a whole landing around end."""
+    low, high = min(start, end - LANDING_LENGTH / 2), max(start, end + LANDING_LENGTH / 2)
+    return ("Metal1", rect(x - LANDING / 2, low, x + LANDING / 2, high), net)
 
 
 def square(layer, x, y, size, net):
@@ -566,6 +589,16 @@ def contact_options(room, gate):
             level = snap(level + direction * STEP)
     found.sort(key=lambda option: option.cost)
     return found
+
+
+def jumper_ends(left, right, width):
+    """The ends of a jumper, lengthened for the Metal2 minimum area where it is short, within the side edges."""
+    length = snap(METAL2_AREA / JUMPER)
+    if right - left >= length:
+        return left, right
+    keep = METAL2_SPACE / 2
+    start = snap(min(max(keep, (left + right - length) / 2), width - keep - length))
+    return start, start + length
 
 
 class Router:
@@ -635,13 +668,12 @@ class Router:
                 continue
             cost = sum(reach.cost for reach in reaches)
             xs = sorted({reach.x for reach in reaches})
-            if len(xs) > 1:
-                left, right = xs[0] - LANDING_LENGTH / 2, xs[-1] + LANDING_LENGTH / 2
-                short = METAL2_AREA / JUMPER - (right - left)
-                if short > 0:
-                    left, right = left - short / 2, right + short / 2
+            # Reaches closer than a landing's width already overlap in Metal1 and share one via.
+            vias = [x for index, x in enumerate(xs) if index == 0 or x - xs[index - 1] >= LANDING]
+            if len(vias) > 1:
+                left, right = jumper_ends(vias[0] - JUMPER_END, vias[-1] + JUMPER_END, self.room.width)
                 jumper = ("Metal2", rect(left, level - JUMPER / 2, right, level + JUMPER / 2), net)
-                if not plan.take(self.room, [jumper] + [square("Via1", x, level, VIA, net) for x in xs]):
+                if not plan.take(self.room, [jumper] + [square("Via1", x, level, VIA, net) for x in vias]):
                     continue
                 cost += 0.1 * (right - left)
             if best is None or cost < best[0] - 1e-9:
@@ -670,22 +702,22 @@ class Router:
                     shapes.append(riser(column.x, column.low + STEP, y, net))
                     cost = column.low - y
                 found.append((None, Option(cost, column.x, y, shapes)))
+        # A pin may also stand on a contact of its own on the poly of a gate that is wired already.
         for gate in self.gates.get(net, []):
-            if gate.contact is None:
-                found += [(gate, option) for option in gate.options]
+            found += [(gate, option) for option in gate.options]
         return found
 
-    def pins(self, ports):
-        """A pin for each signal port, on distinct x where it can, or None where one finds no place."""
-        nets = [port for port in ports if port not in (GROUND, SUPPLY)]
+    def pins(self, nets, placed=None):
+        """A pin for each of the nets, on x distinct from each other and from the pins placed already where it can,
+        or None where one finds no place."""
         options = {net: self.pin_options(net) for net in nets}
-        placed = {}
+        placed = dict(placed or {})
         middle = ROW_HEIGHT / 2
         for net in sorted(nets, key=lambda net: len(options[net])):
             def rank(item):
                 option = item[1]
                 spread = min([PIN_PITCH] + [abs(option.x - x) for x, _ in placed.values()])
-                return (-round(spread, 2), option.cost, abs(option.y - middle), option.x)
+                return (-round(spread, 2), round(abs(option.y - middle), 1), option.cost, option.x)
 
             for gate, option in sorted(options[net], key=rank):
                 plan = Plan()
@@ -697,7 +729,7 @@ class Router:
                 if not plan.take(self.room, [pin_pad(option.x, option.y, net)], strict=("Metal2",)):
                     continue
                 self.commit(plan.shapes)
-                if gate is not None:
+                if gate is not None and gate.contact is None:
                     gate.contact = option
                 placed[net] = (option.x, option.y)
                 break
@@ -713,7 +745,7 @@ def fit(rows, extra):
     spots = rows["nmos"] + rows["pmos"]
     low, high = min(spot.low for spot in spots), max(spot.high for spot in spots)
     span = high - low
-    sites = math.ceil((span + 2 * ACTIV_TO_EDGE) / SITE - 1e-6) + extra
+    sites = math.ceil((span + 2 * MARGIN) / SITE - 1e-6) + extra
     width = snap(sites * SITE)
     margin = math.floor((width - span) / 2 / GRID + 1e-6) * GRID
     return width, snap(margin - low)
@@ -786,6 +818,8 @@ def fixed_shapes(room, places, width):
             taps.append(("Metal1", rect(x - CONTACT / 2, 0, x + CONTACT / 2, strip.low + STEP), GROUND))
         elif kind == "pmos" and strip.net == SUPPLY:
             taps.append(("Metal1", rect(x - CONTACT / 2, strip.high - STEP, x + CONTACT / 2, ROW_HEIGHT), SUPPLY))
+    for shape in taps:
+        room.add(*shape)
     return strips, taps
 
 
@@ -815,8 +849,7 @@ def poly(room, places):
         for other, other_number, (other_left, other_right, start, _) in upper:
             if places[other].device.gate != net:
                 continue
-            lower_span, upper_span = (left, right), (other_left, other_right)
-            if not (inside(lower_span, upper_span) or inside(upper_span, lower_span)):
+            if not joinable((left, right), (other_left, other_right)):
                 continue
             join = ("GatPoly", rect(max(left, other_left), end, min(right, other_right), start), net)
             if not room.clear(*join):
@@ -837,8 +870,8 @@ def poly(room, places):
     return shapes, unique
 
 
-# Wiring is tried in up to this many orders of the nets
-ORDERS = 24
+# Wiring is tried at up to this many sites more than the rows need
+WIDER = 3
 
 
 def plan_cell(description, places, width):
@@ -860,57 +893,80 @@ def plan_cell(description, places, width):
         return len(signal.get(net, [])) + len(gates.get(net, []))
 
     wired = sorted((net for net in set(signal) | set(gates) if parts(net) > 1), key=lambda net: (-parts(net), net))
-    for order in itertools.islice(itertools.permutations(wired), ORDERS):
-        room.reset()
-        for gate in groups:
-            gate.contact = None
-        router = Router(room, signal, gates)
-        if not all(router.route(net) for net in order):
-            continue
-        pins = router.pins(description.ports)
-        if pins is None:
-            continue
-        lonely = lone_strips(router, signal, pins, room)
-        if lonely is None:
-            continue
-        return taps + bars + router.added + lonely, pins
+    ports = [port for port in description.ports if port not in (GROUND, SUPPLY)]
+    # A net that finds no way goes first at the next try, until an order comes round again. Where the wiring leaves
+    # a port no room for its pin, the inputs take their pins first, and then all ports.
+    inputs = [port for port in ports if port in gates]
+    for early in ([], inputs, ports):
+        order, seen = list(wired), set()
+        while tuple(order) not in seen:
+            seen.add(tuple(order))
+            room.reset()
+            for gate in groups:
+                gate.contact = None
+            router = Router(room, signal, gates)
+            pins = router.pins(early)
+            if pins is None:
+                break
+            failed = next((net for net in order if not router.route(net)), None)
+            if failed is not None:
+                order = [failed] + [net for net in order if net != failed]
+                continue
+            pins = router.pins([port for port in ports if port not in early], pins)
+            grown = small_metal(room, list(strips.values())) if pins is not None else None
+            if grown is None:
+                break
+            return taps + bars + router.added + grown, pins
     raise Unroutable(f"{description.name}: no wiring found at a width of {width} um")
 
 
-def lone_strips(router, signal, pins, room):
-    """Metal1 up to the minimum area on a strip that nothing else joins."""
+def small_metal(room, strips):
+    """Metal1 that brings each piece under the minimum area up to it, grown out of the piece along one of its
+    strips, or None where none can grow."""
+    pieces = db.Region()
+    for box, _ in room.shapes["Metal1"]:
+        pieces.insert(db.Box(*box))
     added = []
-    for net, strips in signal.items():
-        if len(strips) + len(router.gates.get(net, [])) > 1 or net in pins:
+    for piece in pieces.merged().each():
+        short = METAL1_AREA * 1e6 - piece.area()
+        if short <= 0:
             continue
-        for strip in strips:
-            length = strip.high - strip.low
-            if CONTACT * length >= METAL1_AREA:
-                continue
-            grown = snap(strip.low + METAL1_AREA / CONTACT + STEP)
-            shape = ("Metal1", rect(strip.x - CONTACT / 2, strip.low, strip.x + CONTACT / 2, grown), net)
-            if not room.clear(*shape):
-                return None
-            room.add(*shape)
-            added.append(shape)
+        frame = piece.bbox()
+        inside = [strip for strip in strips if frame.contains(db.Point(nm(strip.x), nm((strip.low + strip.high) / 2)))]
+        length = snap(short / 1e6 / CONTACT + STEP)
+        for strip in inside:
+            top, bottom = frame.top / 1000, frame.bottom / 1000
+            left, right = strip.x - CONTACT / 2, strip.x + CONTACT / 2
+            grown = [("Metal1", rect(left, top - STEP, right, top + length), strip.net),
+                     ("Metal1", rect(left, bottom - length, right, bottom + STEP), strip.net)]
+            shape = next((shape for shape in grown if room.clear(*shape)), None)
+            if shape is not None:
+                room.add(*shape)
+                added.append(shape)
+                break
+        else:
+            return None
     return added
+
+
+def planned(description, arrangements):
+    """The width, the places, the shapes and the pins of the first arrangement that can be wired."""
+    refusal = None
+    for rows in arrangements:
+        for extra in range(WIDER):
+            width, shift = fit(rows, extra)
+            places = placings(rows, shift)
+            try:
+                return (width, places, *plan_cell(description, places, width))
+            except Unroutable as error:
+                refusal = error
+    raise refusal
 
 
 def draw_logic(layout, description):
     """Draw one row cell of cells.LOGIC from its description, and return it as a Drawn."""
     check(description)
-    rows = arrange(layout, description)
-    for extra in range(3):
-        width, shift = fit(rows, extra)
-        places = placings(rows, shift)
-        try:
-            shapes, pins = plan_cell(description, places, width)
-        except Unroutable as error:
-            refusal = error
-            continue
-        break
-    else:
-        raise refusal
+    width, places, shapes, pins = planned(description, arrange(layout, description))
 
     sheet = Sheet(layout.create_cell(description.name))
     devices = {}
