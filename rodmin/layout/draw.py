@@ -14,8 +14,7 @@ from rodmin import cells  # noqa: E402
 from rodmin.layout.primitives import (  # noqa: E402
     BAR_TO_ACTIV, CLEARANCE, CONTACT, CONTACT_PITCH, GATE_CONTACT_DROP, GATE_OVERLAP, GRID, LAYERS, METAL2_SPACE,
     NWELL_OVER_TAP, PAD, POLY_OVER_CONTACT, TAP, TAPS, THICK_OXIDE_OVER, TRACK, TRACK_PITCH, TRACK_RISE, WIRE, Drawn,
-    Sheet, Track, fold, folded_row, guard_ring, label_pins, mirror, pair_row, place_device, snap,
-    unit_array,
+    Sheet, Track, fold, folded_row, guard_ring, label_pins, mirror, pair_row, place_device, snap, unit_array,
 )
 from rodmin.layout.logic import draw_logic  # noqa: E402
 

@@ -612,7 +612,8 @@ class Router:
         low, high = NMOS_BOTTOM, ROW_HEIGHT - DIFFUSION_FROM_RAIL
         count = int(round((high - low) / STEP))
         middle = ROW_HEIGHT / 2
-        # Jumpers go as far from the channel as they can, which keeps it for the gate contacts and the pins.
+        # Of levels that cost the same, a jumper takes the one farthest from the channel, which keeps the channel
+        # for the gate contacts and the pins.
         self.levels = sorted((snap(low + index * STEP) for index in range(count + 1)), key=lambda y: -abs(y - middle))
 
     def commit(self, shapes):
