@@ -469,8 +469,10 @@ def idle_deck():
     rows = settle_rows()[1:2]
     inputs = " ".join(f"IN{index}" for index in range(INPUTS))
     outputs = " ".join(f"WIN{index}" for index in range(INPUTS))
+    # The operating point takes the default solver. With KLU it failed on the extracted tree at ss_cold through gmin
+    # and source stepping, and the default solver converged there.
     lines = ["tree16 supply current in reset", "* written by rodmin.benches, do not edit", "",
-             f".option {BENCH_OPTIONS}", "* tree, VDD pin measured alone", "VSUPPLY VSUPPLY 0 {vdd}", "VIDD VSUPPLY VDD 0",
+             f".option {TREE_OPTIONS}", "* tree, VDD pin measured alone", "VSUPPLY VSUPPLY 0 {vdd}", "VIDD VSUPPLY VDD 0",
              f"XDUT {inputs} {outputs} RESET VDD 0 tree16", "VRESET RESET 0 {vdd}", "", "* input mirrors",
              *fixture(rows), "", ".control", "op", "let idd_ua = i(vidd) * 1e6", "print idd_ua", ".endc", ".end", ""]
     return "\n".join(lines)

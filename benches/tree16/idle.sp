@@ -1,7 +1,7 @@
 tree16 supply current in reset
 * written by rodmin.benches, do not edit
 
-.option reltol=1e-4 method=gear rshunt=1e11 trtol=1 klu
+.option reltol=1e-4 method=gear rshunt=1e11
 * tree, VDD pin measured alone
 VSUPPLY VSUPPLY 0 {vdd}
 VIDD VSUPPLY VDD 0
