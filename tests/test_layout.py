@@ -94,8 +94,12 @@ def lta_facts(sizes):
     ring = max((polygon.bbox() for polygon in taps.each() if polygon.holes() == 1), key=db.Box.area).to_dtype(0.001)
     pair = description.device("M1")
     rows = [box for box in channels_of(top) if round(box[2] - box[0], 3) == pair.l]
-    crossings = [round(shape.dbox.center().y, 3) for shape in top.shapes(layout.layer(*p.LAYERS["Metal3"])).each()
-                 if shape.dbox.width() > ring.width()]
+    # the line over OUT is parted at the middle for OUT's via stack, so the pieces on one level are added up
+    spans = {}
+    for shape in top.shapes(layout.layer(*p.LAYERS["Metal3"])).each():
+        level = round(shape.dbox.center().y, 3)
+        spans[level] = spans.get(level, 0.0) + shape.dbox.width()
+    crossings = [level for level, width in spans.items() if width > ring.width()]
     boosters = [[[round(value, 3) for value in (box.left, box.bottom, box.right, box.top)],
                  instance.dcplx_trans.is_mirror()]
                 for instance, box in ((instance, instance.dbbox()) for instance in top.each_inst())

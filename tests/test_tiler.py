@@ -17,10 +17,11 @@ def test_cells_centred_on_their_children():
 def test_balanced_widens_to_both_of_a_pair():
     pairs = [(-10.0, 10.0), (40.0, 60.0)]
     assert balanced((-5.0, 5.0), pairs) == (-5.0, 5.0)
-    assert balanced((0.0, 20.0), pairs) == (-10.0, 20.0)
-    assert balanced((-20.0, 0.0), pairs) == (-20.0, 10.0)
+    overhang = tree.OVERHANG
+    assert balanced((0.0, 20.0), pairs) == (-10.0 - overhang, 20.0)
+    assert balanced((-20.0, 0.0), pairs) == (-20.0, 10.0 + overhang)
     # a widening that reaches a second pair takes it in too
-    assert balanced((5.0, 45.0), pairs) == (-10.0, 60.0)
+    assert balanced((5.0, 45.0), pairs) == (-10.0 - overhang, 60.0 + overhang)
     assert balanced((-30.0, 30.0), pairs) == (-30.0, 30.0)
 
 
@@ -49,7 +50,7 @@ def test_tracks_take_the_widened_span():
     first = Net("A", [("pin", 0.0, 0.0, None), ("pin", 15.0, 0.0, None)])
     second = Net("B", [("pin", 20.5, 0.0, None), ("pin", 30.0, 0.0, None)])
     assert assign_tracks([first, second], [(10.0, 20.0)]) == 2
-    assert first.extent == (0.0, 20.0)
+    assert first.extent == (0.0, 20.0 + tree.OVERHANG)
 
 
 def test_row_keeps_pins_clear_of_lines():
@@ -67,25 +68,37 @@ def test_row_keeps_pins_clear_of_lines():
 def test_every_logic_instance_has_a_channel():
     assert channel_of("W3_2") == 1 and channel_of("U2") == 1 and channel_of("D1") == 1
     assert channel_of("G2_1") == 2 and channel_of("H3_0") == 3
-    assert channel_of("E1") == 2 and channel_of("L3_0") == 4
-    assert channel_of("V4_1") == 4 and channel_of("D4") == 4
+    assert channel_of("E1") == 2 and channel_of("L2_0") == 3
+    # the release chain of the root's reset sits in the channel below the root
+    assert channel_of("E3") == 3 and channel_of("L3_0") == 3
+    assert channel_of("V4_1") == 3 and channel_of("D4") == 3
     with pytest.raises(ValueError, match="no channel"):
         channel_of("Q1")
 
 
 def test_columns_keep_a_line_pitch():
-    from types import SimpleNamespace
-
     from rodmin.layout.primitives import TRACK_PITCH
     from rodmin.layout.tree import columns
 
-    close = SimpleNamespace(pins={"A": ("Metal2", 0.72, 1.4), "Y": ("Metal2", 0.305, 2.38),
-                                  "VSS": ("Metal1", 0.72, 0.0)})
+    close = {"A": ("Metal2", 0.72, 1.4), "Y": ("Metal2", 0.305, 2.38), "VSS": ("Metal1", 0.72, 0.0)}
     assert columns(close) == {"Y": 0.305, "A": pytest.approx(0.305 + TRACK_PITCH)}
-    swapped = SimpleNamespace(pins={"A": ("Metal2", 0.305, 1.4), "Y": ("Metal2", 0.72, 2.38)})
+    swapped = {"A": ("Metal2", 0.305, 1.4), "Y": ("Metal2", 0.72, 2.38)}
     assert columns(swapped) == {"A": 0.305, "Y": pytest.approx(0.305 + TRACK_PITCH)}
-    apart = SimpleNamespace(pins={"A": ("Metal2", 0.2, 1.4), "Y": ("Metal2", 0.2 + TRACK_PITCH + 0.1, 2.38)})
+    apart = {"A": ("Metal2", 0.2, 1.4), "Y": ("Metal2", 0.2 + TRACK_PITCH + 0.1, 2.38)}
     assert columns(apart) == {"A": 0.2, "Y": pytest.approx(0.2 + TRACK_PITCH + 0.1)}
+
+
+def test_mirrored_cells_take_mirrored_pins():
+    from types import SimpleNamespace
+
+    import klayout.db as db
+
+    from rodmin.layout.tree import mirrors, placed_pins
+
+    cell = SimpleNamespace(outline=db.DBox(0, 0, 1.44, 4.8), pins={"A": ("Metal2", 0.72, 2.4), "Y": ("Metal2", 0.305, 3.07)})
+    assert placed_pins(cell, False) == cell.pins
+    assert placed_pins(cell, True) == {"A": ("Metal2", 0.72, 2.4), "Y": ("Metal2", 1.135, 3.07)}
+    assert mirrors("W1_2") and mirrors("W15_1") and not mirrors("W0_1") and not mirrors("G1_1")
 
 
 def test_drawn_tree_labels_every_probed_net():

@@ -29,10 +29,22 @@ EDGE_STRAP = 2.0
 EDGE_GAP = 3.0
 
 # Metal4 lines that cross the rows in the middle gap, one x each
-SPINES = {"ALL1_0": -1.75, "ALL1_1": -0.9, "RESET": 0.9, "ALL2_0": 1.75, "ALL3_0": -0.9}
+SPINES = {"ALL1_0": -1.75, "ALL1_1": -0.9, "RESET": 0.9, "ALL2_0": 1.75, "RST4": -0.9}
 
 # A via pad that no wire meets is drawn this long, for the minimum area of 0.144 um2 on Metal2 to Metal4
 LANDING = 0.47
+
+# A track runs this far past the last input line that it crosses. A reset tree branch that ended on a leaf's INB
+# line put 0.1 fF more of RST1 on INA than on INB.
+OVERHANG = 1.0
+
+# Input and reset lines run this far past the higher gate track of the lta cell, so that both gate tracks are crossed
+# through and not at a line's end
+STUB_OVER = 0.5
+
+# Logic cells keep their outline this far from an input line that passes through their row. A WIN buffer pushed
+# beside a leaf's input line put 0.89 fF on that input alone.
+KEEP_OUT = 2.0
 
 # Logic cells keep each pin stack this far from a Metal4 line that passes through their row
 PIN_CLEAR = TRACK_PITCH + 0.05
@@ -92,7 +104,8 @@ class Wiring:
 
 
 def balanced(span, pairs):
-    """Widen span until it covers both or neither of each pair of x positions."""
+    """Widen span until it covers both or neither of each pair of x positions, and then OVERHANG past every position
+    that it covers near its ends, so that no line ends on top of an input line."""
     low, high = span
     changed = True
     while changed:
@@ -102,6 +115,9 @@ def balanced(span, pairs):
             if inside[0] != inside[1]:
                 low, high = min(low, left), max(high, right)
                 changed = True
+    covered = [x for pair in pairs for x in pair if low - 1e-6 <= x <= high + 1e-6]
+    if covered:
+        low, high = min(low, min(covered) - OVERHANG), max(high, max(covered) + OVERHANG)
     return low, high
 
 
@@ -131,14 +147,15 @@ class Placed:
 
 def channel_of(name):
     """The channel, numbered as the lta row above it, whose logic row holds an instance of the stagger or a WIN
-    buffer."""
+    buffer. The root's channel holds no logic, because the root's input lines run over most of it and any logic
+    under one of them couples into that input alone, so the release chain of RST4 sits a channel lower."""
     kind, number = name[0], name[1:].split("_")[0]
     if kind in "UW":
         return 1
     if kind in "GHVD":
-        return int(number)
+        return min(int(number), cells.LAYERS - 1)
     if kind in "EL":
-        return int(number) + 1
+        return min(int(number) + 1, cells.LAYERS - 1)
     raise ValueError(f"tree16: no channel for instance {name}")
 
 
@@ -148,35 +165,38 @@ def wanted_x(name):
     if kind == "W":
         leaf, stage = int(parts[0]), int(parts[1])
         side = -1 if leaf % 2 == 0 else 1
-        return centre(1, leaf // 2) + side * (19.0 - 3.5 * (stage - 1))
+        return centre(1, leaf // 2) + side * (15.5 - 2.5 * (stage - 1))
     if kind == "G":
         return centre(int(parts[0]), int(parts[1]))
     if kind == "H":
         layer, index = int(parts[0]), int(parts[1])
         if layer == 1:
             return (-1 if index == 0 else 1) * PITCH
-        return -2 * PITCH if layer == 2 else -0.4 * PITCH
+        return -2 * PITCH if layer == 2 else -8.0
     if kind == "U":
-        return -12.0 + 3.0 * int(parts[0])
+        return -9.0 + 2.5 * int(parts[0])
     if kind == "D" and parts[0] == "1":
-        return 3.0
-    # Release chain of each channel, right of the middle
+        return 4.5
+    # Release chain of each channel right of the middle, that of RST4 left of it
+    top = parts[0] == str(cells.LAYERS - 1) if kind in "EL" else parts[0] == str(cells.LAYERS)
+    shift = -46.0 if top else 0.0
     if kind == "E":
-        return 4.0
+        return shift + 4.0
     if kind == "L":
-        return 8.0 + 2.0 * int(parts[1])
+        return shift + 10.0 + 2.0 * int(parts[1])
     if kind == "V":
-        return 12.0 + 3.0 * int(parts[1])
+        return shift + 16.0 + 3.0 * int(parts[1])
     if kind == "D":
-        return 20.0
+        return shift + 24.0
     raise ValueError(f"tree16: no place for instance {name}")
 
 
-def columns(drawn):
-    """The x of the Metal4 line that leaves each Metal2 pin of a logic cell: the pin's own x, or as little to the
-    right of it as keeps one line pitch from the column before, with a Metal3 jog on the pin's level."""
+def columns(pins):
+    """The x of the Metal4 line that leaves each Metal2 pin of a logic cell ({port: (layer, x, y)}): the pin's own x,
+    or as little to the right of it as keeps one line pitch from the column before, with a Metal3 jog on the pin's
+    level."""
     found, last = {}, -math.inf
-    for port, (layer, x, y) in sorted(drawn.pins.items(), key=lambda item: item[1][1]):
+    for port, (layer, x, y) in sorted(pins.items(), key=lambda item: item[1][1]):
         if layer != "Metal2":
             continue
         found[port] = snap(max(x, last + TRACK_PITCH))
@@ -184,16 +204,29 @@ def columns(drawn):
     return found
 
 
-def place_row(requests, forbidden, pins_of, width_of, gap=1.0):
+def mirrors(name):
+    """The WIN buffers of the right input of each leaf cell are drawn mirrored, so that the logic beside a cell's
+    two input lines is a mirror image too."""
+    return name[0] == "W" and int(name[1:].split("_")[0]) % 2 == 1
+
+
+def placed_pins(drawn, mirrored):
+    width = drawn.outline.width()
+    return {port: (layer, snap(width - x) if mirrored else x, y) for port, (layer, x, y) in drawn.pins.items()}
+
+
+def place_row(requests, forbidden, pins_of, width_of, gap=1.0, inputs=()):
     """Left edges for one logic row: each instance as near its wanted x as the one before it allows, then moved right
-    on the grid until none of its pins lies within PIN_CLEAR of a forbidden x."""
+    on the grid until none of its pins lies within PIN_CLEAR of a forbidden x and its outline keeps KEEP_OUT from
+    every input line that passes through the row."""
     placed, right = {}, -math.inf
     for name, wanted in sorted(requests.items(), key=lambda item: item[1]):
         width = width_of(name)
         left = snap(max(wanted - width / 2, right + gap))
-        for _ in range(2000):
+        for _ in range(4000):
             xs = [left + x for x in pins_of(name)]
-            if all(abs(x - bad) >= PIN_CLEAR for x in xs for bad in forbidden):
+            if all(abs(x - bad) >= PIN_CLEAR for x in xs for bad in forbidden) and not any(
+                    left - KEEP_OUT < line < left + width + KEEP_OUT for line in inputs):
                 break
             left = snap(left + 2 * GRID)
         else:
@@ -258,20 +291,23 @@ def draw_tree16(layout, description, lta, logic_cells):
 
     # Logic rows
     drawn = {name: logic_cells[instance.cell.name] for name, instance in instances.items() if name not in tree}
+    mirrored = {name for name in drawn if mirrors(name)}
+    pins = {name: placed_pins(drawn[name], name in mirrored) for name in drawn}
     origin = {}
     for channel in range(1, layers + 1):
         names = [name for name in drawn if channel_of(name) == channel]
+        lines = [x for pair in pairs[channel] for x in pair]
         left = place_row({name: wanted_x(name) for name in names}, forbidden[channel],
-                         lambda name: list(columns(drawn[name]).values()),
-                         lambda name: drawn[name].outline.width())
+                         lambda name: list(columns(pins[name]).values()),
+                         lambda name: drawn[name].outline.width(), inputs=lines)
         origin.update({name: (x, channel) for name, x in left.items()})
 
     # Terminals of each net in each channel
     terminals, ties = {}, []
     for name, (x, channel) in origin.items():
-        column = columns(drawn[name])
+        column = columns(pins[name])
         for port, net in instances[name].nets.items():
-            layer, px, py = drawn[name].pins[port]
+            layer, px, py = pins[name][port]
             if layer != "Metal2":
                 continue
             if net in ("VDD", "VSS"):
@@ -325,10 +361,11 @@ def draw_tree16(layout, description, lta, logic_cells):
     height = logic.ROW_HEIGHT
     levels, rows, bases = {}, {}, {}
     base = 0.0
+    filled = {channel for _, channel in origin.values()}
     for channel in range(1, layers + 1):
         bases[channel] = base
         row_y = base + ROW_MARGIN
-        first = row_y + height + TRACK_START
+        first = row_y + (height if channel in filled else 0.0) + TRACK_START
         general = [snap(first + index * TRACK_PITCH) for index in range(counts[channel])]
         reset = [snap(first + (counts[channel] + index) * TRACK_PITCH) for index in range(layers - channel)]
         top = first + (counts[channel] + layers - channel) * TRACK_PITCH
@@ -342,7 +379,10 @@ def draw_tree16(layout, description, lta, logic_cells):
     for name, (layer, x) in tree.items():
         sheet.place(lta.cell, x - middle, rows[layer])
     for name, (x, channel) in origin.items():
-        sheet.place(drawn[name].cell, x, levels[channel]["row"])
+        if name in mirrored:
+            sheet.place(drawn[name].cell, x + drawn[name].outline.width(), levels[channel]["row"], mirror=True)
+        else:
+            sheet.place(drawn[name].cell, x, levels[channel]["row"])
     track_of = {(net.name, channel): levels[channel]["general"][net.track] for channel in nets for net in nets[channel]}
 
     # Inputs of layer 1 from the bottom edge, inputs above from the children's OUT
@@ -366,10 +406,15 @@ def draw_tree16(layout, description, lta, logic_cells):
                 sheet.via3(child, start)
                 sheet.via3(px, start)
                 sheet.label("Metal4", net, child, start)
-            wiring.vertical(net, px, start, y + lta.stub)
+            wiring.vertical(net, px, start, y + lta.stub + STUB_OVER)
             sheet.via2(px, py)
-            sheet.via3(px, py)
-            landing(sheet, "Metal3", px, py)
+
+            # A Metal3 pad at both gate-track levels on each input line, joined to the line but to no track at the
+            # other level, so that both inputs see the same Metal3 beside RST, VDD and the ring. With a pad at its
+            # own level alone, INA had 0.1 fF more to VSS and INB 0.14 fF more to VDD in every layer-1 cell.
+            for _, level in lta.inputs.values():
+                sheet.via3(px, y + level)
+                landing(sheet, "Metal3", px, y + level)
 
     # Root OUT to VSS above the top row
     top = rows[layers] + outline.top + STRAP_OUT + 3 * STRAP
@@ -382,7 +427,7 @@ def draw_tree16(layout, description, lta, logic_cells):
     reset_y = lta.reset[1]
 
     def to_cell(net, x, y, layer):
-        wiring.vertical(net, x, y, rows[layer] + lta.stub)
+        wiring.vertical(net, x, y, rows[layer] + lta.stub + STUB_OVER)
         sheet.via3(x, y)
         sheet.via3(x, rows[layer] + reset_y)
 
@@ -516,6 +561,8 @@ def draw_tree16(layout, description, lta, logic_cells):
         row_y = levels[channel]["row"]
         placed = [(origin[name][0], origin[name][0] + drawn[name].outline.width()) for name in origin
                   if origin[name][1] == channel]
+        if not placed:
+            continue
         left, right = min(a for a, _ in placed), max(b for _, b in placed)
         for layer_name, (low, high) in bands.items():
             sheet.box(layer_name, left, row_y + low, right, row_y + high)
