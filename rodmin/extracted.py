@@ -278,7 +278,8 @@ def tree_report(text, study, tree, share):
               "least figure over the study's corners, because the extracted wiring is the same at every corner and "
               "the least node gives the largest offset.",
               "The node of a cell is that path capacitance plus the mean wiring of the cell's two inputs. The wiring "
-              "of the path below each input is left out, so the offsets of layers 2 to 4 are larger than the tree's.",
+              "of the path below each input is left out. It would make the node larger, but its own difference "
+              "between the two sides adds to the cell's, so above layer 1 the prediction can be off either way.",
               "",
               f"largest difference: {widest.cell.name}, {widest.difference * 1e15:+.3f} fF, offset "
               f"{widest.offset_pct:+.2f} % on a layer-{widest.cell.layer} node of {femto(widest.node)} fF",
@@ -289,11 +290,13 @@ def tree_report(text, study, tree, share):
         lines.append(f"| {net} | {femto(first)} | {femto(second)} | {(second - first) * 1e15:+.3f} |")
 
     passed = abs(worst.offset_pct) <= bound
+    outside = [row.cell.name for row in rows if abs(row.offset_pct) > bound]
     lines += ["",
               f"bound: {bound:.2f} %, what four sigma of the whole comparison leaves of the {100 * STEP:g} % step, "
               f"with the lta cell at its sized sigma of {100 * target:g} % and the rest of the comparison at "
               f"{100 * math.sqrt((STEP / SIGMAS)**2 - share**2):.2f} % beside the cell's {100 * share:g} % share",
               f"predicted offset: {worst.offset_pct:+.2f} % at {worst.cell.name}",
+              f"cells outside the bound: {', '.join(outside) or 'none'}",
               f"tree16 input balance {'PASS' if passed else 'FAIL'}"]
     return lines, passed
 

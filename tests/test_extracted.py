@@ -179,6 +179,7 @@ def test_offset_just_past_and_just_inside_the_bound(factor, verdict):
     assert tree_rows(study)["C2_0"].offset_pct == pytest.approx(factor * BOUND_PCT, rel=1e-9)
     assert any(line.startswith(f"bound: {BOUND_PCT:.2f} %") for line in lines)
     assert lines[-1] == f"tree16 input balance {verdict}"
+    assert lines[-2] == f"cells outside the bound: {'none' if verdict == 'PASS' else 'C2_0'}"
     assert passed is (verdict == "PASS")
 
 

@@ -16,8 +16,11 @@ from rodmin.cells import INPUTS, LAYERS, tree_node  # noqa: E402
 CURRENT = 5e-6
 LOWEST, HIGHEST = 0.95, 1.05
 STEPS = 10
-STOP = "150n"
 STEP = "0.2n"
+
+# Stop of each meeting layer, about twice its slowest decision at the trip on the extracted tree at tt. A decision
+# after the stop leaves both inputs off the rails and fails the run.
+STOPS = {1: "150n", 2: "150n", 3: "250n", 4: "350n"}
 
 
 def meeting_layer(first, second):
@@ -51,7 +54,7 @@ def deck(corner, netlist, first, second, ratio):
                   f"XPO{position} IN{position} R{position} VBUS VBUS sg13_hv_pmos {benches.MIRROR}"]
     keepers = [f"v(xdut.s_{node.lower()})" for node in nodes]
     control = [f"save {' '.join(benches.probe(node) for node in nodes)} {' '.join(keepers)}",
-               f"tran {STEP} {STOP}",
+               f"tran {STEP} {STOPS[layer]}",
                "let last = length(time) - 1",
                f"let first_v = {benches.probe(nodes[0])}[last]",
                f"let second_v = {benches.probe(nodes[1])}[last]",
