@@ -49,7 +49,10 @@ test: all
 	for block in $(filter-out tree16,$(BLOCKS)); do TIMEFORMAT="thread time of signoff run $$block: %3U s user, %3S s system"; \
 	time signoff run signoff/$$block.toml || status=1; done; \
 	wait $$tree || status=1; cat build/tree16-signoff.log; exit $$status
+	@# The drawn tree's lock, drc, lvs and pex, which the run above leaves out while its rows stay on the schematic
+	signoff run signoff/tree16.toml -D tree=build/gds/tree16.gds --only lock,drc,lvs,pex
 	$(PYTHON) -m rodmin.extracted build/signoff/lta/netlists/lta.spice build/sizes.json
+	$(PYTHON) -m rodmin.extracted tree16 build/signoff/tree16/netlists/tree16.spice build/sizes.json
 
 # Corner crossings of each block, outside CI. Every block is run, and the
 # target fails afterwards if any of them failed.

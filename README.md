@@ -10,7 +10,7 @@ The library sizes the circuit (the package rodmin/sizing/), describes each cell 
 |---|---|---|---|
 | lta | `booster`, `lta` | signoff/lta.toml | signed off, see doc/lta.md |
 | primitives | `mirror_pmos`, `mirror_nmos`, `unit_array`, `guard_rings` | signoff/primitives.toml | test cells of the layout primitives, signed off, see doc/primitives.md |
-| tree16 | `tree16` | signoff/tree16.limits.toml | netlist, stagger and benches on the schematic (doc/tree16.md) |
+| tree16 | `tree16` and its seven row cells | signoff/tree16.toml | drawn by the tiler, clean in DRC, LVS and extraction; rows judged on the schematic in CI until settle passes on the extracted tree (doc/tree16.md) |
 | tcam16x8 | `tcam16x8` | signoff/tcam16x8.limits.toml | not built yet |
 
 ## Tools
