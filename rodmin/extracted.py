@@ -280,6 +280,9 @@ def tree_report(text, study, tree, share):
               "The node of a cell is that path capacitance plus the mean wiring of the cell's two inputs. The wiring "
               "of the path below each input is left out. It would make the node larger, but its own difference "
               "between the two sides adds to the cell's, so above layer 1 the prediction can be off either way.",
+              "The capacitance term also leaves out the charge that the falling edges at a layer's release, RST<k> "
+              "and its driver chain, couple into the inputs. A cell whose inputs see those nets unequally can be "
+              "further off than the term predicts (doc/tree16.md, Input balance).",
               "",
               f"largest difference: {widest.cell.name}, {widest.difference * 1e15:+.3f} fF, offset "
               f"{widest.offset_pct:+.2f} % on a layer-{widest.cell.layer} node of {femto(widest.node)} fF",

@@ -96,6 +96,18 @@ def trip(corner, netlist, first, second):
     return (lowest + highest) / 2, log
 
 
+def path_wiring(found, first, second):
+    """Wiring in F of the whole selected path on each side, from the leaf up to the cell's input, to every net off
+    both paths. Every node of a selected path rides up with the cell's input, so it is the path's difference that the
+    cell sees."""
+    layer = meeting_layer(first, second)
+    sides = [{tree_node(level, leaf >> (level - 1)).lower() for level in range(1, layer + 1)}
+             for leaf in (first, second)]
+    moving = sides[0] | sides[1]
+    return [sum(value for (a, b), value in found.items() for net, other in ((a, b), (b, a))
+                if net in side and other not in moving) for side in sides]
+
+
 def main(argv):
     parser = argparse.ArgumentParser(prog="python3 benches/tree16/balance.py")
     parser.add_argument("corner")
@@ -103,6 +115,7 @@ def main(argv):
     parser.add_argument("schematic", type=Path)
     parser.add_argument("sizes", type=Path)
     parser.add_argument("--leaves", type=int, nargs=2, default=(0, 2), metavar=("FIRST", "SECOND"))
+    parser.add_argument("--prediction", action="store_true", help="print the predictions only, without ngspice")
     arguments = parser.parse_args(argv)
     first, second = arguments.leaves
     layer = meeting_layer(first, second)
@@ -111,28 +124,33 @@ def main(argv):
         if not path.is_file():
             sys.exit(f"{path} is missing")
 
+    # predictions at the bench's corner
+    sizes = json.loads(arguments.sizes.read_text())
+    study = extracted.study_figure(sizes, "study")
+    text = arguments.extracted.read_text()
+    cell = next(cell for cell in extracted.tree_cells(sizes)
+                if cell.layer == layer and cell.first == tree_node(layer, first >> (layer - 1)))
+    row = next(row for row in extracted.tree_balance(text, study, [cell]))
+    _, path = extracted.path_capacitance(study, layer, corner.name)
+    sides = path_wiring(extracted.folded(extracted.couplings(text, extracted.TREE)), first, second)
+    print(f"cell {cell.name}, leaves IN{first} and IN{second} at {CURRENT * 1e6:g} uA, corner {corner.name}")
+    print(f"predicted {extracted.wiring_offset(path, row.first, row.second):+.3f} % from "
+          f"{row.difference * 1e15:+.3f} fF on a node of {(path + (row.first + row.second) / 2) * 1e15:.2f} fF")
+    print(f"predicted with the path below {extracted.wiring_offset(path, *sides):+.3f} % from "
+          f"{(sides[1] - sides[0]) * 1e15:+.3f} fF on a node of {(path + sum(sides) / 2) * 1e15:.2f} fF")
+    if arguments.prediction:
+        return
+
+    # trips
     netlists = (arguments.extracted.resolve(), arguments.schematic.resolve())
     with ThreadPoolExecutor(max_workers=len(netlists)) as pool:
         runs = list(pool.map(lambda netlist: trip(corner, netlist, first, second), netlists))
     (extracted_trip, extracted_log), (schematic_trip, schematic_log) = runs
-
-    sizes = json.loads(arguments.sizes.read_text())
-    study = extracted.study_figure(sizes, "study")
-    cell = next(cell for cell in extracted.tree_cells(sizes)
-                if cell.layer == layer and cell.first == tree_node(layer, first >> (layer - 1)))
-    row = next(row for row in extracted.tree_balance(arguments.extracted.read_text(), study, [cell]))
-    _, path = extracted.path_capacitance(study, layer, corner.name)
-    predicted = extracted.wiring_offset(path, row.first, row.second)
-
-    width = (HIGHEST - LOWEST) / 2**STEPS
     print("\n".join(extracted_log + schematic_log))
-    print(f"cell {cell.name}, leaves IN{first} and IN{second} at {CURRENT * 1e6:g} uA, corner {corner.name}")
-    print(f"trip resolution {100 * width:.4f} %")
+    print(f"trip resolution {100 * (HIGHEST - LOWEST) / 2**STEPS:.4f} %")
     print(f"extracted trip {extracted_trip:.6f}, offset {100 * (extracted_trip - 1):+.3f} %")
     print(f"schematic trip {schematic_trip:.6f}, offset {100 * (schematic_trip - 1):+.3f} %")
     print(f"offset of the wiring {100 * (extracted_trip - schematic_trip):+.3f} %")
-    print(f"predicted {predicted:+.3f} % from {row.difference * 1e15:+.3f} fF on a node of "
-          f"{(path + (row.first + row.second) / 2) * 1e15:.2f} fF at {corner.name}")
 
 
 if __name__ == "__main__":
