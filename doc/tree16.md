@@ -235,3 +235,51 @@ Both faults were caught in that run, as the Faults table gives.
 The settle figures at the 0.2 ns step are within 0.17 ns of a 0.1 ns run at every corner (Simulation). The study predicted 67.4 ns at ss_cold and 93.4 ns at ff_hot with 0.1 % steps, 8 ns and 16 ns above the bench, so its prediction is conservative there. The layer drop at tt agrees with the 17.1 mV of the study's on-conductance. The 1 ns input edge moved no settle figure by more than 0.06 ns against the CI run at c389dce.
 
 selection_low is a stretch row. The first-family case at 0.1 µA picked input 8, the runner-up at 0.11 µA in the other half of the tree, at tt, ss_hot, ff_cold and ff_hot, so layer 4 chose wrongly between its two paths. The bench's mirrors settle within about 300 ns at 0.1 µA, inside the 500 ns lead, so we do not expect the bench to cause it. The cause has not been traced (doc/design_review.rst, P22).
+
+## Input balance
+
+Each cell decides by which of its two inputs charges faster, so wiring that loads one input more than the other moves the trip just as an offset does. `python3 -m rodmin.extracted tree16 EXTRACTED.spice SIZES.json` reports this for every cell of the extracted tree. For each cell it sums the wiring of each input to every net but the cell's two inputs, which rise together until the decision, and it predicts the systematic offset from the difference with the study's capacitance term (the term that rodmin/extracted.py uses for pair_double_width). The node of a cell is the study's path capacitance of its layer plus the mean wiring of its two inputs. The study's path capacitance is that of the schematic, from an operating point of the layer's cell with its selected path below INA and the bench mirror at the leaf, both inputs moving together, averaged from 0 V to the 5 µA decision voltage (doc/sizing.md, Path capacitance). It holds no wiring. The report takes each layer's least figure over the study's five corners, which is ss_cold for every layer, because the extracted wiring is the same at every corner (P5) and the least node gives the largest offset.
+
+The report judges the cell with the largest predicted offset. That need not be the cell with the largest difference, because a layer-4 node is about six times a layer-1 node. It fails on a missing, garbled or truncated netlist, on a cell input without wiring, on a missing study key and on any capacitor line or node name that it cannot read, and it exits non-zero when the largest offset lies outside the bound. The Makefile does not run it yet.
+
+### Bound
+
+The review's case C1 asks that the 10 % step stay above four sigma of the whole comparison, so that sigma may be at most 2.5 %, and it gives the lta cell 1.5 % of it. The study adds the offset terms of a cell in quadrature (doc/sizing.md, Offset), so the rest of the comparison holds √(2.5² − 1.5²) = 2.0 %. A systematic offset does not add in quadrature. It moves the trip and takes its whole value off the step. The cell is sized for 1 % sigma, and the bound is what four sigma of the comparison leaves of the step with the cell at that sigma.
+
+| figure | value |
+|---|---|
+| four sigma of the comparison, 4·√(1² + 2.0²) | 8.94 % |
+| bound on the systematic offset of one cell, 10 % less that | 1.06 % |
+
+Note that a cell that used its whole 1.5 % share would leave no room at all, so a systematic offset must not be held against the share itself or against four times it. The report reads the share from the offset_sigma_budget row of signoff/lta.toml and the sized sigma from the study (offset_budget.target).
+
+### Extracted tree
+
+The figures below are from the report on a copy of the extracted tree16 netlist (sha256 ad7cd80d7c9fc078…), with the build/sizes.json whose path capacitances doc/sizing.md gives, at commit 6006796. The report ended with FAIL.
+
+| layer | mean wiring of an input (fF) | study's path at ss_cold (fF) | largest difference (fF) | at | predicted offset (%) |
+|---|---|---|---|---|---|
+| 1 | 14.19 | 10.62 | −1.047 | C1_4 | −4.15 |
+| 2 | 30.44 | 46.55 | −0.173 | C2_1 | −0.22 |
+| 3 | 36.82 | 82.48 | +0.313 | C3_0 | +0.26 |
+| 4 | 32.84 | 118.41 | +1.495 | C4_0 | +0.99 |
+
+The wiring is larger than the study's path capacitance on layer 1, and 28 % of it on layer 4. Three cells lie outside the bound, C1_4 at −4.15 %, C1_5 at −1.23 % and C1_3 at −1.22 %. In every layer-1 cell the INA leaf carries the heavier wiring. In C1_4 the WIN buffer's inner node WB8 takes 0.889 fF and WIN8 0.142 fF of IN8 and nothing of IN9, while the keeper outputs S_IN8 and S_IN9 each couple to their own input and cancel. In C1_3 and C1_5 it is WB6 and WB10, with about 0.2 fF each, and VSS. The WIN buffers of the even leaves must be routed away from their inputs. C4_0 has the largest difference, +1.495 fF, mostly RST4 (+0.549 fF) and Q4_1 (+0.740 fF) on N4_1, and the simulation below shows that it is worse than its prediction.
+
+### Simulation
+
+benches/tree16/balance.py measures the trip of one cell on the extracted tree and on the schematic tree (build/spice/tree16.spice), and takes the difference as the wiring's offset. Two leaves that meet at the cell carry 5 µA and 5 µA times the ratio, and every other input sits in the benches' fixed 0.05 % steps below 20 µA, so that the layers below pass the two leaves and no cell holds an exact tie. RESET falls at 1 ns from the operating point. The script bisects the ratio from 0.95 to 1.05 in 10 steps to 0.0098 %, ten times finer than the lta offset bench, since the layer-2 prediction is only 0.17 %. A run is read at a fixed stop time for its layer (150 ns for layers 1 and 2, 350 ns for layer 4), and one in which the rejected input is not at 0.95·VDD or the selected one is above VDD/2 fails. The runs use the benches' options (rodmin.benches.BENCH_OPTIONS), a 0.2 ns maximum step, one thread each and the kit's tt models, and they draw no mismatch, so no seed enters. Each bisection is 12 runs, and the two netlists run side by side. The script also prints the prediction at its own corner, and a second prediction with the wiring of the whole selected path on each side, from the leaf to the cell's input.
+
+The runs were `python3 benches/tree16/balance.py tt EXTRACTED build/spice/tree16.spice build/sizes.json --leaves FIRST SECOND` at commits 68c3a39 (C1_4, and C2_0 with IN0 and IN2) and 0755e53 (the others), whose decks are those of 6006796, on the same netlist copy and sizes as the report. The predictions are from `--prediction` at 6006796.
+
+| cell | leaves | extracted trip | schematic trip | offset of the wiring (%) | predicted (%) | predicted with the path below (%) |
+|---|---|---|---|---|---|---|
+| C1_4 | IN8, IN9 | 0.964990 | 0.999951 | −3.496 | −4.115 | −4.115 |
+| C2_0 | IN0, IN2 | 1.003369 | 1.000049 | +0.332 | +0.171 | +0.414 |
+| C2_0 | IN1, IN3 | 1.001904 | 1.000049 | +0.186 | +0.171 | +0.217 |
+| C4_0 | IN0, IN8 | 1.029053 | 0.999951 | +2.910 | +0.967 | +1.557 |
+| C4_0, release edges moved to VSS | IN0, IN8 | 1.013525 | 0.999951 | +1.357 | +0.967 | +1.557 |
+
+The schematic tree trips within one step of 1 in every case, so the offsets are the wiring's. With IN0 and IN2, as first planned for C2_0, the offset was twice the prediction. The cause is the path below the cell. IN2 carries 0.219 fF more wiring than IN0, and every node of a selected path rides up with the cell's input. IN1 and IN3 differ by only 0.051 fF, and with them the cell's own wiring gives +0.186 % against +0.171 % predicted. We therefore take the pair with the balanced path below as the comparison for the layer-2 cell, and the report's term holds there to 9 %. On layer 1, where there is no path below, it holds to 15 %.
+
+C4_0 came out at three times its prediction. The path below, with WB8 on IN8, accounts for +1.56 %. The rest comes from the release edges. RST4 and Q4_1 both fall as layer 4 is released, and they couple 1.29 fF more into N4_1 than into N4_0. In a copy of the extracted netlist in which the far ends of those 1.29 fF were moved to VSS, keeping the static capacitance, the offset fell to +1.357 %, against +1.557 % predicted with the path below. The edges were therefore worth 1.55 % for 1.29 fF on the layer-4 node, about 2.6 times what the same capacitance gives as a static load. The lta cell showed the same kind of excess for RST (doc/lta.md, Layout). The copy was made outside the project. The report's term leaves both the path below and the release edges out. C4_0 passes in the report at +0.99 %, but it measured +2.91 % at tt, so its RST4 and Q4_1 routing must be balanced as well, and a report that passes is not yet proof of a balanced tree.
