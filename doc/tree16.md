@@ -238,7 +238,7 @@ selection_low is a stretch row. The first-family case at 0.1 µA picked input 8,
 
 ## Input balance
 
-Each cell decides by which of its two inputs charges faster, so wiring that loads one input more than the other moves the trip just as an offset does. `python3 -m rodmin.extracted tree16 EXTRACTED.spice SIZES.json` reports this for every cell of the extracted tree. For each cell it sums the wiring of each input to every net but the cell's two inputs, which rise together until the decision, and it predicts the systematic offset from the difference with the study's capacitance term (the term that rodmin/extracted.py uses for pair_double_width). The node of a cell is the study's path capacitance of its layer plus the mean wiring of its two inputs. The study's path capacitance is that of the schematic, from an operating point of the layer's cell with its selected path below INA and the bench mirror at the leaf, both inputs moving together, averaged from 0 V to the 5 µA decision voltage (doc/sizing.md, Path capacitance). It holds no wiring. The report takes each layer's least figure over the study's five corners, which is ss_cold for every layer, because the extracted wiring is the same at every corner (P5) and the least node gives the largest offset.
+Each cell decides by which of its two inputs charges faster, so wiring that loads one input more than the other moves the trip just as an offset does. `python3 -m rodmin.extracted tree16 EXTRACTED.spice SIZES.json` reports this for every cell of the extracted tree. For each cell it sums the wiring of each input to every net but the cell's two inputs, which rise together until the decision, and it predicts the systematic offset from the difference with the study's capacitance term (the term that rodmin/extracted.py uses for pair_double_width). The node of a cell is the study's path capacitance of its layer plus the mean wiring of its two inputs. The study's path capacitance is that of the schematic, from an operating point of the layer's cell with its selected path below INA and the bench mirror at the leaf, both inputs moving together, averaged from 0 V to the 5 µA decision voltage (doc/sizing.md, Path capacitance). It holds no wiring. The report takes each layer's least figure over the study's five corners, which is ss_cold for every layer, because the extracted wiring is the same at every corner (doc/design_review.rst, P5) and the least node gives the largest offset.
 
 The report judges the cell with the largest predicted offset. That need not be the cell with the largest difference, because a layer-4 node is about six times a layer-1 node. It fails on a missing, garbled or truncated netlist, on a cell input without wiring, on a missing study key and on any capacitor line or node name that it cannot read, and it exits non-zero when the largest offset lies outside the bound. The Makefile does not run it yet.
 
@@ -268,7 +268,7 @@ The wiring is larger than the study's path capacitance on layer 1, and 28 % of i
 
 ### Simulation
 
-benches/tree16/balance.py measures the trip of one cell on the extracted tree and on the schematic tree (build/spice/tree16.spice), and takes the difference as the wiring's offset. Two leaves that meet at the cell carry 5 µA and 5 µA times the ratio, and every other input sits in the benches' fixed 0.05 % steps below 20 µA, so that the layers below pass the two leaves and no cell holds an exact tie. RESET falls at 1 ns from the operating point. The script bisects the ratio from 0.95 to 1.05 in 10 steps to 0.0098 %, ten times finer than the lta offset bench, since the layer-2 prediction is only 0.17 %. A run is read at a fixed stop time for its layer (150 ns for layers 1 and 2, 350 ns for layer 4), and one in which the rejected input is not at 0.95·VDD or the selected one is above VDD/2 fails. The runs use the benches' options (rodmin.benches.BENCH_OPTIONS), a 0.2 ns maximum step, one thread each and the kit's tt models, and they draw no mismatch, so no seed enters. Each bisection is 12 runs, and the two netlists run side by side. The script also prints the prediction at its own corner, and a second prediction with the wiring of the whole selected path on each side, from the leaf to the cell's input.
+benches/tree16/balance.py measures the trip of one cell on the extracted tree and on the schematic tree (build/spice/tree16.spice), and takes the difference as the wiring's offset. Two leaves that meet at the cell carry 5 µA and 5 µA times the ratio, and every other input sits in the benches' fixed 0.05 % steps below 20 µA, so that the layers below pass the two leaves and no cell holds an exact tie. RESET falls at 1 ns from the operating point. The script bisects the ratio from 0.95 to 1.05 in 10 steps to 0.0098 %, eight times finer than the lta offset bench, since the layer-2 prediction is only 0.17 %. A run is read at a fixed stop time for its layer (150 ns for layers 1 and 2, 350 ns for layer 4), and one in which the rejected input is not at 0.95·VDD or the selected one is above VDD/2 fails. The runs use the benches' options (rodmin.benches.BENCH_OPTIONS), a 0.2 ns maximum step, one thread each and the kit's tt models, and they draw no mismatch, so no seed enters. Each bisection is 12 runs, and the two netlists run side by side. The script also prints the prediction at its own corner, and a second prediction with the wiring of the whole selected path on each side, from the leaf to the cell's input.
 
 The runs were `python3 benches/tree16/balance.py tt EXTRACTED build/spice/tree16.spice build/sizes.json --leaves FIRST SECOND` at commits 68c3a39 (C1_4, and C2_0 with IN0 and IN2) and 0755e53 (the others), whose decks are those of 6006796, on the same netlist copy and sizes as the report. The predictions are from `--prediction` at 6006796.
 
@@ -280,6 +280,6 @@ The runs were `python3 benches/tree16/balance.py tt EXTRACTED build/spice/tree16
 | C4_0 | IN0, IN8 | 1.029053 | 0.999951 | +2.910 | +0.967 | +1.557 |
 | C4_0, release edges moved to VSS | IN0, IN8 | 1.013525 | 0.999951 | +1.357 | +0.967 | +1.557 |
 
-The schematic tree trips within one step of 1 in every case, so the offsets are the wiring's. With IN0 and IN2, as first planned for C2_0, the offset was twice the prediction. The cause is the path below the cell. IN2 carries 0.219 fF more wiring than IN0, and every node of a selected path rides up with the cell's input. IN1 and IN3 differ by only 0.051 fF, and with them the cell's own wiring gives +0.186 % against +0.171 % predicted. We therefore take the pair with the balanced path below as the comparison for the layer-2 cell, and the report's term holds there to 9 %. On layer 1, where there is no path below, it holds to 15 %.
+The schematic tree trips within one step of 1 in every case, so the offsets are the wiring's. With IN0 and IN2 the offset of C2_0 was twice the prediction. The cause is the path below the cell. IN2 carries 0.219 fF more wiring than IN0, and every node of a selected path rides up with the cell's input. IN1 and IN3 differ by only 0.051 fF, and with them the cell's own wiring gives +0.186 % against +0.171 % predicted. We therefore take the pair with the balanced path below as the comparison for the layer-2 cell, and the report's term holds there to 9 %. On layer 1, where there is no path below, it holds to 15 %.
 
-C4_0 came out at three times its prediction. The path below, with WB8 on IN8, accounts for +1.56 %. The rest comes from the release edges. RST4 and Q4_1 both fall as layer 4 is released, and they couple 1.29 fF more into N4_1 than into N4_0. In a copy of the extracted netlist in which the far ends of those 1.29 fF were moved to VSS, keeping the static capacitance, the offset fell to +1.357 %, against +1.557 % predicted with the path below. The edges were therefore worth 1.55 % for 1.29 fF on the layer-4 node, about 2.6 times what the same capacitance gives as a static load. The lta cell showed the same kind of excess for RST (doc/lta.md, Layout). The copy was made outside the project. The report's term leaves both the path below and the release edges out. C4_0 passes in the report at +0.99 %, but it measured +2.91 % at tt, so its RST4 and Q4_1 routing must be balanced as well, and a report that passes is not yet proof of a balanced tree.
+C4_0 came out at three times its prediction. The static wiring of the whole path on each side, with WB8 on IN8, predicts +1.56 %, and the rest comes from the release edges. RST4 and Q4_1 both fall as layer 4 is released, and they couple 1.29 fF more into N4_1 than into N4_0. In a copy of the extracted netlist in which the far ends of those 1.29 fF were moved to VSS, keeping the static capacitance, the offset fell to +1.357 %, against +1.557 % predicted with the path below. The edges were therefore worth 1.55 % for 1.29 fF on the layer-4 node, about 2.6 times what the same capacitance gives as a static load. The lta cell showed the same kind of excess for RST (doc/lta.md, Layout). The copy was made outside the project. The report's term leaves both the path below and the release edges out. C4_0 passes in the report at +0.99 %, but it measured +2.91 % at tt, so its RST4 and Q4_1 routing must be balanced as well, and a report that passes is not yet proof of a balanced tree.
