@@ -18,8 +18,9 @@ LOWEST, HIGHEST = 0.95, 1.05
 STEPS = 10
 STEP = "0.2n"
 
-# Stop of each meeting layer, about twice its slowest decision at the trip on the extracted tree at tt. A decision
-# after the stop leaves both inputs off the rails and fails the run.
+# Stop of each meeting layer, at least twice the slowest decision that the bisections saw on the extracted tree at
+# tt (59 ns on layer 2, 158 ns on layer 4). Layer 3 has not been run. A decision after the stop leaves an input off
+# its rail and fails the run.
 STOPS = {1: "150n", 2: "150n", 3: "250n", 4: "350n"}
 
 
