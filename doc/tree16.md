@@ -266,7 +266,7 @@ The figures below are from the report on a copy of the extracted tree16 netlist 
 
 The wiring is larger than the study's path capacitance on layer 1, and 28 % of it on layer 4. Three cells lie outside the bound, C1_4 at −4.15 %, C1_5 at −1.23 % and C1_3 at −1.22 %. In every layer-1 cell the INA leaf carries the heavier wiring. In C1_4 the WIN buffer's inner node WB8 takes 0.889 fF and WIN8 0.142 fF of IN8 and nothing of IN9, while the keeper outputs S_IN8 and S_IN9 each couple to their own input and cancel. In C1_3 and C1_5 it is WB6 and WB10, with about 0.2 fF each, and VSS. The WIN buffers of the even leaves must be routed away from their inputs. C4_0 has the largest difference, +1.495 fF, mostly RST4 (+0.549 fF) and Q4_1 (+0.740 fF) on N4_1, and the simulation below shows that it is worse than its prediction.
 
-### Simulation
+### Comparison with a simulation
 
 benches/tree16/balance.py measures the trip of one cell on the extracted tree and on the schematic tree (build/spice/tree16.spice), and takes the difference as the wiring's offset. Two leaves that meet at the cell carry 5 µA and 5 µA times the ratio, and every other input sits in the benches' fixed 0.05 % steps below 20 µA, so that the layers below pass the two leaves and no cell holds an exact tie. RESET falls at 1 ns from the operating point. The script bisects the ratio from 0.95 to 1.05 in 10 steps to 0.0098 %, eight times finer than the lta offset bench, since the layer-2 prediction is only 0.17 %. A run is read at a fixed stop time for its layer (150 ns for layers 1 and 2, 350 ns for layer 4), and one in which the rejected input is not at 0.95·VDD or the selected one is above VDD/2 fails. The runs use the benches' options (rodmin.benches.BENCH_OPTIONS), a 0.2 ns maximum step, one thread each and the kit's tt models, and they draw no mismatch, so no seed enters. Each bisection is 12 runs, and the two netlists run side by side. The script also prints the prediction at its own corner, and a second prediction with the wiring of the whole selected path on each side, from the leaf to the cell's input.
 
