@@ -28,8 +28,10 @@ STRAP = 0.6
 EDGE_STRAP = 2.0
 EDGE_GAP = 3.0
 
-# Metal4 lines that cross the rows in the middle gap, one x each
-SPINES = {"ALL1_0": -1.75, "ALL1_1": -0.9, "RESET": 0.9, "ALL2_0": 1.75, "RST4": -0.9}
+# Metal4 lines that cross the rows in the middle gap, with the channels that each joins. Two lines share an x only
+# where their channels do not overlap.
+SPINES = {"ALL1_0": (-1.75, {1, 2}), "ALL1_1": (-0.9, {1, 2}), "RESET": (0.9, {1, 2, 3}), "ALL2_0": (1.75, {2, 3}),
+          "RST4": (-0.9, {3, 4})}
 
 # A via pad that no wire meets is drawn this long, for the minimum area of 0.144 um2 on Metal2 to Metal4
 LANDING = 0.47
@@ -273,7 +275,9 @@ def draw_tree16(layout, description, lta, logic_cells):
         for net in instance.nets.values():
             spans.setdefault(net, set()).add(channel)
     through = {channel: set() for channel in range(1, layers + 1)}
-    for net, x in SPINES.items():
+    for net, (x, planned) in SPINES.items():
+        if spans.get(net, set()) - planned:
+            continue
         low, high = min(spans[net]), max(spans[net])
         if net == "RESET":
             low = 0
@@ -335,8 +339,8 @@ def draw_tree16(layout, description, lta, logic_cells):
         channels_of.setdefault(net, set()).add(channel)
     spines = {}
     for net, found in sorted(channels_of.items()):
-        if net in SPINES:
-            spines[net] = SPINES[net]
+        if net in SPINES and found == SPINES[net][1]:
+            spines[net] = SPINES[net][0]
         elif len(found) > 1:
             spines[net] = snap(centre(1, 0) - half - S_OUT - 2.0 - len(spines) * TRACK_PITCH)
         else:
