@@ -417,9 +417,9 @@ These rows are the cases of the review after the keeper and the schematic tree l
      - nodes of the stagger logic float in reset
      - The nodes inside the release stacks float while RESET is high, drift by leakage during a long reset and shorten the first release after idle. No bench judges a first comparison after a long reset.
      - high
-     - Still to be built with the stagger cells: a defined level for every node in reset, and one 1 µA select case after a long RESET-high time at the hot corners. The trace of P20 found that the Newton runaway that ends a run also starts at these floating stack nodes.
-     - the drawing of the stagger cells and the select bench on the extracted tree
-     - open
+     - An NMOS on RESET holds each inner stack node of the release gates and of the collecting NANDs (logic_nand4, reset_nand2) at VSS in reset, the level that a chained comparison leaves there. The G NANDs see both booster outputs high in reset and pull their stack node down themselves (doc/tree16.md, Reset levels). The study's release delays moved by 0.1 ns at most and its loads stayed 0, 1 and 1.
+     - rodmin/cells.py, the drawn stagger cells (signoff/tree16.toml, drc and lvs), the study's release delays
+     - Fixed in the cells and their layouts. The 1 µA select case after a long RESET-high time at the hot corners is not built yet (the next issue).
 
 Random fault draw
 -----------------
@@ -618,3 +618,31 @@ Found in the project
      - None. The move lies inside the 11 % standard error of a 40-sample sigma, and the budget row's 1.5 % leaves three times the measured sigma. A sigma that moves after an unrelated redraw must be read against that error before it is taken as a design change.
      - offset_sigma and offset_sigma_budget of lta
      - known property of the bench, no row at risk
+   * - P24
+     - the extracted tree stops on the falling edge of a fast RESET
+     - Every extracted settle run stopped with "time step too small" at a VSS node of the root cell 75 ps into the first rising RESET, which took 0.1 ns, with the trapezoidal and gear rules, without KLU, without the shunt, with gmin 1e-10 and with maxord 2 (runs outside CI on the first drawing, before e6decf9). That extracted netlist held 1,671 nodes without any capacitance.
+     - medium
+     - The benches' RESET takes 1 ns (rodmin.benches.RESET_EDGE). With it, or with 0.1 fF added on each node without capacitance, the same deck ran to the end. The schematic benches run at the same edge.
+     - settle, select, select_low and drop of tree16 on both netlists
+     - fixed in the benches. The extracted runs at f5a0d7b ran to the end at every corner.
+   * - P25
+     - the extracted operating point fails with KLU at ss_cold
+     - The idle bench's operating point on the extracted tree failed at ss_cold through gmin and source stepping with KLU, and the default solver converged there (runs outside CI on the build of e6decf9). On the extracted tree the 10 pS shunt gives nearly all of the idle figure at ss_cold: 0.050 µA with it and 0.505 µA with a 100 pS shunt.
+     - low
+     - The idle bench uses the default solver, which costs little for an operating point. The idle figure is read as an upper bound that holds the shunt.
+     - idle of tree16
+     - fixed in the bench
+   * - P26
+     - the planted faults cannot be judged on an extracted tree that misses settle
+     - signoff judges a fault by a row item that passes on the clean tree and fails with the fault. On the extracted tree settle misses at every corner but ss_cold and selection misses at ff_hot and ss_hot, so neither booster_gate_tied_off nor reset_stagger_reversed can be caught there, and the locked pending list holds no row for a fault.
+     - high
+     - CI judges the tree's rows and faults on the schematic until settle and selection pass on the extracted tree, and runs the drawn tree's lock, drc, lvs and pex apart. Both fault patches change netlist and layout together, and both faulted layouts are clean in DRC and LVS.
+     - signoff/tree16.toml ([vars] tree), the Makefile's test target, the extracted run outside CI at f5a0d7b
+     - open until settle passes on the extracted tree (F5)
+   * - P27
+     - the tiler loads one input of a cell more than the other
+     - On the first drawing a WIN buffer pushed beside the IN8 line put 0.89 fF on IN8 alone (−4.15 % predicted and −3.50 % simulated for C1_4), and the RST4 and Q4_1 edges coupled 1.29 fF more into N4_1 than into N4_0, so C4_0 measured +2.91 % against +0.97 % predicted by the static term (doc/tree16.md, Input balance).
+     - high
+     - The tiler keeps logic 2 µm from every input line, mirrors each INB's WIN buffers, runs crossing tracks 1 µm past the last input line, puts Metal3 pads at both gate levels on each input, and moves the release chain of RST4 out of the root's channel. rodmin.extracted holds the largest predicted offset against 1.06 %.
+     - rodmin.extracted in make test, benches/tree16/balance.py
+     - Met in the report, at −1.03 % for C1_5. The simulated offsets of the redrawn tree are in doc/tree16.md, Input balance.

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from rodmin import selection, spice
-from rodmin.benches import INPUTS, corner_order, schedule
+from rodmin.benches import INPUTS, RESET_EDGE, corner_order, schedule
 from rodmin.picker import least
 from rodmin.selection import RunError, errors_of, summary
 
@@ -64,7 +64,7 @@ def test_summary_counts_wrong_picks_and_names_a_run_that_stopped():
 
 needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
-PERIOD_NS = 50 + 60 + 0.2 + 5
+PERIOD_NS = 50 + 60 + 2 * float(RESET_EDGE.removesuffix("n")) + 5
 PORTS = " ".join([f"IN{index}" for index in range(INPUTS)] + [f"WIN{index}" for index in range(INPUTS)]
                  + ["RESET", "VDD", "VSS"])
 

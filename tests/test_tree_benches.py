@@ -230,8 +230,9 @@ def windowed(right, wrong, window_ns):
     return "\n".join(lines + [".ends tree16"])
 
 
-# With t_read at 50 ns the warm-up of select_low reads 50 ns and takes 1 + 50 + 500 + 0.2 + 5 ns, so its case is
-# sampled 0.05 + 500 ns after that, at 1056.25 ns, where the stand-in below is right only from 1050 ns to 1060 ns.
+# With t_read at 50 ns the warm-up of select_low reads 50 ns and takes 1 + 50 + 500 + 2 + 5 ns with 1 ns edges, so
+# its case is sampled 0.5 + 500 ns after that, at 1058.5 ns, where the stand-in below is right only from 1050 ns to
+# 1060 ns.
 @needs_ngspice
 @pytest.mark.parametrize("window, errors", [((1050, 1060), 0), ((1060, 1070), 1), ((1040, 1050), 1)])
 def test_select_low_samples_its_case_after_the_short_warm_up(window, errors):
@@ -244,7 +245,8 @@ def test_select_low_samples_its_case_after_the_short_warm_up(window, errors):
 def settled_nodes(rise_ns):
     """IN and inner nodes: the settle loser's path at 20 mV, the rest ramping from 0 V to VDD over 1 ns starting
     rise_ns after each RESET fall of the settle deck."""
-    period = 150 + 20 + 0.2 + 5
+    edge = float(benches.RESET_EDGE.removesuffix("n"))
+    period = 150 + 20 + 2 * edge + 5
     selected = benches.path(benches.SETTLE_LOSER)
     lines = []
     for node in [f"IN{index}" for index in range(INPUTS)] + benches.inner_nodes():
@@ -253,7 +255,7 @@ def settled_nodes(rise_ns):
             continue
         points = ["0 0"]
         for index in range(4):
-            start = 1 + index * period + 0.05 + rise_ns
+            start = 1 + index * period + edge / 2 + rise_ns
             points.append(f"{start:.4f}n 0 {start + 1:.4f}n {{vdd}} {start + period - rise_ns - 1.5:.4f}n {{vdd}} "
                           f"{start + period - rise_ns - 1:.4f}n 0")
         lines.append(f"V{node} {node} VSS PWL({' '.join(points)})")

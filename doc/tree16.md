@@ -2,7 +2,7 @@
 
 tree16 picks the least of 16 input currents. Fifteen lta cells sit in four layers of 8, 4, 2 and 1 cells. Each OUT of layer k is an input of layer k+1, and OUT of the layer-4 cell is VSS, so the selected current flows through four conducting pair devices to ground. Every other input is pulled to VDD by its keeper. WIN[i] is high only for the selected input once the tree has settled.
 
-The tree is described once in rodmin/cells.py (`tree16`) and written by rodmin/netlist.py to build/spice/tree16.spice with every subcircuit that it uses. The tiler (rodmin/layout/tree.py) draws it from the same description into build/gds/tree16.gds, and signoff/tree16.toml judges every row on the netlist that Magic extracts from that layout with R and C.
+The tree is described once in rodmin/cells.py (`tree16`) and written by rodmin/netlist.py to build/spice/tree16.spice with every subcircuit that it uses. The tiler (rodmin/layout/tree.py) draws it from the same description into build/gds/tree16.gds. CI runs the drawn tree's drc, lvs and pex with `signoff run signoff/tree16.toml -D tree=build/gds/tree16.gds --only lock,drc,lvs,pex`, and `signoff run signoff/tree16.toml` judges the rows and the planted faults on the schematic. The rows stay there until settle passes on the extracted tree, because signoff can judge a fault only against a row that the clean tree meets (Extracted tree). The same command with `-D tree=build/gds/tree16.gds` judges every row on the netlist that Magic extracts with R and C.
 
 ## Ports
 
@@ -32,7 +32,7 @@ All devices are sg13_hv_nmos and sg13_hv_pmos. The collecting NANDs (logic_nand4
 
 ![tree16 layout](tree16_layout.png)
 
-The block is 403.2 µm by 72.8 µm. The fifteen lta cells stand in four rows, one a layer, with layer 1 at the bottom. The layer-1 cells sit on a 50 µm pitch, and every cell above sits midway between its two children, so the two inputs of a cell are mirror images of each other about its axis. Below each row lies a channel: a row of logic cells on shared VSS and VDD rails, the horizontal tracks of the channel's nets, the tracks of the layer's reset tree and, above layer 1, the track on which the children's OUT lines turn towards the parent. The stagger cells of layer k sit in the channel of layer k, the release chain that makes RST[k+1] in the channel of layer k+1, and the WIN buffers and the RST1 chain in the channel of layer 1.
+The block is 403.2 µm by 67.5 µm. The fifteen lta cells stand in four rows, one a layer, with layer 1 at the bottom. The layer-1 cells sit on a 50 µm pitch, and every cell above sits midway between its two children, so the two inputs of a cell are mirror images of each other about its axis. Below each row lies a channel: a row of logic cells on shared VSS and VDD rails, the horizontal tracks of the channel's nets, the tracks of the layer's reset tree and, above layer 1, the track on which the children's OUT lines turn towards the parent. The stagger cells of layer k sit in the channel of layer k, the release chain that makes RST[k+1] in the channel of layer k+1, and the WIN buffers and the RST1 chain in the channel of layer 1. The root's channel holds no logic, because the root's input lines run over most of it, so the chain that makes RST4 sits in the channel of layer 3 and RST4 rises to the root on a spine.
 
 The logic cells are drawn by rodmin/layout/logic.py as row cells 4.8 µm high on a 0.36 µm site, each with its own ptap under the VSS rail and ntap under the VDD rail.
 
@@ -53,13 +53,15 @@ The tiler keeps to these rules.
 | layers | the cells use Metal1 to Metal3, the tiler adds Metal3 along x, Metal4 along y and Metal5 for the supplies |
 | inputs | each input is reached from below on its own gate track inside the lta cell, and its Metal4 runs on to the higher of the two gate tracks, so both inputs cross RST and each other's track once |
 | children | a child's OUT rises in Metal4 through a gap in the lta's VDD line at the cell's axis, turns on the parent's entry track and rises to the parent's input, so both inputs of a cell have the same length, width and crossings |
-| crossings | a channel track that crosses one of a cell's input lines is widened until it crosses the other too |
+| crossings | a channel track that crosses one of a cell's input lines is widened until it crosses the other too, and runs 1 µm past the last input line that it crosses |
+| logic beside inputs | a logic cell keeps 2 µm from every input line that passes through its row, and the WIN buffers of each cell's INB are drawn mirrored, so the logic beside a cell's two inputs is a mirror image |
+| input pads | each input line carries a Metal3 pad at both gate-track levels of its cell, joined by a Via2 only to its own track |
 | reset trees | RST[k] runs from its driver to the middle of the block and then through a binary tree whose branches at each level have equal length, to every cell of layer k at its axis |
 | supplies | each row has a Metal5 VSS strap below its cells and a VDD strap above them, tied to the lta's ring and booster walls, and the logic rails run out to a Metal5 VDD strap at the left edge and a VSS strap at the right edge |
-| crossing nets | RESET and the ALL nets cross the rows on Metal4 spines in the gap at the middle of the block; a net that the description places in channels the floor plan keeps apart (the reversed-stagger fault) takes a corridor left of the tree |
+| crossing nets | RESET, the ALL nets and RST4 cross the rows on Metal4 spines in the gap at the middle of the block, and a net that the description places in other channels than the floor plan does (the reversed-stagger fault) takes a corridor left of the tree |
 | pins | IN, WIN and RESET are labelled on Metal4 at the bottom edge, VDD and VSS on the Metal5 edge straps, and every inner node N<k>_<j>, every RST[k] and every release node X<k> carries a text label in the top cell |
 
-Note that the OUT line of a cell rises over the top half of that cell and so passes over its INB drain track and not over its INA track. This adds a coupling from OUT to one input only. It sits inside the cell that owns both nets, and the Input balance section gives its size.
+Note that the OUT line of a cell rises over the top half of that cell and so passes over its INB drain track and not over its INA track. This adds a coupling from OUT to one input only. It is counted in each cell's input wiring under Input balance.
 
 ## Stagger
 
@@ -275,7 +277,7 @@ selection_low is a stretch row. The first-family case at 0.1 µA picked input 8,
 
 Each cell decides by which of its two inputs charges faster, so wiring that loads one input more than the other moves the trip just as an offset does. `python3 -m rodmin.extracted tree16 EXTRACTED.spice SIZES.json` reports this for every cell of the extracted tree. For each cell it sums the wiring of each input to every net but the cell's two inputs, which rise together until the decision, and it predicts the systematic offset from the difference with the study's capacitance term (the term that rodmin/extracted.py uses for pair_double_width). The node of a cell is the study's path capacitance of its layer plus the mean wiring of its two inputs. The study's path capacitance is that of the schematic, from an operating point of the layer's cell with its selected path below INA and the bench mirror at the leaf, both inputs moving together, averaged from 0 V to the 5 µA decision voltage (doc/sizing.md, Path capacitance). It holds no wiring. The report takes each layer's least figure over the study's five corners, which is ss_cold for every layer, because the extracted wiring is the same at every corner (doc/design_review.rst, P5) and the least node gives the largest offset.
 
-The report judges the cell with the largest predicted offset. That need not be the cell with the largest difference, because a layer-4 node is about six times a layer-1 node. It fails on a missing, garbled or truncated netlist, on a cell input without wiring, on a missing study key and on any capacitor line or node name that it cannot read, and it exits non-zero when the largest offset lies outside the bound. The Makefile does not run it yet.
+The report judges the cell with the largest predicted offset. That need not be the cell with the largest difference, because a layer-4 node is about six times a layer-1 node. It fails on a missing, garbled or truncated netlist, on a cell input without wiring, on a missing study key and on any capacitor line or node name that it cannot read, and it exits non-zero when the largest offset lies outside the bound. `make test` runs it on the netlist of the drawn tree's pex run.
 
 ### Bound
 
