@@ -135,7 +135,7 @@ Later cases
      - Without one published read time, a bench can wait as long as it likes.
      - medium
      - One t_read for 1 µA to 20 µA with ties, a shortest RESET-high time and a shortest SEARCH-to-RESET time, used by every bench, model and view.
-     - The shortest RESET-high time of the lta cell is reset_high_ns of the study (5 ns). The study publishes t_read (790 ns since the level family joined its cases, H1) and reset_high_ns in build/spice/study.spice, and every tree16 bench reads them.
+     - The shortest RESET-high time of the lta cell is reset_high_ns of the study (5 ns). The study publishes t_read (780 ns on the code of d1523e0, H1) and reset_high_ns in build/spice/study.spice, and every tree16 bench reads them.
      - fixed for the tree on the schematic. The SEARCH-to-RESET time belongs to tcam16x8 (tcam16x8:\*).
 
 Review of the changed plan
@@ -304,7 +304,7 @@ Before the keeper was designed, one reviewer who had no part in the change read 
      - high
      - None yet. The study's settle prediction carries the ties, the delays and the last climb, and leaves 3.5 ns at ff_hot on the schematic. The tree issue must win time back, from a detection level that does not rise with the supply, a delay set for each layer, or a faster regeneration of ties.
      - the settle prediction of the study (doc/sizing.md, Settle), the settle bench of tree16 on the extracted tree
-     - open on the extracted tree. On the schematic the exact-tie case settled in 93.5 ns at ss_hot and 92.5 ns at ff_hot in the local tree16 run at 6041ee3.
+     - Failing on the extracted tree. The drawn tree at f5a0d7b settled in up to 130 ns at ss_hot and 128 ns at ff_hot with exact ties, since the wiring about doubles every path node's capacitance and each layer decides 1.5 to 2.0 times slower (doc/tree16.md, Extracted tree). Twice the keeper width gained 1.5 ns, and dropping the release loads 8 ns to 11 ns. The row stays pending (tree16:spec:settle) and CI judges it on the schematic (P26).
    * - F6
      - 0.1 µA rejected inputs are not at the rail by the 400 ns read
      - With 13.6 fF per input the rejected 0.11 µA input reached 0.95·VDD in 395 ns to 456 ns, so resolve_low counts 2 errors at four corners. The keeper's off current into a selected node is 0.2 % to 0.3 % of 0.1 µA at ff_hot, and the gate leakage is below 1 pA.
@@ -391,7 +391,7 @@ These rows are the cases of the review after the keeper and the schematic tree l
      - high
      - The level family joins rodmin.benches.select_cases(), the study's read cases and the select bench at 1 µA, with steps and exactly tied. The read cases run at the select bench's options.
      - the study's read time (doc/tree16.md, Read time and reset), the select bench at every corner, tests/test_tree_benches.py
-     - Fixed on the schematic. The longest valid time is 526.2 ns at ff_hot (level, exact ties), so t_read is 790 ns, 1.50 times it at ff_hot and 1.64 to 1.92 times at the other corners (study at c389dce). To be derived again on the extracted tree.
+     - Fixed on the schematic. The longest valid time is 519.2 ns at ff_hot (level, exact ties), so t_read is 780 ns, 1.50 times it at ff_hot and 1.57 to 1.91 times at the other corners (study on the code of d1523e0). On the extracted tree at f5a0d7b the level family was not one-hot at t_read in 3 of 16 cases at ff_hot and 1 at ss_hot, so t_read must be derived again there.
    * - H2
      - the thread-minute table does not hold by the plan's own costs
      - 85 tree comparisons at 25 to 48 thread-seconds are 35 to 68 thread-minutes before settle, select_low and the faults, the CAM's pattern is about 17 minutes a corner, and the own Monte Carlo rows are in no budget.
@@ -645,4 +645,4 @@ Found in the project
      - high
      - The tiler keeps logic 2 µm from every input line, mirrors each INB's WIN buffers, runs crossing tracks 1 µm past the last input line, puts Metal3 pads at both gate levels on each input, and moves the release chain of RST4 out of the root's channel. rodmin.extracted holds the largest predicted offset against 1.06 %.
      - rodmin.extracted in make test, benches/tree16/balance.py
-     - Met in the report, at −1.03 % for C1_5. The simulated offsets of the redrawn tree are in doc/tree16.md, Input balance.
+     - Open. The report passes at −1.03 % for C1_5, and C4_0 simulated +0.66 % (from +2.91 %), but C1_5 simulated −1.45 % at tt against the bound of 1.06 % (benches/tree16/balance.py outside CI on f5a0d7b, doc/tree16.md, Input balance). The static term leaves out the RST1 edge, and the report's PASS does not yet hold for the layer-1 cells.

@@ -393,7 +393,7 @@ def draw_lta_access(layout, description):
         second.drain: ("Metal2", joins[second.drain], row.track(second.drain, "above").y),
         first.source: ("Metal2", middle, rise.y),
         reset_net: ("Metal3", middle, reset_y),
-        booster_nets["VDD"]: ("Metal3", middle, over_out),
+        booster_nets["VDD"]: ("Metal3", middle, entry),
         ground: ("Metal1", middle, ring.centre.bottom),
     }
     for instance, side, where, shift in placements:

@@ -290,7 +290,7 @@ The review's case C1 asks that the 10 % step stay above four sigma of the whole 
 
 Note that a cell that used its whole 1.5 % share would leave no room at all, so a systematic offset must not be held against the share itself or against four times it. The report reads the share from the offset_sigma_budget row of signoff/lta.toml and the sized sigma from the study (offset_budget.target).
 
-### Extracted tree
+### First drawing
 
 The figures below are from the report on a copy of the extracted tree16 netlist (sha256 ad7cd80d7c9fc078…), with the build/sizes.json whose path capacitances doc/sizing.md gives, at commit 6006796. The report ended with FAIL.
 
@@ -320,3 +320,55 @@ The runs were `python3 benches/tree16/balance.py tt EXTRACTED build/spice/tree16
 The schematic tree trips within one step of 1 in every case, so the offsets are the wiring's. With IN0 and IN2 the offset of C2_0 was twice the prediction. The cause is the path below the cell. IN2 carries 0.219 fF more wiring than IN0, and every node of a selected path rides up with the cell's input. IN1 and IN3 differ by only 0.051 fF, and with them the cell's own wiring gives +0.186 % against +0.171 % predicted. We therefore take the pair with the balanced path below as the comparison for the layer-2 cell, and the report's term holds there to 9 %. On layer 1, where there is no path below, it holds to 15 %.
 
 C4_0 came out at three times its prediction. The static wiring of the whole path on each side, with WB8 on IN8, predicts +1.56 %, and the rest comes from the release edges. RST4 and Q4_1 both fall as layer 4 is released, and they couple 1.29 fF more into N4_1 than into N4_0. In a copy of the extracted netlist in which the far ends of those 1.29 fF were moved to VSS, keeping the static capacitance, the offset fell to +1.357 %, against +1.557 % predicted with the path below. The edges were therefore worth 1.55 % for 1.29 fF on the layer-4 node, about 2.6 times what the same capacitance gives as a static load. The lta cell showed the same kind of excess for RST (doc/lta.md, Layout). The copy was made outside the project. The report's term leaves both the path below and the release edges out. C4_0 passes in the report at +0.99 %, but it measured +2.91 % at tt, so its RST4 and Q4_1 routing must be balanced as well, and a report that passes is not yet proof of a balanced tree.
+
+### Redrawn tree
+
+The tiler was changed for the two causes (P27 of doc/design_review.rst). Logic keeps 2 µm from every input line, the WIN buffers of each INB are drawn mirrored, crossing tracks run 1 µm past the last input line, each input carries Metal3 pads at both gate-track levels, and the release chain of RST4 sits a channel lower, out from under the root's input lines. The report on the extracted netlist of f5a0d7b (the pex run of the extracted run under Extracted tree) ends with PASS.
+
+| layer | least wiring of an input (fF) | mean (fF) | greatest (fF) | study's path at ss_cold (fF) | largest difference (fF) | at | predicted (%) |
+|---|---|---|---|---|---|---|---|
+| 1 | 14.163 | 14.341 | 14.535 | 10.623 | −0.258 | C1_5 | −1.03 |
+| 2 | 30.443 | 30.639 | 30.869 | 46.551 | −0.232 | C2_1 | −0.30 |
+| 3 | 36.819 | 37.040 | 37.246 | 82.480 | +0.234 | C3_0 | +0.20 |
+| 4 | 32.017 | 32.314 | 32.612 | 118.408 | +0.595 | C4_0 | +0.39 |
+
+Every layer-1 cell still has 0.07 fF to 0.26 fF more on INA than on INB. In C1_5 the keeper outputs and the WIN buffers now cancel, and what is left is VSS (−0.20 fF), RST1 (−0.10 fF) and the WIN buffer's inner nodes (−0.03 fF), against VDD (+0.06 fF). The same bench at tt, on this netlist and the schematic of f5a0d7b (run outside CI), gave these offsets.
+
+| cell | leaves | offset of the wiring (%) | predicted (%) | predicted with the path below (%) |
+|---|---|---|---|---|
+| C1_5 | IN10, IN11 | −1.445 | −1.021 | −1.021 |
+| C2_0 | IN1, IN3 | +0.068 | +0.082 | +0.143 |
+| C4_0 | IN0, IN8 | +0.664 | +0.386 | +0.761 |
+
+C4_0 fell from +2.91 % to +0.66 %, inside the bound, so the release edges no longer load one root input. C2_0 agrees with its prediction to 0.02 %. C1_5 measured 1.4 times its prediction and lies outside the bound of 1.06 %, so the report's PASS does not yet hold for the layer-1 cells. The static term leaves out the RST1 edge, which falls while the leaves charge, as the release edges did at the root. This miss is listed (P27) and stays open for the next issue.
+
+## Extracted tree
+
+Magic's extraction of the drawn tree at commit f5a0d7b holds 540 devices, 6,307 resistors and 4,089 capacitors, and ngspice solves 6,140 equations for one settle comparison against 3,373 on the schematic. The figures below are from `signoff run signoff/tree16.toml -D tree=build/gds/tree16.gds --only lock,drc,lvs,pex,spec`, run once outside CI on the build of f5a0d7b with the sizes of the study on the code of d1523e0. drc, lvs and pex passed.
+
+EXTRACTED_TABLE
+
+### What moved
+
+The wiring about doubles the capacitance of every path node. The Input balance section gives 14 fF to 37 fF of wiring on each input, against the study's path capacitance of 10.6 fF to 118 fF, and most of it lies inside the lta cell, whose input tracks run from join to join for balance (doc/lta.md). Every decision then needs its input to climb further on its own current before the keeper fires. Settle moved by more than a tenth of its limit. The table splits the case with 0.1 % steps at ff_hot, from RESET falling through VDD/2, on both netlists of f5a0d7b (two comparisons of the settle deck, run outside CI).
+
+| phase | schematic (ns) | extracted (ns) |
+|---|---|---|
+| RST1 falls | 0.49 | 0.81 |
+| every cell of layer 1 done (ALL1 falls) | 6.42 | 12.40 |
+| RST2 falls | 9.36 | 15.76 |
+| every cell of layer 2 done | 23.50 | 36.78 |
+| RST3 falls | 29.85 | 45.19 |
+| every cell of layer 3 done | 50.13 | 77.38 |
+| RST4 falls | 56.44 | 86.46 |
+| rejected root input N4_1 at 0.95·VDD | 77.36 | 121.10 |
+
+Each layer's decision takes 1.5 to 2.0 times as long, and each release delay 0.4 ns to 2.8 ns longer, since the release nodes carry 5.0 fF to 9.8 fF of wiring. Two trials on the same layout (run outside CI on edited copies of build/sizes.json) show where the time does not lie. Twice the keeper's switch and pull-up width shortened settle by 1.5 ns at ff_hot and 1.7 ns at ss_hot, because the keeper only ends a climb that the input's own current must start. Without the release loads of layers 2 and 3 settle came down by 8 ns to 11 ns, to 120.7 ns at ff_hot and 119.2 ns at ss_hot, which is still 20 ns over the row, and the loads are there for the first select family (E1), so they were kept. Meeting the row needs the circuit work that F5 of doc/design_review.rst names.
+
+Selection missed at ff_hot and ss_hot in the level family at 1 µA, in which every input but the loser sits at 1.1 µA. WIN was not yet one-hot at t_read, which the study derives on the schematic with a margin of 1.50 at ff_hot, while the layers decide up to 2.0 times slower on extraction. t_read must be derived again on the extracted tree (H1).
+
+### Simulation on the extracted tree
+
+The benches' RESET takes 1 ns on both netlists. With 0.1 ns every extracted settle run stopped with a time step too small at a VSS node of the root cell 75 ps into the first rising RESET, whatever the options (P24). The idle bench's operating point takes the default solver, because KLU failed at ss_cold on the extracted tree (P25). The 10 pS shunt now gives nearly all of the idle figure, since the extracted netlist has about 6,000 nodes.
+
+One settle comparison at tt cost 71.5 thread-seconds on the extracted tree and 22.1 on the schematic (f5a0d7b, run outside CI beside other jobs), with 7,834 against 8,154 Newton iterations. The step count is therefore unchanged, and each iteration costs 3.2 times as much in the larger matrix. A select deck of 17 comparisons then takes longer than the 30 minutes that signoff allows a run, so signoff/tree16.toml gives select 150 minutes and select_low 60.
