@@ -93,7 +93,7 @@ Design review of the architecture
      - medium
      - Budgets derived from runs × cases × measured time per case, one thread for every ngspice run, chained select cases.
      - bench times in doc/lta.md, one thread in rodmin.spice and in signoff
-     - lta and tree16 timed in thread-minutes. In the clean-clone CI run at b494f2a the whole CI took 117.6 thread-minutes of its 180, lta 4.5 and tree16 77.2 on the schematic (README, Set-up, and G1, H2). The tcam16x8 budget is open.
+     - lta and tree16 timed in thread-minutes. In the clean-clone CI run at 3b58ba1 the whole CI took 85.2 thread-minutes of its 180, lta 3.1 and tree16 57.0 with its rows on the schematic. On the extracted tree the rows alone took 153.6 thread-minutes outside CI at f5a0d7b, against 80, at 3.2 times the cost of a comparison (README, Set-up, doc/tree16.md, Budget). The tcam16x8 budget is open.
 
 Later cases
 -----------
@@ -363,7 +363,7 @@ These rows are the cases of the review after the keeper and the schematic tree l
      - medium
      - Budgets in thread-minutes, 180 for the whole ``bash .ci/run``. The Makefile prints the user and system time of the study, the unit tests and each signoff run, and .ci/run prints its own. The study runs its independent ngspice runs side by side, which cut its wall time from 31.6 to 9.7 minutes with byte-identical results (doc/sizing.md), and leaves its thread time as it was.
      - the clean-clone CI run at b494f2a (README, Set-up), doc/lta.md, doc/primitives.md and doc/tree16.md (Budget)
-     - Met. 117.6 thread-minutes of 180 at b494f2a, 25.2 minutes of wall time on eight cores. The study took 30.7 thread-minutes against its 15 and stays over its row (H2).
+     - Met with the tree's rows on the schematic. 85.2 thread-minutes of 180 at 3b58ba1, 18.4 minutes of wall time on eight cores. The study took 20.6 thread-minutes against its 15 and stays over its row (H2). With the tree's rows on the extracted tree CI would take at least 181.8 before the faults (P26).
    * - G2
      - the select bench judges two of the sixteen loser positions
      - The bench ran loser positions 5 and 10 only, 12 of the 96 cases of the project's own list, so 14 loser positions that the selection row names were judged at no corner.
@@ -391,14 +391,14 @@ These rows are the cases of the review after the keeper and the schematic tree l
      - high
      - The level family joins rodmin.benches.select_cases(), the study's read cases and the select bench at 1 µA, with steps and exactly tied. The read cases run at the select bench's options.
      - the study's read time (doc/tree16.md, Read time and reset), the select bench at every corner, tests/test_tree_benches.py
-     - Fixed on the schematic. The longest valid time is 519.2 ns at ff_hot (level, exact ties), so t_read is 780 ns, 1.50 times it at ff_hot and 1.57 to 1.91 times at the other corners (study on the code of d1523e0). On the extracted tree at f5a0d7b the level family was not one-hot at t_read in 3 of 16 cases at ff_hot and 1 at ss_hot, so t_read must be derived again there.
+     - Fixed on the schematic. The longest valid time is 519.2 ns at ff_hot (level, exact ties), so t_read is 780 ns, 1.50 times it at ff_hot and 1.57 to 1.91 times at the other corners (study on the code of d1523e0). On the extracted tree at f5a0d7b the level family was not one-hot at t_read in 3 of 16 cases at ff_hot and 1 each at tt and ss_hot, so t_read must be derived again there.
    * - H2
      - the thread-minute table does not hold by the plan's own costs
      - 85 tree comparisons at 25 to 48 thread-seconds are 35 to 68 thread-minutes before settle, select_low and the faults, the CAM's pattern is about 17 minutes a corner, and the own Monte Carlo rows are in no budget.
      - medium
      - Each block's thread-minutes are measured in the clean-clone CI run and given in its report, with a split by bench for tree16. The tree16 row is to be derived again from one timed extracted case with a tenth in reserve once the tree is drawn, and the CAM's from one timed schematic search. The own Monte Carlo rows run outside CI.
      - README (Set-up), doc/tree16.md (Budget)
-     - Open. At b494f2a tree16 took 77.2 thread-minutes on the schematic against 80 on extraction, and the study 30.7 against 15. The extracted tree and the CAM have no timed case yet.
+     - Open. At 3b58ba1 tree16 took 57.0 thread-minutes on the schematic and the study 20.6 against 15. One extracted settle comparison at tt was timed at f5a0d7b, 71.5 thread-seconds against 22.1 on the schematic, and the extracted rows alone took 153.6 thread-minutes against the tree's 80, so the row is not derived again until the extracted tree meets its rows. The CAM has no timed case yet.
    * - H3
      - one upper limit on the knee margin cannot catch a raised knee
      - The clean margin runs from 64 mV at ss_hot to over 0.4 V at ff_cold, so the mutant's 0.196 V at ss_hot lies inside that span.
@@ -634,7 +634,7 @@ Found in the project
      - fixed in the bench
    * - P26
      - the planted faults cannot be judged on an extracted tree that misses settle
-     - signoff judges a fault by a row item that passes on the clean tree and fails with the fault. On the extracted tree settle misses at every corner but ss_cold and selection misses at ff_hot and ss_hot, so neither booster_gate_tied_off nor reset_stagger_reversed can be caught there, and the locked pending list holds no row for a fault.
+     - signoff judges a fault by a row item that passes on the clean tree and fails with the fault. On the extracted tree settle misses at every corner but ss_cold and selection misses at tt, ss_hot and ff_hot, so neither booster_gate_tied_off nor reset_stagger_reversed can be caught there, and the locked pending list holds no row for a fault.
      - high
      - CI judges the tree's rows and faults on the schematic until settle and selection pass on the extracted tree, and runs the drawn tree's lock, drc, lvs and pex apart. Both fault patches change netlist and layout together, and both faulted layouts are clean in DRC and LVS.
      - signoff/tree16.toml ([vars] tree), the Makefile's test target, the extracted run outside CI at f5a0d7b

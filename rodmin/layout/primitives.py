@@ -89,20 +89,20 @@ class Sheet:
             self.square("Metal1", x, y, PAD)
         return self.square("Metal2", x, y, PAD)
 
+    def via(self, level, x, y):
+        """Via<level> between Metal<level> and Metal<level + 1>, with pads on both."""
+        self.square(f"Via{level}", x, y, VIA)
+        self.square(f"Metal{level}", x, y, PAD)
+        return self.square(f"Metal{level + 1}", x, y, PAD)
+
     def via2(self, x, y):
-        self.square("Via2", x, y, VIA)
-        self.square("Metal2", x, y, PAD)
-        return self.square("Metal3", x, y, PAD)
+        return self.via(2, x, y)
 
     def via3(self, x, y):
-        self.square("Via3", x, y, VIA)
-        self.square("Metal3", x, y, PAD)
-        return self.square("Metal4", x, y, PAD)
+        return self.via(3, x, y)
 
     def via4(self, x, y):
-        self.square("Via4", x, y, VIA)
-        self.square("Metal4", x, y, PAD)
-        return self.square("Metal5", x, y, PAD)
+        return self.via(4, x, y)
 
     def label(self, name, text, x, y):
         number, _ = LAYERS[name]

@@ -35,19 +35,19 @@ On a fresh machine with the tools above, from the repository's root:
 
 The first command runs the sizing study and builds every layout and netlist from source into build/. The second runs the unit tests, the project's own layout checks on every drawn cell and `signoff run` whole on every block. `bash .ci/run` does both after installing what it needs, and prints signoff/pending and its own user and system time at the end. The study runs its independent ngspice runs side by side on every core, and `make sizes JOBS=N` holds it to N at once.
 
-CI may run on two cores, so its budget is given in thread-minutes, the user plus system time of the whole `bash .ci/run`, 180 in all. The Makefile prints the thread time of the study, the unit tests and each signoff run. The clean-clone run at commit 6d633c1, on eight cores with an empty HOME, took 114.4 thread-minutes and 23.2 minutes of wall time.
+CI may run on two cores, so its budget is given in thread-minutes, the user plus system time of the whole `bash .ci/run`, 180 in all. The Makefile prints the thread time of the study, the unit tests and each signoff run. The clean-clone run at commit 3b58ba1, on eight cores with an empty HOME, took 85.2 thread-minutes and 18.4 minutes of wall time.
 
-| part | thread-minutes at 6d633c1 | budget of the architecture |
+| part | thread-minutes at 3b58ba1 | budget of the architecture |
 |---|---|---|
-| sizing study | 29.5 | 15 |
-| unit tests | 3.3 | 10, with the own checks |
-| signoff run of lta, with faults | 4.5 | 15 |
-| signoff run of primitives | 1.2 | 2 |
-| signoff run of tree16, on the schematic, with faults | 75.4 | 80, extracted |
-| the rest (installs, netlists, drawings, own checks) | 0.5 | |
-| whole CI | 114.4 | 180 |
+| sizing study | 20.6 | 15 |
+| unit tests | 2.8 | 10, with the own checks |
+| signoff run of lta, with faults | 3.1 | 15 |
+| signoff run of primitives | 0.7 | 2 |
+| signoff run of tree16, rows and faults on the schematic | 57.0 | 80, extracted |
+| the rest (installs, netlists, drawings, own checks, the drawn tree's drc, lvs and pex) | 1.1 | |
+| whole CI | 85.2 | 180 |
 
-The study is twice its row. About half of it is the 30 whole-tree runs that set t_read (doc/tree16.md, Read time and reset). The tree16 run is on the schematic, and the extracted tree will cost more (doc/tree16.md, Budget).
+The study is over its row. About half of it is the 30 whole-tree runs that set t_read (doc/tree16.md, Read time and reset). `make test` also runs `signoff run signoff/tree16.toml -D tree=build/gds/tree16.gds --only lock,drc,lvs,pex` on the drawn tree, because the tree's rows and faults stay on the schematic until settle passes on the extracted tree (doc/tree16.md, Extracted tree). On the extracted tree the rows alone took 153.6 thread-minutes outside CI at f5a0d7b, about twice the tree's 80, since each comparison costs 3.2 times as much as on the schematic. With the rows judged there, the whole CI would take at least 181.8 thread-minutes before the faults, 1.8 over its 180 (doc/tree16.md, Budget).
 
 `make crossings` runs each block once more at the corner crossings that the locked corners leave out (signoff/lta-crossings.toml). CI does not run it, and doc/lta.md gives its last run. `make select-full` runs every case of the tree16 select list at every corner on the schematic tree, outside CI too, and doc/tree16.md gives its last run.
 

@@ -89,7 +89,7 @@ Three faults of the lta configuration are caught by this check. Each is a patch 
 | guard_ring_removed | draws the ptap ring into a cell that the drawing script drops | `no ptap ring around the row` |
 | dummy_longer | declares MD2 at 1.5 times the pair's L, so it is drawn so | `dummy MD2 has 1 gate of 2.25 um by 0.75 um, where the pair's unit is one gate of 1.5 um by 0.75 um` |
 
-In `signoff run signoff/lta.toml` of the clean-clone CI run at commit 6d633c1 the faults check passed 6 of 6 items, and the run ended SIGNOFF PASS. The three faults of this check were found as below.
+In the clean-clone CI run at commit 3b58ba1 the check passed on every drawn cell, and on tree16 it found all 15 rows, each with MD1 and MD2, a closed ptap ring of 156 contacts and a worst contact spacing of 0.360 µm. In `signoff run signoff/lta.toml` of the clean-clone CI run at commit 6d633c1 the faults check passed 6 of 6 items, and the run ended SIGNOFF PASS. The three faults of this check were found as below.
 
 | fault | signoff's finding |
 |---|---|

@@ -36,7 +36,7 @@ The sizes come from the sizing study, which doc/sizing.md describes. MD1 and MD2
 
 ![lta layout](lta_layout.png)
 
-The lta cell is 43.50 µm by 5.66 µm (246.2 µm²), and each booster is 9.28 µm by 5.14 µm (47.7 µm²). The pair row in the middle is common-centroid, with two-finger units in the order MD1, M1, M2, M2, M1, MD2 and a closed ptap ring around it. M3 sits at the left end on the INA join, M4 at the right end on the INB join. The booster BA is placed on the left and BB mirrored on the right. In each booster MP, MS and MK sit in an NWell inside a closed ntap ring, with MK on the pair side and MS between KEEP and VDD, and MN lies beyond the well in a closed ptap ring of its own. The kit's deck asks 0.62 µm from a thick-oxide ptap to an NWell, and that space sets the spacing inside the booster and between each booster and the pair ring. The Metal2 tracks above the pair row carry INA, OUT and INB from the row outwards, and those below carry the INB gates, a free level and the INA gates. RST crosses in Metal3 over the free level, and VDD in Metal3 over the OUT track and over the middle of the row. SA and SB leave at the outer cell edges, away from the other input.
+The lta cell is 43.50 µm by 5.66 µm (246.2 µm²), and each booster is 9.28 µm by 5.14 µm (47.7 µm²). The pair row in the middle is common-centroid, with two-finger units in the order MD1, M1, M2, M2, M1, MD2 and a closed ptap ring around it. M3 sits at the left end on the INA join, M4 at the right end on the INB join. The booster BA is placed on the left and BB mirrored on the right. In each booster MP, MS and MK sit in an NWell inside a closed ntap ring, with MK on the pair side and MS between KEEP and VDD, and MN lies beyond the well in a closed ptap ring of its own. The kit's deck asks 0.62 µm from a thick-oxide ptap to an NWell, and that space sets the spacing inside the booster and between each booster and the pair ring. The Metal2 tracks above the pair row carry INA, OUT and INB from the row outwards, and those below carry the INB gates, a free level and the INA gates. RST crosses in Metal3 over the free level, and VDD in Metal3 over the OUT track and over the middle of the row. The line over the OUT track parts at the cell's axis, where OUT rises through a Via2 to the tree's Metal4 (doc/tree16.md, Layout). SA and SB leave at the outer cell edges, away from the other input.
 
 Note that the reset edge makes the layout of the inputs critical. RST swings the full supply in 0.1 ns in the benches, and its coupling to the two inputs must match to a few hundredths of a femtofarad. In an offset run at tt on the first layout's extracted netlist, setting the INB to RST capacitor equal to the INA one moved the offset by 7.9 % for 0.66 fF, or about 12 % per femtofarad. The static nets matter too, at about 3 % per femtofarad each. The rules below give equal couplings.
 
@@ -79,20 +79,20 @@ The same script reads the study's knees for the corner and prints the larger dis
 
 ## Specification
 
-The table below is signoff's spec/table.md from `bash .ci/run` on a clean clone of commit 6d633c1, with a copy of the lock beside it. Its rows before the knee window came out as in the run at 1a4fa65. All rows are measured on the netlist that Magic extracted with wiring capacitance and resistance. The rows without a sample count are judged at all five corners, and the Monte Carlo rows on 40 fixed-seed samples at tt. drc, lvs and pex passed for both cells in the same run.
+The table below is signoff's spec/table.md from `bash .ci/run` on a clean clone of commit 3b58ba1, with a copy of the lock beside it, after the line over OUT was parted for the tree's via stack. Against the run at 6d633c1 only the offset sigma moved, from 0.502 % to 0.498 %, inside the standard error of 40 samples (P23), and the least idle current. All rows are measured on the netlist that Magic extracted with wiring capacitance and resistance. The rows without a sample count are judged at all five corners, and the Monte Carlo rows on 40 fixed-seed samples at tt. drc, lvs and pex passed for both cells in the same run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| input-referred offset of one cell at 5 uA, 40-run fixed-seed Monte Carlo | at most 5 | 0.50239 | % | tt, sigma of 40 samples | 0.50239 | 0.50239 | met |
-| systematic offset plus and minus three sigma, from the same Monte Carlo | at least -15, at most 15 | 1.599 | % | tt, 3sigma of 40 samples | -1.4154 | 1.599 | met |
+| input-referred offset of one cell at 5 uA, 40-run fixed-seed Monte Carlo | at most 5 | 0.49849 | % | tt, sigma of 40 samples | 0.49849 | 0.49849 | met |
+| systematic offset plus and minus three sigma, from the same Monte Carlo | at least -15, at most 15 | 1.599 | % | tt, 3sigma of 40 samples | -1.3919 | 1.599 | met |
 | systematic input-referred offset at 5 uA without mismatch, at every corner | at least -1, at most 1 | 0.11719 | % | tt | 0.11719 | 0.11719 | met |
 | ohmic drop from the selected input to the output at 10 uA | at most 0.1 | 0.029097 | V | ss_hot | 0.011092 | 0.029097 | met |
 | RESET low to both inputs settled at 10 uA, boosters active | at most 100 | 8.475 | ns | ff_hot | 6.675 | 8.475 | met |
-| supply current while RESET is high | at most 1 | 0.00066102 | uA | ff_hot | 1.0214e-08 | 0.00066102 | met |
-| input-referred offset sigma of 1 % | at most 1 | 0.50239 | % | tt, sigma of 40 samples | 0.50239 | 0.50239 | met (stretch) |
+| supply current while RESET is high | at most 1 | 0.00066102 | uA | ff_hot | 9.6025e-09 | 0.00066102 | met |
+| input-referred offset sigma of 1 % | at most 1 | 0.49849 | % | tt, sigma of 40 samples | 0.49849 | 0.49849 | met (stretch) |
 | wrong decisions at 0.1 uA with the larger input 10 % above the smaller, both orders | at most 0 | 2 |  | tt | 2 | 2 | missed (stretch) |
 | LTA cell with both boosters, dummies and guard ring | at most 250 | 246.21 | um2 | the bounding box of lta | 246.21 | 246.21 | met (stretch) |
-| input-referred offset sigma of one cell at 5 uA, the cell's share of the mismatch budget | at most 1.5 | 0.50239 | % | tt, sigma of 40 samples | 0.50239 | 0.50239 | met |
+| input-referred offset sigma of one cell at 5 uA, the cell's share of the mismatch budget | at most 1.5 | 0.49849 | % | tt, sigma of 40 samples | 0.49849 | 0.49849 | met |
 | booster knee for 1 uA and 20 uA above the highest selected-node voltage of every layer | at least 0.05 | 0.063908 | V | ss_hot | 0.063908 | 0.43789 | met |
 | booster knee within four sigma plus the study's error of the study's knee at the corner, as a fraction | at most 1 | 0.017621 |  | ff_cold | 0.0062444 | 0.017621 | met |
 
@@ -150,7 +150,7 @@ The crossing run at dac7a7c took 2 min 1 s in its checks on 8 cores, and about 8
 
 ## Run times
 
-In the clean-clone CI run at commit 6d633c1 on eight cores, `signoff run signoff/lta.toml` took 4.5 thread-minutes (256 s user and 15 s system) with its six faults, against its 15 in the budget of the architecture, and ended SIGNOFF PASS. The figures below are from the earlier run at 1a4fa65.
+In the clean-clone CI run at commit 3b58ba1 on eight cores, `signoff run signoff/lta.toml` took 3.1 thread-minutes (175 s user and 8 s system) with its six faults, against its 15 in the budget of the architecture, and ended SIGNOFF PASS. The figures below are from the earlier run at 1a4fa65.
 
 The lta run (`signoff run signoff/lta.toml`) took 184 s in its checks on this machine's 8 cores in the clean-clone run of commit 1a4fa65. lock took 0 s, drc 30 s, lvs 1 s, pex 3 s, spec 73 s and the four faults 76 s, inside the 10 minute budget. The whole `bash .ci/run` took 23 min 54 s with the package installation, the sizing study (15 min 45 s, against 10 min 25 s when run alone), the drawing, the unit tests (248 passed and two listed misses, 4 min 6 s) and the primitives run included. Each ngspice run took the wall times below in that run, read to the second from its log files, with signoff's runs side by side on the 8 cores.
 

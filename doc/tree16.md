@@ -61,6 +61,8 @@ The tiler keeps to these rules.
 | crossing nets | RESET, the ALL nets and RST4 cross the rows on Metal4 spines in the gap at the middle of the block, and a net that the description places in other channels than the floor plan does (the reversed-stagger fault) takes a corridor left of the tree |
 | pins | IN, WIN and RESET are labelled on Metal4 at the bottom edge, VDD and VSS on the Metal5 edge straps, and every inner node N<k>_<j>, every RST[k] and every release node X<k> carries a text label in the top cell |
 
+In the clean-clone CI run at 3b58ba1 the drawn tree and its seven row cells passed the kit's DRC, LVS and extraction, and the project's matching check found all 15 pair rows of the tree with their dummies and rings (doc/checks.md). The project's own reading of the latch-up rule LU.b is not written yet, so only the kit's deck judges it, and the item stays listed (rodmin:unbuilt:check/rule_lu_b).
+
 Note that the OUT line of a cell rises over the top half of that cell and so passes over its INB drain track and not over its INA track. This adds a coupling from OUT to one input only. It is counted in each cell's input wiring under Input balance.
 
 ## Stagger
@@ -126,7 +128,7 @@ Each corner runs its own deck, benches/tree16/select_<corner>.sp, which judges e
 
 The sixteen cases of a deck follow a warm-up comparison whose least input is the first case's runner-up. They are chained by a depth-first search (rodmin.benches.chain) so that the winner of each comparison is a runner-up of the next and the next case's loser was rejected, at about 20 µA except after a level case, where every input but the winner sat at 1.1 µA. A tree that keeps any memory of its last decision therefore picks wrong. A second-family case must follow a case of its own runner-up pair, which is why the rotation keeps its second-family entries apart. The expected winner of each case comes from rodmin.picker, which returns every input within 0.1 % of the least. A case counts as an error unless WIN is one-hot on that set when sampled at t_read, so a frozen tree counts every case. select_low runs the first-family case at 0.1 µA and position 5 alone, after the warm-up comparison that every chain starts with. Its warm-up is at 1 µA, so it reads for t_read only and takes t_read, the 500 ns lead and RESET high.
 
-The bench's mirror takes about 30 ns at 1 µA and 300 ns at 0.1 µA to settle from 20 µA, since the reference current alone charges its gates. In a first chained run with the currents switched as RESET rose and 5 ns of RESET high, the 1 µA loser of the first case still drew the previous 20 µA at release and was rejected at layer 1 at every corner. The currents now switch just after each sample, 60 ns (select), 500 ns (select_low) or 20 ns (settle) before RESET rises, while the tree still holds the comparison before. They change over 1 ns, because with a 0.1 ns edge the frozen tree of the reversed-stagger fault stopped with a time step too small at tt and ss_cold in the clean-clone run at c389dce (Simulation).
+The bench's mirror takes about 30 ns at 1 µA and 300 ns at 0.1 µA to settle from 20 µA, since the reference current alone charges its gates. In a first chained run with the currents switched as RESET rose and 5 ns of RESET high, the 1 µA loser of the first case still drew the previous 20 µA at release and was rejected at layer 1 at every corner. The currents now switch just after each sample, 60 ns (select), 500 ns (select_low) or 20 ns (settle) before RESET rises, while the tree still holds the comparison before. They change over 1 ns, because with a 0.1 ns edge the frozen tree of the reversed-stagger fault stopped with a time step too small at tt and ss_cold in the clean-clone run at c389dce (Simulation). RESET also takes 1 ns, because with 0.1 ns the extracted tree stopped the same way (Simulation on the extracted tree).
 
 ## Whole list
 
@@ -140,7 +142,7 @@ The bench's mirror takes about 30 ns at 1 µA and 300 ns at 0.1 µA to settle fr
 | ff_cold | 10 | 160 | 0 |
 | ff_hot | 10 | 160 | 0 |
 
-All 50 decks ran to the end. The run took 376 thread-minutes and 55.6 minutes of wall time on eight cores, with a serial run of the study beside it for its first half. It is to be run again at each change of the tree and before a release.
+All 50 decks ran to the end. The run took 376 thread-minutes and 55.6 minutes of wall time on eight cores, with a serial run of the study beside it for its first half. It is to be run again at each change of the tree and before a release. The tree has changed since, by the reset pull-downs of the stagger (Reset levels) and the 1 ns RESET edge of the benches, and the whole list has not been run on the changed tree yet, on either netlist.
 
 ## Simulation
 
@@ -230,9 +232,11 @@ The goal of 60 % of today's thread-seconds a comparison was not reached. No set 
 
 ## Budget
 
-The budgets are in thread-minutes, the user plus system time that `time` gives, because a CI machine may have only two cores. The architecture gives tree16 80 thread-minutes on the extracted tree, out of 180 for the whole CI. In the clean-clone CI run at commit b494f2a on eight cores, `signoff run signoff/tree16.toml` took 77.2 thread-minutes (4,618 s user and 13 s system) on the schematic, and 15.6 minutes of wall time beside lta and primitives. The extracted tree will cost more for each comparison, so the tree on extraction must win time back before it fits its 80.
+The budgets are in thread-minutes, the user plus system time that `time` gives, because a CI machine may have only two cores. The architecture gives tree16 80 thread-minutes on the extracted tree, out of 180 for the whole CI. In the clean-clone CI run at commit 3b58ba1 on eight cores, `signoff run signoff/tree16.toml` took 57.0 thread-minutes (3,408 s user and 10 s system) with its rows and faults on the schematic, and the drawn tree's lock, drc, lvs and pex took under a minute more. The whole CI took 85.2 thread-minutes (README, Set-up).
 
-The table splits that run by bench, from the wall seconds of each ngspice run, one thread each and at most eight at once. The split adds up to 82 minutes, a little over the measured 77.2, because a run's wall time also holds the waits of a busy machine.
+On the extracted tree the rows alone took 153.6 thread-minutes outside CI at f5a0d7b (Extracted tree), against the 80 of the row. A comparison costs 3.2 times as much there, at the same number of Newton iterations, because the extracted netlist nearly doubles the equations. The faults would add their own runs. With the rows on the extracted tree the whole CI would take at least 181.8 thread-minutes, 85.2 less 57.0 plus 153.6, before the faults, so the extracted tree must win time back before it fits its row. The timed case for the row's next derivation is the extracted settle comparison of Simulation on the extracted tree.
+
+The table below splits the earlier clean-clone CI run at b494f2a, on the schematic, by bench, from the wall seconds of each ngspice run, one thread each and at most eight at once. The split adds up to 82 minutes, a little over the measured 77.2, because a run's wall time also holds the waits of a busy machine.
 
 | run | tt (s) | ss_cold (s) | ss_hot (s) | ff_cold (s) | ff_hot (s) | comparisons a run | thread-s a comparison | thread-minutes |
 |---|---|---|---|---|---|---|---|---|
@@ -243,31 +247,31 @@ The table splits that run by bench, from the wall seconds of each ngspice run, o
 | settle with booster_gate_tied_off | 74 | 72 | 66 | 75 | 74 | 4 | 18 | 6.0 |
 | select with reset_stagger_reversed | 209 | 202 | 193 | 193 | 203 | 17 | 12 | 16.7 |
 
-The select bench runs 17 comparisons a corner, each 855 ns long with t_read at 790 ns. The whole list of 160 cases at all five corners (Whole list) took 376 thread-minutes and runs outside CI.
+The select bench runs 17 comparisons a corner, each 847 ns long with t_read at 780 ns and 1 ns RESET edges. The whole list of 160 cases at all five corners (Whole list) took 376 thread-minutes and runs outside CI.
 
 ## Faults
 
-The measured column is from the clean-clone CI run at commit b494f2a (Results).
+Both patches change the netlist and the layout together. booster_gate_tied_off ties MK's gate to VDD in the booster cell and draws its gate contact up to the booster's ntap ring, and reset_stagger_reversed gives layer k the reset RST[5-k], which the tiler follows, so the faulted tree draws each layer's reset tree on the net that the description gives it. Both faulted layouts passed DRC and LVS in runs outside CI on the code of 3b58ba1. Their builds draw the faulted tree, but signoff judges them on the schematic for as long as the rows stay there, because a fault is caught only by a row that passes on the clean tree, and settle and selection miss on the extracted tree (P26). The measured column is from the run of Results at 3b58ba1, which repeats the CI run's catches.
 
 | fault | patch | aimed at | predicted | measured |
 |---|---|---|---|---|
-| booster_gate_tied_off | MK's gate on VDD in the booster cell | settle/schematic | every keeper is off, so an inner rejected node stops where its source follower leaves it, 2.17 V to 3.04 V (doc/sizing.md), below 0.95·VDD, and settle_ns reports the 150 ns window | settle_ns of 149.8 ns to 150.0 ns at every corner, both settle cases |
+| booster_gate_tied_off | MK's gate on VDD in the booster cell | settle/schematic | every keeper is off, so an inner rejected node stops where its source follower leaves it, 2.17 V to 3.04 V (doc/sizing.md), below 0.95·VDD, and settle_ns reports the 150 ns window | settle_ns of 149.8 ns to 149.95 ns at every corner, both settle cases |
 | reset_stagger_reversed | layer k gets RST[5-k] | selection/schematic | layer 4 is released first and layer 1 last, after layer 3 is done, which waits on layer 1, so the tree never decides and every WIN stays high, and every case is an error | 16 errors of 16 cases at every corner |
 
 ## Results
 
-The table is from `signoff run signoff/tree16.toml` in the clean-clone CI run at commit b494f2a, on the schematic netlist and the sizes of the study at c389dce, which that run repeated byte for byte. The run ended SIGNOFF OPEN, with only the four rows that wait for the layout open.
+CI judges the rows on the schematic netlist (Extracted tree gives them on the drawn tree). The table is from `signoff run signoff/tree16.toml --only spec,faults`, run again on the build of the clean-clone CI run at commit 3b58ba1 after that run ended SIGNOFF OPEN with only the four rows of signoff/pending open, because CI's last step, the drawn tree's drc, lvs and pex, empties the same folder. The sizes are those of the study on the code of d1523e0, which the CI run repeated byte for byte.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | selection (wrong picks of 16) | 0 | 0 | 0 | 0 | 0 | 0 |
-| settle, 0.1 % steps (ns) | 100 | 66.7 | 59.2 | 75.6 | 63.6 | 77.4 |
-| settle, exact ties (ns) | 100 | 78.5 | 66.8 | 93.4 | 70.9 | 92.5 |
+| settle, 0.1 % steps (ns) | 100 | 67.1 | 59.5 | 76.3 | 63.8 | 77.9 |
+| settle, exact ties (ns) | 100 | 78.0 | 67.5 | 92.4 | 71.3 | 92.4 |
 | layer_drop (mV) | 100 | 17.4 | 14.4 | 30.0 | 11.0 | 22.1 |
-| idle (µA) | 1 | 0.033 | 0.030 | 0.032 | 0.036 | 0.059 |
+| idle (µA) | 1 | 0.033 | 0.030 | 0.032 | 0.036 | 0.061 |
 | selection_low, stretch (wrong picks) | 0 | 1 | 0 | 1 | 1 | 1 |
 
-Both faults were caught in that run, as the Faults table gives.
+Both faults were caught in the CI run and in the run again, as the Faults table gives. Against the CI run at b494f2a, before the reset pull-downs and the 1 ns RESET edge, no settle figure moved by more than 1.0 ns.
 
 The settle figures at the 0.2 ns step are within 0.17 ns of a 0.1 ns run at every corner (Simulation). The study predicted 67.4 ns at ss_cold and 93.4 ns at ff_hot with 0.1 % steps, 8 ns and 16 ns above the bench, so its prediction is conservative there. The layer drop at tt agrees with the 17.1 mV of the study's on-conductance. The 1 ns input edge moved no settle figure by more than 0.06 ns against the CI run at c389dce.
 
@@ -346,11 +350,20 @@ C4_0 fell from +2.91 % to +0.66 %, inside the bound, so the release edges no lon
 
 Magic's extraction of the drawn tree at commit f5a0d7b holds 540 devices, 6,307 resistors and 4,089 capacitors, and ngspice solves 6,140 equations for one settle comparison against 3,373 on the schematic. The figures below are from `signoff run signoff/tree16.toml -D tree=build/gds/tree16.gds --only lock,drc,lvs,pex,spec`, run once outside CI on the build of f5a0d7b with the sizes of the study on the code of d1523e0. drc, lvs and pex passed.
 
-EXTRACTED_TABLE
+| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | state |
+|---|---|---|---|---|---|---|---|
+| selection (wrong picks of 16) | 0 | 1 | 0 | 1 | 0 | 3 | missed |
+| settle, 0.1 % steps (ns) | 100 | 108.0 | 98.4 | 123.6 | 101.5 | 122.1 | missed |
+| settle, exact ties (ns) | 100 | 113.0 | 102.4 | 130.1 | 105.5 | 128.5 | missed |
+| layer_drop (mV) | 100 | 18.8 | 15.7 | 30.9 | 12.5 | 23.3 | met |
+| idle (µA) | 1 | 0.056 | 0.051 | 0.053 | 0.061 | 0.085 | met |
+| selection_low, stretch (wrong picks) | 0 | 0 | 0 | 0 | 0 | 1 | missed |
+
+The area stretch row measured 27,204 µm², the bounding box of the drawn tree. The run took 153.6 thread-minutes (9,198 s user and 17 s system) and 36.6 minutes of wall time beside other jobs on eight cores, without the faults, which cannot be judged on this tree (P26). The wrong picks were level_14_1ua_steps at tt, level_5_1ua_tied at ss_hot, and level_1_1ua_tied, level_6_1ua_steps and level_11_1ua_tied at ff_hot.
 
 ### What moved
 
-The wiring about doubles the capacitance of every path node. The Input balance section gives 14 fF to 37 fF of wiring on each input, against the study's path capacitance of 10.6 fF to 118 fF, and most of it lies inside the lta cell, whose input tracks run from join to join for balance (doc/lta.md). Every decision then needs its input to climb further on its own current before the keeper fires. Settle moved by more than a tenth of its limit. The table splits the case with 0.1 % steps at ff_hot, from RESET falling through VDD/2, on both netlists of f5a0d7b (two comparisons of the settle deck, run outside CI).
+The wiring about doubles the capacitance of every path node. The Input balance section gives 14 fF to 37 fF of wiring on each input, against the study's path capacitance of 10.6 fF to 118 fF, and most of it lies inside the lta cell, whose input tracks run from join to join for balance (doc/lta.md). Every decision then needs its input to climb further on its own current before the keeper fires. Settle moved by 20 ns to 40 ns, more than a tenth of its limit, and selection by up to 3 wrong picks. Layer drop moved by 1.4 mV at tt and idle by 0.026 µA at ff_hot, less than a tenth of theirs. The table splits the case with 0.1 % steps at ff_hot, from RESET falling through VDD/2, on both netlists of f5a0d7b (two comparisons of the settle deck, run outside CI).
 
 | phase | schematic (ns) | extracted (ns) |
 |---|---|---|
@@ -365,7 +378,7 @@ The wiring about doubles the capacitance of every path node. The Input balance s
 
 Each layer's decision takes 1.5 to 2.0 times as long, and each release delay 0.4 ns to 2.8 ns longer, since the release nodes carry 5.0 fF to 9.8 fF of wiring. Two trials on the same layout (run outside CI on edited copies of build/sizes.json) show where the time does not lie. Twice the keeper's switch and pull-up width shortened settle by 1.5 ns at ff_hot and 1.7 ns at ss_hot, because the keeper only ends a climb that the input's own current must start. Without the release loads of layers 2 and 3 settle came down by 8 ns to 11 ns, to 120.7 ns at ff_hot and 119.2 ns at ss_hot, which is still 20 ns over the row, and the loads are there for the first select family (E1), so they were kept. Meeting the row needs the circuit work that F5 of doc/design_review.rst names.
 
-Selection missed at ff_hot and ss_hot in the level family at 1 µA, in which every input but the loser sits at 1.1 µA. WIN was not yet one-hot at t_read, which the study derives on the schematic with a margin of 1.50 at ff_hot, while the layers decide up to 2.0 times slower on extraction. t_read must be derived again on the extracted tree (H1).
+Selection missed at tt, ss_hot and ff_hot, every time in the level family at 1 µA, in which every input but the loser sits at 1.1 µA. In each wrong case WIN was high on the expected input and on one input of another subtree, so an upper layer had not decided by t_read, which the study derives on the schematic with a margin of 1.50 at ff_hot, while the layers decide up to 2.0 times slower on extraction. t_read must be derived again on the extracted tree (H1).
 
 ### Simulation on the extracted tree
 
