@@ -77,4 +77,4 @@ doc/lta_layout.png: build/gds/lta.gds rodmin/layout/picture.py
 	$(KLAYOUT) -zz -r rodmin/layout/picture.py -rd gds=$< -rd output=$@
 
 doc/tree16_layout.png: build/gds/tree16.gds rodmin/layout/picture.py
-	$(KLAYOUT) -zz -r rodmin/layout/picture.py -rd gds=$< -rd output=$@ -rd width=1600 -rd height=320
+	$(KLAYOUT) -zz -r rodmin/layout/picture.py -rd gds=$< -rd output=$@ -rd width=1600 -rd height=300
