@@ -139,14 +139,6 @@ def assign_tracks(nets, pairs, gap=1.0):
     return len(ends)
 
 
-@dataclass
-class Placed:
-    """A placed sub-cell: where its pins landed, in the top cell's um."""
-    name: str
-    pins: dict
-    box: db.DBox
-
-
 def channel_of(name):
     """The channel, numbered as the lta row above it, whose logic row holds an instance of the stagger or a WIN
     buffer. The root's channel holds no logic, because the root's input lines run over most of it and any logic
@@ -363,11 +355,10 @@ def draw_tree16(layout, description, lta, logic_cells):
 
     # Heights
     height = logic.ROW_HEIGHT
-    levels, rows, bases = {}, {}, {}
+    levels, rows = {}, {}
     base = 0.0
     filled = {channel for _, channel in origin.values()}
     for channel in range(1, layers + 1):
-        bases[channel] = base
         row_y = base + ROW_MARGIN
         first = row_y + (height if channel in filled else 0.0) + TRACK_START
         general = [snap(first + index * TRACK_PITCH) for index in range(counts[channel])]
