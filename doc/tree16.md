@@ -32,9 +32,9 @@ All devices are sg13_hv_nmos and sg13_hv_pmos. The collecting NANDs (logic_nand4
 
 ![tree16 layout](tree16_layout.png)
 
-The block is 403.2 µm by 67.5 µm. The fifteen lta cells stand in four rows, one a layer, with layer 1 at the bottom. The layer-1 cells sit on a 50 µm pitch, and every cell above sits midway between its two children, so the two inputs of a cell are mirror images of each other about its axis. Below each row lies a channel: a row of logic cells on shared VSS and VDD rails, the horizontal tracks of the channel's nets, the tracks of the layer's reset tree and, above layer 1, the track on which the children's OUT lines turn towards the parent. The stagger cells of layer k sit in the channel of layer k, the release chain that makes RST[k+1] in the channel of layer k+1, and the WIN buffers and the RST1 chain in the channel of layer 1. The root's channel holds no logic, because the root's input lines run over most of it, so the chain that makes RST4 sits in the channel of layer 3 and RST4 rises to the root on a spine.
+The block is 403.2 µm by 67.5 µm, 27,204 µm² in the area stretch row of the extracted run at f5a0d7b (Extracted tree), as drawn in every build since. The fifteen lta cells stand in four rows, one a layer, with layer 1 at the bottom. The layer-1 cells sit on a 50 µm pitch, and every cell above sits midway between its two children, so the two inputs of a cell are mirror images of each other about its axis. Below each row lies a channel: a row of logic cells on shared VSS and VDD rails, the horizontal tracks of the channel's nets, the tracks of the layer's reset tree and, above layer 1, the track on which the children's OUT lines turn towards the parent. The stagger cells of layer k sit in the channel of layer k, the release chain that makes RST[k+1] in the channel of layer k+1, and the WIN buffers and the RST1 chain in the channel of layer 1. The root's channel holds no logic, because the root's input lines run over most of it, so the chain that makes RST4 sits in the channel of layer 3 and RST4 rises to the root on a spine.
 
-The logic cells are drawn by rodmin/layout/logic.py as row cells 4.8 µm high on a 0.36 µm site, each with its own ptap under the VSS rail and ntap under the VDD rail.
+The logic cells are drawn by rodmin/layout/logic.py as row cells 4.8 µm high on a 0.36 µm site (the widths below are those of the drawings in the clean-clone CI run at 3b58ba1), each with its own ptap under the VSS rail and ntap under the VDD rail.
 
 | cell | width (µm) | use |
 |---|---|---|
